@@ -1,0 +1,52 @@
+"""The row every cell of ours sits on (spec [row], the sky130_fd_sc_hd row): outline, rails, wells,
+and the implant bands a logic cell fills edge to edge."""
+from __future__ import annotations
+
+from ..pcells.draw import Drawing, Rect
+from ..rules import Rules
+
+
+class Row:
+    def __init__(self, rules: Rules, row: dict):
+        self.r = rules
+        um = rules.snap
+        self.site = um(row["site_width"])
+        self.height = um(row["height"])
+        self.rail_half = um(row["rail_width"]) // 2
+        self.li_rail_half = um(row["li_rail_width"]) // 2
+        self.nwell = tuple(um(v) for v in row["nwell"])
+        self.nwell_overhang = um(row["nwell_overhang"])
+        self.bands = {role: tuple(um(v) for v in row[role]) for role in ("nimplant", "pimplant", "hvtp")}
+
+    @property
+    def li_rail_top(self) -> int:
+        """Top of the VGND li1 rail."""
+        return self.li_rail_half
+
+    @property
+    def li_rail_bottom_vpwr(self) -> int:
+        return self.height - self.li_rail_half
+
+    def frame(self, d: Drawing, sites: int) -> int:
+        """Outline, VGND/VPWR rails on met1 over li1 (mcon every site), the nwell band and the
+        well pins VPB/VNB. Returns the cell width."""
+        w = sites * self.site
+        d.rect("boundary", (0, 0, w, self.height))
+        d.rect("areaid_sc", (0, 0, w, self.height))
+        mcon = self.r.layer("mcon").min_width.value
+        for net, y in (("VGND", 0), ("VPWR", self.height)):
+            d.label("met1", net, d.rect("met1", (0, y - self.rail_half, w, y + self.rail_half)), pin=True)
+            d.rect("li1", (0, y - self.li_rail_half, w, y + self.li_rail_half))
+            for i in range(sites):
+                x = i * self.site + (self.site - mcon) // 2
+                d.rect("mcon", (x, y - mcon // 2, x + mcon, y + mcon // 2))
+        d.rect("nwell", (-self.nwell_overhang, self.nwell[0], w + self.nwell_overhang, self.nwell[1]))
+        # Well pins sit where Magic and the kit expect them: small pin shapes on the rails' axis.
+        pin_x = (self.site - mcon) // 2
+        d.label("nwell", "VPB", (pin_x, self.height - mcon // 2, pin_x + mcon, self.height + mcon // 2), pin=True)
+        d.label("pwell", "VNB", (pin_x, -mcon // 2, pin_x + mcon, mcon // 2), pin=True)
+        return w
+
+    def band(self, d: Drawing, role: str, width: int) -> Rect:
+        y0, y1 = self.bands[role]
+        return d.rect(role, (0, y0, width, y1))

@@ -1,0 +1,27 @@
+"""poly_sentry__tap_1: well tap, one site: a p+ tap to VGND below the nwell, an n+ tap to VPWR in it."""
+from __future__ import annotations
+
+from ..pcells import ntap, ptap
+from ..pcells.draw import Drawing
+from ..rules import Rules
+from .logic import Logic
+from .row import Row
+
+LOGIC = Logic(kind="tap")
+SITES = 1
+TAP_HEIGHT = 0.51
+
+
+def build(r: Rules, row: Row, name: str) -> Drawing:
+    d = Drawing(r, name)
+    width = row.frame(d, SITES)
+    p, n = ptap(r, TAP_HEIGHT), ntap(r, TAP_HEIGHT)
+    x = (width - p.tap[2]) // 2
+    # Each tap sits in the middle of its half of the row; its li1 strip runs into the rail.
+    y_p = (row.nwell[0] - r["tap_nwell_space"] - p.h) // 2 // r.grid * r.grid
+    y_n = (row.nwell[0] + row.height - n.h) // 2 // r.grid * r.grid
+    d.place(p.cell, x, y_p)
+    d.place(n.cell, x, y_n)
+    d.rect("li1", (x, 0, x + p.tap[2], y_p))
+    d.rect("li1", (x, y_n + n.h, x + n.tap[2], row.height))
+    return d

@@ -1,0 +1,124 @@
+"""Fingered MOS PCells: defaults, check, draw.
+
+Geometry: the gate poly always runs vertically (fixed gate orientation, for matching); fingers
+alternate S/D/S from the left; W is per finger; the origin is the lower-left corner of the
+active. Every number comes from the rule table.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+from numbers import Real
+
+import gdstk
+
+from ..rules import Rules
+from .draw import Drawing, PCellError, Rect, contact_row
+
+
+@dataclass
+class Mos:
+    name: str                   # variant name in dbu, e.g. nfet_w840_l150_nf4_sky130_fd_pr__nfet_01v8_lvt
+    cell: gdstk.Cell
+    device: str
+    w: int                      # per finger, dbu
+    l: int
+    nf: int
+    diff: Rect
+    terminals: dict[str, list[Rect]] = field(default_factory=dict)  # S, D: li1; G: poly (dbu)
+
+
+def _number(name: str, value) -> float:
+    if isinstance(value, bool) or not isinstance(value, Real):
+        try:
+            return float(value)
+        except (TypeError, ValueError):
+            raise PCellError(f"{name} {value!r} is not a number") from None
+    return float(value)
+
+
+def _check(r: Rules, kind: str, w, l, nf, device: str) -> tuple[int, int, int]:
+    """Refuse, before drawing, any parameter the rules cannot build."""
+    if device not in r.devices:
+        known = ", ".join(d for d in r.devices if r.devices[d].polarity == kind[0])
+        raise PCellError(f"unknown device {device!r} for {kind} (known: {known})")
+    dev = r.device(device)
+    if dev.polarity != kind[0]:
+        raise PCellError(f"device {device} is not a {kind}")
+    w_dbu = r.snap(_number("width", w))
+    l_dbu = r.snap(_number("length", l))
+    nf_value = _number("fingers", nf)
+    if nf_value != int(nf_value):
+        raise PCellError(f"fingers {nf!r} is not a whole number")
+    if nf_value < 1:
+        raise PCellError(f"fingers {int(nf_value)} is below the minimum 1")
+    if w_dbu < dev.min_w.value:
+        raise PCellError(f"width {w_dbu} is below the minimum {dev.min_w.value} ({dev.min_w.what})")
+    if l_dbu < dev.min_l.value:
+        raise PCellError(f"length {l_dbu} is below the minimum {dev.min_l.value} ({dev.min_l.what})")
+    return w_dbu, l_dbu, int(nf_value)
+
+
+def _draw(r: Rules, kind: str, w: int, l: int, nf: int, device: str) -> Mos:
+    dev = r.device(device)
+    name = f"{kind}_w{w}_l{l}_nf{nf}_{dev.model}"
+    d = Drawing(r, name)
+    c = r.layer("diff_contact").min_width.value
+    c_space = r.layer("diff_contact").min_spacing.value
+    li_space = r.layer("li1").min_spacing.value
+    li_width = r.layer("li1").min_width.value
+    gate_space = r["gate_contact_space"]
+    sd_outer = max(r["diff_contact_enc_end"] + c + gate_space, r["sd_extension"])
+    sd_inner = max(c + 2 * gate_space, r.layer("poly").min_spacing.value)
+    length = 2 * sd_outer + nf * l + (nf - 1) * sd_inner
+
+    diff = d.rect("diffusion", (0, 0, length, w))
+    gates = [sd_outer + i * (l + sd_inner) for i in range(nf)]
+    endcap = r["poly_endcap"]
+    fingers = [d.rect("poly", (x, -endcap, x + l, w + endcap)) for x in gates]
+    if nf > 1:   # one gate net: a strap joins the fingers past the top endcap
+        strap_top = w + endcap + r.layer("poly").min_width.value
+        d.rect("poly", (gates[0], w + endcap, gates[-1] + l, strap_top))
+
+    # S/D contact columns: outer ones at the diff's end enclosure, inner ones centred between gates.
+    col_x = [r["diff_contact_enc_end"]] + [x + l + gate_space for x in gates[:-1]] + [length - r["diff_contact_enc_end"] - c]
+    margin = max(r["diff_contact_enc"], r["li_contact_enc_end"])   # li1 then fits inside the diff
+    rows = contact_row(margin, w - margin, c, c_space, r.grid)
+    strips: dict[str, list[Rect]] = {"S": [], "D": []}
+    for i, x in enumerate(col_x):
+        for y in rows:
+            d.rect("diff_contact", (x, y, x + c, y + c))
+        strips["S" if i % 2 == 0 else "D"].append(d.rect("li1", (x, 0, x + c, w)))
+
+    # Columns of one terminal join on li1: S above the active, D below.
+    for term, sign in (("S", 1), ("D", -1)):
+        cols = strips[term]
+        if len(cols) < 2:
+            continue
+        y_near = w + li_space if sign > 0 else -li_space - li_width
+        bus = (cols[0][0], y_near, cols[-1][2], y_near + li_width)
+        d.rect("li1", bus)
+        for x0, _, x1, _ in cols:
+            d.rect("li1", (x0, w, x1, bus[1]) if sign > 0 else (x0, bus[3], x1, 0))
+        strips[term] = cols + [bus]
+
+    implant = "nimplant" if dev.polarity == "n" else "pimplant"
+    d.enclose(implant, diff, r["implant_enc"])
+    if dev.polarity == "p":
+        d.enclose("nwell", diff, r["nwell_enc"])
+    for marker in dev.markers:
+        d.enclose(marker, diff, r["marker_enc"])
+
+    for term in ("S", "D"):
+        d.label("li1", term, strips[term][0])
+    d.label("poly", "G", fingers[0])
+    return Mos(name, d.cell, device, w, l, nf, diff, {"S": strips["S"], "D": strips["D"], "G": fingers})
+
+
+def nfet(r: Rules, w: float = 1.0, l: float = 0.15, nf: int = 1, device: str = "nfet_01v8") -> Mos:
+    w_dbu, l_dbu, nf = _check(r, "nfet", w, l, nf, device)
+    return _draw(r, "nfet", w_dbu, l_dbu, nf, device)
+
+
+def pfet(r: Rules, w: float = 1.0, l: float = 0.15, nf: int = 1, device: str = "pfet_01v8") -> Mos:
+    w_dbu, l_dbu, nf = _check(r, "pfet", w, l, nf, device)
+    return _draw(r, "pfet", w_dbu, l_dbu, nf, device)
