@@ -1,17 +1,20 @@
 """LEF writer and pin check, on stand-in layouts drawn here at run time."""
 from __future__ import annotations
 
-import os
 import re
 from pathlib import Path
 
 import gdstk
 import pytest
 
+from polysentry.signoff import kit
 from polysentry.views import lef
 
 INV_PINS = lef.PinTable(inputs=("A",), outputs=("Y",))
-KIT_HD = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd"
+
+
+def kit_hd() -> Path:
+    return kit.kit_root() / "libs.ref/sky130_fd_sc_hd"
 
 
 def draw_standin(path: Path, a_x0: float = 0.32, label_a_at: tuple[float, float] = (0.445, 1.19)) -> Path:
@@ -191,21 +194,20 @@ def _region(shapes: list[lef.Shape], layer: str) -> list[gdstk.Polygon]:
     return [gdstk.Polygon([(x / 1000, y / 1000) for x, y in pts]) for lay, pts in shapes if lay == layer]
 
 
-@pytest.mark.skipif(not KIT_HD.is_dir(), reason="needs the sky130A kit")
 def test_kit_inverter_abstract_matches_kit_lef(tmp_path: Path) -> None:
     """The kit's inv_1 layout (its met1 rails are GDS paths), given our prBoundary (the kit marks
     its outline on 236/0), must give the same pin and li1 OBS areas as the kit's own LEF."""
-    kit_cells = {c.name: c for c in gdstk.read_gds(str(KIT_HD / "gds/sky130_fd_sc_hd.gds")).cells}
+    kit_cells = {c.name: c for c in gdstk.read_gds(str(kit.hd_gds())).cells}
     cell = kit_cells["sky130_fd_sc_hd__inv_1"].copy("kit_inv_1", deep_copy=True)
     cell.add(gdstk.rectangle((0, 0), (1.38, 2.72), layer=235, datatype=4))
     library = gdstk.Library()
     library.add(cell)
     library.write_gds(str(tmp_path / "kit_inv_1.gds"))
     ours = lef.layout_abstract(tmp_path / "kit_inv_1.gds", "kit_inv_1")
-    kit = lef.read_lef(KIT_HD / "lef/sky130_fd_sc_hd.lef")["sky130_fd_sc_hd__inv_1"]
-    assert (ours.width, ours.height) == (kit.width, kit.height)
+    theirs = lef.read_lef(kit_hd() / "lef/sky130_fd_sc_hd.lef")["sky130_fd_sc_hd__inv_1"]
+    assert (ours.width, ours.height) == (theirs.width, theirs.height)
     # VNB differs by design: the kit's LEF carries Magic's pwell area, ours the 122/16 pin shape.
-    assert set(ours.pins) == set(kit.pins)
+    assert set(ours.pins) == set(theirs.pins)
     for pin, layer in (("A", "li1"), ("Y", "li1"), ("VGND", "met1"), ("VPWR", "met1"), ("VPB", "nwell")):
-        assert not gdstk.boolean(_region(ours.pins[pin], layer), _region(kit.pins[pin], layer), "xor"), pin
-    assert not gdstk.boolean(_region(ours.obs, "li1"), _region(kit.obs, "li1"), "xor")
+        assert not gdstk.boolean(_region(ours.pins[pin], layer), _region(theirs.pins[pin], layer), "xor"), pin
+    assert not gdstk.boolean(_region(ours.obs, "li1"), _region(theirs.obs, "li1"), "xor")

@@ -7,11 +7,13 @@ from types import ModuleType
 from .. import spec as spec_mod
 from ..pcells import write_gds
 from ..rules import Rules
-from . import fill_1, inv_1, tap_1
+from . import inv_1, tap_1
 from .logic import Logic
 from .row import Row
 
-CELLS: dict[str, ModuleType] = {"inv_1": inv_1, "tap_1": tap_1, "fill_1": fill_1}
+# No fill cell: our taps fill the gaps of a row (a rail-only filler would equal the kit's fill_1
+# on every drawn layer).
+CELLS: dict[str, ModuleType] = {"inv_1": inv_1, "tap_1": tap_1}
 RULES_FILE = spec_mod.ROOT / "rules" / "sky130a.toml"
 
 

@@ -8,7 +8,7 @@ from dataclasses import dataclass, field
 class Logic:
     inputs: tuple[str, ...] = ()
     outputs: dict[str, str] = field(default_factory=dict)  # pin -> Liberty function, e.g. {"Y": "!A"}
-    kind: str = "comb"   # comb, tap (well tap, no logic), fill (no devices)
+    kind: str = "comb"   # comb, or tap (well tap: no logic, no devices Magic extracts)
 
     @property
     def power_pins(self) -> tuple[str, ...]:

@@ -27,9 +27,9 @@ class Row:
     def li_rail_bottom_vpwr(self) -> int:
         return self.height - self.li_rail_half
 
-    def frame(self, d: Drawing, sites: int) -> int:
+    def frame(self, d: Drawing, sites: int, well_pins: bool = True) -> int:
         """Outline, VGND/VPWR rails on met1 over li1 (mcon every site), the nwell band and the
-        well pins VPB/VNB. Returns the cell width."""
+        well pins VPB/VNB (not in a tap, which ties the wells to the rails). Returns the width."""
         w = sites * self.site
         d.rect("boundary", (0, 0, w, self.height))
         d.rect("areaid_sc", (0, 0, w, self.height))
@@ -41,6 +41,8 @@ class Row:
                 x = i * self.site + (self.site - mcon) // 2
                 d.rect("mcon", (x, y - mcon // 2, x + mcon, y + mcon // 2))
         d.rect("nwell", (-self.nwell_overhang, self.nwell[0], w + self.nwell_overhang, self.nwell[1]))
+        if not well_pins:
+            return w
         # Well pins sit where Magic and the kit expect them: small pin shapes on the rails' axis.
         pin_x = (self.site - mcon) // 2
         d.label("nwell", "VPB", (pin_x, self.height - mcon // 2, pin_x + mcon, self.height + mcon // 2), pin=True)

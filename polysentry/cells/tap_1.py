@@ -14,7 +14,7 @@ TAP_HEIGHT = 0.51
 
 def build(r: Rules, row: Row, name: str) -> Drawing:
     d = Drawing(r, name)
-    width = row.frame(d, SITES)
+    width = row.frame(d, SITES, well_pins=False)
     p, n = ptap(r, TAP_HEIGHT), ntap(r, TAP_HEIGHT)
     x = (width - p.tap[2]) // 2
     # Each tap sits in the middle of its half of the row; its li1 strip runs into the rail.

@@ -43,7 +43,7 @@ def _check(r: Rules, kind: str, w, l, nf, device: str) -> tuple[int, int, int]:
         raise PCellError(f"unknown device {device!r} for {kind} (known: {known})")
     dev = r.device(device)
     if dev.polarity != kind[0]:
-        raise PCellError(f"device {device} is not a {kind}")
+        raise PCellError(f"device {device} is {dev.polarity}-channel: not for {kind}")
     w_dbu = r.snap(_number("width", w))
     l_dbu = r.snap(_number("length", l))
     nf_value = _number("fingers", nf)

@@ -27,7 +27,8 @@ def _tap(r: Rules, kind: str, h) -> Tap:
     # A tap is one contact wide (licon.7 asks for enclosure only along the column).
     by_contact = c + 2 * r["tap_contact_enc_end"]
     by_area = r.snap_up(tap_layer.min_area / (c * r.dbu) / r.dbu)
-    h_min, why = max((by_contact, "tap contact"), (by_area, "tap area"))
+    h_min, why = max((by_contact, f"tap contact, {r.rules['tap_contact_enc_end'].rule}"),
+                     (by_area, f"tap area, {tap_layer.min_area_rule}"))
     if h_dbu < h_min:
         raise PCellError(f"height {h_dbu} is below the minimum {h_min} ({why})")
     d = Drawing(r, f"{kind}_h{h_dbu}")

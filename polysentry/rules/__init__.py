@@ -14,6 +14,7 @@ from pathlib import Path
 LAYER_ROLES = ("diffusion", "tap", "poly", "nwell", "pwell", "nimplant", "pimplant", "diff_contact",
                "poly_contact", "npc", "li1", "mcon", "met1", "hvtp", "lvtn", "areaid_sc", "boundary")
 MARKER_ROLES = ("pwell", "areaid_sc", "boundary")      # drawn as markers: no width or spacing rule
+LABEL_ONLY_ROLES = ("pwell",)                           # no drawing layer, only a label and a pin
 IN_DEVICE_RULES = ("gate_contact_space", "poly_endcap", "sd_extension", "implant_enc", "tap_implant_enc",
                    "nwell_enc", "nwell_tap_enc", "diff_nwell_space", "tap_nwell_space", "marker_enc",
                    "diff_contact_enc", "diff_contact_enc_end", "tap_contact_enc_end", "poly_contact_enc",
@@ -36,7 +37,7 @@ class Rule:
 @dataclass(frozen=True)
 class Layer:
     role: str
-    gds: tuple[int, int]
+    gds: tuple[int, int] | None
     name: str
     label: tuple[int, int] | None
     pin: tuple[int, int] | None
@@ -143,7 +144,7 @@ def _parse(path: Path, data: dict) -> Rules:
         if not isinstance(raw, dict):
             raise RuleError(f"{path}: layers.{role} is missing")
         where = f"layers.{role}"
-        if "gds" not in raw:
+        if "gds" not in raw and role not in LABEL_ONLY_ROLES:
             raise RuleError(f"{path}: {where}.gds is missing")
         rules = {}
         for key in ("min_width", "min_spacing"):
@@ -158,7 +159,8 @@ def _parse(path: Path, data: dict) -> Rules:
                 raise RuleError(f"{path}: {where}.min_area: expected {{ value = <um2>, rule = ... }}")
             area, area_rule = float(a["value"]), str(a["rule"])
         layers[role] = Layer(
-            role=role, gds=_gds_pair(path, f"{where}.gds", raw["gds"]), name=str(raw.get("name", role)),
+            role=role, gds=_gds_pair(path, f"{where}.gds", raw["gds"]) if "gds" in raw else None,
+            name=str(raw.get("name", role)),
             label=_gds_pair(path, f"{where}.label", raw["label"]) if "label" in raw else None,
             pin=_gds_pair(path, f"{where}.pin", raw["pin"]) if "pin" in raw else None,
             min_width=rules.get("min_width"), min_spacing=rules.get("min_spacing"),

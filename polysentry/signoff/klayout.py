@@ -16,7 +16,7 @@ NUMBER = re.compile(r"-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?")
 
 
 def drc(gds: Path, top: str, run_dir: Path) -> list[Violation]:
-    """All violations of the deck, boxes in um in top-cell coordinates (one per placement)."""
+    """All violations of the deck, one box per report item, in um in top-cell coordinates."""
     check_layout(gds, top)
     deck = klayout_drc_deck()
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -60,26 +60,25 @@ def parse_report(report: Path, top: str) -> list[Violation]:
         rule = item.findtext("category", "").strip("'")
         cell = item.findtext("cell", "") or top
         box = item_box([value.text or "" for value in item.iterfind("values/value")])
-        boxes.setdefault(rule, []).extend(in_top(cell, box, parents, top))
+        boxes.setdefault(rule, []).append(in_top(cell, box, parents, top))
     return [Violation(rule, descriptions.get(rule, rule), where) for rule, where in boxes.items()]
 
 
-def cell_parents(root: ET.Element) -> dict[str, list[tuple[str, str]]]:
-    """For each cell of the report: (parent cell, KLayout transformation string) per placement."""
-    return {cell.findtext("name", ""): [(ref.findtext("parent", ""), ref.findtext("trans", ""))
-                                        for ref in cell.iter("ref")]
-            for cell in root.iterfind("cells/cell")}
+def cell_parents(root: ET.Element) -> dict[str, tuple[str, str]]:
+    """For each cell of the report: its parent and KLayout transformation string. The report
+    holds one placement per cell, so a violation in a cell placed twice is reported once."""
+    return {cell.findtext("name", ""): (ref.findtext("parent", ""), ref.findtext("trans", ""))
+            for cell in root.iterfind("cells/cell") for ref in cell.findall("references/ref")[:1]}
 
 
-def in_top(cell: str, box: Box, parents: dict[str, list[tuple[str, str]]], top: str) -> list[Box]:
-    """The box as seen in the top cell, once for every placement of its cell."""
-    if cell == top:
-        return [box]
-    placements = parents.get(cell)
-    if not placements:
-        raise ToolError(f"KLayout report: cell {cell} has no placement in {top}")
-    return [placed for parent, trans in placements
-            for placed in in_top(parent, transform(trans, box), parents, top)]
+def in_top(cell: str, box: Box, parents: dict[str, tuple[str, str]], top: str) -> Box:
+    """The box moved from its cell's coordinates to the top cell's."""
+    while cell != top:
+        if cell not in parents:
+            raise ToolError(f"KLayout report: cell {cell} has no placement in {top}")
+        cell, trans = parents[cell]
+        box = transform(trans, box)
+    return box
 
 
 def item_box(values: list[str]) -> Box:

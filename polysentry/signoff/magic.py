@@ -6,7 +6,7 @@ import re
 import shutil
 from pathlib import Path
 
-from polysentry.signoff.kit import (ToolError, Violation, check_layout, magicrc, run_tool, tail,
+from polysentry.signoff.kit import (Box, ToolError, Violation, check_layout, magicrc, run_tool, tail,
                                     tcl_word)
 
 PROCS = Path(__file__).with_name("magic.tcl")
@@ -17,8 +17,10 @@ RULE_NAME = re.compile(r"\(([^()]+)\)\s*$")  # "Local interconnect spacing < 0.1
 
 def drc(gds: Path, top: str, run_dir: Path) -> list[Violation]:
     """drc(full), euclidean, counted over the whole hierarchy; boxes in um, top-cell coordinates."""
+    check_layout(gds, top)
     report = run_dir / "magic_drc.txt"
-    run_magic(gds, top, run_dir, "magic_drc", f"ps_drc {LAYOUT_COPY} {top} {report.name}")
+    report.unlink(missing_ok=True)
+    run_magic(gds, run_dir, "magic_drc", f"ps_drc {LAYOUT_COPY} {top} {report.name}")
     if not report.is_file():
         raise ToolError(f"Magic wrote no DRC report {report}")
     return parse_drc_report(report.read_text())
@@ -27,24 +29,29 @@ def drc(gds: Path, top: str, run_dir: Path) -> list[Violation]:
 def extract(gds: Path, top: str, run_dir: Path, parasitics: bool = False) -> Path:
     """Flat SPICE netlist of `top` (one subckt named `top`, ports named by the pin labels):
     LVS style, or with R and C when parasitics is True. Returns run_dir/<top>.spice."""
+    check_layout(gds, top)
     spice = run_dir / f"{top}.spice"
     spice.unlink(missing_ok=True)  # never mistake an old netlist for this run's
-    # setarch -R: the R/C netlist order follows heap addresses; no address randomisation, same bytes.
-    run_magic(gds, top, run_dir, "magic_extract",
-              f"ps_extract {LAYOUT_COPY} {top} {spice.name} {int(parasitics)}",
-              prefix=["setarch", platform.machine(), "-R"])
-    if not spice.is_file():
-        raise ToolError(f"Magic wrote no netlist {spice}")
-    subckts = re.findall(r"^\.subckt\s+(\S+)", spice.read_text(), flags=re.MULTILINE | re.IGNORECASE)
-    if subckts != [top]:
-        raise ToolError(f"{spice}: expected one flat subckt {top}, found {subckts}")
+    try:
+        # setarch -R: R/C netlist order follows heap addresses; without randomisation, same bytes.
+        run_magic(gds, run_dir, "magic_extract",
+                  f"ps_extract {LAYOUT_COPY} {top} {spice.name} {int(parasitics)}",
+                  prefix=["setarch", platform.machine(), "-R"])
+        if not spice.is_file():
+            raise ToolError(f"Magic wrote no netlist {spice}")
+        subckts = re.findall(r"^\.subckt\s+(\S+)", spice.read_text(),
+                             flags=re.MULTILINE | re.IGNORECASE)
+        if subckts != [top]:
+            raise ToolError(f"{spice}: expected one flat subckt {top}, found {subckts}")
+    except ToolError:
+        spice.unlink(missing_ok=True)  # no netlist from a run that cannot be trusted
+        raise
     return spice
 
 
-def run_magic(gds: Path, top: str, run_dir: Path, name: str, call: str,
+def run_magic(gds: Path, run_dir: Path, name: str, call: str,
               prefix: list[str] | None = None) -> str:
     """Run one ps_* procedure of magic.tcl on a copy of gds; return the log once it is trusted."""
-    check_layout(gds, top)
     rcfile = magicrc()
     run_dir.mkdir(parents=True, exist_ok=True)
     copy = run_dir / LAYOUT_COPY
@@ -61,9 +68,7 @@ def run_magic(gds: Path, top: str, run_dir: Path, name: str, call: str,
 
 
 def log_problem(log: str) -> str | None:
-    error = re.search(r"^PS_ERROR: (.*)$", log, flags=re.MULTILINE)
-    if error:
-        return error.group(1)
+    """A Tcl error already made Magic exit non-zero (ps_run); these problems do not."""
     if "Unknown layer/datatype" in log:
         return "the layout has a layer Magic does not know (Unknown layer/datatype)"
     if "PS_DONE" not in log:
@@ -77,12 +82,13 @@ def parse_drc_report(text: str) -> list[Violation]:
     if not lines or not lines[0].startswith("scale "):
         raise ToolError("Magic DRC report has no scale line")
     um_per_unit = float(lines[0].split()[1])  # [cif scale out]: Magic reports internal units
-    boxes: dict[str, list[tuple[float, float, float, float]]] = {}
+    boxes: dict[str, list[Box]] = {}
     for line in lines[1:]:
         coords, description = line.split("\t", 1)
         x0, y0, x1, y1 = (round(float(v) * um_per_unit, 4) for v in coords.split())
         boxes.setdefault(" ".join(description.split()), []).append((x0, y0, x1, y1))
-    return [Violation(rule_name(description), description, where) for description, where in boxes.items()]
+    return [Violation(rule_name(description), description, where)
+            for description, where in boxes.items()]
 
 
 def rule_name(description: str) -> str:

@@ -1,5 +1,5 @@
-# Procedures magic.py calls. Each run script sets nothing else: it sources this file and calls
-# one ps_* procedure inside ps_run, so a Tcl error becomes a non-zero exit (Magic would exit 0).
+# Procedures magic.py calls. Its run script sources this file and calls one ps_* procedure
+# inside ps_run, so that a Tcl error becomes a non-zero exit (Magic itself would exit 0).
 
 proc ps_run {script} {
     if {[catch {uplevel #0 $script} err]} {

@@ -1,8 +1,11 @@
-# Merge a routed block into one GDS with Magic: the cells' GDS as drawn (read-only, written
-# back verbatim), the routing and pins from the DEF. Variables come from pnr.py.
-# A Tcl error does not make Magic exit non-zero: catch it and exit 1.
-if {[catch {
-  if {[tech name] ne "sky130A"} { error "tech is [tech name], not sky130A: wrong rcfile" }
+# Merge a routed block into one GDS with Magic: the cells' GDS as drawn (read-only, so written
+# back verbatim), the routing and the pins from the DEF. Variables come from pnr.py.
+source [file join [file dirname [info script]] magic.tcl]
+
+ps_run {
+  if {[tech name] ne "sky130A"} { error "tech is '[tech name]', not sky130A" }
+  # Only the cells read here: never one from the kit's folders on the magicrc's search path.
+  path search .
   gds readonly true
   gds rescale false
   foreach f $cell_gds { gds read $f }
@@ -11,9 +14,4 @@ if {[catch {
   load $design
   select top cell
   gds write $out_gds
-} msg]} {
-  puts "poly-sentry: merge failed: $msg"
-  exit 1
 }
-puts "poly-sentry: merge done"
-exit 0

@@ -1,15 +1,12 @@
-"""Place and route a check block of our cells (OpenROAD) and merge it into one GDS (Magic).
+"""Place and route a check block of our cells with OpenROAD, and merge its GDS with Magic.
 
-The block's config (blocks/<name>/config.toml) holds what is particular to the design; the row,
-rails and corners come from the spec; the Tcl templates beside this file take every value from
-variables set here. The router's DRC report is read here; DRC, LVS and STA of the result are the
-sign-off wrappers' job (check_block, sta.py).
+What is particular to a block lies in blocks/<name>/config.toml; the row and corners come from
+the spec; the Tcl templates beside this file take every value from variables set here. The
+router's own DRC count is read here; sign-off DRC, LVS (check_block) and STA (sta.py) follow.
 """
 from __future__ import annotations
 
-import os
 import re
-import subprocess
 import time
 import tomllib
 from dataclasses import dataclass
@@ -18,23 +15,24 @@ from pathlib import Path
 import gdstk
 
 from polysentry import spec as spec_mod
+from polysentry.signoff import kit, klayout, magic, netgen
+from polysentry.signoff.kit import ToolError, Violation
 
-HERE = Path(__file__).resolve().parent
+PNR_TCL = Path(__file__).with_name("pnr.tcl")
+MERGE_TCL = Path(__file__).with_name("merge.tcl")
 BLOCKS = spec_mod.ROOT / "blocks"
 RUN_ROOT = spec_mod.ROOT / "build" / "run"
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
-SC_HD = KIT / "libs.ref" / "sky130_fd_sc_hd"
-TECH_LEF = SC_HD / "techlef" / "sky130_fd_sc_hd__nom.tlef"
-MAGICRC = KIT / "libs.tech" / "magic" / "sky130A.magicrc"
+SC_HD = "libs.ref/sky130_fd_sc_hd"   # the kit's hd library, relative to $PDK_ROOT/sky130A
+TIMEOUT_S = 600.0
+# A cell instance of a structural netlist, and one of its named connections.
+INSTANCE = re.compile(r"\b(\w+)\s+(\w+)\s*\(((?:\s*\.\w+\s*\(\s*\w+\s*\)\s*,?)+)\s*\)\s*;")
+CONNECTION = re.compile(r"\.(\w+)\s*\(\s*(\w+)\s*\)")
 
 # The kit cell that stands in for each of ours while our views are being drawn.
 STAND_INS = {
     "inv_1": "sky130_fd_sc_hd__inv_1",
     "tap_1": "sky130_fd_sc_hd__tapvpwrvgnd_1",
-    "fill_1": "sky130_fd_sc_hd__fill_1",
 }
-# Threads spin under load on shared machines (notes): one thread, passive waits.
-TOOL_ENV = {**os.environ, "OMP_NUM_THREADS": "1", "OMP_WAIT_POLICY": "PASSIVE"}
 
 
 @dataclass(frozen=True)
@@ -44,8 +42,8 @@ class CellSet:
     names: dict[str, str]       # our cell name -> the cell placed for it
     lefs: tuple[Path, ...]
     liberty: dict[str, Path]    # corner name -> Liberty
-    gds: tuple[Path, ...]       # one GDS per cell
-    spice: tuple[Path, ...]     # subcircuits of the cells with devices (LVS)
+    gds: tuple[Path, ...]       # one GDS per cell, named after it
+    spice: tuple[Path, ...]     # subcircuits of the cells (LVS reference)
 
     def cell(self, short: str) -> str:
         """inv_1 -> the name of the cell placed for poly_sentry__inv_1."""
@@ -59,61 +57,76 @@ class Layout:
     run_dir: Path
     cells: CellSet
     def_: Path
-    odb: Path
-    verilog: Path               # routed netlist, logic only (STA)
-    verilog_pg: Path            # routed netlist with power, taps and fills left out (LVS)
-    gds: Path                   # merged GDS: our cells' GDS under the routed top cell
-    route_drc: int              # violations in the detailed router's report
+    odb: Path                   # the routed design: extraction and STA read it
+    verilog: Path               # routed netlist, logic only
+    verilog_pg: Path            # routed netlist with power; taps and fills left out (LVS)
+    gds: Path                   # merged GDS: the cells' GDS under the routed top cell
+    route_drc: int              # violations left in the detailed router's report
     seconds: dict[str, float]   # wall time of each step
+
+
+@dataclass(frozen=True)
+class BlockCheck:
+    """Sign-off of a merged block: both DRC decks, and LVS of its extraction against the routed
+    netlist."""
+    layout: Layout
+    magic_drc: list[Violation]
+    klayout_drc: list[Violation]
+    lvs: netgen.LvsResult
+    seconds: dict[str, float]
+
+    def failures(self) -> list[str]:
+        why = [f"router: {self.layout.route_drc} violations"] if self.layout.route_drc else []
+        why += [f"{deck} DRC {v.rule}: {v.count}" for deck, found in
+                (("Magic", self.magic_drc), ("KLayout", self.klayout_drc)) for v in found]
+        return why + [f"LVS: {r}" for r in self.lvs.reasons]
+
+    @property
+    def passed(self) -> bool:
+        return not self.failures()
 
 
 def cell_set(kind: str, spec: spec_mod.Spec, run_dir: Path) -> CellSet:
     """Our views, or the kit's stand-ins (their GDS cut out of the kit's file into run_dir)."""
     ours = [spec.cell_name(short) for short in STAND_INS]
     if kind == "poly_sentry":
-        lib = spec_mod.ROOT / "library"
+        root = spec_mod.ROOT
         return CellSet(
             kind, {n: n for n in ours},
-            tuple(lib / "lef" / f"{n}.lef" for n in ours),
-            {c.name: lib / "lib" / f"{spec.library}__{c.name}.lib" for c in spec.corners},
-            tuple(spec_mod.ROOT / "build" / "cells" / f"{n}.gds" for n in ours),
-            (spec_mod.ROOT / "schematics" / f"{spec.cell_name('inv_1')}.spice",))
+            tuple(root / "library" / "lef" / f"{n}.lef" for n in ours),
+            {c.name: root / "library" / "lib" / f"{spec.library}__{c.name}.lib"
+             for c in spec.corners},
+            tuple(root / "build" / "cells" / f"{n}.gds" for n in ours),
+            (root / "schematics" / f"{spec.cell_name('inv_1')}.spice",))
     if kind != "kit":
-        raise ValueError(f"unknown cell set {kind!r}")
-    names = {spec.cell_name(short): kit for short, kit in STAND_INS.items()}
-    kit_gds = gdstk.read_rawcells(str(SC_HD / "gds" / "sky130_fd_sc_hd.gds"))
-    gds = []
-    for kit_name in names.values():
-        lib = gdstk.Library(name=kit_name, unit=1e-6, precision=1e-9)
-        lib.add(kit_gds[kit_name])
-        gds.append(run_dir / "cells" / f"{kit_name}.gds")
-        gds[-1].parent.mkdir(parents=True, exist_ok=True)
-        lib.write_gds(str(gds[-1]))
+        raise ValueError(f"unknown cell set {kind!r}: 'poly_sentry' or 'kit'")
+    hd = kit.kit_root() / SC_HD
     return CellSet(
-        kind, names, (SC_HD / "lef" / "sky130_fd_sc_hd.lef",),
-        {c.name: SC_HD / "lib" / f"sky130_fd_sc_hd__{c.name}.lib" for c in spec.corners},
-        tuple(gds), (SC_HD / "spice" / "sky130_fd_sc_hd.spice",))
+        kind, {spec.cell_name(short): name for short, name in STAND_INS.items()},
+        (hd / "lef" / "sky130_fd_sc_hd.lef",),
+        {c.name: hd / "lib" / f"sky130_fd_sc_hd__{c.name}.lib" for c in spec.corners},
+        tuple(run_dir / "cells" / f"{name}.gds" for name in STAND_INS.values()),
+        (hd / "spice" / "sky130_fd_sc_hd.spice",))
+
+
+def cut_kit_gds(cells: CellSet) -> None:
+    """Write each stand-in cell of the kit's one GDS into a file of its own."""
+    kit_cells = gdstk.read_rawcells(str(kit.hd_gds()))
+    for path in cells.gds:
+        lib = gdstk.Library(name=path.stem)
+        lib.add(kit_cells[path.stem])
+        path.parent.mkdir(parents=True, exist_ok=True)
+        lib.write_gds(str(path))
 
 
 def tcl_script(variables: dict, template: Path) -> str:
-    """`set name {value}` lines (lists as Tcl lists, arrays as name(key)), then the template."""
-    def value(v):
+    """One `set name value` line a variable (lists as [list ...]), then `source template`."""
+    def word(v) -> str:
         if isinstance(v, (list, tuple)):
-            return "[list " + " ".join(value(x) for x in v) + "]"
-        return "{" + str(v) + "}"
-    lines = []
-    for name, v in variables.items():
-        items = v.items() if isinstance(v, dict) else [(None, v)]
-        lines += [f"set {name}{'' if k is None else f'({k})'} {value(x)}" for k, x in items]
-    return "\n".join(lines + [f"source {{{template}}}", ""])
-
-
-def run_tool(cmd: list[str], log: Path, cwd: Path) -> str:
-    """Run a tool, keep its output in log, and return it (the exit code proves nothing)."""
-    with open(log, "w") as f:
-        subprocess.run(cmd, cwd=cwd, stdout=f, stderr=subprocess.STDOUT, env=TOOL_ENV,
-                       stdin=subprocess.DEVNULL, check=False)
-    return log.read_text(errors="replace")
+            return "[list " + " ".join(word(x) for x in v) + "]"
+        return kit.tcl_word(str(v))
+    lines = [f"set {name} {word(v)}" for name, v in variables.items()]
+    return "\n".join(lines + [f"source {kit.tcl_word(str(template))}", ""])
 
 
 def load_block(name: str) -> dict:
@@ -121,81 +134,128 @@ def load_block(name: str) -> dict:
         return tomllib.load(f)
 
 
+def pnr_variables(cfg: dict, spec: spec_mod.Spec, cells: CellSet, verilog: Path,
+                  run_dir: Path) -> dict:
+    """Everything pnr.tcl reads: block config, spec row, cell set, output paths."""
+    top, fp, pdn, route, row = (cfg["design"]["name"], cfg["floorplan"], cfg["pdn"],
+                                cfg["route"], spec.row)
+    return {
+        "design": top, "verilog": verilog, "tech_lef": kit.hd_techlef(), "cell_lefs": cells.lefs,
+        # Placement and routing need no timing: any corner's Liberty links the design.
+        "liberty": cells.liberty[spec.corners[0].name],
+        "site": row["site"], "rail_layer": row["rail_layer"], "rail_width": row["rail_width"],
+        "die_area": fp["die_area"], "core_area": fp["core_area"],
+        "tap_cell": cells.cell("tap_1"), "tap_distance": fp["tap_distance"],
+        "fill_cells": [cells.cell("tap_1")],     # our taps fill the gaps: we have no fill cell
+        "strap_layer": pdn["strap_layer"], "strap_width": pdn["strap_width"],
+        "strap_pitch": pdn["strap_pitch"], "strap_offset": pdn["strap_offset"],
+        "io_hor_layer": route["io_hor_layer"], "io_ver_layer": route["io_ver_layer"],
+        "min_layer": route["min_layer"], "max_layer": route["max_layer"],
+        "lvs_skip_cells": [cells.cell("tap_1")],
+        "drc_report": run_dir / "route_drc.rpt",
+        "out_def": run_dir / f"{top}.def", "out_odb": run_dir / f"{top}.odb",
+        "out_verilog": run_dir / f"{top}.v", "out_verilog_pg": run_dir / f"{top}.pg.v",
+    }
+
+
 def place_and_route(block: str = "inv_chain", run_dir: Path | None = None,
                     spec: spec_mod.Spec | None = None) -> Layout:
-    """Route blocks/<block> with OpenROAD and merge its GDS with Magic, in run_dir."""
+    """Route blocks/<block> with OpenROAD and merge its GDS with Magic, all in run_dir."""
     spec = spec or spec_mod.load()
     cfg = load_block(block)
     top = cfg["design"]["name"]
     run_dir = (run_dir or RUN_ROOT / f"block-{block}").resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
-    seconds = {}
     t0 = time.monotonic()
     cells = cell_set(cfg["design"]["cells"], spec, run_dir)
+    if cells.kind == "kit":
+        cut_kit_gds(cells)
 
-    # Our cell names in the hand netlist become the cells placed for them.
+    # The hand netlist names our cells; place the cells that stand for them.
     netlist = (BLOCKS / block / cfg["design"]["verilog"]).read_text()
     for ours, placed in cells.names.items():
         netlist = re.sub(rf"\b{ours}\b", placed, netlist)
     verilog = run_dir / f"{top}.in.v"
     verilog.write_text(netlist)
 
-    out = {k: run_dir / f"{top}{ext}" for k, ext in
-           [("def", ".def"), ("odb", ".odb"), ("v", ".v"), ("pg", ".pg.v"), ("gds", ".gds")]}
-    drc_report = run_dir / "route_drc.rpt"
-    fp, pdn, route, row = cfg["floorplan"], cfg["pdn"], cfg["route"], spec.row
-    first_corner = spec.corners[0].name
-    variables = {
-        "design": top, "verilog": verilog, "tech_lef": TECH_LEF, "cell_lefs": cells.lefs,
-        "liberty": cells.liberty[first_corner], "site": row["site"],
-        "die_area": fp["die_area"], "core_area": fp["core_area"],
-        "tap_cell": cells.cell("tap_1"), "tap_distance": fp["tap_distance"],
-        "fill_cells": [cells.cell("fill_1")],
-        "rail_layer": row["rail_layer"], "rail_width": row["rail_width"],
-        "strap_layer": pdn["strap_layer"], "strap_width": pdn["strap_width"],
-        "strap_pitch": pdn["strap_pitch"], "strap_offset": pdn["strap_offset"],
-        "io_hor_layer": route["io_hor_layer"], "io_ver_layer": route["io_ver_layer"],
-        "min_layer": route["min_layer"], "max_layer": route["max_layer"],
-        "lvs_skip_cells": [cells.cell("tap_1"), cells.cell("fill_1")],
-        "drc_report": drc_report, "out_def": out["def"], "out_odb": out["odb"],
-        "out_verilog": out["v"], "out_verilog_pg": out["pg"],
-    }
+    v = pnr_variables(cfg, spec, cells, verilog, run_dir)
+    outputs = [v[k] for k in ("out_def", "out_odb", "out_verilog", "out_verilog_pg")]
+    for path in [v["drc_report"], *outputs]:
+        path.unlink(missing_ok=True)  # never mistake an old result for this run's
     script = run_dir / "pnr.tcl"
-    script.write_text(tcl_script(variables, HERE / "pnr.tcl"))
-    for f in [drc_report, *out.values()]:
-        f.unlink(missing_ok=True)
-    log = run_tool(["openroad", "-exit", "-no_init", "-no_splash", "-threads", "1", str(script)],
-                   run_dir / "pnr.log", run_dir)
-    seconds["pnr"] = time.monotonic() - t0
-    if "poly-sentry: pnr done" not in log or not all(out[k].exists() for k in "def odb v pg".split()):
-        raise RuntimeError(f"OpenROAD did not finish: see {run_dir / 'pnr.log'}")
-    route_drc = router_violations(drc_report, log)
+    script.write_text(tcl_script(v, PNR_TCL))
+    log = kit.run_tool(["openroad", "-exit", "-no_init", "-no_splash", "-threads", "1",
+                        script.name], run_dir, "pnr.log", TIMEOUT_S)
+    if "PS_DONE" not in log or not all(p.is_file() for p in outputs):
+        raise ToolError(f"OpenROAD stopped before the end: see {run_dir / 'pnr.log'}\n"
+                        f"{kit.tail(log)}")
+    route_drc = router_violations(v["drc_report"], log)
+    routed = instances(v["out_verilog"].read_text(), skip=set(v["lvs_skip_cells"]))
+    if routed != instances(netlist):
+        raise ToolError(f"the routed netlist {v['out_verilog']} differs from the hand netlist")
+    seconds = {"pnr": time.monotonic() - t0}
 
     t0 = time.monotonic()
-    merge_gds(top, cells, out["def"], out["gds"], run_dir)
+    gds = merge_gds(top, cells, v["out_def"], run_dir)
     seconds["merge"] = time.monotonic() - t0
-    return Layout(top, run_dir, cells, out["def"], out["odb"], out["v"], out["pg"], out["gds"],
-                  route_drc, seconds)
+    return Layout(top, run_dir, cells, v["out_def"], v["out_odb"], v["out_verilog"],
+                  v["out_verilog_pg"], gds, route_drc, seconds)
 
 
 def router_violations(report: Path, log: str) -> int:
-    """Violations the detailed router left: entries in its DRC report, and its last count."""
+    """Violations the detailed router left: its last count in the log, and its report's entries."""
     counts = re.findall(r"Number of violations = (\d+)", log)
     if not counts:
-        raise RuntimeError("no violation count in the detailed router's log")
-    listed = len(re.findall(r"^\s*violation type", report.read_text(), re.M)) if report.exists() else 0
+        raise ToolError("the detailed router's log has no violation count")
+    listed = len(re.findall(r"^\s*violation type", report.read_text(), flags=re.M)) \
+        if report.is_file() else 0
     return max(int(counts[-1]), listed)
 
 
-def merge_gds(top: str, cells: CellSet, def_: Path, out_gds: Path, run_dir: Path) -> Path:
-    """Magic: the cells' GDS as drawn, the routing from the DEF, pins on drawing layers."""
+def instances(verilog: str, skip: set[str] = frozenset()) -> dict[str, tuple[str, frozenset]]:
+    """instance -> (cell, {(pin, net)}) of a flat structural netlist, cells in skip left out."""
+    found = {}
+    for cell, inst, pins in INSTANCE.findall(re.sub(r"//.*", "", verilog)):
+        if cell not in skip:
+            found[inst] = (cell, frozenset(CONNECTION.findall(pins)))
+    return found
+
+
+def merge_gds(top: str, cells: CellSet, def_: Path, run_dir: Path) -> Path:
+    """Magic: the cells' GDS as drawn, the routing and pins (on drawing layers) from the DEF."""
+    out = run_dir / f"{top}.gds"
+    out.unlink(missing_ok=True)
     script = run_dir / "merge.tcl"
-    script.write_text(tcl_script(
-        {"design": top, "tech_lef": TECH_LEF, "cell_gds": cells.gds, "def": def_,
-         "out_gds": out_gds}, HERE / "merge.tcl"))
-    out_gds.unlink(missing_ok=True)
-    log = run_tool(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(script)],
-                   run_dir / "merge.log", run_dir)
-    if "poly-sentry: merge done" not in log or not out_gds.exists():
-        raise RuntimeError(f"Magic did not merge the GDS: see {run_dir / 'merge.log'}")
-    return out_gds
+    script.write_text(tcl_script({"design": top, "tech_lef": kit.hd_techlef(),
+                                  "cell_gds": cells.gds, "def": def_, "out_gds": out},
+                                 MERGE_TCL))
+    log = kit.run_tool(["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc()),
+                        script.name], run_dir, "merge.log", TIMEOUT_S)
+    if "PS_DONE" not in log or "Unknown layer/datatype" in log or not out.is_file():
+        raise ToolError(f"Magic did not merge the GDS: see {run_dir / 'merge.log'}\n"
+                        f"{kit.tail(log)}")
+    # Nothing but the top cell and what the cells' GDS hold (their own subcells included).
+    found = set(gdstk.read_rawcells(str(out)))
+    wanted = {top}.union(*(gdstk.read_rawcells(str(g)) for g in cells.gds))
+    if found != wanted:
+        raise ToolError(f"{out} holds cells {sorted(found)}, not {sorted(wanted)}")
+    return out
+
+
+def check_block(layout: Layout) -> BlockCheck:
+    """Magic and KLayout DRC of the merged GDS; LVS of its Magic extraction against the routed
+    netlist with power (the cells' SPICE read first), each in a folder of layout.run_dir/check."""
+    run_dir, seconds = layout.run_dir / "check", {}
+
+    def timed(step, work, *args):
+        t0 = time.monotonic()
+        result = work(*args, run_dir / step)
+        seconds[step] = time.monotonic() - t0
+        return result
+
+    magic_drc = timed("magic_drc", magic.drc, layout.gds, layout.top)
+    klayout_drc = timed("klayout_drc", klayout.drc, layout.gds, layout.top)
+    spice = timed("extract", magic.extract, layout.gds, layout.top)
+    lvs = timed("lvs", netgen.lvs, spice, layout.top, [*layout.cells.spice, layout.verilog_pg],
+                layout.top)
+    return BlockCheck(layout, magic_drc, klayout_drc, lvs, seconds)

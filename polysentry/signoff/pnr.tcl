@@ -46,4 +46,4 @@ write_verilog $out_verilog
 # The LVS reference: power pins connected; taps and fills left out, as Magic's extraction
 # drops cells without devices.
 write_verilog -include_pwr_gnd -remove_cells $lvs_skip_cells $out_verilog_pg
-puts "poly-sentry: pnr done"
+puts PS_DONE

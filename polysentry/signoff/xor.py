@@ -2,39 +2,40 @@
 from __future__ import annotations
 
 import json
-import os
-import subprocess
 from pathlib import Path
 
-KIT_GDS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
-XOR_LAYERS = ((65, 20), (66, 20), (68, 20))     # diff, poly, met1 (drawing)
+from polysentry.signoff.kit import ToolError, check_layout, hd_gds, run_tool, tail
+
+# Diffusion is layer 65 whole, diff and tap (the kit's difftap rules treat them as one), then poly
+# and met1: a tap cell has no 65/20 and no poly, so diff alone would let its rails decide.
+XOR_LAYERS = ((65, 20), (65, 44), (66, 20), (68, 20))
 SCRIPT = Path(__file__).with_name("xor_klayout.py")
 RESULT = "kit_xor.json"
+LOG = "klayout_xor.log"
+TIMEOUT_S = 300.0
 
 
-class XorError(RuntimeError):
-    """The XOR run did not produce a usable result."""
-
-
-def kit_xor(gds: Path, cell: str, run_dir: Path, layers: tuple[tuple[int, int], ...] = XOR_LAYERS,
-            kit_gds: Path = KIT_GDS) -> dict:
+def kit_xor(gds: Path, cell: str, run_dir: Path, layers: tuple[tuple[int, int], ...] = XOR_LAYERS) -> dict:
     """Run the XOR in one KLayout process; returns RESULT (see xor_klayout.py), also left in run_dir."""
+    check_layout(gds, cell)
+    kit_gds = hd_gds()
     run_dir.mkdir(parents=True, exist_ok=True)
-    out = run_dir / RESULT
+    out = (run_dir / RESULT).resolve()
     out.unlink(missing_ok=True)
-    command = ["klayout", "-b", "-r", str(SCRIPT), "-rd", f"gds={gds.resolve()}", "-rd", f"cell={cell}",
-               "-rd", f"kit={kit_gds.resolve()}", "-rd", f"layers={','.join(f'{n}/{d}' for n, d in layers)}",
-               "-rd", f"out={out.resolve()}"]
-    run = subprocess.run(command, cwd=run_dir, capture_output=True, text=True, timeout=600)
-    (run_dir / "klayout.log").write_text(run.stdout + run.stderr)
-    # KLayout can exit 0 after a script error: only the result file counts.
+    settings = {"gds": gds.resolve(), "cell": cell, "kit": kit_gds,
+                "layers": ",".join(f"{n}/{d}" for n, d in layers), "out": out}
+    command = ["klayout", "-b", "-r", str(SCRIPT)]
+    for name, value in settings.items():
+        command += ["-rd", f"{name}={value}"]
+    log = run_tool(command, run_dir, LOG, TIMEOUT_S)
+    # KLayout can exit 0 after a script error: only a complete result file counts.
     if not out.is_file():
-        raise XorError(f"KLayout wrote no {RESULT} (exit {run.returncode}); see {run_dir / 'klayout.log'}")
+        raise ToolError(f"KLayout XOR wrote no {RESULT}; see {run_dir / LOG}\n{tail(log)}")
     result = json.loads(out.read_text())
     if "error" in result:
-        raise XorError(f"XOR of {cell} against the kit failed: {result['error']}")
+        raise ToolError(f"KLayout XOR of {cell} against {kit_gds.name}: {result['error']}")
     if result["kit_cells"] == 0:
-        raise XorError(f"no kit cells were read from {kit_gds}")
+        raise ToolError(f"KLayout XOR read no cells from {kit_gds}")
     return result
 
 

@@ -13,9 +13,12 @@ import time
 
 import pya
 
+# Each -rd name=value arrives as a global string variable of this script.
+SETTINGS = {name: globals()[name] for name in ("gds", "cell", "kit", "layers", "out")}
+
 
 def flat_regions(layout: pya.Layout, top: pya.Cell, layers: list, scale: float) -> list:
-    """One merged region per layer, in the kit's database units."""
+    """One region per layer, flattened, in the kit's database units."""
     regions = []
     for number, datatype in layers:
         index = layout.find_layer(number, datatype)
@@ -24,16 +27,16 @@ def flat_regions(layout: pya.Layout, top: pya.Cell, layers: list, scale: float) 
     return regions
 
 
-def compare() -> dict:
+def compare(gds: str, cell: str, kit: str, layers: str) -> dict:
     started = time.monotonic()
-    wanted = [tuple(int(v) for v in pair.split("/")) for pair in layers.split(",")]  # noqa: F821 (-rd)
+    wanted = [tuple(int(v) for v in pair.split("/")) for pair in layers.split(",")]
     ours = pya.Layout()
-    ours.read(gds)  # noqa: F821 (-rd)
-    if not ours.has_cell(cell):  # noqa: F821 (-rd)
-        return {"error": f"cell {cell} is not in {gds}"}  # noqa: F821 (-rd)
+    ours.read(gds)
+    if not ours.has_cell(cell):
+        return {"error": f"cell {cell} is not in {gds}"}
     library = pya.Layout()
-    library.read(kit)  # noqa: F821 (-rd)
-    mine = flat_regions(ours, ours.cell(cell), wanted, ours.dbu / library.dbu)  # noqa: F821 (-rd)
+    library.read(kit)
+    mine = flat_regions(ours, ours.cell(cell), wanted, ours.dbu / library.dbu)
     xor_empty = {}
     for kit_cell in library.each_cell():
         theirs = flat_regions(library, kit_cell, wanted, 1.0)
@@ -42,9 +45,9 @@ def compare() -> dict:
 
 
 try:
-    result = compare()
+    result = compare(SETTINGS["gds"], SETTINGS["cell"], SETTINGS["kit"], SETTINGS["layers"])
 except Exception as error:  # any failure must reach the caller as a result, not a silent exit 0
     result = {"error": f"{type(error).__name__}: {error}"}
-with open(out + ".tmp", "w") as f:  # noqa: F821 (-rd)
+with open(SETTINGS["out"] + ".tmp", "w") as f:
     json.dump(result, f, indent=1, sort_keys=True)
-os.replace(out + ".tmp", out)  # noqa: F821 (-rd)
+os.replace(SETTINGS["out"] + ".tmp", SETTINGS["out"])

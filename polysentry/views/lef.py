@@ -7,7 +7,6 @@ polygon becomes OBS. Geometry is handled in integer nm so that output is exact a
 from __future__ import annotations
 
 import os
-import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -114,7 +113,8 @@ def _overlaps(a: list[gdstk.Polygon], b: list[gdstk.Polygon]) -> bool:
     return bool(gdstk.boolean(a, b, "and"))
 
 
-def _load_cell(gds: Path, cell: str) -> gdstk.Cell:
+def load_cell(gds: Path, cell: str) -> gdstk.Cell:
+    """The named cell of a GDS file, coordinates in um."""
     if not gds.is_file():
         raise LefError(f"no GDS file {gds}")
     library = gdstk.read_gds(str(gds), unit=1e-6)
@@ -137,7 +137,7 @@ def _boundary(top: gdstk.Cell) -> tuple[int, int]:
 
 def layout_abstract(gds: Path, cell: str) -> Abstract:
     """Read, flatten and cut the layout into pins and obstructions."""
-    top = _load_cell(gds, cell)
+    top = load_cell(gds, cell)
     width, height = _boundary(top)
     pins: dict[str, list[Shape]] = {}
     owner: dict[Shape, str] = {}
@@ -248,13 +248,16 @@ def write_lef(gds: Path, cell: str, out: Path, pins: PinTable, cls: str = "CORE"
     """Write the LEF of one cell; the file appears whole or not at all."""
     abstract = layout_abstract(gds, cell)
     _check_site(abstract, site)
-    text = ('VERSION 5.7 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;\n\n'
-            + macro_text(abstract, pins, cls, site) + "\nEND LIBRARY\n")
-    out.parent.mkdir(parents=True, exist_ok=True)
-    fd, tmp = tempfile.mkstemp(dir=out.parent, prefix=f".{out.name}.")
-    with os.fdopen(fd, "w") as f:
-        f.write(text)
-    os.replace(tmp, out)
+    write_text_atomic(out, 'VERSION 5.7 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;\n\n'
+                      + macro_text(abstract, pins, cls, site) + "\nEND LIBRARY\n")
+
+
+def write_text_atomic(path: Path, text: str) -> None:
+    """Write beside the target, then rename: a reader sees the old file or the whole new one."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_name(f".{path.name}.{os.getpid()}.tmp")
+    tmp.write_text(text)
+    tmp.replace(path)
 
 
 # ---------------------------------------------------------------- LEF reader and check

@@ -1,0 +1,184 @@
+"""Sign-off STA of a routed block: every corner of the spec, with the RC deck paired with it.
+
+The SDC is generated from the spec's [sdc] and [limits] (a given SDC is refused unless every
+value in it is the spec's); derates come from [derates]. The gate fails on a negative slack, an
+unconstrained endpoint, an unannotated net, or a transition, capacitance or fanout violation.
+"""
+from __future__ import annotations
+
+import math
+import re
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+from polysentry import spec as spec_mod
+from polysentry.signoff import kit
+from polysentry.signoff.kit import ToolError
+from polysentry.signoff.pnr import Layout, tcl_script
+
+TEMPLATE = Path(__file__).with_name("sta.tcl")
+RC_DECK = "libs.tech/openlane/rules.openrcx.sky130A.{rc}.calibre"  # in $PDK_ROOT/sky130A
+TIMEOUT_S = 300.0
+
+# The block's SDC, one command a line: {name} is a key of the spec's [sdc] or [limits]. The same
+# table writes the SDC and reads one back, so a value cannot be written in one way and read in
+# another. set_units makes OpenSTA warn (STA-0345, an error here) when the Liberty's time or
+# capacitance unit is not the spec's ns and pF.
+SDC = (
+    "set_units -time ns -capacitance pF",
+    "create_clock -name {clock} -period {period}",
+    "set_input_delay {input_delay} -clock {clock} [all_inputs]",
+    "set_output_delay {output_delay} -clock {clock} [all_outputs]",
+    "set_input_transition {input_transition} [all_inputs]",
+    "set_load {output_load} [all_outputs]",
+    "set_max_transition {max_transition} [current_design]",
+    "set_max_capacitance {max_capacitance} [current_design]",
+    "set_max_fanout {max_fanout} [current_design]",
+)
+SDC_HEADER = "# Generated from spec/library.toml [sdc] and [limits] by polysentry.signoff.sta."
+
+
+# What sta.tcl reports. A slack must be finite and not negative; OpenSTA gives 1e30 for "no
+# path" or "no limit", so a slack that large fails as well. A count must be 0.
+SLACKS = ("setup_slack", "hold_slack", "transition_slack", "capacitance_slack", "fanout_slack")
+COUNTS = ("transition_violations", "capacitance_violations", "fanout_violations",
+          "unconstrained_endpoints")
+NO_PATH = 1e20
+
+
+@dataclass(frozen=True)
+class CornerTiming:
+    """Figures of one corner; times in ns, capacitances in pF. The transition, capacitance and
+    fanout slacks are margins to the tighter of the spec's limit and the Liberty's."""
+    corner: str
+    rc: str
+    setup_slack: float
+    hold_slack: float
+    transition_slack: float
+    capacitance_slack: float
+    fanout_slack: float
+    transition_violations: int
+    capacitance_violations: int
+    fanout_violations: int
+    unconstrained_endpoints: int
+    unannotated_drivers: int    # drivers the SPEF left without parasitics, fully or partly
+    spef: Path
+    log: Path
+
+    def failures(self) -> list[str]:
+        why = [f"{n} {getattr(self, n):g}" for n in SLACKS if not 0 <= getattr(self, n) < NO_PATH]
+        why += [f"{n} {getattr(self, n)}" for n in (*COUNTS, "unannotated_drivers")
+                if getattr(self, n)]
+        return [f"{self.corner}: {w}" for w in why]
+
+
+@dataclass(frozen=True)
+class Timing:
+    corners: tuple[CornerTiming, ...]
+    sdc: Path
+    seconds: float
+
+    def failures(self) -> list[str]:
+        return [f for c in self.corners for f in c.failures()]
+
+    @property
+    def passed(self) -> bool:
+        return not self.failures()
+
+
+def sdc_text(spec: spec_mod.Spec) -> str:
+    values = {**spec.sdc, **spec.limits}
+    return "\n".join([SDC_HEADER, *(line.format(**values) for line in SDC), ""])
+
+
+def sdc_errors(text: str, spec: spec_mod.Spec) -> list[str]:
+    """Why an SDC is not the spec's: each command of SDC exactly once, nothing else, and every
+    value equal to the spec's (numbers to 1e-9 relative)."""
+    patterns = [re.compile(re.sub(r"\\\{(\w+)\\\}", r"(?P<\1>\\S+)", re.escape(line)))
+                for line in SDC]
+    expected = {**spec.sdc, **spec.limits}
+    errors, seen = [], [0] * len(SDC)
+    for n, line in enumerate(text.splitlines(), 1):
+        line = " ".join(line.split("#", 1)[0].split())
+        if not line:
+            continue
+        hits = [i for i, p in enumerate(patterns) if p.fullmatch(line)]
+        if not hits:
+            errors.append(f"line {n}: {line!r} is not a command of the spec's SDC")
+            continue
+        seen[hits[0]] += 1
+        for key, got in patterns[hits[0]].fullmatch(line).groupdict().items():
+            if not same(got, expected[key]):
+                errors.append(f"line {n}: {key} is {got}, the spec says {expected[key]}")
+    errors += [f"{SDC[i]!r} appears {k} times, not once" for i, k in enumerate(seen) if k != 1]
+    return errors
+
+
+def same(text: str, value) -> bool:
+    if isinstance(value, str):
+        return text == value
+    try:
+        return math.isclose(float(text), float(value), rel_tol=1e-9, abs_tol=0.0)
+    except ValueError:
+        return False
+
+
+def rc_deck(rc: str) -> Path:
+    """The openrcx rule deck of an RC corner: nom, min or max."""
+    return kit.kit_root() / RC_DECK.format(rc=rc)
+
+
+def sta_variables(layout: Layout, corner: spec_mod.Corner, spec: spec_mod.Spec, sdc: Path,
+                  run_dir: Path) -> dict:
+    """Everything sta.tcl reads for one corner."""
+    return {
+        "corner": corner.name, "odb": layout.odb, "liberty": layout.cells.liberty[corner.name],
+        "rc_deck": rc_deck(corner.rc), "spef": run_dir / f"{layout.top}.{corner.name}.spef",
+        "sdc": sdc, "derate_early": spec.derates["early"], "derate_late": spec.derates["late"],
+    }
+
+
+def run_sta(layout: Layout, spec: spec_mod.Spec | None = None, sdc: Path | None = None) -> Timing:
+    """Time a routed block at every corner of the spec. Without sdc, the spec's is written."""
+    spec = spec or spec_mod.load()
+    t0 = time.monotonic()
+    run_dir = layout.run_dir / "sta"
+    run_dir.mkdir(parents=True, exist_ok=True)
+    if sdc is None:
+        sdc = run_dir / f"{layout.top}.sdc"
+        sdc.write_text(sdc_text(spec))
+    errors = sdc_errors(sdc.read_text(), spec)
+    if errors:
+        raise ValueError(f"{sdc} is not the spec's SDC:\n" + "\n".join(errors))
+    corners = tuple(time_corner(layout, c, spec, sdc, run_dir / c.name) for c in spec.corners)
+    return Timing(corners, sdc, time.monotonic() - t0)
+
+
+def time_corner(layout: Layout, corner: spec_mod.Corner, spec: spec_mod.Spec, sdc: Path,
+                run_dir: Path) -> CornerTiming:
+    """Extract and time one corner in run_dir, with whatever SDC it is given."""
+    run_dir.mkdir(parents=True, exist_ok=True)
+    v = sta_variables(layout, corner, spec, sdc.resolve(), run_dir)
+    v["spef"].unlink(missing_ok=True)
+    script = run_dir / "sta.tcl"
+    script.write_text(tcl_script(v, TEMPLATE))
+    log = kit.run_tool(["openroad", "-exit", "-no_init", "-no_splash", "-threads", "1",
+                        script.name], run_dir, "sta.log", TIMEOUT_S)
+    return corner_timing(corner, log, v["spef"], run_dir / "sta.log")
+
+
+def corner_timing(corner: spec_mod.Corner, log: str, spef: Path, log_path: Path) -> CornerTiming:
+    """The figures sta.tcl printed, once the log shows a complete and trustworthy run."""
+    problems = re.findall(r"^\[(?:ERROR|WARNING STA-0345)\b.*$", log, flags=re.M)
+    if "PS_DONE" not in log or problems or not spef.is_file():
+        raise ToolError(f"STA at {corner.name} failed: see {log_path}\n" + "\n".join(problems))
+    results = dict(re.findall(r"^PS_RESULT (\w+) (\S+)$", log, flags=re.M))
+    unannotated = re.findall(r"^Found (\d+) (?:partially )?unannotated drivers\.$", log, flags=re.M)
+    missing = [n for n in SLACKS + COUNTS if n not in results]
+    if missing or len(unannotated) != 2:
+        raise ToolError(f"STA at {corner.name}: no {missing or 'annotation report'} in {log_path}")
+    return CornerTiming(corner.name, corner.rc, **{n: float(results[n]) for n in SLACKS},
+                        **{n: int(results[n]) for n in COUNTS},
+                        unannotated_drivers=sum(int(n) for n in unannotated), spef=spef,
+                        log=log_path)

@@ -1,0 +1,156 @@
+"""One-page Markdown datasheet of a cell: a layout picture (SVG), function, pins, size, and the key
+Liberty figures at the spec's SDC conditions next to those of the kit's equivalent cell."""
+from __future__ import annotations
+
+import re
+import tempfile
+from pathlib import Path
+
+import gdstk
+
+from polysentry import spec
+from polysentry.signoff.kit import kit_root
+from polysentry.views import lef, liberty
+
+KIT_LIBRARY = "sky130_fd_sc_hd"
+
+# Layers drawn in the picture, bottom to top, with their SVG style; everything else is left out
+# (implants, marker layers) to keep the picture readable and the file small.
+PICTURE_LAYERS: dict[tuple[int, int], dict[str, str]] = {
+    (64, 20): {"fill": "#f5e9a8", "stroke": "#b59b20", "fill-opacity": "0.6"},   # nwell
+    (65, 20): {"fill": "#3cb043", "stroke": "#1e6b22", "fill-opacity": "0.8"},   # diff
+    (65, 44): {"fill": "#8c5a2b", "stroke": "#5a3818", "fill-opacity": "0.8"},   # tap
+    (66, 20): {"fill": "#e03030", "stroke": "#901010", "fill-opacity": "0.8"},   # poly
+    (66, 44): {"fill": "#202020", "stroke": "none"},                             # licon1
+    (67, 20): {"fill": "#4a7fd0", "stroke": "#1d4a90", "fill-opacity": "0.55"},  # li1
+    (67, 44): {"fill": "#ffffff", "stroke": "#202020", "stroke-width": "0.5"},   # mcon
+    (68, 20): {"fill": "#9b59b6", "stroke": "#5b2c6f", "fill-opacity": "0.45"},  # met1
+    (235, 4): {"fill": "none", "stroke": "#000000", "stroke-dasharray": "4,3"},  # prBoundary
+}
+PIN_LABELS = {pin_layer.label for pin_layer in lef.PIN_LAYERS}
+PICTURE_SCALE = 100     # SVG units per um
+
+
+def layout_svg(gds: Path, cell: str) -> str:
+    """SVG text of the flattened cell: drawing layers in PICTURE_LAYERS order, pin labels on top."""
+    top = lef.load_cell(gds, cell)
+    picture = gdstk.Cell(cell)
+    for layer, datatype in PICTURE_LAYERS:
+        picture.add(*top.get_polygons(layer=layer, datatype=datatype))
+    picture.add(*(label for label in top.get_labels(depth=0) if (label.layer, label.texttype) in PIN_LABELS))
+    with tempfile.TemporaryDirectory() as scratch:
+        svg = Path(scratch) / "picture.svg"
+        depth = {layer: i for i, layer in enumerate(PICTURE_LAYERS)}
+        picture.write_svg(svg, scaling=PICTURE_SCALE, precision=5, shape_style=PICTURE_LAYERS,
+                          label_style={key: {"fill": "#000000", "font-size": "16px"} for key in PIN_LABELS},
+                          background="#ffffff", pad="4%",
+                          sort_function=lambda a, b: depth[a.layer, a.datatype] < depth[b.layer, b.datatype])
+        # gdstk names each polygon by its memory address: drop those ids so the file is repeatable.
+        return re.sub(r' id="0x[0-9a-f]+"', "", svg.read_text())
+
+
+def kit_liberty_cell(kit_liberty: Path, name: str) -> liberty.Cell | None:
+    """One cell of the kit's Liberty, or None if the kit characterises no such cell (taps, fills).
+    liberty.read_liberty reads a whole library and stops at the kit's sequential constraint arcs,
+    so it gets the library header with this one cell group only."""
+    text = kit_liberty.read_text()
+    found = re.search(rf'^\s*cell\s*\(\s*"?{re.escape(name)}"?\s*\)\s*{{', text, re.M)
+    if found is None:
+        return None
+    depth, end = 0, found.end() - 1
+    for brace in re.finditer(r"[{}]", text[end:]):
+        depth += 1 if brace.group() == "{" else -1
+        if depth == 0:
+            end += brace.end()
+            break
+    header = text[:re.search(r"^\s*cell\s*\(", text, re.M).start()]
+    with tempfile.TemporaryDirectory() as scratch:
+        excerpt = Path(scratch) / f"{name}.lib"
+        excerpt.write_text(header + text[found.start():end] + "\n}\n")
+        return liberty.read_liberty(excerpt).cell(name)
+
+
+def _figures(cell: liberty.Cell | None, slew: float, load: float) -> dict[str, str]:
+    """Datasheet row -> printed value (Liberty ns, pF and nW shown as ps, fF and nW)."""
+    if cell is None:
+        return {}
+    figures: dict[str, str] = {}
+    for pin in cell.outputs:
+        for arc in pin.arcs:
+            for what, table in (("rise delay", arc.cell_rise), ("fall delay", arc.cell_fall),
+                                ("rise transition", arc.rise_transition), ("fall transition", arc.fall_transition)):
+                figures[f"{arc.related_pin} to {pin.name} {what} (ps)"] = f"{1000 * table.at(slew, load):.1f}"
+    for pin in cell.inputs:
+        figures[f"{pin.name} input capacitance (fF)"] = f"{1000 * pin.capacitance:.2f}"
+    if cell.leakage:
+        figures["Leakage, mean over input states (nW)"] = f"{cell.cell_leakage_power:.3g}"
+    return figures
+
+
+def _area(size: tuple[int, int]) -> str:
+    return f"{size[0] * size[1] / 1e6:.3f}"
+
+
+def _um(nm: int) -> str:
+    return f"{nm / 1000:.3f}"
+
+
+def datasheet_text(cell: str, abstract: lef.Abstract, ours: liberty.Library, kit_cell: str,
+                   kit: liberty.Cell | None, kit_size: tuple[int, int] | None, picture: str,
+                   summary: str = "") -> str:
+    data = spec.load()
+    row, sdc = data.row, data.sdc
+    mine = ours.cell(cell)
+    slew, load = sdc["input_transition"], sdc["output_load"]
+    width, height = abstract.width, abstract.height
+    sites = width // round(row["site_width"] * 1000)
+    functions = ", ".join(f"{p.name} = {p.function}" for p in mine.outputs) or "none (no logic)"
+
+    def pins(names: list[str]) -> str:
+        return ", ".join(f"{n} ({'/'.join(dict.fromkeys(layer for layer, _ in abstract.pins[n]))})"
+                         for n in names) or "-"
+
+    signal = {p.name for p in mine.inputs} | {p.name for p in mine.outputs}
+    lines = [f"# {cell}", "", *([summary, ""] if summary else []), f"![{cell} layout]({picture})", "",
+             "| | |", "|---|---|",
+             f"| Function | {functions} |",
+             f"| Size | {_um(width)} um x {_um(height)} um = {_area((width, height))} um2 "
+             f"({sites} {row['site']} site{'s' if sites > 1 else ''}) |",
+             f"| Inputs | {pins([p.name for p in mine.inputs])} |",
+             f"| Outputs | {pins([p.name for p in mine.outputs])} |",
+             f"| Supplies | {pins([n for n in abstract.pins if n not in signal])} |",
+             "",
+             f"## Figures at {ours.corner}",
+             "",
+             f"Input transition {slew * 1000:g} ps and output load {load * 1000:g} fF (spec [sdc]), "
+             f"interpolated in each cell's own Liberty; {kit_cell} is the kit's equivalent.",
+             ""]
+    our_figures, kit_figures = _figures(mine, slew, load), _figures(kit, slew, load)
+    our_figures["Area (um2)"] = _area((width, height))
+    if kit_size is not None:
+        kit_figures["Area (um2)"] = _area(kit_size)
+    lines += [f"| Figure | {cell} | {kit_cell} |", "|---|---:|---:|"]
+    lines += [f"| {name} | {value} | {kit_figures.get(name, '-')} |" for name, value in our_figures.items()]
+    return "\n".join(lines) + "\n"
+
+
+def write_datasheet(cell: str, gds: Path, liberty_tt: Path, out_dir: Path, kit_cell: str | None = None,
+                    summary: str = "") -> Path:
+    """Write out_dir/<short>.md and its picture <short>.svg; returns the Markdown path.
+    kit_cell defaults to the kit cell of the same short name (inv_1 -> sky130_fd_sc_hd__inv_1);
+    summary is an optional one-line description under the title."""
+    short = cell.split("__", 1)[-1]
+    kit_cell = kit_cell or f"{KIT_LIBRARY}__{short}"
+    abstract = lef.layout_abstract(gds, cell)
+    ours = liberty.read_liberty(liberty_tt)
+    if cell not in {c.name for c in ours.cells}:
+        raise ValueError(f"{liberty_tt} has no cell {cell}")
+    kit_ref = kit_root() / "libs.ref" / KIT_LIBRARY
+    kit = kit_liberty_cell(kit_ref / "lib" / f"{KIT_LIBRARY}__{ours.corner}.lib", kit_cell)
+    kit_macro = lef.read_lef(kit_ref / "lef" / f"{KIT_LIBRARY}.lef").get(kit_cell)
+    kit_size = None if kit_macro is None else (kit_macro.width, kit_macro.height)
+    markdown = out_dir / f"{short}.md"
+    text = datasheet_text(cell, abstract, ours, kit_cell, kit, kit_size, f"{short}.svg", summary)
+    lef.write_text_atomic(out_dir / f"{short}.svg", layout_svg(gds, cell))
+    lef.write_text_atomic(markdown, text)
+    return markdown

@@ -1,0 +1,75 @@
+"""Datasheet of a stand-in cell: figures interpolated from a run-time Liberty, kit column from the kit."""
+from __future__ import annotations
+
+from pathlib import Path
+
+import gdstk
+import pytest
+
+from polysentry import spec
+from polysentry.signoff import kit
+from polysentry.views import datasheet, liberty
+
+
+CELL = "poly_sentry__inv_1"
+
+
+def linear_table(base: float, per_slew: float, per_load: float) -> liberty.Table:
+    grid = spec.load().characterization
+    slews, loads = tuple(grid["input_slews"]), tuple(grid["loads"])
+    return liberty.Table(slews, loads, tuple(tuple(base + per_slew * s + per_load * c for c in loads) for s in slews))
+
+
+@pytest.fixture
+def standin(tmp_path: Path) -> tuple[Path, Path]:
+    """The kit's inv_1 drawing under our name with our prBoundary, and a Liberty whose tables are
+    linear, so that the figures at the SDC point are known exactly."""
+    cells = {c.name: c for c in gdstk.read_gds(str(kit.hd_gds())).cells}
+    cell = cells["sky130_fd_sc_hd__inv_1"].copy(CELL, deep_copy=True)
+    cell.add(gdstk.rectangle((0, 0), (1.38, 2.72), layer=235, datatype=4))
+    library = gdstk.Library()
+    library.add(cell)
+    gds = tmp_path / "inv_1.gds"
+    library.write_gds(str(gds))
+    arc = liberty.Arc("A", liberty.NEGATIVE_UNATE, linear_table(0.02, 0.5, 5), linear_table(0.01, 0.4, 4),
+                      linear_table(0.01, 0.3, 3), linear_table(0.005, 0.2, 2), linear_table(0.001, 0, 0),
+                      linear_table(0.001, 0, 0))
+    inv = liberty.Cell(CELL, 3.7536, ("VGND", "VNB", "VPB", "VPWR"), (liberty.InputPin("A", 0.0023, 0.0022),),
+                       (liberty.OutputPin("Y", "!A", (arc,)),), (liberty.Leakage("!A", 0.01), liberty.Leakage("A", 0.03)))
+    data = spec.load()
+    lib = liberty.write_liberty(tmp_path / "tt.lib", data, data.corner("tt_025C_1v80"), [inv])
+    return gds, lib
+
+
+def test_datasheet(standin: tuple[Path, Path], tmp_path: Path) -> None:
+    gds, lib = standin
+    markdown = datasheet.write_datasheet(CELL, gds, lib, tmp_path / "datasheets")
+    text = markdown.read_text()
+    assert markdown.name == "inv_1.md" and "![poly_sentry__inv_1 layout](inv_1.svg)" in text
+    assert "| Function | Y = !A |" in text
+    assert "| Size | 1.380 um x 2.720 um = 3.754 um2 (3 unithd sites) |" in text
+    # At 0.05 ns and 0.005 pF: 0.02 + 0.5 * 0.05 + 5 * 0.005 = 0.070 ns; the kit's inv_1 gives 63.4 ps.
+    assert "| A to Y rise delay (ps) | 70.0 | 63.4 |" in text
+    assert "| A to Y fall delay (ps) | 50.0 | 44.8 |" in text
+    assert "| A input capacitance (fF) | 2.25 | 2.30 |" in text
+    assert "| Area (um2) | 3.754 | 3.754 |" in text
+    svg = (tmp_path / "datasheets" / "inv_1.svg").read_text()
+    assert svg.startswith("<?xml") and len(svg) < 20_000 and ' id="0x' not in svg
+
+
+def test_datasheet_is_repeatable(standin: tuple[Path, Path], tmp_path: Path) -> None:
+    gds, lib = standin
+    first = datasheet.write_datasheet(CELL, gds, lib, tmp_path / "first")
+    second = datasheet.write_datasheet(CELL, gds, lib, tmp_path / "second")
+    assert first.read_bytes() == second.read_bytes()
+    assert (tmp_path / "first/inv_1.svg").read_bytes() == (tmp_path / "second/inv_1.svg").read_bytes()
+
+
+def test_cell_missing_from_liberty_writes_nothing(standin: tuple[Path, Path], tmp_path: Path) -> None:
+    gds, lib = standin
+    gdstk_lib = gdstk.read_gds(str(gds))
+    gdstk_lib.cells[0].name = "poly_sentry__other"
+    gdstk_lib.write_gds(str(tmp_path / "other.gds"))
+    with pytest.raises(ValueError, match="has no cell poly_sentry__other"):
+        datasheet.write_datasheet("poly_sentry__other", tmp_path / "other.gds", lib, tmp_path / "out")
+    assert not (tmp_path / "out").exists()

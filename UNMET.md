@@ -1,0 +1,7 @@
+# Figures not yet met
+
+The one list of figures this library has not met yet. CI prints it on every run; no release is cut
+while it holds a row. Nothing else in the project is skipped or marked expected-to-fail.
+
+| figure | target | measured | where it is checked |
+|---|---|---|---|
