@@ -17,6 +17,7 @@ from pathlib import Path
 from .cells import CELLS, RULES_FILE, build_cell
 from .pcells import PCellError, nfet, ntap, pfet, ptap, write_gds
 from .rules import RuleError, Rules
+from .signoff.kit import NoKit
 
 BUILD = Path("build")
 PCELLS = {"nfet": nfet, "pfet": pfet, "ntap": ntap, "ptap": ptap}
@@ -40,7 +41,7 @@ def _cell(args: argparse.Namespace) -> int:
 
 def _signoff(args: argparse.Namespace) -> int:
     from .signoff import steps
-    return steps.run(args.step, BUILD)
+    return steps.run(args.step, BUILD.resolve())   # tools run in their own folders
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -72,6 +73,9 @@ def main(argv: list[str] | None = None) -> int:
     except (PCellError, RuleError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
+    except NoKit as e:          # its message starts with "nokit:"
+        print(e, file=sys.stderr)
+        return 3
 
 
 if __name__ == "__main__":

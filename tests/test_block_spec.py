@@ -15,6 +15,7 @@ from polysentry import spec as spec_mod
 from polysentry.signoff import pnr, sta
 
 SPEC = spec_mod.load()
+BUILD = spec_mod.ROOT / "build"
 SDC_VALUES = {**SPEC.sdc, **SPEC.limits}
 
 
@@ -50,7 +51,7 @@ def spec_with(section: str, key: str, value) -> spec_mod.Spec:
 
 def fake_layout(tmp_path: Path) -> pnr.Layout:
     """Paths only: enough to write the STA scripts without running anything."""
-    cells = pnr.cell_set("kit", SPEC, tmp_path)
+    cells = pnr.cell_set(SPEC, BUILD)
     p = tmp_path / "b"
     return pnr.Layout("inv_chain", tmp_path, cells, p.with_suffix(".def"), p.with_suffix(".odb"),
                       p.with_suffix(".v"), p.with_suffix(".pg.v"), p.with_suffix(".gds"), 0, {})
@@ -141,7 +142,7 @@ def test_sta_template_takes_derates_and_rc_from_variables() -> None:
 
 def test_pnr_script_has_the_spec_row(tmp_path: Path) -> None:
     cfg = pnr.load_block("inv_chain")
-    cells = pnr.cell_set(cfg["design"]["cells"], SPEC, tmp_path)
+    cells = pnr.cell_set(SPEC, BUILD)
     variables = pnr.pnr_variables(cfg, SPEC, cells, tmp_path / "in.v", tmp_path)
     v = tcl_variables(pnr.tcl_script(variables, pnr.PNR_TCL))
     assert v["site"] == SPEC.row["site"]
@@ -152,7 +153,7 @@ def test_pnr_script_has_the_spec_row(tmp_path: Path) -> None:
 
 @pytest.mark.parametrize("template,variables", [
     (pnr.PNR_TCL, lambda tmp: pnr.pnr_variables(pnr.load_block("inv_chain"), SPEC,
-                                                pnr.cell_set("kit", SPEC, tmp), tmp / "in.v", tmp)),
+                                                pnr.cell_set(SPEC, BUILD), tmp / "in.v", tmp)),
     (sta.TEMPLATE, lambda tmp: sta.sta_variables(fake_layout(tmp), SPEC.corners[0], SPEC,
                                                  tmp / "x.sdc", tmp)),
 ])
@@ -191,7 +192,7 @@ def test_gate_fails_a_single_violation(name: str) -> None:
 
 @pytest.fixture(scope="module")
 def layout(tmp_path_factory: pytest.TempPathFactory) -> pnr.Layout:
-    return pnr.place_and_route("inv_chain", tmp_path_factory.mktemp("inv_chain"), SPEC)
+    return pnr.place_and_route("inv_chain", tmp_path_factory.mktemp("inv_chain"), SPEC, BUILD)
 
 
 def test_block_routes_and_signs_off(layout: pnr.Layout) -> None:

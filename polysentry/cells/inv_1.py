@@ -13,6 +13,7 @@ from .logic import Logic
 from .row import Row
 
 LOGIC = Logic(inputs=("A",), outputs={"Y": "!A"})
+KIT_EQUIVALENT = "sky130_fd_sc_hd__inv_1"      # what the datasheet compares with
 SITES = 3
 NMOS = dict(w=0.63, l=0.15, nf=1, device="nfet_01v8")
 PMOS = dict(w=0.98, l=0.15, nf=1, device="pfet_01v8_hvt")

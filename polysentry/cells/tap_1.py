@@ -8,6 +8,7 @@ from .logic import Logic
 from .row import Row
 
 LOGIC = Logic(kind="tap")
+KIT_EQUIVALENT = "sky130_fd_sc_hd__tapvpwrvgnd_1"
 SITES = 1
 TAP_HEIGHT = 0.51
 

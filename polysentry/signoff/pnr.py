@@ -22,32 +22,22 @@ PNR_TCL = Path(__file__).with_name("pnr.tcl")
 MERGE_TCL = Path(__file__).with_name("merge.tcl")
 BLOCKS = spec_mod.ROOT / "blocks"
 RUN_ROOT = spec_mod.ROOT / "build" / "run"
-SC_HD = "libs.ref/sky130_fd_sc_hd"   # the kit's hd library, relative to $PDK_ROOT/sky130A
 TIMEOUT_S = 600.0
 # A cell instance of a structural netlist, and one of its named connections.
 INSTANCE = re.compile(r"\b(\w+)\s+(\w+)\s*\(((?:\s*\.\w+\s*\(\s*\w+\s*\)\s*,?)+)\s*\)\s*;")
 CONNECTION = re.compile(r"\.(\w+)\s*\(\s*(\w+)\s*\)")
 
-# The kit cell that stands in for each of ours while our views are being drawn.
-STAND_INS = {
-    "inv_1": "sky130_fd_sc_hd__inv_1",
-    "tap_1": "sky130_fd_sc_hd__tapvpwrvgnd_1",
-}
-
-
 @dataclass(frozen=True)
 class CellSet:
     """The cells a block is built from, and where their views lie."""
-    kind: str                   # "poly_sentry" (ours) or "kit" (stand-ins)
-    names: dict[str, str]       # our cell name -> the cell placed for it
+    names: dict[str, str]       # short -> cell name, e.g. inv_1 -> poly_sentry__inv_1
     lefs: tuple[Path, ...]
     liberty: dict[str, Path]    # corner name -> Liberty
     gds: tuple[Path, ...]       # one GDS per cell, named after it
     spice: tuple[Path, ...]     # subcircuits of the cells (LVS reference)
 
     def cell(self, short: str) -> str:
-        """inv_1 -> the name of the cell placed for poly_sentry__inv_1."""
-        return self.names[f"poly_sentry__{short}"]
+        return self.names[short]
 
 
 @dataclass(frozen=True)
@@ -86,37 +76,16 @@ class BlockCheck:
         return not self.failures()
 
 
-def cell_set(kind: str, spec: spec_mod.Spec, run_dir: Path) -> CellSet:
-    """Our views, or the kit's stand-ins (their GDS cut out of the kit's file into run_dir)."""
-    ours = [spec.cell_name(short) for short in STAND_INS]
-    if kind == "poly_sentry":
-        root = spec_mod.ROOT
-        return CellSet(
-            kind, {n: n for n in ours},
-            tuple(root / "library" / "lef" / f"{n}.lef" for n in ours),
-            {c.name: root / "library" / "lib" / f"{spec.library}__{c.name}.lib"
-             for c in spec.corners},
-            tuple(root / "build" / "cells" / f"{n}.gds" for n in ours),
-            (root / "schematics" / f"{spec.cell_name('inv_1')}.spice",))
-    if kind != "kit":
-        raise ValueError(f"unknown cell set {kind!r}: 'poly_sentry' or 'kit'")
-    hd = kit.kit_root() / SC_HD
+def cell_set(spec: spec_mod.Spec, build: Path) -> CellSet:
+    """Our cells: committed LEF and Liberty, GDS as built from source, hand-written schematics."""
+    from . import steps
+    names = steps.cell_names()
     return CellSet(
-        kind, {spec.cell_name(short): name for short, name in STAND_INS.items()},
-        (hd / "lef" / "sky130_fd_sc_hd.lef",),
-        {c.name: hd / "lib" / f"sky130_fd_sc_hd__{c.name}.lib" for c in spec.corners},
-        tuple(run_dir / "cells" / f"{name}.gds" for name in STAND_INS.values()),
-        (hd / "spice" / "sky130_fd_sc_hd.spice",))
-
-
-def cut_kit_gds(cells: CellSet) -> None:
-    """Write each stand-in cell of the kit's one GDS into a file of its own."""
-    kit_cells = gdstk.read_rawcells(str(kit.hd_gds()))
-    for path in cells.gds:
-        lib = gdstk.Library(name=path.stem)
-        lib.add(kit_cells[path.stem])
-        path.parent.mkdir(parents=True, exist_ok=True)
-        lib.write_gds(str(path))
+        names,
+        tuple(steps.LIBRARY / "lef" / f"{n}.lef" for n in names.values()),
+        {c.name: steps.LIBRARY / "lib" / f"{spec.library}__{c.name}.lib" for c in spec.corners},
+        tuple(steps.cells(build) / f"{n}.gds" for n in names.values()),
+        tuple(steps.schematic(short) for short in steps.logic_cells()))
 
 
 def tcl_script(variables: dict, template: Path) -> str:
@@ -159,24 +128,18 @@ def pnr_variables(cfg: dict, spec: spec_mod.Spec, cells: CellSet, verilog: Path,
 
 
 def place_and_route(block: str = "inv_chain", run_dir: Path | None = None,
-                    spec: spec_mod.Spec | None = None) -> Layout:
-    """Route blocks/<block> with OpenROAD and merge its GDS with Magic, all in run_dir."""
+                    spec: spec_mod.Spec | None = None, build: Path = RUN_ROOT.parent) -> Layout:
+    """Route blocks/<block> with OpenROAD and merge its GDS with Magic, all in run_dir; the
+    cells' GDS come from build/ (built from source if need be)."""
     spec = spec or spec_mod.load()
     cfg = load_block(block)
     top = cfg["design"]["name"]
     run_dir = (run_dir or RUN_ROOT / f"block-{block}").resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     t0 = time.monotonic()
-    cells = cell_set(cfg["design"]["cells"], spec, run_dir)
-    if cells.kind == "kit":
-        cut_kit_gds(cells)
-
-    # The hand netlist names our cells; place the cells that stand for them.
-    netlist = (BLOCKS / block / cfg["design"]["verilog"]).read_text()
-    for ours, placed in cells.names.items():
-        netlist = re.sub(rf"\b{ours}\b", placed, netlist)
-    verilog = run_dir / f"{top}.in.v"
-    verilog.write_text(netlist)
+    cells = cell_set(spec, build)
+    verilog = BLOCKS / block / cfg["design"]["verilog"]
+    netlist = verilog.read_text()
 
     v = pnr_variables(cfg, spec, cells, verilog, run_dir)
     outputs = [v[k] for k in ("out_def", "out_odb", "out_verilog", "out_verilog_pg")]

@@ -7,7 +7,6 @@ and every expected value must be there.
 from __future__ import annotations
 
 import itertools
-import os
 import re
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
@@ -16,11 +15,10 @@ from pathlib import Path
 from typing import Callable, Iterable, Sequence, TypeVar
 
 from polysentry.cells.logic import Logic
+from polysentry.signoff import kit
 from polysentry.spec import Corner, Spec
 from polysentry.views.liberty import supply_voltages
 
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-MODELS = PDK_ROOT / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
 # One thread per run (only a .spiceinit in the run folder sets it); the combined models need hsa.
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 NGSPICE_TIMEOUT_S = 1800
@@ -44,7 +42,7 @@ def pick_corners(spec: Spec, names: Sequence[str] | None) -> list[Corner]:
 
 
 def model_lines(corner: Corner) -> str:
-    return f'.lib "{MODELS}" {corner.process}\n.temp {corner.temperature:g}\n'
+    return f'.lib "{kit.spice_lib()}" {corner.process}\n.temp {corner.temperature:g}\n'
 
 
 def subckt_ports(netlist: Path, cell: str) -> list[str]:
@@ -130,7 +128,9 @@ class FunctionalResult:
 
 
 def input_vectors(logic: Logic) -> list[dict[str, int]]:
-    return [dict(zip(logic.inputs, bits)) for bits in itertools.product((0, 1), repeat=len(logic.inputs))]
+    """Every input vector in binary order, then the first again so it is also reached by a switch."""
+    vectors = [dict(zip(logic.inputs, bits)) for bits in itertools.product((0, 1), repeat=len(logic.inputs))]
+    return vectors + vectors[:1]
 
 
 def verilog_outputs(cell: str, logic: Logic, verilog: Path, vectors: list[dict[str, int]],

@@ -16,7 +16,17 @@ from .. import spec as spec_mod
 from ..cells import CELLS, RULES_FILE, build_cell
 from ..pcells import nfet, pfet, write_gds
 from ..rules import Rules
+from ..views.characterize import CellSource, characterize_library, write_libraries
+from ..views.datasheet import write_datasheet
+from ..views.lef import PinTable, write_lef
+from ..views.lef import check_lef_pins
+from ..views.liberty import compare_libraries, read_liberty
+from ..views.verilog import verilog_path, write_verilog
 from . import klayout, magic, netgen
+from .pnr import check_block, place_and_route
+from .spice import check_function
+from .sta import run_sta
+from .xor import kit_equals
 from .layouts import abutment_array, pcell_harness
 
 ROOT = spec_mod.ROOT
@@ -140,6 +150,49 @@ def schematic(short: str) -> Path:
     return ROOT / "schematics" / f"{spec().cell_name(short)}.spice"
 
 
+LIBRARY = ROOT / "library"          # the committed views
+VIEW_KINDS = ("lef", "lib", "verilog", "datasheets")
+
+
+def _pin_table(logic) -> PinTable:
+    return PinTable(inputs=logic.inputs, outputs=tuple(logic.outputs),
+                    power=tuple(p for p in ("VPWR", "VPB") if p in logic.power_pins),
+                    ground=tuple(p for p in ("VGND", "VNB") if p in logic.power_pins))
+
+
+def views(build: Path) -> Path:
+    """The views a library user gets, regenerated from the sources into build/views/ with the
+    layout of library/: lef/<cell>.lef, lib/<library>__<corner>.lib, verilog/<library>.v,
+    datasheets/<short>.md + .svg. Liberty comes from ngspice on the extracted netlists with R and C."""
+    def make(out: Path) -> None:
+        s = spec()
+        built, ext = cells(build), extracted(build)
+        sources = []
+        for short, mod in CELLS.items():
+            name = s.cell_name(short)
+            gds = built / f"{name}.gds"
+            cls = "CORE" if mod.LOGIC.kind == "comb" else "CORE WELLTAP"
+            write_lef(gds, name, out / "lef" / f"{name}.lef", _pin_table(mod.LOGIC), cls, s.row["site"])
+            area = mod.SITES * s.row["site_width"] * s.row["height"]
+            netlist = ext / f"{name}.pex.spice" if mod.LOGIC.kind == "comb" else None
+            sources.append(CellSource(name, mod.LOGIC, round(area, 4), netlist))
+        by_corner = characterize_library(sources, s, build / "run" / "characterize", jobs=2)
+        libs = write_libraries(out / "lib", s, by_corner)
+        tt = next(p for p in libs if s.corners[0].name in p.name)
+        write_verilog(verilog_path(out / "verilog", s.library), read_liberty(tt),
+                      s.sdc["input_transition"], s.sdc["output_load"])
+        for short, mod in CELLS.items():
+            name = s.cell_name(short)
+            write_datasheet(name, built / f"{name}.gds", tt, out / "datasheets", mod.KIT_EQUIVALENT,
+                            (mod.__doc__ or "").splitlines()[0].split(": ", 1)[-1])
+    return once(build, "views", make)
+
+
+def view_files(root: Path) -> list[Path]:
+    """Every view file under a views folder (library/ or build/views/), relative to it."""
+    return sorted(p.relative_to(root) for kind in VIEW_KINDS for p in (root / kind).glob("*") if p.is_file())
+
+
 # ---- gates (what `poly-sentry signoff STEP` and `make STEP` report) -------------------------------
 
 def gate_drc(build: Path) -> list[str]:
@@ -161,15 +214,71 @@ def gate_lvs(build: Path) -> list[str]:
     return problems
 
 
-GATES = {"drc": gate_drc, "lvs": gate_lvs}
+def gate_pex(build: Path) -> list[str]:
+    """ngspice on the extraction with R and C against the committed Verilog model, every corner."""
+    s, ext = spec(), extracted(build)
+    models = LIBRARY / "verilog" / f"{s.library}.v"
+    problems = []
+    for short in logic_cells():
+        name = s.cell_name(short)
+        result = check_function(name, CELLS[short].LOGIC, ext / f"{name}.pex.spice", models, s,
+                                build / "run" / f"pex_{short}")
+        problems += [f"{name}: {m}" for m in result.mismatches]
+    return problems
+
+
+def gate_views(build: Path) -> list[str]:
+    """The committed views against the regenerated ones."""
+    out, s = views(build), spec()
+    problems = [f"not committed or not regenerated: {p}" for p in set(view_files(LIBRARY)) ^ set(view_files(out))]
+    for name in cell_names().values():
+        lef = f"lef/{name}.lef"
+        if (LIBRARY / lef).read_text() != (out / lef).read_text():
+            problems.append(f"{lef} differs from the regenerated one")
+        problems += [f"{lef}: {p}" for p in check_lef_pins(LIBRARY / lef, cells(build) / f"{name}.gds", name)]
+    for corner in s.corners:
+        lib = f"lib/{s.library}__{corner.name}.lib"
+        problems += [f"{lib}: {d}" for d in compare_libraries(read_liberty(LIBRARY / lib), read_liberty(out / lib))]
+    return problems
+
+
+def gate_xor(build: Path) -> list[str]:
+    return [f"{name} equals {kit_cell}" for name in cell_names().values()
+            for kit_cell in kit_equals(cells(build) / f"{name}.gds", name, build / "run" / f"xor_{name}")]
+
+
+def gate_block(build: Path) -> list[str]:
+    layout = place_and_route("inv_chain", build / "run" / "block", build=build)
+    return check_block(layout).failures() + run_sta(layout).failures()
+
+
+GATES = {"drc": gate_drc, "lvs": gate_lvs, "pex": gate_pex, "views": gate_views, "xor": gate_xor,
+         "block": gate_block}
+
+
+def copy_views_to_library(build: Path) -> None:
+    """Make library/ what the sources regenerate (the maintainer commits the result)."""
+    out = views(build)
+    for old in view_files(LIBRARY):
+        (LIBRARY / old).unlink()
+    for rel in view_files(out):
+        (LIBRARY / rel).parent.mkdir(parents=True, exist_ok=True)
+        (LIBRARY / rel).write_bytes((out / rel).read_bytes())
+        print(LIBRARY / rel)
+
+
+BUILDS = {"cells": cells, "layouts": layouts, "extracted": extracted}
 
 
 def run(step: str, build: Path) -> int:
-    if step == "cells":
-        print(cells(build))
+    if step in BUILDS:
+        print(BUILDS[step](build))
+        return 0
+    if step == "library":
+        copy_views_to_library(build)
         return 0
     if step not in GATES:
-        print(f"error: unknown step {step!r} (known: cells, {', '.join(GATES)})", file=sys.stderr)
+        print(f"error: unknown step {step!r} (known: {', '.join([*BUILDS, 'library', *GATES])})", file=sys.stderr)
         return 2
     problems = GATES[step](build)
     for p in problems:

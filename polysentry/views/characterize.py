@@ -22,6 +22,7 @@ from typing import Sequence
 
 from polysentry import spec as spec_module
 from polysentry.cells.logic import Logic
+from polysentry.signoff.kit import NoKit
 from polysentry.signoff.spice import check_ports, model_lines, pick_corners, run_ngspice, run_parallel
 from polysentry.spec import Corner, Spec
 from polysentry.views.liberty import (NEGATIVE_UNATE, POSITIVE_UNATE, Arc, Cell, InputPin, Leakage, OutputPin,
@@ -91,18 +92,19 @@ def _pulse(low: float, high: float, start: float, ramp: float, width: float) -> 
 
 
 class _Deck:
-    """Builds the .control script and remembers what each measurement name stands for."""
+    """Builds the .control script; remembers every value it asks ngspice for, and where each
+    edge's output must have settled."""
 
     def __init__(self, corner: Corner, power_pins: tuple[str, ...]):
         self.v = corner.voltage
         self.supplies = {p: v for p, v in supply_voltages(corner).items() if p in power_pins and v != 0.0}
         self.lines: list[str] = []
         self.names: list[str] = []
+        self.rails: dict[str, float] = {}     # settled-level measurement -> the rail it must be at
 
-    def meas(self, name: str, what: str) -> str:
+    def meas(self, name: str, what: str) -> None:
         self.lines.append(f"meas tran {name} {what}")
         self.names.append(name)
-        return name
 
     def cross(self, node: str, fraction: float, edge: str, after: float) -> str:
         return f"v({node}) val={_s(fraction * self.v)} td={_s(after)} {edge}=1"
@@ -120,6 +122,7 @@ class _Deck:
         for supply in self.supplies:
             self.meas(f"{tag}_q{supply.lower()}", f"integ i(v_{supply.lower()}) from={_s(start)} to={_s(stop)}")
         self.meas(f"{tag}_v", f"find v({node_out}) at={_s(stop)}")
+        self.rails[f"{tag}_v"] = self.v if out_edge == "rise" else 0.0
 
     def energy_pj(self, values: dict[str, float], tag: str) -> float:
         """Energy the supplies delivered over the edge (a source's current is negative when it delivers)."""
@@ -150,8 +153,10 @@ def _netlist_deck(cell: CellSource, corner: Corner, ports: list[str]) -> list[st
 
 def characterize_cell(cell: CellSource, corner: Corner, spec: Spec, run_dir: Path) -> Cell:
     """Characterise one cell at one corner (one ngspice process); cells without logic get area only."""
+    if not cell.area > 0:
+        raise ValueError(f"{cell.name}: area {cell.area} um2, must be above 0")
     if cell.logic.kind != "comb":
-        return Cell(cell.name, cell.area, cell.logic.power_pins)
+        return Cell(cell.name, cell.area, cell.logic.power_pins)   # tap, fill: area and supplies only
     if cell.netlist is None:
         raise ValueError(f"{cell.name}: a combinational cell needs a netlist")
     ports = check_ports(cell.netlist, cell.name, cell.logic)
@@ -209,8 +214,7 @@ def characterize_cell(cell: CellSource, corner: Corner, spec: Spec, run_dir: Pat
 def _assemble(cell: CellSource, corner: Corner, arcs: list[Sensitized], slews: list[float], loads: list[float],
               deck: _Deck, values: dict[str, float], states: list[dict[str, bool]]) -> Cell:
     v = corner.voltage
-    for name in (n for n in deck.names if n.endswith("_v")):
-        rail = v if _settles_high(name, arcs) else 0.0
+    for name, rail in deck.rails.items():
         if abs(values[name] - rail) > SETTLED * v:
             raise RuntimeError(f"{cell.name} {corner.name}: output {values[name]:.4f} V at the end of window {name},"
                                f" not within {SETTLED:.1%} of {rail} V: raise SETTLE_OHMS")
@@ -237,13 +241,6 @@ def _assemble(cell: CellSource, corner: Corner, arcs: list[Sensitized], slews: l
     leakage = tuple(Leakage(when(state), values[f"leak{s}"] * 1e9) for s, state in enumerate(states))
     return Cell(cell.name, cell.area, cell.logic.power_pins, tuple(caps[p] for p in cell.logic.inputs if p in caps),
                 tuple(OutputPin(o, f, tuple(outputs[o])) for o, f in cell.logic.outputs.items()), leakage)
-
-
-def _settles_high(name: str, arcs: list[Sensitized]) -> bool:
-    """Whether the output ends window `a{arc}_..._{edge}_v` high: the input rose in edge 1."""
-    arc = arcs[int(name.split("_")[0][1:])]
-    first_high = arc.sense == POSITIVE_UNATE
-    return first_high if name.endswith("_1_v") else not first_high
 
 
 def characterize_library(cells: Sequence[CellSource], spec: Spec, run_dir: Path, jobs: int = 2,
@@ -278,6 +275,8 @@ def main(argv: Sequence[str] | None = None) -> int:
     parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args(argv)
     try:
+        if any("=" not in o for o in args.output):
+            raise ValueError(f"--output takes PIN=FUNCTION, got {args.output}")
         outputs = dict(o.split("=", 1) for o in args.output)
         pins = sorted(set().union(*(function_pins(parse_function(f)) for f in outputs.values())))
         logic = Logic(inputs=tuple(pins), outputs=outputs)
@@ -286,6 +285,9 @@ def main(argv: Sequence[str] | None = None) -> int:
                                          args.run_dir, args.jobs, args.corner)
         for path in write_libraries(args.out_dir, spec, by_corner):
             print(path)
+    except NoKit as err:        # its message starts with "nokit:", as the project's command reports it
+        print(err, file=sys.stderr)
+        return 3
     except (ValueError, RuntimeError) as err:
         print(f"error: {err}", file=sys.stderr)
         return 1

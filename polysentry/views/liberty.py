@@ -64,10 +64,11 @@ class InputPin:
     name: str
     rise_capacitance: float     # pF
     fall_capacitance: float
+    capacitance: float | None = None   # default: the mean of rise and fall, as the kit's Liberty has it
 
-    @property
-    def capacitance(self) -> float:
-        return (self.rise_capacitance + self.fall_capacitance) / 2
+    def __post_init__(self) -> None:
+        if self.capacitance is None:
+            object.__setattr__(self, "capacitance", (self.rise_capacitance + self.fall_capacitance) / 2)
 
 
 @dataclass(frozen=True)
@@ -91,11 +92,11 @@ class Cell:
     inputs: tuple[InputPin, ...] = ()
     outputs: tuple[OutputPin, ...] = ()
     leakage: tuple[Leakage, ...] = ()
+    cell_leakage_power: float | None = None   # nW; default: the mean over the states, as the kit's has it
 
-    @property
-    def cell_leakage_power(self) -> float:
-        """Mean over the input states, as the kit's Liberty has it."""
-        return sum(s.power for s in self.leakage) / len(self.leakage)
+    def __post_init__(self) -> None:
+        if self.cell_leakage_power is None and self.leakage:
+            object.__setattr__(self, "cell_leakage_power", sum(s.power for s in self.leakage) / len(self.leakage))
 
 
 @dataclass(frozen=True)
@@ -136,28 +137,31 @@ def parse_function(text: str) -> tuple:
     """Parse a Liberty function into a tree: ("pin", name) | ("const", b) | ("!", t) | (op, a, b)."""
     tokens = [m.group(1) or m.group(2) or m.group(3) for m in _TOKEN.finditer(text) if m.group(0).strip()]
     pos = 0
+    op_names = {"|": "|", "+": "|", "&": "&", "*": "&", "^": "^"}
 
     def peek() -> str | None:
         return tokens[pos] if pos < len(tokens) else None
 
-    def take() -> str:
+    def take() -> str | None:
         nonlocal pos
         pos += 1
-        return tokens[pos - 1]
+        return tokens[pos - 1] if pos <= len(tokens) else None
 
     def binary(ops: str, operand) -> tuple:
         tree = operand()
         while peek() is not None and peek() in ops:
-            op = take()
-            tree = ("|" if op in "|+" else "&" if op in "&*" else "^", tree, operand())
+            tree = (op_names[take()], tree, operand())
         return tree
 
+    def expression() -> tuple:   # | binds loosest, then &, then ^
+        return binary("|+", lambda: binary("&*", lambda: binary("^", unary)))
+
     def unary() -> tuple:
-        tok = take() if peek() is not None else None
+        tok = take()
         if tok == "!":
             return ("!", unary())
         if tok == "(":
-            tree = binary("|+", lambda: binary("&*", lambda: binary("^", unary)))
+            tree = expression()
             if take() != ")":
                 raise ValueError(f"function {text!r}: missing ')'")
             return tree
@@ -167,7 +171,7 @@ def parse_function(text: str) -> tuple:
             raise ValueError(f"function {text!r}: unexpected {tok!r} (supported: ! ^ & * | + ( ) 0 1)")
         return ("pin", tok)
 
-    tree = binary("|+", lambda: binary("&*", lambda: binary("^", unary)))
+    tree = expression()
     if pos != len(tokens):
         raise ValueError(f"function {text!r}: unexpected {tokens[pos]!r}")
     return tree
@@ -211,12 +215,18 @@ def _csv(xs: Sequence[float]) -> str:
 
 
 def _table_lines(kind: str, template: str, t: Table, indent: str) -> list[str]:
-    rows = [f'"{_csv(r)}"' for r in t.values]
-    return [f"{indent}{kind} (\"{template}\") {{",
+    next_row = ", \\\n" + indent + " " * 11     # one row of the table per line, as the kit writes them
+    rows = next_row.join(f'"{_csv(r)}"' for r in t.values)
+    return [f'{indent}{kind} ("{template}") {{',
             f'{indent}    index_1("{_csv(t.index_1)}");',
             f'{indent}    index_2("{_csv(t.index_2)}");',
-            f"{indent}    values({(', ' + chr(92) + chr(10) + indent + '           ').join(rows)});",
+            f"{indent}    values({rows});",
             f"{indent}}}"]
+
+
+def _placeholders(n: int) -> str:
+    """A template's index: 1, 2, ..., n (every table gives its own)."""
+    return ", ".join(str(k + 1) for k in range(n))
 
 
 def liberty_text(spec: Spec, corner: Corner, cells: Sequence[Cell]) -> str:
@@ -224,7 +234,6 @@ def liberty_text(spec: Spec, corner: Corner, cells: Sequence[Cell]) -> str:
     delay_pct = _num(100 * ch["delay_threshold"])
     lo_pct, hi_pct = (_num(100 * x) for x in ch["slew_thresholds"])
     n_slew, n_load = len(ch["input_slews"]), len(ch["loads"])
-    positions = lambda n: ", ".join(str(k + 1) for k in range(n))  # noqa: E731 - template placeholders
     out = [f'library ("{library_name(spec, corner)}") {{',
            '    technology ("cmos");',
            '    delay_model : "table_lookup";',
@@ -242,12 +251,12 @@ def liberty_text(spec: Spec, corner: Corner, cells: Sequence[Cell]) -> str:
            '    default_output_pin_cap : 0;',
            f'    default_operating_conditions : "{corner.name}";',
            f'    operating_conditions ("{corner.name}") {{',
-           f"        process : 1;",
+           "        process : 1;",
            f"        voltage : {_num(corner.voltage)};",
            f"        temperature : {_num(corner.temperature)};",
            '        tree_type : "balanced_tree";',
            "    }",
-           f"    nom_process : 1;",
+           "    nom_process : 1;",
            f"    nom_voltage : {_num(corner.voltage)};",
            f"    nom_temperature : {_num(corner.temperature)};"]
     out += [f'    voltage_map ("{pin}", {_num(v)});' for pin, v in supply_voltages(corner).items()]
@@ -260,14 +269,14 @@ def liberty_text(spec: Spec, corner: Corner, cells: Sequence[Cell]) -> str:
             f'    lu_table_template ("{DELAY_TEMPLATE}") {{',
             '        variable_1 : "input_net_transition";',
             '        variable_2 : "total_output_net_capacitance";',
-            f'        index_1 ("{positions(n_slew)}");',
-            f'        index_2 ("{positions(n_load)}");',
+            f'        index_1 ("{_placeholders(n_slew)}");',
+            f'        index_2 ("{_placeholders(n_load)}");',
             "    }",
             f'    power_lut_template ("{POWER_TEMPLATE}") {{',
             '        variable_1 : "input_transition_time";',
             '        variable_2 : "total_output_net_capacitance";',
-            f'        index_1 ("{positions(n_slew)}");',
-            f'        index_2 ("{positions(n_load)}");',
+            f'        index_1 ("{_placeholders(n_slew)}");',
+            f'        index_2 ("{_placeholders(n_load)}");',
             "    }"]
     for cell in cells:
         out += [""] + _cell_lines(cell, limits)
@@ -279,8 +288,8 @@ def _cell_lines(cell: Cell, limits: dict) -> list[str]:
     out = [f'    cell ("{cell.name}") {{', f"        area : {_num(cell.area)};"]
     if not cell.inputs and not cell.outputs:
         # Tap and fill: placement-only masters; keep synthesis and resizing away from them.
-        out += ["        dont_touch : true;", "        dont_use : true;"]
-    if cell.leakage:
+        out.append("        dont_use : true;")
+    if cell.cell_leakage_power is not None:
         out.append(f"        cell_leakage_power : {_num(cell.cell_leakage_power)};")
     for state in cell.leakage:
         out += ["        leakage_power () {",
@@ -440,6 +449,24 @@ def _unquote_function(f: str) -> str:
     return f[1:-1] if f.startswith("(") and f.endswith(")") else f
 
 
+DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+POWER_TABLES = ("rise_power", "fall_power")
+
+
+def _has(g: Group, kinds: Sequence[str]) -> bool:
+    return all(any(True for _ in g.sub(k)) for k in kinds)
+
+
+def _arcs(pin: Group) -> tuple[Arc, ...]:
+    """The output pin's arcs that have all four delay tables and internal power (so a kit flop's
+    one-sided reset arc is left out)."""
+    power = {g.attrs.get("related_pin"): g for g in pin.sub("internal_power") if _has(g, POWER_TABLES)}
+    return tuple(Arc(t.attrs["related_pin"], t.attrs.get("timing_sense", "non_unate"),
+                     *(_table(t.one(k)) for k in DELAY_TABLES),
+                     *(_table(power[t.attrs["related_pin"]].one(k)) for k in POWER_TABLES))
+                 for t in pin.sub("timing") if _has(t, DELAY_TABLES) and t.attrs["related_pin"] in power)
+
+
 def read_liberty(path: Path) -> Library:
     """Read back a Liberty file (ours, or a kit-style one) into the data the writer takes."""
     top = parse_groups(Path(path).read_text())
@@ -447,20 +474,15 @@ def read_liberty(path: Path) -> Library:
     cells = []
     for c in top.sub("cell"):
         pins = list(c.sub("pin"))
-        inputs = tuple(InputPin(p.args[0], float(p.attrs["rise_capacitance"]), float(p.attrs["fall_capacitance"]))
+        inputs = tuple(InputPin(p.args[0], *(float(p.attrs[k]) for k in ("rise_capacitance", "fall_capacitance",
+                                                                           "capacitance")))
                        for p in pins if p.attrs.get("direction") == "input")
-        outputs = []
-        for p in (p for p in pins if p.attrs.get("direction") == "output"):
-            power = {g.attrs["related_pin"]: g for g in p.sub("internal_power")}
-            arcs = tuple(Arc(t.attrs["related_pin"], t.attrs["timing_sense"],
-                             *(_table(t.one(k)) for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")),
-                             _table(power[t.attrs["related_pin"]].one("rise_power")),
-                             _table(power[t.attrs["related_pin"]].one("fall_power")))
-                         for t in p.sub("timing"))
-            outputs.append(OutputPin(p.args[0], _unquote_function(p.attrs["function"]), arcs))
+        outputs = tuple(OutputPin(p.args[0], _unquote_function(p.attrs["function"]), _arcs(p))
+                        for p in pins if p.attrs.get("direction") == "output")
         cells.append(Cell(c.args[0], float(c.attrs["area"]), tuple(g.args[0] for g in c.sub("pg_pin")), inputs,
-                          tuple(outputs),
-                          tuple(Leakage(g.attrs["when"], float(g.attrs["value"])) for g in c.sub("leakage_power"))))
+                          outputs,
+                          tuple(Leakage(g.attrs["when"], float(g.attrs["value"])) for g in c.sub("leakage_power")),
+                          float(c.attrs["cell_leakage_power"]) if "cell_leakage_power" in c.attrs else None))
     return Library(top.args[0], op.args[0], float(op.attrs["voltage"]), float(op.attrs["temperature"]), tuple(cells))
 
 
@@ -479,6 +501,7 @@ def _close(a: float, b: float, quantity: str) -> bool:
 def _shape(cell: Cell) -> tuple:
     """Everything about a cell that is not a measured figure."""
     return (cell.power_pins, [p.name for p in cell.inputs], [s.when for s in cell.leakage],
+            cell.cell_leakage_power is None,
             [(p.name, p.function, [(r.related_pin, r.timing_sense) for r in p.arcs]) for p in cell.outputs])
 
 
@@ -515,7 +538,10 @@ def compare_libraries(committed: Library, regenerated: Library) -> list[str]:
             diffs.append(f"{a.name} area: committed {a.area}, regenerated {b.area}")
         for sa, sb in zip(a.leakage, b.leakage):
             figure(f"{a.name} leakage {sa.when}", "leakage", sa.power, sb.power)
+        if a.cell_leakage_power is not None:
+            figure(f"{a.name} cell_leakage_power", "leakage", a.cell_leakage_power, b.cell_leakage_power)
         for pa, pb in zip(a.inputs, b.inputs):
+            figure(f"{a.name}/{pa.name} capacitance", "capacitance", pa.capacitance, pb.capacitance)
             figure(f"{a.name}/{pa.name} rise_capacitance", "capacitance", pa.rise_capacitance, pb.rise_capacitance)
             figure(f"{a.name}/{pa.name} fall_capacitance", "capacitance", pa.fall_capacitance, pb.fall_capacitance)
         for pa, pb in zip(a.outputs, b.outputs):

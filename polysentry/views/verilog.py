@@ -59,6 +59,9 @@ def module_text(cell: Cell, slew: float, load: float) -> str:
             lines.append(f"    assign {out.name} = powered ? {verilog_expression(parse_function(out.function))} : 1'bx;")
         lines.append("    specify")
         for pin, out, sense, rise, fall in path_delays(cell, slew, load):
+            if min(rise, fall) < 0:
+                raise ValueError(f"{cell.name} {pin}->{out}: delay ({rise:.4f}, {fall:.4f}) ns at slew {slew} ns,"
+                                 f" load {load} pF is negative; a specify path cannot hold it")
             lines.append(f"        ({pin} {POLARITY[sense]} {out}) = ({rise:.{DECIMALS}f}, {fall:.{DECIMALS}f});")
         lines.append("    endspecify")
     lines += ["endmodule", "`endcelldefine"]
@@ -68,8 +71,13 @@ def module_text(cell: Cell, slew: float, load: float) -> str:
 def verilog_text(library: Library, slew: float, load: float) -> str:
     head = [f"// Verilog models of {library.name}: delays (rise, fall) in ns from its Liberty",
             f"// at input transition {slew:g} ns and output load {load:g} pF.",
-            TIMESCALE, "`default_nettype none", ""]
+            TIMESCALE, "`default_nettype none", "", ""]
     return "\n".join(head) + "\n".join(module_text(c, slew, load) for c in library.cells) + "`default_nettype wire\n"
+
+
+def verilog_path(out_dir: Path, library_prefix: str) -> Path:
+    """poly_sentry.v, named like the kit's sky130_fd_sc_hd.v."""
+    return Path(out_dir) / f"{library_prefix}.v"
 
 
 def write_verilog(path: Path, library: Library, slew: float, load: float) -> Path:

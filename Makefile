@@ -1,0 +1,52 @@
+# poly-sentry: rules -> pcells -> cells -> views -> signoff. One target per sign-off step.
+# `make` sets up and builds every cell and its views into build/; `make check` runs the tests.
+
+PYTHON ?= python3
+VENV := .venv
+BIN := $(VENV)/bin
+JOBS ?= 4
+STEP = $(BIN)/poly-sentry signoff
+
+.PHONY: all setup cells views drc lvs pex xor block library check benchmark clean help
+
+all: setup cells views
+
+help:
+	@echo "make            set up .venv, build every cell and its views into build/"
+	@echo "make check      the tests (all sign-off gates, damaged copies, limits)"
+	@echo "make cells | views | drc | lvs | pex | xor | block    one step each"
+	@echo "make library    copy the regenerated views into library/ (to commit)"
+	@echo "make benchmark  time the steps and report (not a test)"
+
+setup: $(BIN)/.installed
+$(BIN)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+cells: setup
+	$(STEP) cells
+views: setup
+	$(STEP) views
+drc: setup
+	$(STEP) drc
+lvs: setup
+	$(STEP) lvs
+pex: setup
+	$(STEP) pex
+xor: setup
+	$(STEP) xor
+block: setup
+	$(STEP) block
+
+library: views
+	$(STEP) library
+
+check: setup
+	$(BIN)/python -m pytest -n $(JOBS) -p no:cacheprovider
+
+benchmark: setup
+	$(BIN)/python -m polysentry.signoff.benchmark
+
+clean:
+	rm -rf build

@@ -1,0 +1,91 @@
+"""The committed views (library/) against what the sources regenerate (build/views/): LEF equal,
+each Liberty figure within 1 % or 0.5 ps, Verilog delays equal to the Liberty's, datasheets in
+step with the committed Liberty; a LEF pin moved off its shape and a Liberty 1.2 % off are caught."""
+from __future__ import annotations
+
+import dataclasses
+
+import pytest
+
+from polysentry.signoff import steps
+from polysentry.views import lef
+from polysentry.views.datasheet import write_datasheet
+from polysentry.views.liberty import compare_libraries, read_liberty
+from polysentry.views.verilog import path_delays, read_specify_delays
+
+SPEC = steps.spec()
+LIB = steps.LIBRARY
+
+
+def test_every_view_is_committed(build):
+    assert steps.view_files(LIB) == steps.view_files(steps.views(build))
+
+
+@pytest.mark.parametrize("short", list(steps.cell_names()))
+def test_lef_equals_regenerated_and_sits_on_the_layout(build, short):
+    name = steps.cell_names()[short]
+    committed = LIB / "lef" / f"{name}.lef"
+    assert committed.read_text() == (steps.views(build) / "lef" / f"{name}.lef").read_text()
+    assert lef.check_lef_pins(committed, steps.cells(build) / f"{name}.gds", name) == []
+
+
+def test_lef_pin_moved_off_its_shape_is_caught(build, tmp_path):
+    name = steps.cell_names()["inv_1"]
+    text = (LIB / "lef" / f"{name}.lef").read_text()
+    # Y's strip: one grid step to the right leaves its right edge off the layout's li1.
+    rect = text.index("RECT ", text.index("LAYER li1", text.index("PIN Y")))
+    line_end = text.index(";", rect)
+    x0, y0, x1, y1 = (float(v) for v in text[rect + 4:line_end].split())
+    moved = text[:rect] + f"RECT {x0 + 0.005:.3f} {y0:.3f} {x1 + 0.005:.3f} {y1:.3f} " + text[line_end:]
+    bad = tmp_path / f"{name}.lef"
+    bad.write_text(moved)
+    assert lef.check_lef_pins(bad, steps.cells(build) / f"{name}.gds", name) != []
+
+
+@pytest.mark.parametrize("corner", [c.name for c in SPEC.corners])
+def test_liberty_within_one_percent_of_regenerated(build, corner):
+    file = f"{SPEC.library}__{corner}.lib"
+    committed = read_liberty(LIB / "lib" / file)
+    regenerated = read_liberty(steps.views(build) / "lib" / file)
+    assert compare_libraries(committed, regenerated) == []
+
+
+def _scaled_delays(library, factor):
+    """Every cell_rise of every arc times factor."""
+    cells = []
+    for cell in library.cells:
+        outputs = tuple(dataclasses.replace(out, arcs=tuple(
+            dataclasses.replace(arc, cell_rise=dataclasses.replace(arc.cell_rise, values=tuple(
+                tuple(v * factor for v in row) for row in arc.cell_rise.values))) for arc in out.arcs))
+            for out in cell.outputs)
+        cells.append(dataclasses.replace(cell, outputs=outputs))
+    return dataclasses.replace(library, cells=tuple(cells))
+
+
+@pytest.mark.parametrize("factor,caught", [(1.012, True), (0.988, True), (1.008, False), (0.992, False),
+                                           (0.5, True)])
+def test_liberty_comparison_limit(factor, caught):
+    committed = read_liberty(LIB / "lib" / f"{SPEC.library}__{SPEC.corners[0].name}.lib")
+    assert bool(compare_libraries(committed, _scaled_delays(committed, factor))) == caught
+
+
+def test_verilog_delays_are_the_liberty_delays():
+    tt = read_liberty(LIB / "lib" / f"{SPEC.library}__{SPEC.corners[0].name}.lib")
+    written = read_specify_delays(LIB / "verilog" / f"{SPEC.library}.v")
+    slew, load = SPEC.sdc["input_transition"], SPEC.sdc["output_load"]
+    expected = {(cell.name, a, y): (rise, fall) for cell in tt.cells
+                for a, y, _, rise, fall in path_delays(cell, slew, load)}
+    assert set(written) == set(expected) and expected
+    for key, (rise, fall) in expected.items():
+        assert written[key] == pytest.approx((rise, fall), abs=1e-6), key
+
+
+@pytest.mark.parametrize("short", list(steps.cell_names()))
+def test_datasheet_follows_the_committed_liberty(build, tmp_path, short):
+    name = steps.cell_names()[short]
+    mod = steps.CELLS[short]
+    tt = LIB / "lib" / f"{SPEC.library}__{SPEC.corners[0].name}.lib"
+    write_datasheet(name, steps.cells(build) / f"{name}.gds", tt, tmp_path, mod.KIT_EQUIVALENT,
+                    (mod.__doc__ or "").splitlines()[0].split(": ", 1)[-1])
+    for suffix in (".md", ".svg"):
+        assert (tmp_path / f"{short}{suffix}").read_text() == (LIB / "datasheets" / f"{short}{suffix}").read_text()

@@ -1,0 +1,27 @@
+# poly_sentry__inv_1
+
+static CMOS inverter on the hd row, three sites wide.
+
+![poly_sentry__inv_1 layout](inv_1.svg)
+
+| | |
+|---|---|
+| Function | Y = !A |
+| Size | 1.380 um x 2.720 um = 3.754 um2 (3 unithd sites) |
+| Inputs | A (li1) |
+| Outputs | Y (li1) |
+| Supplies | VGND (met1), VNB (pwell), VPB (nwell), VPWR (met1) |
+
+## Figures at tt_025C_1v80
+
+Input transition 50 ps and output load 5 fF (spec [sdc]), interpolated in each cell's own Liberty; sky130_fd_sc_hd__inv_1 is the kit's equivalent.
+
+| Figure | poly_sentry__inv_1 | sky130_fd_sc_hd__inv_1 |
+|---|---:|---:|
+| A to Y rise delay (ps) | 84.4 | 63.4 |
+| A to Y fall delay (ps) | 47.6 | 44.8 |
+| A to Y rise transition (ps) | 77.4 | 51.8 |
+| A to Y fall transition (ps) | 34.5 | 30.6 |
+| A input capacitance (fF) | 2.21 | 2.30 |
+| Leakage, mean over input states (nW) | 0.00145 | 0.00533 |
+| Area (um2) | 3.754 | 3.754 |
