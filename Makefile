@@ -7,14 +7,15 @@ BIN := $(VENV)/bin
 JOBS ?= 4
 STEP = $(BIN)/poly-sentry signoff
 
-.PHONY: all setup cells views drc lvs pex xor block library check benchmark clean help
+.PHONY: all setup cells views drc lvs pex match xor block library check benchmark clean help
 
 all: setup cells views
 
 help:
 	@echo "make            set up .venv, build every cell and its views into build/"
 	@echo "make check      the tests (all sign-off gates, damaged copies, limits)"
-	@echo "make cells | views | drc | lvs | pex | xor | block    one step each"
+	@echo "make cells | views                  build one step into build/"
+	@echo "make drc | lvs | pex | match | xor | block   run one sign-off gate"
 	@echo "make library    copy the regenerated views into library/ (to commit)"
 	@echo "make benchmark  time the steps and report (not a test)"
 
@@ -34,6 +35,8 @@ lvs: setup
 	$(STEP) lvs
 pex: setup
 	$(STEP) pex
+match: setup
+	$(STEP) match
 xor: setup
 	$(STEP) xor
 block: setup

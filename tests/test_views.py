@@ -86,6 +86,6 @@ def test_datasheet_follows_the_committed_liberty(build, tmp_path, short):
     mod = steps.CELLS[short]
     tt = LIB / "lib" / f"{SPEC.library}__{SPEC.corners[0].name}.lib"
     write_datasheet(name, steps.cells(build) / f"{name}.gds", tt, tmp_path, mod.KIT_EQUIVALENT,
-                    (mod.__doc__ or "").splitlines()[0].split(": ", 1)[-1])
+                    steps.summary(short), steps.kit_our_flow(build))
     for suffix in (".md", ".svg"):
         assert (tmp_path / f"{short}{suffix}").read_text() == (LIB / "datasheets" / f"{short}{suffix}").read_text()

@@ -14,7 +14,7 @@ import pytest
 from polysentry import spec as spec_module
 from polysentry.cells.logic import Logic
 from polysentry.signoff import kit, steps
-from polysentry.signoff.spice import check_function
+from polysentry.signoff.spice import check_function, logic_value
 from polysentry.views import datasheet, liberty
 from polysentry.views.characterize import sensitize
 from polysentry.views.liberty import (NEGATIVE_UNATE, Arc, Cell, InputPin, Leakage, Library, OutputPin, Table,
@@ -308,7 +308,7 @@ def test_reader_gets_the_kit_figures_the_notes_quote() -> None:
     """The kit's inv_1 and dfrtp_1 at 0.05 ns / 5 fF, tt: 63/45 ps and CLK->Q 332/368 ps."""
     kit_lib = kit.kit_root() / "libs.ref" / "sky130_fd_sc_hd" / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib"
     for name, pin, rise, fall in (("inv_1", "A", 63.4, 44.8), ("dfrtp_1", "CLK", 331.8, 367.6)):
-        cell = datasheet.kit_liberty_cell(kit_lib, f"sky130_fd_sc_hd__{name}")
+        cell = datasheet.liberty_cell(kit_lib, f"sky130_fd_sc_hd__{name}")
         [arc_k] = [a for o in cell.outputs for a in o.arcs if a.related_pin == pin]
         assert round(1000 * arc_k.cell_rise.at(0.05, 0.005), 1) == rise
         assert round(1000 * arc_k.cell_fall.at(0.05, 0.005), 1) == fall
@@ -320,3 +320,8 @@ def test_arcs_of_a_two_input_gate() -> None:
         ("A", "Y", {"B": True}, NEGATIVE_UNATE), ("B", "Y", {"A": True}, NEGATIVE_UNATE)]
     with pytest.raises(ValueError, match="non-unate"):
         sensitize(Logic(inputs=("A", "B"), outputs={"Y": "A^B"}))
+
+
+@pytest.mark.parametrize("fraction,value", [(0.099, "0"), (0.101, "x"), (0.899, "x"), (0.901, "1")])
+def test_functional_levels_just_inside_and_past_their_limits(fraction: float, value: str) -> None:
+    assert logic_value(fraction * TT.voltage, TT.voltage) == value

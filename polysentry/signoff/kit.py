@@ -20,7 +20,8 @@ KLAYOUT_DRC_DECK = "libs.tech/klayout/drc/sky130A_mr.drc"
 SPICE_LIB = "libs.tech/combined/sky130.lib.spice"
 HD_GDS = "libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
 HD_TECHLEF = "libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
-KIT_FILES = (MAGICRC, NETGEN_SETUP, KLAYOUT_DRC_DECK, SPICE_LIB, HD_GDS, HD_TECHLEF)
+HD_LEF = "libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
+KIT_FILES = (MAGICRC, NETGEN_SETUP, KLAYOUT_DRC_DECK, SPICE_LIB, HD_GDS, HD_TECHLEF, HD_LEF)
 
 # Cell names go into Tcl scripts and file names: keep them plain.
 CELL_NAME = re.compile(r"[A-Za-z0-9_]+")
@@ -86,6 +87,10 @@ def hd_gds() -> Path:
 
 def hd_techlef() -> Path:
     return kit_root() / HD_TECHLEF
+
+
+def hd_lef() -> Path:
+    return kit_root() / HD_LEF
 
 
 def check_cell_name(name: str) -> None:

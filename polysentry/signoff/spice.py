@@ -102,6 +102,12 @@ EDGE_NS = 0.05
 LOGIC_LEVELS = (0.1, 0.9)   # settled means below 10 % or above 90 % of the supply
 
 
+def logic_value(volts: float, supply: float) -> str:
+    """"0" or "1" once settled near a rail, "x" in between."""
+    low, high = (x * supply for x in LOGIC_LEVELS)
+    return "1" if volts > high else "0" if volts < low else "x"
+
+
 @dataclass(frozen=True)
 class Mismatch:
     corner: str
@@ -217,12 +223,11 @@ def check_function(cell: str, logic: Logic, netlist: Path, verilog: Path, spec: 
     def simulate(corner: Corner) -> list[Mismatch]:
         deck, names = _functional_deck(cell, logic, netlist, ports, corner, vectors, spec.sdc["output_load"])
         volts = run_ngspice(deck, run_dir / f"{cell}_{corner.name}_function", names)
-        low, high = (x * corner.voltage for x in LOGIC_LEVELS)
         found = []
         for n, vec in enumerate(vectors):
             for out in logic.outputs:
                 v = volts[f"v{n}_{out.lower()}"]
-                simulated = "1" if v > high else "0" if v < low else "x"
+                simulated = logic_value(v, corner.voltage)
                 if simulated != expected[n][out] or simulated == "x":
                     found.append(Mismatch(corner.name, vec, out, expected[n][out], v))
         return found

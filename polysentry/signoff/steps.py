@@ -12,6 +12,8 @@ from contextlib import contextmanager
 from dataclasses import dataclass
 from pathlib import Path
 
+import gdstk
+
 from .. import spec as spec_mod
 from ..cells import CELLS, RULES_FILE, build_cell
 from ..pcells import nfet, pfet, write_gds
@@ -19,10 +21,11 @@ from ..rules import Rules
 from ..views.characterize import CellSource, characterize_library, write_libraries
 from ..views.datasheet import write_datasheet
 from ..views.lef import PinTable, write_lef
-from ..views.lef import check_lef_pins
+from ..views.lef import check_lef_pins, read_lef
 from ..views.liberty import compare_libraries, read_liberty
 from ..views.verilog import verilog_path, write_verilog
 from . import klayout, magic, netgen
+from .kit import hd_gds, hd_lef
 from .pnr import check_block, place_and_route
 from .spice import check_function
 from .sta import run_sta
@@ -150,6 +153,27 @@ def schematic(short: str) -> Path:
     return ROOT / "schematics" / f"{spec().cell_name(short)}.spice"
 
 
+def kit_our_flow(build: Path) -> Path:
+    """The kit's equivalent of each logic cell put through our own flow (Magic extraction with R
+    and C, our characterizer, tt only): the like-for-like figures the datasheets compare with.
+    Returns the Liberty file (library name ours, cells the kit's)."""
+    def make(out: Path) -> None:
+        s, tt = spec(), spec().corners[0]
+        kit_cells = gdstk.read_rawcells(str(hd_gds()))
+        kit_lef = read_lef(hd_lef())
+        sources = []
+        for short in logic_cells():
+            name = CELLS[short].KIT_EQUIVALENT
+            lib = gdstk.Library()
+            lib.add(kit_cells[name])
+            lib.write_gds(out / f"{name}.gds")
+            netlist = magic.extract(out / f"{name}.gds", name, out / "run" / name, parasitics=True)
+            area = kit_lef[name].width * kit_lef[name].height / 1e6
+            sources.append(CellSource(name, CELLS[short].LOGIC, round(area, 4), netlist))
+        write_libraries(out, s, characterize_library(sources, s, out / "run", corners=[tt.name]))
+    return once(build, "kit_our_flow", make) / f"{spec().library}__{spec().corners[0].name}.lib"
+
+
 LIBRARY = ROOT / "library"          # the committed views
 VIEW_KINDS = ("lef", "lib", "verilog", "datasheets")
 
@@ -184,8 +208,13 @@ def views(build: Path) -> Path:
         for short, mod in CELLS.items():
             name = s.cell_name(short)
             write_datasheet(name, built / f"{name}.gds", tt, out / "datasheets", mod.KIT_EQUIVALENT,
-                            (mod.__doc__ or "").splitlines()[0].split(": ", 1)[-1])
+                            summary(short), kit_our_flow(build))
     return once(build, "views", make)
+
+
+def summary(short: str) -> str:
+    """The one-line description under a datasheet's title: the cell module's first docstring line."""
+    return (CELLS[short].__doc__ or "").splitlines()[0].split(": ", 1)[-1]
 
 
 def view_files(root: Path) -> list[Path]:
@@ -227,7 +256,7 @@ def gate_pex(build: Path) -> list[str]:
     return problems
 
 
-def gate_views(build: Path) -> list[str]:
+def gate_match(build: Path) -> list[str]:
     """The committed views against the regenerated ones."""
     out, s = views(build), spec()
     problems = [f"not committed or not regenerated: {p}" for p in set(view_files(LIBRARY)) ^ set(view_files(out))]
@@ -252,7 +281,7 @@ def gate_block(build: Path) -> list[str]:
     return check_block(layout).failures() + run_sta(layout).failures()
 
 
-GATES = {"drc": gate_drc, "lvs": gate_lvs, "pex": gate_pex, "views": gate_views, "xor": gate_xor,
+GATES = {"drc": gate_drc, "lvs": gate_lvs, "pex": gate_pex, "match": gate_match, "xor": gate_xor,
          "block": gate_block}
 
 
@@ -267,7 +296,7 @@ def copy_views_to_library(build: Path) -> None:
         print(LIBRARY / rel)
 
 
-BUILDS = {"cells": cells, "layouts": layouts, "extracted": extracted}
+BUILDS = {"cells": cells, "layouts": layouts, "extracted": extracted, "views": views}
 
 
 def run(step: str, build: Path) -> int:

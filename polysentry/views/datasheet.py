@@ -9,7 +9,7 @@ from pathlib import Path
 import gdstk
 
 from polysentry import spec
-from polysentry.signoff.kit import kit_root
+from polysentry.signoff.kit import hd_lef, kit_root
 from polysentry.views import lef, liberty
 
 KIT_LIBRARY = "sky130_fd_sc_hd"
@@ -49,25 +49,9 @@ def layout_svg(gds: Path, cell: str) -> str:
         return re.sub(r' id="0x[0-9a-f]+"', "", svg.read_text())
 
 
-def kit_liberty_cell(kit_liberty: Path, name: str) -> liberty.Cell | None:
-    """One cell of the kit's Liberty, or None if the kit characterises no such cell (taps, fills).
-    liberty.read_liberty reads a whole library and stops at the kit's sequential constraint arcs,
-    so it gets the library header with this one cell group only."""
-    text = kit_liberty.read_text()
-    found = re.search(rf'^\s*cell\s*\(\s*"?{re.escape(name)}"?\s*\)\s*{{', text, re.M)
-    if found is None:
-        return None
-    depth, end = 0, found.end() - 1
-    for brace in re.finditer(r"[{}]", text[end:]):
-        depth += 1 if brace.group() == "{" else -1
-        if depth == 0:
-            end += brace.end()
-            break
-    header = text[:re.search(r"^\s*cell\s*\(", text, re.M).start()]
-    with tempfile.TemporaryDirectory() as scratch:
-        excerpt = Path(scratch) / f"{name}.lib"
-        excerpt.write_text(header + text[found.start():end] + "\n}\n")
-        return liberty.read_liberty(excerpt).cell(name)
+def liberty_cell(path: Path, name: str) -> liberty.Cell | None:
+    """One cell of a Liberty file, or None where it has no such cell (the kit has no taps)."""
+    return next(iter(liberty.read_liberty(path, {name}).cells), None)
 
 
 def _figures(cell: liberty.Cell | None, slew: float, load: float) -> dict[str, str]:
@@ -80,6 +64,9 @@ def _figures(cell: liberty.Cell | None, slew: float, load: float) -> dict[str, s
             for what, table in (("rise delay", arc.cell_rise), ("fall delay", arc.cell_fall),
                                 ("rise transition", arc.rise_transition), ("fall transition", arc.fall_transition)):
                 figures[f"{arc.related_pin} to {pin.name} {what} (ps)"] = f"{1000 * table.at(slew, load):.1f}"
+            for what, table in (("rise", arc.rise_power), ("fall", arc.fall_power)):
+                figures[f"{arc.related_pin} to {pin.name} internal energy, output {what} (fJ)"] = \
+                    f"{1000 * table.at(slew, load):.2f}"
     for pin in cell.inputs:
         figures[f"{pin.name} input capacitance (fF)"] = f"{1000 * pin.capacitance:.2f}"
     if cell.leakage:
@@ -97,7 +84,7 @@ def _um(nm: int) -> str:
 
 def datasheet_text(cell: str, abstract: lef.Abstract, ours: liberty.Library, kit_cell: str,
                    kit: liberty.Cell | None, kit_size: tuple[int, int] | None, picture: str,
-                   summary: str = "") -> str:
+                   summary: str = "", kit_our_flow: liberty.Cell | None = None) -> str:
     data = spec.load()
     row, sdc = data.row, data.sdc
     mine = ours.cell(cell)
@@ -123,19 +110,23 @@ def datasheet_text(cell: str, abstract: lef.Abstract, ours: liberty.Library, kit
              f"## Figures at {ours.corner}",
              "",
              f"Input transition {slew * 1000:g} ps and output load {load * 1000:g} fF (spec [sdc]), "
-             f"interpolated in each cell's own Liberty; {kit_cell} is the kit's equivalent.",
+             f"interpolated in each cell's own Liberty; {kit_cell} is the kit's equivalent. "
+             "Its Liberty was characterised elsewhere; the last column is the kit cell put through "
+             "our own flow (Magic extraction with R and C, our characterizer), the like-for-like figure.",
              ""]
     our_figures, kit_figures = _figures(mine, slew, load), _figures(kit, slew, load)
+    same_flow = _figures(kit_our_flow, slew, load)
     our_figures["Area (um2)"] = _area((width, height))
     if kit_size is not None:
-        kit_figures["Area (um2)"] = _area(kit_size)
-    lines += [f"| Figure | {cell} | {kit_cell} |", "|---|---:|---:|"]
-    lines += [f"| {name} | {value} | {kit_figures.get(name, '-')} |" for name, value in our_figures.items()]
+        kit_figures["Area (um2)"] = same_flow["Area (um2)"] = _area(kit_size)
+    lines += [f"| Figure | {cell} | {kit_cell}, kit Liberty | {kit_cell}, our flow |", "|---|---:|---:|---:|"]
+    lines += [f"| {name} | {value} | {kit_figures.get(name, '-')} | {same_flow.get(name, '-')} |"
+              for name, value in our_figures.items()]
     return "\n".join(lines) + "\n"
 
 
 def write_datasheet(cell: str, gds: Path, liberty_tt: Path, out_dir: Path, kit_cell: str | None = None,
-                    summary: str = "") -> Path:
+                    summary: str = "", kit_our_flow: Path | None = None) -> Path:
     """Write out_dir/<short>.md and its picture <short>.svg; returns the Markdown path.
     kit_cell defaults to the kit cell of the same short name (inv_1 -> sky130_fd_sc_hd__inv_1);
     summary is an optional one-line description under the title."""
@@ -146,11 +137,12 @@ def write_datasheet(cell: str, gds: Path, liberty_tt: Path, out_dir: Path, kit_c
     if cell not in {c.name for c in ours.cells}:
         raise ValueError(f"{liberty_tt} has no cell {cell}")
     kit_ref = kit_root() / "libs.ref" / KIT_LIBRARY
-    kit = kit_liberty_cell(kit_ref / "lib" / f"{KIT_LIBRARY}__{ours.corner}.lib", kit_cell)
-    kit_macro = lef.read_lef(kit_ref / "lef" / f"{KIT_LIBRARY}.lef").get(kit_cell)
+    kit = liberty_cell(kit_ref / "lib" / f"{KIT_LIBRARY}__{ours.corner}.lib", kit_cell)
+    same_flow = liberty_cell(kit_our_flow, kit_cell) if kit_our_flow else None
+    kit_macro = lef.read_lef(hd_lef()).get(kit_cell)
     kit_size = None if kit_macro is None else (kit_macro.width, kit_macro.height)
     markdown = out_dir / f"{short}.md"
-    text = datasheet_text(cell, abstract, ours, kit_cell, kit, kit_size, f"{short}.svg", summary)
+    text = datasheet_text(cell, abstract, ours, kit_cell, kit, kit_size, f"{short}.svg", summary, same_flow)
     lef.write_text_atomic(out_dir / f"{short}.svg", layout_svg(gds, cell))
     lef.write_text_atomic(markdown, text)
     return markdown

@@ -467,12 +467,15 @@ def _arcs(pin: Group) -> tuple[Arc, ...]:
                  for t in pin.sub("timing") if _has(t, DELAY_TABLES) and t.attrs["related_pin"] in power)
 
 
-def read_liberty(path: Path) -> Library:
-    """Read back a Liberty file (ours, or a kit-style one) into the data the writer takes."""
+def read_liberty(path: Path, only: set[str] | None = None) -> Library:
+    """Read back a Liberty file (ours, or a kit-style one) into the data the writer takes; with
+    `only`, just those cells (the kit's library holds cells this reader has no use for)."""
     top = parse_groups(Path(path).read_text())
     op = top.one("operating_conditions")
     cells = []
     for c in top.sub("cell"):
+        if only is not None and c.args[0] not in only:
+            continue
         pins = list(c.sub("pin"))
         inputs = tuple(InputPin(p.args[0], *(float(p.attrs[k]) for k in ("rise_capacitance", "fall_capacitance",
                                                                            "capacitance")))

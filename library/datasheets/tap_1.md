@@ -14,8 +14,8 @@ well tap, one site: a p+ tap to VGND below the nwell, an n+ tap to VPWR in it.
 
 ## Figures at tt_025C_1v80
 
-Input transition 50 ps and output load 5 fF (spec [sdc]), interpolated in each cell's own Liberty; sky130_fd_sc_hd__tapvpwrvgnd_1 is the kit's equivalent.
+Input transition 50 ps and output load 5 fF (spec [sdc]), interpolated in each cell's own Liberty; sky130_fd_sc_hd__tapvpwrvgnd_1 is the kit's equivalent. Its Liberty was characterised elsewhere; the last column is the kit cell put through our own flow (Magic extraction with R and C, our characterizer), the like-for-like figure.
 
-| Figure | poly_sentry__tap_1 | sky130_fd_sc_hd__tapvpwrvgnd_1 |
-|---|---:|---:|
-| Area (um2) | 1.251 | 1.251 |
+| Figure | poly_sentry__tap_1 | sky130_fd_sc_hd__tapvpwrvgnd_1, kit Liberty | sky130_fd_sc_hd__tapvpwrvgnd_1, our flow |
+|---|---:|---:|---:|
+| Area (um2) | 1.251 | 1.251 | 1.251 |
