@@ -89,10 +89,10 @@ class Measured:
     leakage_high: float          # nW, A = 1
 
 
-def _ports(netlist: Path) -> list[str]:
+def _ports(netlist: Path, cell: str) -> list[str]:
     text = re.sub(r"\n\+", " ", netlist.read_text())
-    found = re.search(rf"^\s*\.subckt\s+{CELL}\s+([^\n]*)", text, re.I | re.M)
-    assert found, f"{netlist} has no .subckt {CELL}"
+    found = re.search(rf"^\s*\.subckt\s+{cell}\s+([^\n]*)", text, re.I | re.M)
+    assert found, f"{netlist} has no .subckt {cell}"
     return [p for p in found.group(1).split() if "=" not in p]
 
 
@@ -124,15 +124,15 @@ def _bench_conditions() -> tuple[float, float, float, float, float]:
     return SPEC.corner(CORNER).voltage, slew, load, slew / (hi - lo), sdc["input_transition"] / (hi - lo)
 
 
-def simulate_bench(folder: Path, netlist: Path) -> None:
+def simulate_bench(folder: Path, netlist: Path, cell: str) -> None:
     """Fill in the hand-written deck and run it; the waveforms land in folder/bench.dat."""
     corner = SPEC.corner(CORNER)
     vdd, _, load, arc_ramp, cap_ramp = _bench_conditions()
-    ports = _ports(netlist)
+    ports = _ports(netlist, cell)
     fields = {
         "models": kit.spice_lib(),
         "process": corner.process, "temperature": corner.temperature, "netlist": netlist.resolve(),
-        "cell": CELL, "vdd": vdd, "t_up": f"{T_UP_NS}n", "t_down": f"{T_DOWN_NS}n",
+        "cell": cell, "vdd": vdd, "t_up": f"{T_UP_NS}n", "t_down": f"{T_DOWN_NS}n",
         "arc_up_end": f"{T_UP_NS + arc_ramp}n", "arc_down_end": f"{T_DOWN_NS + arc_ramp}n",
         "cap_up_end": f"{T_UP_NS + cap_ramp}n", "cap_down_end": f"{T_DOWN_NS + cap_ramp}n",
         "arc_load": f"{load}p", "cap_load": f"{SPEC.sdc['output_load']}p",
@@ -147,8 +147,9 @@ def simulate_bench(folder: Path, netlist: Path) -> None:
                        stdin=subprocess.DEVNULL, timeout=600)
 
 
-def measure(folder: Path) -> Measured:
-    """Every figure of the bench, computed from its waveforms."""
+def measure(folder: Path) -> tuple[Measured, Measured]:
+    """Every figure of the bench, computed from its waveforms: at the grid point (copy x_arc) and
+    at the SDC point the datasheet reports (copy x_cap, which also gives the pin capacitance)."""
     vdd, slew, load, _, cap_ramp = _bench_conditions()
     lo, hi = SPEC.characterization["slew_thresholds"]
     mid = SPEC.characterization["delay_threshold"] * vdd
@@ -160,34 +161,46 @@ def measure(folder: Path) -> Measured:
     assert len(columns) == len(names), f"{data}: {len(columns)} columns for {names}"
     col = dict(zip(names, columns))
     t = [x * 1e9 for x in col["time"]]                      # ns
-    a, y = col["v(a_arc)"], col["v(y_arc)"]
     assert t[-1] >= STOP_NS * 0.999, f"transient stopped at {t[-1]} ns"
-    falls = y[max(k for k, x in enumerate(t) if x < T_DOWN_NS)] < mid   # output after the input rose
-
-    def edge(output_rises: bool, after: float) -> tuple[float, float]:
-        """Output 50 % time and 20-80 % transition of the output edge after `after`."""
-        first, last = (lo, hi) if output_rises else (hi, lo)
-        return (_crossing(t, y, mid, output_rises, after),
-                _crossing(t, y, last * vdd, output_rises, after) - _crossing(t, y, first * vdd, output_rises, after))
-
-    (y1, tr1), (y2, tr2) = edge(not falls, T_UP_NS), edge(falls, T_DOWN_NS)
-    d1, d2 = y1 - _crossing(t, a, mid, True, T_UP_NS), y2 - _crossing(t, a, mid, False, T_DOWN_NS)
-    supply = [-vdd * i * 1e3 for i in col["i(v_dd_arc)"]]   # mW; over ns gives pJ
-    half_cv2 = 0.5 * load * vdd * vdd                        # pF V^2 = pJ
-    e1 = _integral(t, supply, T_UP_NS, T_DOWN_NS) - half_cv2
-    e2 = _integral(t, supply, T_DOWN_NS, STOP_NS) - half_cv2
     i_pin = [i * 1e3 for i in col["i(v_a_cap)"]]            # mA; over ns gives pC
     q_rise = -_integral(t, i_pin, T_UP_NS, T_UP_NS + cap_ramp)
     q_fall = _integral(t, i_pin, T_DOWN_NS, T_DOWN_NS + cap_ramp)
-    rise, fall = (1, 0) if falls else (0, 1)                 # which edge made the output rise
-    return Measured(slew, load, falls, (d1, d2)[rise], (d1, d2)[fall], (tr1, tr2)[rise], (tr1, tr2)[fall],
-                    (e1, e2)[rise], (e1, e2)[fall], q_rise / vdd, q_fall / vdd,
-                    -vdd * col["i(v_dd_lo)"][-1] * 1e9, -vdd * col["i(v_dd_hi)"][-1] * 1e9)
+    static = dict(rise_capacitance=q_rise / vdd, fall_capacitance=q_fall / vdd,
+                  leakage_low=-vdd * col["i(v_dd_lo)"][-1] * 1e9, leakage_high=-vdd * col["i(v_dd_hi)"][-1] * 1e9)
+
+    def copy(name: str, slew: float, load: float) -> Measured:
+        a, y = col[f"v(a_{name})"], col[f"v(y_{name})"]
+        falls = y[max(k for k, x in enumerate(t) if x < T_DOWN_NS)] < mid   # output after the input rose
+
+        def edge(output_rises: bool, after: float) -> tuple[float, float]:
+            """Output 50 % time and 20-80 % transition of the output edge after `after`."""
+            first, last = (lo, hi) if output_rises else (hi, lo)
+            return (_crossing(t, y, mid, output_rises, after),
+                    _crossing(t, y, last * vdd, output_rises, after) - _crossing(t, y, first * vdd, output_rises, after))
+
+        (y1, tr1), (y2, tr2) = edge(not falls, T_UP_NS), edge(falls, T_DOWN_NS)
+        d1, d2 = y1 - _crossing(t, a, mid, True, T_UP_NS), y2 - _crossing(t, a, mid, False, T_DOWN_NS)
+        supply = [-vdd * i * 1e3 for i in col[f"i(v_dd_{name})"]]   # mW; over ns gives pJ
+        half_cv2 = 0.5 * load * vdd * vdd                             # pF V^2 = pJ
+        e1 = _integral(t, supply, T_UP_NS, T_DOWN_NS) - half_cv2
+        e2 = _integral(t, supply, T_DOWN_NS, STOP_NS) - half_cv2
+        rise, fall = (1, 0) if falls else (0, 1)                      # which edge made the output rise
+        return Measured(slew, load, falls, (d1, d2)[rise], (d1, d2)[fall], (tr1, tr2)[rise], (tr1, tr2)[fall],
+                        (e1, e2)[rise], (e1, e2)[fall], **static)
+
+    sdc = SPEC.sdc
+    return copy("arc", slew, load), copy("cap", sdc["input_transition"], sdc["output_load"])
 
 
 @pytest.fixture(scope="session")
-def measured(tmp_path_factory: pytest.TempPathFactory, netlist: Path) -> Measured:
-    return measure(_once(tmp_path_factory, "bench_run", lambda folder: simulate_bench(folder, netlist)))
+def bench(tmp_path_factory: pytest.TempPathFactory, netlist: Path) -> tuple[Measured, Measured]:
+    return measure(_once(tmp_path_factory, "bench_run", lambda folder: simulate_bench(folder, netlist, CELL)))
+
+
+@pytest.fixture(scope="session")
+def measured(bench: tuple[Measured, Measured]) -> Measured:
+    """The grid point the mutation tests use."""
+    return bench[0]
 
 
 # --- the comparison -------------------------------------------------------------------------
@@ -196,9 +209,9 @@ def _near(value: float, reference: float, rel: float, floor: float = 0.0) -> boo
     return abs(value - reference) <= max(rel * abs(reference), floor)
 
 
-def bench_mismatches(lib: Library, m: Measured) -> list[str]:
+def bench_mismatches(lib: Library, m: Measured, name: str = CELL) -> list[str]:
     """What in the Liberty's inverter disagrees with the bench."""
-    cell = lib.cell(CELL)
+    cell = lib.cell(name)
     found = []
 
     def check(name: str, liberty_value: float, bench_value: float, rel: float, floor: float = 0.0) -> None:
@@ -313,3 +326,21 @@ def test_liberty_file_with_halved_delay_fails(liberty: Library, measured: Measur
 @pytest.mark.parametrize("mutation", sorted(MUTATIONS))
 def test_mutated_liberty_fails(liberty: Library, measured: Measured, mutation: str) -> None:
     assert bench_mismatches(MUTATIONS[mutation](liberty), measured), f"bench accepted: {mutation}"
+
+
+def test_reported_point_agrees_with_bench(liberty: Library, bench: tuple[Measured, Measured]) -> None:
+    """The figures the datasheet prints (Liberty interpolated at the SDC point) against the bench
+    simulated at that very point."""
+    assert bench_mismatches(liberty, bench[1]) == []
+
+
+def test_kit_cell_through_our_flow_agrees_with_bench(build: Path, tmp_path_factory: pytest.TempPathFactory) -> None:
+    """The datasheet's like-for-like column: the kit's inverter, extracted and characterised by our
+    flow, re-simulated by this bench at the grid point and at the reported point."""
+    reference = steps.kit_our_flow(build)
+    kit_cell = steps.CELLS["inv_1"].KIT_EQUIVALENT
+    netlist = reference.parent / "run" / kit_cell / f"{kit_cell}.spice"
+    at_grid, at_sdc = measure(_once(tmp_path_factory, "bench_kit_run",
+                                    lambda folder: simulate_bench(folder, netlist, kit_cell)))
+    lib = read_liberty(reference)
+    assert bench_mismatches(lib, at_grid, kit_cell) == [] and bench_mismatches(lib, at_sdc, kit_cell) == []

@@ -2,7 +2,8 @@
 * Four copies of the cell run in one transient, each on its own supply so their currents separate:
 *   x_arc      the timing arc at one grid point: A ramps up at t_up and down at t_down (PWL driver,
 *              0-100 % in slew / 0.6), into the grid point's load
-*   x_cap      the pin-capacitance reference: the same, at the SDC input transition and load
+*   x_cap      the same at the SDC input transition and load: the point the datasheet reports,
+*              and the pin-capacitance reference
 *   x_lo/x_hi  A held low / high: their supply currents are the leakage of each input state
 * VPWR and VPB of a copy share one source (their energies add anyway); VGND and VNB are ground.
 * The waveforms are written with wrdata; the test computes every figure from them in Python.
@@ -35,6 +36,6 @@ tran ${step} ${stop} 0 ${step}
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata bench.dat v(a_arc) v(y_arc) i(v_dd_arc) i(v_a_cap) i(v_dd_lo) i(v_dd_hi)
+wrdata bench.dat v(a_arc) v(y_arc) i(v_dd_arc) v(a_cap) v(y_cap) i(v_dd_cap) i(v_a_cap) i(v_dd_lo) i(v_dd_hi)
 .endc
 .end
