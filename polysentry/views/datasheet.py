@@ -10,7 +10,7 @@ import gdstk
 
 from polysentry import spec
 from polysentry.signoff.kit import hd_lef, kit_root
-from polysentry.views import lef, liberty
+from polysentry.views import lef, liberty, write_atomic
 
 KIT_LIBRARY = "sky130_fd_sc_hd"
 
@@ -143,6 +143,6 @@ def write_datasheet(cell: str, gds: Path, liberty_tt: Path, out_dir: Path, kit_c
     kit_size = None if kit_macro is None else (kit_macro.width, kit_macro.height)
     markdown = out_dir / f"{short}.md"
     text = datasheet_text(cell, abstract, ours, kit_cell, kit, kit_size, f"{short}.svg", summary, same_flow)
-    lef.write_text_atomic(out_dir / f"{short}.svg", layout_svg(gds, cell))
-    lef.write_text_atomic(markdown, text)
+    write_atomic(out_dir / f"{short}.svg", layout_svg(gds, cell))
+    write_atomic(markdown, text)
     return markdown

@@ -6,13 +6,13 @@ polygon becomes OBS. Geometry is handled in integer nm so that output is exact a
 """
 from __future__ import annotations
 
-import os
 from dataclasses import dataclass
 from pathlib import Path
 
 import gdstk
 
 from polysentry import spec
+from polysentry.views import write_atomic
 
 NM_PER_UM = 1000
 GRID_NM = 5                       # x.1b manufacturing grid
@@ -248,16 +248,8 @@ def write_lef(gds: Path, cell: str, out: Path, pins: PinTable, cls: str = "CORE"
     """Write the LEF of one cell; the file appears whole or not at all."""
     abstract = layout_abstract(gds, cell)
     _check_site(abstract, site)
-    write_text_atomic(out, 'VERSION 5.7 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;\n\n'
+    write_atomic(out, 'VERSION 5.7 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;\n\n'
                       + macro_text(abstract, pins, cls, site) + "\nEND LIBRARY\n")
-
-
-def write_text_atomic(path: Path, text: str) -> None:
-    """Write beside the target, then rename: a reader sees the old file or the whole new one."""
-    path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = path.with_name(f".{path.name}.{os.getpid()}.tmp")
-    tmp.write_text(text)
-    tmp.replace(path)
 
 
 # ---------------------------------------------------------------- LEF reader and check

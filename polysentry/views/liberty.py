@@ -7,7 +7,6 @@ energy pJ per transition. NLDM tables have index_1 = input slew, index_2 = outpu
 from __future__ import annotations
 
 import math
-import os
 import re
 from bisect import bisect_right
 from dataclasses import dataclass
@@ -15,6 +14,7 @@ from pathlib import Path
 from typing import Iterator, Sequence
 
 from polysentry.spec import Corner, Spec
+from polysentry.views import write_atomic
 
 DELAY_TEMPLATE = "delay_template"
 POWER_TEMPLATE = "power_template"
@@ -338,13 +338,6 @@ def write_liberty(path: Path, spec: Spec, corner: Corner, cells: Sequence[Cell])
     path = Path(path)
     write_atomic(path, liberty_text(spec, corner, cells))
     return path
-
-
-def write_atomic(path: Path, text: str) -> None:
-    path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = path.with_name(f".{path.name}.{os.getpid()}.tmp")
-    tmp.write_text(text)
-    tmp.replace(path)
 
 
 # --- reader ---------------------------------------------------------------------------------

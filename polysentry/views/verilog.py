@@ -10,7 +10,8 @@ from __future__ import annotations
 import re
 from pathlib import Path
 
-from polysentry.views.liberty import (NEGATIVE_UNATE, POSITIVE_UNATE, Cell, Library, write_atomic,
+from polysentry.views import write_atomic
+from polysentry.views.liberty import (NEGATIVE_UNATE, POSITIVE_UNATE, Cell, Library,
                                       parse_function)
 
 # Delays are written to 1 fs so that the file's figures equal the Liberty's interpolated values
