@@ -1,6 +1,6 @@
 * poly_sentry__inv_1: static CMOS inverter, Y = !A.
 * Written by hand from the cell's intent, not extracted from its layout.
 .subckt poly_sentry__inv_1 A VGND VNB VPB VPWR Y
-XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.63 l=0.15
-XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.98 l=0.15
+XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
 .ends

@@ -46,7 +46,7 @@ def _pad_short(cell):
 
 DAMAGES = {
     "li1 spacing": ("poly_sentry__inv_1", _y_strip_left, ("li.3",), ("li.3",)),
-    "poly width": ("nfet_w630_l150_nf1_sky130_fd_pr__nfet_01v8", _gate_narrow, ("poly.1a",), ("poly.1a",)),
+    "poly width": (steps.inverter_variants(steps.Rules.load(steps.RULES_FILE))[0].name, _gate_narrow, ("poly.1a",), ("poly.1a",)),
     "licon enclosure": ("poly_sentry__inv_1", _pad_short, ("licon.8",), ()),
 }
 

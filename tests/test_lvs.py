@@ -36,11 +36,11 @@ def _schematic_with(tmp_path, old: str, new: str):
 
 
 def test_device_size_past_tolerance_fails(build, tmp_path, names):
-    """netgen's sky130A setup allows 1 % on W: 0.63 -> 0.64 (1.6 %) must fail, as must the pfet
+    """netgen's sky130A setup allows 1 % on W: 0.65 -> 0.66 (1.5 %) must fail, as must the pfet
     type changed to the standard-Vt device."""
     name = names["inv_1"]
     netlist = steps.extracted(build) / f"{name}.spice"
-    for i, (old, new) in enumerate([("w=0.63", "w=0.64"), ("w=0.63", "w=0.62"),
+    for i, (old, new) in enumerate([("w=0.65", "w=0.66"), ("w=0.65", "w=0.64"),
                                     ("pfet_01v8_hvt", "pfet_01v8")]):
         result = netgen.lvs(netlist, name, _schematic_with(tmp_path / str(i), old, new), name, tmp_path / f"lvs{i}")
         assert not result.ok, (old, new)

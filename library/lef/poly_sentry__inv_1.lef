@@ -14,7 +14,7 @@ MACRO poly_sentry__inv_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.320 1.060 0.650 1.315 ;
+        RECT 0.320 0.900 0.650 1.480 ;
     END
   END A
   PIN VGND
@@ -56,13 +56,13 @@ MACRO poly_sentry__inv_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.820 0.260 0.990 2.465 ;
+        RECT 0.820 0.400 0.990 2.320 ;
     END
   END Y
   OBS
       LAYER li1 ;
-        POLYGON 0.000 -0.085 1.380 -0.085 1.380 0.085 0.560 0.085 0.560 0.890 0.390 0.890 0.390 0.085 0.000 0.085 ;
-        POLYGON 0.390 1.485 0.560 1.485 0.560 2.635 1.380 2.635 1.380 2.805 0.000 2.805 0.000 2.635 0.390 2.635 ;
+        POLYGON 0.000 -0.085 1.380 -0.085 1.380 0.085 0.560 0.085 0.560 0.730 0.390 0.730 0.390 0.085 0.000 0.085 ;
+        POLYGON 0.390 1.650 0.560 1.650 0.560 2.635 1.380 2.635 1.380 2.805 0.000 2.805 0.000 2.635 0.390 2.635 ;
   END
 END poly_sentry__inv_1
 

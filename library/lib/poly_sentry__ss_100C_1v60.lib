@@ -51,14 +51,14 @@ library ("poly_sentry__ss_100C_1v60") {
 
     cell ("poly_sentry__inv_1") {
         area : 3.7536;
-        cell_leakage_power : 0.005275648;
+        cell_leakage_power : 0.005282844;
         leakage_power () {
             when : "!A";
-            value : 0.006672934;
+            value : 0.006685166;
         }
         leakage_power () {
             when : "A";
-            value : 0.003878362;
+            value : 0.003880521;
         }
         pg_pin ("VGND") {
             voltage_name : "VGND";
@@ -82,9 +82,9 @@ library ("poly_sentry__ss_100C_1v60") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.002144247;
-            rise_capacitance : 0.002195256;
-            fall_capacitance : 0.002093238;
+            capacitance : 0.002254441;
+            rise_capacitance : 0.002309025;
+            fall_capacitance : 0.002199856;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -104,46 +104,46 @@ library ("poly_sentry__ss_100C_1v60") {
                 cell_rise ("delay_template") {
                     index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
                     index_2("0.0005, 0.0013, 0.0036, 0.0095, 0.0254, 0.0679, 0.1813");
-                    values("0.04028303, 0.04985345, 0.07627669, 0.1424675, 0.3195369, 0.7921187, 2.052766", \
-                           "0.04546943, 0.05511649, 0.08184005, 0.1484192, 0.3257607, 0.7984732, 2.059175", \
-                           "0.059274, 0.06877461, 0.09550429, 0.1624469, 0.3402277, 0.8132042, 2.074024", \
-                           "0.09162254, 0.1023799, 0.1287054, 0.1955601, 0.3737462, 0.8471554, 2.108214", \
-                           "0.1468076, 0.1647748, 0.2039071, 0.2742573, 0.452277, 0.9260936, 2.187547", \
-                           "0.2359554, 0.2663263, 0.3321718, 0.4436376, 0.6353728, 1.10892, 2.370713", \
-                           "0.3800457, 0.430147, 0.5402658, 0.7274779, 1.029927, 1.531755, 2.792979");
+                    values("0.03985816, 0.04936201, 0.07547328, 0.1406891, 0.3149945, 0.7801169, 2.020831", \
+                           "0.04499249, 0.054556, 0.08097212, 0.1466039, 0.3212049, 0.7864699, 2.027243", \
+                           "0.05879977, 0.06818993, 0.0945793, 0.1605792, 0.3356497, 0.801201, 2.042103", \
+                           "0.09105114, 0.1018228, 0.127787, 0.1936602, 0.3691438, 0.8351584, 2.076319", \
+                           "0.1457999, 0.163772, 0.2027793, 0.2724255, 0.447699, 0.9141322, 2.155719", \
+                           "0.234332, 0.2647118, 0.3304019, 0.4413179, 0.6310005, 1.097116, 2.339056", \
+                           "0.3778669, 0.4279225, 0.537728, 0.7240423, 1.024593, 1.520459, 2.761774");
                 }
                 cell_fall ("delay_template") {
                     index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
                     index_2("0.0005, 0.0013, 0.0036, 0.0095, 0.0254, 0.0679, 0.1813");
-                    values("0.02288163, 0.02748981, 0.04026426, 0.07241002, 0.1585661, 0.3886058, 1.002299", \
-                           "0.02790852, 0.03261297, 0.04555019, 0.07783084, 0.1640616, 0.3941344, 1.007841", \
-                           "0.03960974, 0.04489228, 0.05793528, 0.09040472, 0.176773, 0.406912, 1.020646", \
-                           "0.05749482, 0.06607027, 0.08504824, 0.1196002, 0.2060998, 0.436335, 1.050114", \
-                           "0.08178425, 0.09575391, 0.1265694, 0.1802953, 0.2745194, 0.5047099, 1.118501", \
-                           "0.1092579, 0.1324157, 0.1831051, 0.2704322, 0.4164635, 0.6631159, 1.276488", \
-                           "0.1251783, 0.1636998, 0.2479518, 0.3918929, 0.6286663, 1.001609, 1.641321");
+                    values("0.02236711, 0.02684134, 0.0391922, 0.0702076, 0.153291, 0.3751052, 0.9668466", \
+                           "0.02737588, 0.03194701, 0.04446605, 0.07562141, 0.1587818, 0.3806299, 0.9723847", \
+                           "0.03893375, 0.04420496, 0.05683512, 0.08818282, 0.1714843, 0.3934005, 0.9851832", \
+                           "0.05630136, 0.06480896, 0.08359144, 0.1173613, 0.2007946, 0.4228087, 1.014638", \
+                           "0.07966409, 0.09354692, 0.1240583, 0.1771059, 0.2691923, 0.4911538, 1.082994", \
+                           "0.1054119, 0.1284578, 0.1787322, 0.2650253, 0.4090207, 0.6495175, 1.24092", \
+                           "0.1180651, 0.156433, 0.2400839, 0.3825694, 0.6163417, 0.9837554, 1.605663");
                 }
                 rise_transition ("delay_template") {
                     index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
                     index_2("0.0005, 0.0013, 0.0036, 0.0095, 0.0254, 0.0679, 0.1813");
-                    values("0.03469545, 0.04723055, 0.08333679, 0.1760096, 0.4257765, 1.093394, 2.874749", \
-                           "0.03469517, 0.04723094, 0.08333711, 0.1760116, 0.4257786, 1.093393, 2.874749", \
-                           "0.03469537, 0.04722355, 0.08333787, 0.1760121, 0.4257788, 1.093395, 2.874748", \
-                           "0.0451461, 0.05416138, 0.0849804, 0.1760172, 0.4257797, 1.093395, 2.874749", \
-                           "0.07582095, 0.08655074, 0.1110535, 0.1838089, 0.4257892, 1.093398, 2.87475", \
-                           "0.1306744, 0.1475094, 0.1843219, 0.250914, 0.4439892, 1.093416, 2.874755", \
-                           "0.223899, 0.2530994, 0.3146444, 0.4172299, 0.5958127, 1.125407, 2.874784");
+                    values("0.03363465, 0.04596365, 0.08148521, 0.1726638, 0.4184065, 1.075269, 2.827925", \
+                           "0.03363456, 0.04596409, 0.08148549, 0.1726659, 0.4184087, 1.075268, 2.827924", \
+                           "0.03363003, 0.04595809, 0.08148607, 0.1726668, 0.4184088, 1.075269, 2.827924", \
+                           "0.04429268, 0.05306211, 0.08320827, 0.1726708, 0.4184104, 1.07527, 2.827925", \
+                           "0.07462844, 0.08534112, 0.1096646, 0.1807695, 0.4184164, 1.075273, 2.827925", \
+                           "0.1287988, 0.1456604, 0.1823867, 0.2485043, 0.4373123, 1.075291, 2.827934", \
+                           "0.2206709, 0.2499748, 0.3115068, 0.4136404, 0.5903038, 1.108732, 2.827973");
                 }
                 fall_transition ("delay_template") {
                     index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
                     index_2("0.0005, 0.0013, 0.0036, 0.0095, 0.0254, 0.0679, 0.1813");
-                    values("0.01609059, 0.02191939, 0.03871292, 0.08182434, 0.1980209, 0.5086144, 1.337354", \
-                           "0.01606915, 0.02191492, 0.03871341, 0.08182468, 0.1980213, 0.508615, 1.337354", \
-                           "0.01986924, 0.02435811, 0.03922078, 0.08182672, 0.1980215, 0.5086153, 1.337354", \
-                           "0.03285167, 0.03821644, 0.05067794, 0.08534152, 0.198023, 0.5086169, 1.337355", \
-                           "0.05670956, 0.06465237, 0.08268572, 0.1166107, 0.2073067, 0.5086195, 1.337358", \
-                           "0.1009401, 0.1133634, 0.1407324, 0.1900953, 0.2803583, 0.5264034, 1.337376", \
-                           "0.1819904, 0.2026467, 0.2466557, 0.3219958, 0.4539248, 0.685588, 1.3648");
+                    values("0.01527932, 0.02089296, 0.0370696, 0.07859903, 0.1905311, 0.4897246, 1.288046", \
+                           "0.0152523, 0.02088759, 0.03707021, 0.0785993, 0.1905313, 0.4897251, 1.288046", \
+                           "0.01925959, 0.02350307, 0.03767041, 0.07859987, 0.1905322, 0.4897255, 1.288046", \
+                           "0.03201309, 0.03730018, 0.04953191, 0.08247155, 0.1905366, 0.4897268, 1.288046", \
+                           "0.05549489, 0.06334213, 0.08117617, 0.1143807, 0.2007312, 0.4897328, 1.28805", \
+                           "0.09908682, 0.1114196, 0.1384264, 0.1869253, 0.2754079, 0.5094905, 1.288069", \
+                           "0.1790301, 0.199608, 0.2432323, 0.3175145, 0.4467411, 0.6730336, 1.319518");
                 }
             }
             internal_power () {
@@ -151,24 +151,24 @@ library ("poly_sentry__ss_100C_1v60") {
                 rise_power ("power_template") {
                     index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
                     index_2("0.0005, 0.0013, 0.0036, 0.0095, 0.0254, 0.0679, 0.1813");
-                    values("0.006717218, 0.007811549, 0.01084239, 0.01845394, 0.03883677, 0.09325004, 0.2384068", \
-                           "0.006551365, 0.007657637, 0.01072966, 0.01839199, 0.03880927, 0.09323908, 0.2384022", \
-                           "0.006394942, 0.007486752, 0.01056517, 0.01827734, 0.03875145, 0.09321355, 0.2383928", \
-                           "0.006296774, 0.007362226, 0.01040219, 0.0181132, 0.0386433, 0.09316219, 0.2383702", \
-                           "0.006282363, 0.007322202, 0.01031044, 0.01796263, 0.03848702, 0.09306446, 0.2383253", \
-                           "0.006410754, 0.007423342, 0.01035624, 0.01792312, 0.03835763, 0.09292369, 0.2382389", \
-                           "0.006873667, 0.007846326, 0.01069867, 0.01814367, 0.03841556, 0.0928404, 0.2381268");
+                    values("0.006778995, 0.007883091, 0.01092572, 0.0185451, 0.03893157, 0.09334679, 0.2385035", \
+                           "0.00660221, 0.007716386, 0.01080191, 0.01847638, 0.03890106, 0.09333422, 0.238499", \
+                           "0.006440512, 0.007536515, 0.01062462, 0.01835088, 0.03883733, 0.0933071, 0.238488", \
+                           "0.006341019, 0.007408563, 0.01045342, 0.01817427, 0.03871892, 0.09324935, 0.2384638", \
+                           "0.006328318, 0.007368843, 0.01035912, 0.01801569, 0.03855033, 0.09314201, 0.238414", \
+                           "0.006462701, 0.007475006, 0.01040771, 0.01797557, 0.03841358, 0.09299004, 0.2383196", \
+                           "0.00694123, 0.007912451, 0.01076246, 0.0182049, 0.03847508, 0.09290035, 0.2381963");
                 }
                 fall_power ("power_template") {
                     index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
                     index_2("0.0005, 0.0013, 0.0036, 0.0095, 0.0254, 0.0679, 0.1813");
-                    values("-0.000893912, -0.00187389, -0.004769453, -0.01229202, -0.03263002, -0.0870245, -0.2321743", \
-                           "-0.001033029, -0.001986101, -0.004837488, -0.01232492, -0.0326438, -0.08702977, -0.2321764", \
-                           "-0.001224174, -0.002160406, -0.004964435, -0.01239375, -0.03267396, -0.08704185, -0.2321809", \
-                           "-0.001402157, -0.002353302, -0.005147554, -0.01251943, -0.03273653, -0.08706801, -0.2321911", \
-                           "-0.001483389, -0.002470893, -0.005317474, -0.01269397, -0.03284957, -0.08712174, -0.2322132", \
-                           "-0.001385883, -0.00241323, -0.005341867, -0.01281458, -0.03299273, -0.08721177, -0.2322547", \
-                           "-0.0009049056, -0.001983706, -0.005021627, -0.01265976, -0.03301203, -0.08729193, -0.2323082");
+                    values("-0.0009890656, -0.001963448, -0.004853424, -0.01237328, -0.03270993, -0.08710399, -0.2322537", \
+                           "-0.001137854, -0.002083882, -0.004926496, -0.01240828, -0.03272461, -0.08710966, -0.2322558", \
+                           "-0.001338226, -0.002268302, -0.00506167, -0.01248167, -0.03275677, -0.08712245, -0.2322607", \
+                           "-0.001521202, -0.002468834, -0.005254595, -0.01261508, -0.03282329, -0.08715025, -0.2322715", \
+                           "-0.001602451, -0.002588618, -0.005431149, -0.01279891, -0.03294315, -0.08720737, -0.232295", \
+                           "-0.001499822, -0.002527371, -0.005455469, -0.01292488, -0.03309445, -0.08730307, -0.2323392", \
+                           "-0.001003378, -0.00208392, -0.005124618, -0.01276498, -0.03311614, -0.08738904, -0.2323967");
                 }
             }
         }

@@ -51,14 +51,14 @@ library ("poly_sentry__tt_025C_1v80") {
 
     cell ("poly_sentry__inv_1") {
         area : 3.7536;
-        cell_leakage_power : 0.001449251;
+        cell_leakage_power : 0.001459645;
         leakage_power () {
             when : "!A";
-            value : 0.000194916;
+            value : 0.0002083412;
         }
         leakage_power () {
             when : "A";
-            value : 0.002703587;
+            value : 0.002710949;
         }
         pg_pin ("VGND") {
             voltage_name : "VGND";
@@ -82,9 +82,9 @@ library ("poly_sentry__tt_025C_1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.002214061;
-            rise_capacitance : 0.002278661;
-            fall_capacitance : 0.002149461;
+            capacitance : 0.002329822;
+            rise_capacitance : 0.002400311;
+            fall_capacitance : 0.002259333;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -104,46 +104,46 @@ library ("poly_sentry__tt_025C_1v80") {
                 cell_rise ("delay_template") {
                     index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
                     index_2("0.0005, 0.0013, 0.0036, 0.0095, 0.0254, 0.0679, 0.1813");
-                    values("0.02918843, 0.03634363, 0.05597539, 0.1047411, 0.2346851, 0.5811599, 1.505252", \
-                           "0.03426378, 0.04134219, 0.06107218, 0.1101633, 0.2404124, 0.5870521, 1.511215", \
-                           "0.04769504, 0.05453145, 0.07399806, 0.1231637, 0.2537789, 0.6007162, 1.525028", \
-                           "0.07349568, 0.08347938, 0.1055968, 0.1543023, 0.2849641, 0.6322617, 1.556841", \
-                           "0.1154205, 0.1314006, 0.1665796, 0.2282597, 0.3585493, 0.7058288, 1.630719", \
-                           "0.1848381, 0.209934, 0.2660371, 0.3641745, 0.5303652, 0.8768743, 1.801551", \
-                           "0.3079461, 0.3451174, 0.430803, 0.585946, 0.8499254, 1.273688, 2.19632");
+                    values("0.02876256, 0.03585696, 0.05523843, 0.103219, 0.2309095, 0.5712818, 1.479056", \
+                           "0.03382624, 0.04081883, 0.06027896, 0.1085963, 0.2366134, 0.577164, 1.485016", \
+                           "0.04727887, 0.05401072, 0.07317137, 0.1215418, 0.2499397, 0.5908089, 1.498821", \
+                           "0.07275673, 0.08273823, 0.1047778, 0.1526504, 0.2810742, 0.6223205, 1.53062", \
+                           "0.1141805, 0.1301499, 0.1652016, 0.2265072, 0.3546352, 0.6958466, 1.604474", \
+                           "0.1829979, 0.2080228, 0.2638676, 0.3613808, 0.5263391, 0.8668918, 1.775282", \
+                           "0.305745, 0.3427077, 0.4277895, 0.5817702, 0.8437136, 1.263819, 2.170104");
                 }
                 cell_fall ("delay_template") {
                     index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
                     index_2("0.0005, 0.0013, 0.0036, 0.0095, 0.0254, 0.0679, 0.1813");
-                    values("0.01599111, 0.01913181, 0.02775752, 0.04933215, 0.1070478, 0.2610927, 0.6720252", \
-                           "0.02056302, 0.02372785, 0.03245365, 0.05413422, 0.1119144, 0.2659888, 0.6769334", \
-                           "0.02816584, 0.03294394, 0.04354663, 0.06533221, 0.123195, 0.2773169, 0.6882819", \
-                           "0.0368475, 0.04438492, 0.06113321, 0.09072384, 0.1493187, 0.3034394, 0.7144138", \
-                           "0.04347562, 0.05545135, 0.0820249, 0.1288202, 0.2090038, 0.364326, 0.7751285", \
-                           "0.03775067, 0.05670746, 0.09891035, 0.1731214, 0.2994686, 0.5047462, 0.9157458", \
-                           "-0.006794538, 0.02271358, 0.08890489, 0.206317, 0.4063252, 0.7283685, 1.24209");
+                    values("0.01566427, 0.01872391, 0.02708666, 0.04794887, 0.1037195, 0.2525555, 0.6495841", \
+                           "0.02023278, 0.02330896, 0.031772, 0.05274344, 0.1085812, 0.2574473, 0.6544882", \
+                           "0.02755827, 0.03230734, 0.04280028, 0.0639299, 0.1198522, 0.2687671, 0.665829", \
+                           "0.03580124, 0.04329123, 0.05987897, 0.08907532, 0.1459613, 0.2948732, 0.6919445", \
+                           "0.04168306, 0.05358561, 0.0799183, 0.1261097, 0.2051262, 0.3557333, 0.7526251", \
+                           "0.03465825, 0.0534976, 0.09531207, 0.1686458, 0.2932065, 0.4953476, 0.8931842", \
+                           "-0.01220861, 0.01712437, 0.08272914, 0.1987628, 0.3960747, 0.7134774, 1.219049");
                 }
                 rise_transition ("delay_template") {
                     index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
                     index_2("0.0005, 0.0013, 0.0036, 0.0095, 0.0254, 0.0679, 0.1813");
-                    values("0.02471881, 0.03406376, 0.06097982, 0.1300527, 0.3161938, 0.8137359, 2.141284", \
-                           "0.02471235, 0.03406295, 0.06097987, 0.1300536, 0.3161962, 0.8137354, 2.141284", \
-                           "0.02708347, 0.0351089, 0.06097779, 0.1300541, 0.3161964, 0.8137364, 2.141284", \
-                           "0.04115689, 0.04792244, 0.06768126, 0.1303772, 0.3161967, 0.8137374, 2.141284", \
-                           "0.06671148, 0.07695784, 0.1002326, 0.1496951, 0.3170686, 0.8137393, 2.141286", \
-                           "0.1093215, 0.1259941, 0.1621146, 0.2255234, 0.3600561, 0.8143569, 2.141296", \
-                           "0.1784139, 0.2046841, 0.2636892, 0.3647892, 0.5346639, 0.9000397, 2.141317");
+                    values("0.02387913, 0.03305609, 0.05949625, 0.1273524, 0.3102162, 0.7989981, 2.103172", \
+                           "0.0238702, 0.03305473, 0.05949655, 0.1273533, 0.3102187, 0.7989976, 2.103171", \
+                           "0.02634658, 0.03416638, 0.05949266, 0.1273543, 0.3102188, 0.7989988, 2.103171", \
+                           "0.040433, 0.04723547, 0.06642329, 0.1277458, 0.3102214, 0.7989996, 2.103172", \
+                           "0.06560952, 0.07585405, 0.09905846, 0.1475305, 0.3112643, 0.7990005, 2.103174", \
+                           "0.1074945, 0.1241978, 0.1602692, 0.2232538, 0.3553237, 0.799856, 2.103174", \
+                           "0.1755556, 0.2017399, 0.2605626, 0.3612358, 0.529991, 0.8879908, 2.103188");
                 }
                 fall_transition ("delay_template") {
                     index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
                     index_2("0.0005, 0.0013, 0.0036, 0.0095, 0.0254, 0.0679, 0.1813");
-                    values("0.0102733, 0.01414799, 0.0253036, 0.05393131, 0.1310801, 0.3372922, 0.8875151", \
-                           "0.01108608, 0.01449448, 0.02529585, 0.05393165, 0.1310802, 0.3372927, 0.8875152", \
-                           "0.01720924, 0.02045375, 0.02869287, 0.05428633, 0.1310817, 0.3372932, 0.8875154", \
-                           "0.02860369, 0.03325707, 0.04391754, 0.06500886, 0.1322447, 0.3372959, 0.8875163", \
-                           "0.04901413, 0.05617381, 0.07216472, 0.1011023, 0.1577408, 0.3390592, 0.8875214", \
-                           "0.0852152, 0.09654999, 0.1214445, 0.1653935, 0.242789, 0.3929943, 0.8887849", \
-                           "0.1509344, 0.1687774, 0.2081073, 0.2766932, 0.3942785, 0.5919635, 0.9948898");
+                    values("0.009763219, 0.01350482, 0.02427802, 0.05192356, 0.1264237, 0.3255554, 0.8568853", \
+                           "0.01064511, 0.0138977, 0.02426833, 0.05192408, 0.1264241, 0.325556, 0.8568854", \
+                           "0.0167425, 0.01993105, 0.0278598, 0.05236644, 0.1264251, 0.3255566, 0.8568857", \
+                           "0.02792363, 0.03250373, 0.04302942, 0.06352248, 0.127832, 0.3255588, 0.856886", \
+                           "0.04797369, 0.05509182, 0.07086508, 0.09935359, 0.1542848, 0.3278145, 0.8568923", \
+                           "0.08364084, 0.09489073, 0.1195245, 0.1627697, 0.2388353, 0.3840932, 0.8588736", \
+                           "0.1485749, 0.1662848, 0.2051886, 0.2728423, 0.3884491, 0.5826664, 0.970321");
                 }
             }
             internal_power () {
@@ -151,24 +151,24 @@ library ("poly_sentry__tt_025C_1v80") {
                 rise_power ("power_template") {
                     index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
                     index_2("0.0005, 0.0013, 0.0036, 0.0095, 0.0254, 0.0679, 0.1813");
-                    values("0.008225678, 0.009640935, 0.01353357, 0.02321932, 0.04904757, 0.1179279, 0.3016484", \
-                           "0.008001329, 0.009404579, 0.01332658, 0.02308884, 0.04898562, 0.117903, 0.3016379", \
-                           "0.007845734, 0.009209795, 0.0130904, 0.0228814, 0.04886389, 0.1178473, 0.3016165", \
-                           "0.007801621, 0.009126556, 0.01293204, 0.02265652, 0.04866832, 0.1177372, 0.3015676", \
-                           "0.007932922, 0.009219123, 0.01294509, 0.02255072, 0.04846589, 0.1175625, 0.3014721", \
-                           "0.008455898, 0.009688765, 0.01330757, 0.02275477, 0.04845892, 0.1174113, 0.3013317", \
-                           "0.009989752, 0.01111681, 0.01454144, 0.02371501, 0.04906478, 0.1176128, 0.3012794");
+                    values("0.008282812, 0.00971127, 0.01362341, 0.02332409, 0.04916022, 0.1180442, 0.3017665", \
+                           "0.008050378, 0.009461228, 0.01339928, 0.02318124, 0.04909218, 0.1180157, 0.3017542", \
+                           "0.007893394, 0.009260793, 0.01314962, 0.02295683, 0.04895875, 0.1179545, 0.301731", \
+                           "0.007851845, 0.009177741, 0.01298642, 0.02271863, 0.04874717, 0.1178355, 0.3016767", \
+                           "0.007990794, 0.009276485, 0.0130023, 0.02260958, 0.04853176, 0.1176464, 0.3015722", \
+                           "0.008533219, 0.009763853, 0.01337939, 0.02282319, 0.04852533, 0.1174826, 0.3014174", \
+                           "0.01011806, 0.01123909, 0.01465447, 0.02381814, 0.04915674, 0.1176931, 0.3013597");
                 }
                 fall_power ("power_template") {
                     index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
                     index_2("0.0005, 0.0013, 0.0036, 0.0095, 0.0254, 0.0679, 0.1813");
-                    values("-0.001377063, -0.002598565, -0.006238089, -0.01574191, -0.04147341, -0.1103129, -0.2940169", \
-                           "-0.001589054, -0.002779034, -0.006355624, -0.01580079, -0.04149856, -0.1103228, -0.2940206", \
-                           "-0.001833406, -0.003021651, -0.006553096, -0.01591819, -0.04155224, -0.1103445, -0.294029", \
-                           "-0.001998427, -0.003226441, -0.006787555, -0.01610796, -0.04165658, -0.1103902, -0.2940471", \
-                           "-0.001963787, -0.003248413, -0.006913157, -0.01630637, -0.04181785, -0.1104748, -0.2940834", \
-                           "-0.001496576, -0.002858899, -0.006677935, -0.01627451, -0.04192844, -0.1105795, -0.2941377", \
-                           "6.002372e-05, -0.001431868, -0.005517263, -0.0154932, -0.04157152, -0.1105044, -0.2941392");
+                    values("-0.001506627, -0.002719463, -0.006349455, -0.01584797, -0.04157738, -0.1104158, -0.2941195", \
+                           "-0.001730986, -0.002912009, -0.006475363, -0.01591101, -0.04160402, -0.1104264, -0.2941234", \
+                           "-0.001984414, -0.003166369, -0.00668495, -0.01603613, -0.04166133, -0.1104496, -0.2941324", \
+                           "-0.002151333, -0.003376723, -0.006930351, -0.01623721, -0.0417724, -0.1104982, -0.2941517", \
+                           "-0.002111269, -0.003396038, -0.007059058, -0.01644551, -0.0419436, -0.1105885, -0.2941905", \
+                           "-0.001625128, -0.002990569, -0.006813848, -0.01641228, -0.04206136, -0.1107008, -0.294249", \
+                           "-1.718838e-05, -0.001516036, -0.00561382, -0.01560395, -0.0416927, -0.1106264, -0.2942537");
                 }
             }
         }

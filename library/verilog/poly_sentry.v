@@ -26,7 +26,7 @@ module poly_sentry__inv_1 (
     wire powered = VGND === 1'b0 && VNB === 1'b0 && VPB === 1'b1 && VPWR === 1'b1;
     assign Y = powered ? ~A : 1'bx;
     specify
-        (A -=> Y) = (0.084370, 0.047604);
+        (A -=> Y) = (0.083359, 0.046708);
     endspecify
 endmodule
 `endcelldefine

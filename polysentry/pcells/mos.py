@@ -81,13 +81,17 @@ def _draw(r: Rules, kind: str, w: int, l: int, nf: int, device: str) -> Mos:
 
     # S/D contact columns: outer ones at the diff's end enclosure, inner ones centred between gates.
     col_x = [r["diff_contact_enc_end"]] + [x + l + gate_space for x in gates[:-1]] + [length - r["diff_contact_enc_end"] - c]
-    margin = max(r["diff_contact_enc"], r["li_contact_enc_end"])   # li1 then fits inside the diff
+    # As many contacts as fit with their li1 strip (li.5 end enclosure) inside the diff, centred:
+    # the strip then leaves the diff's ends free for the cell's own li1.
+    li_end = r["li_contact_enc_end"]
+    margin = max(r["diff_contact_enc"], li_end)
     rows = contact_row(margin, w - margin, c, c_space, r.grid)
     strips: dict[str, list[Rect]] = {"S": [], "D": []}
     for i, x in enumerate(col_x):
         for y in rows:
             d.rect("diff_contact", (x, y, x + c, y + c))
-        strips["S" if i % 2 == 0 else "D"].append(d.rect("li1", (x, 0, x + c, w)))
+        strip = (x, rows[0] - li_end, x + c, rows[-1] + c + li_end)
+        strips["S" if i % 2 == 0 else "D"].append(d.rect("li1", strip))
 
     # Columns of one terminal join on li1: S above the active, D below.
     for term, sign in (("S", 1), ("D", -1)):
@@ -97,8 +101,8 @@ def _draw(r: Rules, kind: str, w: int, l: int, nf: int, device: str) -> Mos:
         y_near = w + li_space if sign > 0 else -li_space - li_width
         bus = (cols[0][0], y_near, cols[-1][2], y_near + li_width)
         d.rect("li1", bus)
-        for x0, _, x1, _ in cols:
-            d.rect("li1", (x0, w, x1, bus[1]) if sign > 0 else (x0, bus[3], x1, 0))
+        for x0, y0, x1, y1 in cols:
+            d.rect("li1", (x0, y1, x1, bus[1]) if sign > 0 else (x0, bus[3], x1, y0))
         strips[term] = cols + [bus]
 
     implant = "nimplant" if dev.polarity == "n" else "pimplant"
