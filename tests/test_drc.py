@@ -26,7 +26,7 @@ def test_clean(build, tmp_path, tool, layout):
 
 def _y_strip_left(cell):
     """inv_1's output strip moves one grid step toward the input pad: li1 spacing 0.165 < 0.17."""
-    y = shape(cell, LI1, lambda x0, y0, x1, y1: y1 - y0 > 2.0 and x0 > 0.6)
+    y = shape(cell, LI1, lambda x0, y0, x1, y1: y1 - y0 > 1.5 and x0 > 0.6)
     y.translate(-STEP, 0)
 
 
