@@ -20,8 +20,7 @@ from ..pcells import nfet, pfet, write_gds
 from ..rules import Rules
 from ..views.characterize import CellSource, characterize_library, write_libraries
 from ..views.datasheet import write_datasheet
-from ..views.lef import PinTable, write_lef
-from ..views.lef import check_lef_pins, read_lef
+from ..views.lef import PinTable, check_lef_pins, read_lef, write_lef
 from ..views.liberty import compare_libraries, read_liberty
 from ..views.verilog import verilog_path, write_verilog
 from . import klayout, magic, netgen
@@ -29,8 +28,8 @@ from .kit import hd_gds, hd_lef
 from .pnr import check_block, place_and_route
 from .spice import check_function
 from .sta import run_sta
-from .xor import kit_equals
 from .layouts import abutment_array, pcell_harness
+from .xor import kit_equals
 
 ROOT = spec_mod.ROOT
 SOURCES = ("polysentry", "rules", "spec", "schematics", "blocks")

@@ -15,6 +15,24 @@ Icarus Verilog and the sky130A kit under `$PDK_ROOT` (default `/opt/pdk`). `.ci/
 runs: it installs what is missing, then `make check`, and prints `UNMET.md`, the one list of
 figures not yet met.
 
+## Make targets
+
+One target per step of the chain; each gate prints its problems and exits non-zero on any.
+
+    make cells | views                         build into build/ (GDS, regenerated views)
+    make drc | lvs | pex | match | xor | block run one sign-off gate
+    make library                               copy the regenerated views into library/
+    make benchmark                             time every step from nothing (reported, not tested)
+
+| gate | what it checks |
+|---|---|
+| drc | Magic drc(full) and the kit's KLayout deck (feol, beol, offgrid): each logic cell between our taps, a 3 x 2 abutment array with flipped rows, the PCell variants the cells use, a sweep of every device |
+| lvs | Magic extraction against the hand-written schematic in `schematics/`, netgen judged strictly |
+| pex | ngspice on the extraction with R and C against the Verilog model, every input vector, tt and ss |
+| match | committed LEF equal to the regenerated one and on the layout; every Liberty figure within 1 % or 0.5 ps |
+| xor | KLayout XOR of diffusion (diff and tap), poly and met1 against every sky130_fd_sc_hd cell: no equal |
+| block | `blocks/inv_chain` placed and routed by OpenROAD; its merged GDS through both DRC decks and LVS against the routed netlist; OpenSTA at both corners with the spec's SDC, derates and RC decks |
+
 ## Commands
 
     poly-sentry pcell nfet --w 0.84 --l 0.15 --nf 4 --device nfet_01v8_lvt
@@ -43,3 +61,15 @@ From Python:
 
 Generated files go to `build/` (never committed); the views a library user needs are committed in
 `library/` and CI checks that they equal what the sources regenerate.
+
+## Packages
+
+Python 3.11 with `gdstk` (drawing), `pytest` and `pytest-xdist` (tests), all from PyPI into `.venv`;
+TOML is read with the standard library's `tomllib`. Every package the request names is served.
+
+## How our inverter compares
+
+`library/datasheets/inv_1.md` puts `poly_sentry__inv_1` next to `sky130_fd_sc_hd__inv_1` twice: as
+the kit's Liberty gives it, and as our own flow (Magic extraction with R and C, our characterizer)
+gives the kit's cell. Only the second is like for like: the kit's Liberty was characterised
+elsewhere, and our flow puts the kit's own inverter some 30 % slower on the rising edge than it.
