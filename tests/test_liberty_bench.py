@@ -25,7 +25,7 @@ from polysentry.views.liberty import Arc, InputPin, Leakage, Library, read_liber
 ROOT = Path(__file__).resolve().parent.parent
 CELL = "poly_sentry__inv_1"
 DECK = ROOT / "tests" / "cases" / "bench_inv_1.spice"
-CORNER = "tt_025C_1v80"
+CORNER = "tt_025C_1v80"       # the mutation tests' corner; every corner is compared too
 GRID_POINT = (2, 3)          # (slew, load) indices of the re-simulated arc point
 BENCH_STEP_NS = 0.0005
 T_UP_NS, T_DOWN_NS, STOP_NS = 0.1, 5.0, 10.0
@@ -116,18 +116,18 @@ def _integral(t: list[float], y: list[float], start: float, stop: float) -> floa
     return sum((t[k] - t[k - 1]) * (y[k] + y[k - 1]) / 2 for k in range(1, len(t)) if start < t[k] <= stop)
 
 
-def _bench_conditions() -> tuple[float, float, float, float, float]:
+def _bench_conditions(corner: str = CORNER) -> tuple[float, float, float, float, float]:
     """vdd, grid-point slew (ns) and load (pF), and the ramps (ns) of the arc and pin-cap copies."""
     ch, sdc = SPEC.characterization, SPEC.sdc
     lo, hi = ch["slew_thresholds"]
     slew, load = ch["input_slews"][GRID_POINT[0]], ch["loads"][GRID_POINT[1]]
-    return SPEC.corner(CORNER).voltage, slew, load, slew / (hi - lo), sdc["input_transition"] / (hi - lo)
+    return SPEC.corner(corner).voltage, slew, load, slew / (hi - lo), sdc["input_transition"] / (hi - lo)
 
 
-def simulate_bench(folder: Path, netlist: Path, cell: str) -> None:
+def simulate_bench(folder: Path, netlist: Path, cell: str, corner_name: str = CORNER) -> None:
     """Fill in the hand-written deck and run it; the waveforms land in folder/bench.dat."""
-    corner = SPEC.corner(CORNER)
-    vdd, _, load, arc_ramp, cap_ramp = _bench_conditions()
+    corner = SPEC.corner(corner_name)
+    vdd, _, load, arc_ramp, cap_ramp = _bench_conditions(corner_name)
     ports = _ports(netlist, cell)
     fields = {
         "models": kit.spice_lib(),
@@ -147,10 +147,10 @@ def simulate_bench(folder: Path, netlist: Path, cell: str) -> None:
                        stdin=subprocess.DEVNULL, timeout=600)
 
 
-def measure(folder: Path) -> tuple[Measured, Measured]:
+def measure(folder: Path, corner: str = CORNER) -> tuple[Measured, Measured]:
     """Every figure of the bench, computed from its waveforms: at the grid point (copy x_arc) and
     at the SDC point the datasheet reports (copy x_cap, which also gives the pin capacitance)."""
-    vdd, slew, load, _, cap_ramp = _bench_conditions()
+    vdd, slew, load, _, cap_ramp = _bench_conditions(corner)
     lo, hi = SPEC.characterization["slew_thresholds"]
     mid = SPEC.characterization["delay_threshold"] * vdd
     data = folder / "bench.dat"
@@ -344,3 +344,14 @@ def test_kit_cell_through_our_flow_agrees_with_bench(build: Path, tmp_path_facto
                                     lambda folder: simulate_bench(folder, netlist, kit_cell)))
     lib = read_liberty(reference)
     assert bench_mismatches(lib, at_grid, kit_cell) == [] and bench_mismatches(lib, at_sdc, kit_cell) == []
+
+
+@pytest.mark.parametrize("corner", [c.name for c in SPEC.corners if c.name != CORNER])
+def test_other_corners_agree_with_bench(netlist: Path, tmp_path_factory: pytest.TempPathFactory, corner: str) -> None:
+    """The shipped Liberty of every other corner (ss) against the bench run at that corner."""
+    lib = read_liberty(steps.LIBRARY / "lib" / f"{SPEC.library}__{corner}.lib")
+    at_grid, at_sdc = measure(_once(tmp_path_factory, f"bench_run_{corner}",
+                                    lambda folder: simulate_bench(folder, netlist, CELL, corner)), corner)
+    assert bench_mismatches(lib, at_grid) == [] and bench_mismatches(lib, at_sdc) == []
+    # min for max: the tt Liberty must not pass for this corner's
+    assert bench_mismatches(read_liberty(steps.LIBRARY / "lib" / f"{SPEC.library}__{CORNER}.lib"), at_grid)
