@@ -49,7 +49,7 @@ class Layout:
     def_: Path
     odb: Path                   # the routed design: extraction and STA read it
     verilog: Path               # routed netlist, logic only
-    verilog_pg: Path            # routed netlist with power; taps and fills left out (LVS)
+    verilog_pg: Path            # routed netlist with power; taps left out (LVS)
     gds: Path                   # merged GDS: the cells' GDS under the routed top cell
     route_drc: int              # violations left in the detailed router's report
     seconds: dict[str, float]   # wall time of each step

@@ -8,7 +8,7 @@ read_verilog $verilog
 link_design $design
 
 # Power rules first; global_connect applies them to the cells present, so it runs again
-# after taps and fills are added.
+# after the taps are added (at the tap distance, then again as the row fillers).
 add_global_connection -net VPWR -inst_pattern .* -pin_pattern {^(VPWR|VPB)$} -power
 add_global_connection -net VGND -inst_pattern .* -pin_pattern {^(VGND|VNB)$} -ground
 
@@ -43,7 +43,7 @@ check_placement -verbose
 write_def $out_def
 write_db $out_odb
 write_verilog $out_verilog
-# The LVS reference: power pins connected; taps and fills left out, as Magic's extraction
+# The LVS reference: power pins connected; taps left out, as Magic's extraction
 # drops cells without devices.
 write_verilog -include_pwr_gnd -remove_cells $lvs_skip_cells $out_verilog_pg
 puts PS_DONE

@@ -156,7 +156,7 @@ def characterize_cell(cell: CellSource, corner: Corner, spec: Spec, run_dir: Pat
     if not cell.area > 0:
         raise ValueError(f"{cell.name}: area {cell.area} um2, must be above 0")
     if cell.logic.kind != "comb":
-        return Cell(cell.name, cell.area, cell.logic.power_pins)   # tap, fill: area and supplies only
+        return Cell(cell.name, cell.area, cell.logic.power_pins)   # a tap: area and supplies only
     if cell.netlist is None:
         raise ValueError(f"{cell.name}: a combinational cell needs a netlist")
     ports = check_ports(cell.netlist, cell.name, cell.logic)

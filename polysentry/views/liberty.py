@@ -287,7 +287,7 @@ def liberty_text(spec: Spec, corner: Corner, cells: Sequence[Cell]) -> str:
 def _cell_lines(cell: Cell, limits: dict) -> list[str]:
     out = [f'    cell ("{cell.name}") {{', f"        area : {_num(cell.area)};"]
     if not cell.inputs and not cell.outputs:
-        # Tap and fill: placement-only masters; keep synthesis and resizing away from them.
+        # A tap: a placement-only master; keep synthesis and resizing away from it.
         out.append("        dont_use : true;")
     if cell.cell_leakage_power is not None:
         out.append(f"        cell_leakage_power : {_num(cell.cell_leakage_power)};")
