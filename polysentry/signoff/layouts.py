@@ -6,24 +6,16 @@ from __future__ import annotations
 import gdstk
 
 from .. import spec as spec_mod
-from ..cells import CELLS, RULES_FILE
-from ..cells.row import Row
+from ..cells import CELLS, draw_cell
 from ..pcells import Mos, ntap, ptap
 from ..pcells.draw import Drawing
 from ..rules import Rules
 
 
-def _cells(shorts: list[str]) -> dict[str, gdstk.Cell]:
-    spec = spec_mod.load()
-    r = Rules.load(RULES_FILE)
-    row = Row(r, spec.row)
-    return {s: CELLS[s].build(r, row, spec.cell_name(s)).cell for s in shorts}
-
-
 def abutment_array(short: str, columns: int = 2, rows: int = 2) -> gdstk.Cell:
     """rows x (tap, cell * columns, tap); odd rows mirrored about their bottom edge so that
     neighbouring rows share a rail, as a placer lays them. rows=1, columns=1 is the cell between taps."""
-    cells = _cells(["tap_1", short])
+    cells = {s: draw_cell(s) for s in ("tap_1", short)}
     spec = spec_mod.load()
     site, height = spec.row["site_width"], spec.row["height"]
     top = gdstk.Cell(f"{spec.cell_name(short)}_array_{columns}x{rows}")

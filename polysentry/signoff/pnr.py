@@ -98,6 +98,14 @@ def tcl_script(variables: dict, template: Path) -> str:
     return "\n".join(lines + [f"source {kit.tcl_word(str(template))}", ""])
 
 
+def run_openroad(variables: dict, template: Path, run_dir: Path, name: str) -> str:
+    """Write run_dir/<name>.tcl (the variables, then the template) and run it in one thread."""
+    script = run_dir / f"{name}.tcl"
+    script.write_text(tcl_script(variables, template))
+    return kit.run_tool(["openroad", "-exit", "-no_init", "-no_splash", "-threads", "1", script.name],
+                        run_dir, f"{name}.log", TIMEOUT_S)
+
+
 def load_block(name: str) -> dict:
     with open(BLOCKS / name / "config.toml", "rb") as f:
         return tomllib.load(f)
@@ -145,10 +153,7 @@ def place_and_route(block: str = "inv_chain", run_dir: Path | None = None,
     outputs = [v[k] for k in ("out_def", "out_odb", "out_verilog", "out_verilog_pg")]
     for path in [v["drc_report"], *outputs]:
         path.unlink(missing_ok=True)  # never mistake an old result for this run's
-    script = run_dir / "pnr.tcl"
-    script.write_text(tcl_script(v, PNR_TCL))
-    log = kit.run_tool(["openroad", "-exit", "-no_init", "-no_splash", "-threads", "1",
-                        script.name], run_dir, "pnr.log", TIMEOUT_S)
+    log = run_openroad(v, PNR_TCL, run_dir, "pnr")
     if "PS_DONE" not in log or not all(p.is_file() for p in outputs):
         raise ToolError(f"OpenROAD stopped before the end: see {run_dir / 'pnr.log'}\n"
                         f"{kit.tail(log)}")

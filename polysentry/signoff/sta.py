@@ -15,11 +15,10 @@ from pathlib import Path
 from polysentry import spec as spec_mod
 from polysentry.signoff import kit
 from polysentry.signoff.kit import ToolError
-from polysentry.signoff.pnr import Layout, tcl_script
+from polysentry.signoff.pnr import Layout, run_openroad
 
 TEMPLATE = Path(__file__).with_name("sta.tcl")
 RC_DECK = "libs.tech/openlane/rules.openrcx.sky130A.{rc}.calibre"  # in $PDK_ROOT/sky130A
-TIMEOUT_S = 300.0
 
 # The block's SDC, one command a line: {name} is a key of the spec's [sdc] or [limits]. The same
 # table writes the SDC and reads one back, so a value cannot be written in one way and read in
@@ -161,10 +160,7 @@ def time_corner(layout: Layout, corner: spec_mod.Corner, spec: spec_mod.Spec, sd
     run_dir.mkdir(parents=True, exist_ok=True)
     v = sta_variables(layout, corner, spec, sdc.resolve(), run_dir)
     v["spef"].unlink(missing_ok=True)
-    script = run_dir / "sta.tcl"
-    script.write_text(tcl_script(v, TEMPLATE))
-    log = kit.run_tool(["openroad", "-exit", "-no_init", "-no_splash", "-threads", "1",
-                        script.name], run_dir, "sta.log", TIMEOUT_S)
+    log = run_openroad(v, TEMPLATE, run_dir, "sta")
     return corner_timing(corner, log, v["spef"], run_dir / "sta.log")
 
 
