@@ -13,6 +13,7 @@ import pytest
 
 from polysentry import spec as spec_mod
 from polysentry.signoff import pnr, sta
+from polysentry.signoff.kit import Violation
 
 SPEC = spec_mod.load()
 BUILD = spec_mod.ROOT / "build"
@@ -197,7 +198,14 @@ def layout(tmp_path_factory: pytest.TempPathFactory) -> pnr.Layout:
 
 def test_block_routes_and_signs_off(layout: pnr.Layout) -> None:
     assert layout.route_drc == 0
-    assert pnr.check_block(layout).failures() == []
+    check = pnr.check_block(layout)
+    assert check.failures() == []
+    # Just past each limit of the gate: one router violation, one DRC box in either deck, one LVS reason.
+    one = [Violation("li.3", "li1 spacing", [(0.0, 0.0, 0.1, 0.1)])]
+    for bad in (dataclasses.replace(check, layout=dataclasses.replace(layout, route_drc=1)),
+                dataclasses.replace(check, magic_drc=one), dataclasses.replace(check, klayout_drc=one),
+                dataclasses.replace(check, lvs=dataclasses.replace(check.lvs, ok=False, reasons=["net A differs"]))):
+        assert bad.failures()
 
 
 def test_block_timing_meets_the_spec(layout: pnr.Layout) -> None:
