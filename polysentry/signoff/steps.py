@@ -82,7 +82,7 @@ def cell_names() -> dict[str, str]:
 
 def logic_cells() -> list[str]:
     """Cells with devices and logic (the ones that get LVS, extraction and timing)."""
-    return [short for short, mod in CELLS.items() if mod.LOGIC.kind == "comb"]
+    return [short for short, mod in CELLS.items() if mod.LOGIC.has_devices]
 
 
 def cells(build: Path) -> Path:
@@ -194,7 +194,7 @@ def views(build: Path) -> Path:
         for short, mod in CELLS.items():
             name = s.cell_name(short)
             gds = built / f"{name}.gds"
-            cls = "CORE" if mod.LOGIC.kind == "comb" else "CORE WELLTAP"
+            cls = "CORE" if mod.LOGIC.has_devices else "CORE WELLTAP"
             write_lef(gds, name, out / "lef" / f"{name}.lef", _pin_table(mod.LOGIC), cls, s.row["site"])
             area = mod.SITES * s.row["site_width"] * s.row["height"]
             netlist = ext / f"{name}.pex.spice" if mod.LOGIC.kind == "comb" else None
