@@ -27,6 +27,16 @@ class Spec:
         return self.data["library"]["name"]
 
     @property
+    def cells(self) -> list[str]:
+        """The library's cells, in the order CI signs them off (central cells first)."""
+        return list(self.data["library"]["cells"])
+
+    @property
+    def tap(self) -> str:
+        """The cell that ties the wells: PnR's tap and filler."""
+        return self.data["library"]["tap"]
+
+    @property
     def row(self) -> dict:
         return self.data["row"]
 

@@ -1,30 +1,70 @@
-"""Standard cells built from the PCells on the spec's row."""
+"""Standard cells on the spec's row. Logic cells are generated from their hand-written schematic
+(schematics/) and their description (cells/<short>.toml); the well tap, which has no devices, is
+drawn by tap_1.py. The spec lists the library's cells and says which one is the tap."""
 from __future__ import annotations
 
+from dataclasses import dataclass
 from pathlib import Path
-from types import ModuleType
+from typing import Callable
 
 import gdstk
 
 from .. import spec as spec_mod
 from ..pcells import write_gds
+from ..pcells.draw import Drawing
 from ..rules import Rules
-from . import inv_1, tap_1
+from . import description, generate, tap_1
+from .logic import Logic
 from .row import Row
 
-# No fill cell: our taps fill the gaps of a row (a rail-only filler would equal the kit's fill_1
-# on every drawn layer).
-CELLS: dict[str, ModuleType] = {"inv_1": inv_1, "tap_1": tap_1}
 RULES_FILE = spec_mod.ROOT / "rules" / "sky130a.toml"
+DESCRIPTIONS = spec_mod.ROOT / "cells"
+SCHEMATICS = spec_mod.ROOT / "schematics"
+
+
+@dataclass(frozen=True)
+class CellDef:
+    short: str
+    logic: Logic
+    kit_equivalent: str         # the kit cell the datasheet compares with
+    summary: str                # one line for the datasheet
+    draw: Callable[[Rules, Row], Drawing]
+
+
+def _described(short: str, name: str) -> CellDef:
+    desc = description.load(DESCRIPTIONS / f"{short}.toml", short, name, SCHEMATICS / f"{name}.spice")
+    return CellDef(short, desc.logic, desc.kit_equivalent, desc.summary,
+                   lambda r, row: generate.build(r, row, desc))
+
+
+def _cells() -> dict[str, CellDef]:
+    spec = spec_mod.load()
+    cells = {}
+    for short in spec.cells:
+        name = spec.cell_name(short)
+        if short == spec.tap:
+            cells[short] = CellDef(short, Logic(kind="tap"), tap_1.KIT_EQUIVALENT, tap_1.SUMMARY,
+                                   lambda r, row, name=name: tap_1.build(r, row, name))
+        else:
+            cells[short] = _described(short, name)
+    return cells
+
+
+CELLS: dict[str, CellDef] = _cells()
 
 
 def draw_cell(short: str, rules: Rules | None = None) -> gdstk.Cell:
-    """One cell, referencing its PCell variants, drawn from the rule table on the spec's row."""
+    """One cell drawn from the rule table on the spec's row."""
     if short not in CELLS:
         raise KeyError(f"unknown cell {short!r} (known: {', '.join(CELLS)})")
-    spec = spec_mod.load()
     r = rules or Rules.load(RULES_FILE)
-    return CELLS[short].build(r, Row(r, spec.row), spec.cell_name(short)).cell
+    return CELLS[short].draw(r, Row(r, spec_mod.load().row)).cell
+
+
+def cell_width(cell: gdstk.Cell) -> float:
+    """Width (um) of a cell's outline (prBoundary)."""
+    [((x0, _), (x1, _))] = [p.bounding_box() for p in cell.get_polygons(layer=235, datatype=4, depth=0)]
+    return round(x1 - x0, 3)
 
 
 def build_cell(short: str, out_dir: Path, rules: Rules | None = None) -> Path:

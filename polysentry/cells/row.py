@@ -1,5 +1,5 @@
 """The row every cell of ours sits on (spec [row], the sky130_fd_sc_hd row): outline, rails, wells,
-and the implant bands a logic cell fills edge to edge."""
+the implant bands a logic cell fills edge to edge, and the routing grid of generated cells."""
 from __future__ import annotations
 
 from ..pcells.draw import Drawing, Rect
@@ -17,6 +17,10 @@ class Row:
         self.nwell = tuple(um(v) for v in row["nwell"])
         self.nwell_overhang = um(row["nwell_overhang"])
         self.bands = {role: tuple(um(v) for v in row[role]) for role in ("nimplant", "pimplant", "hvtp")}
+        self.ndiff_bottom = um(row["ndiff_bottom"])
+        self.pdiff_top = um(row["pdiff_top"])
+        self.pin_x = tuple(um(v) for v in row["pin_grid_x"])     # offset, pitch
+        self.pin_y = tuple(um(v) for v in row["pin_grid_y"])
 
     @property
     def li_rail_top(self) -> int:
@@ -26,6 +30,19 @@ class Row:
     @property
     def li_rail_bottom_vpwr(self) -> int:
         return self.height - self.li_rail_half
+
+    @property
+    def tracks(self) -> list[int]:
+        """Heights of the pin grid's horizontal tracks whose li1 (and met1) wire clears both rails."""
+        half = self.r.layer("li1").min_width.value // 2
+        space = self.r.layer("li1").min_spacing.value
+        offset, pitch = self.pin_y
+        ys = range(offset, self.height, pitch)
+        return [y for y in ys if y - half >= self.li_rail_top + space and y + half <= self.li_rail_bottom_vpwr - space]
+
+    def pin_point(self, column: int, track: int) -> tuple[int, int]:
+        """A point of the pin grid: column and track counted from the cell's lower-left corner."""
+        return self.pin_x[0] + column * self.pin_x[1], self.pin_y[0] + track * self.pin_y[1]
 
     def frame(self, d: Drawing, sites: int, well_pins: bool = True) -> int:
         """Outline, VGND/VPWR rails on met1 over li1 (mcon every site), the nwell band and the

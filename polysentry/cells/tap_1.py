@@ -4,11 +4,10 @@ from __future__ import annotations
 from ..pcells import ntap, ptap
 from ..pcells.draw import Drawing
 from ..rules import Rules
-from .logic import Logic
 from .row import Row
 
-LOGIC = Logic(kind="tap")
 KIT_EQUIVALENT = "sky130_fd_sc_hd__tapvpwrvgnd_1"
+SUMMARY = "well tap, one site: a p+ tap to VGND below the nwell, an n+ tap to VPWR in it"
 SITES = 1
 TAP_HEIGHT = 0.51
 

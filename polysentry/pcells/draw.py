@@ -56,6 +56,10 @@ class Drawing:
                                       layer=gds[0], datatype=gds[1]))
         return rect
 
+    def polygon(self, role: str, points: list[tuple[int, int]], purpose: str = "gds") -> None:
+        gds = getattr(self.r.layer(role), purpose)
+        self.cell.add(gdstk.Polygon([(self._um(x), self._um(y)) for x, y in points], layer=gds[0], datatype=gds[1]))
+
     def enclose(self, role: str, rect: Rect, enc: int) -> Rect:
         """Draw role around rect by enc, widened to the role's minimum width."""
         return self.rect(role, widen(grow(rect, enc), self.r.layer(role).min_width.value, self.r.grid))

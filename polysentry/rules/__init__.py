@@ -18,7 +18,8 @@ LABEL_ONLY_ROLES = ("pwell",)                           # no drawing layer, only
 IN_DEVICE_RULES = ("gate_contact_space", "poly_endcap", "sd_extension", "implant_enc", "tap_implant_enc",
                    "nwell_enc", "nwell_tap_enc", "diff_nwell_space", "tap_nwell_space", "marker_enc",
                    "diff_contact_enc", "diff_contact_enc_end", "tap_contact_enc_end", "poly_contact_enc",
-                   "poly_contact_enc_end", "poly_contact_diff_space", "poly_contact_psdm_space", "npc_contact_enc", "poly_diff_space",
+                   "poly_contact_enc_end", "poly_contact_diff_space", "poly_contact_psdm_space", "npc_contact_enc",
+                   "npc_diff_contact_space", "poly_diff_space",
                    "li_contact_enc_end", "met1_contact_enc", "met1_contact_enc_end")
 DEVICES = ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_hvt", "pfet_01v8_lvt")
 

@@ -6,7 +6,7 @@ from __future__ import annotations
 import gdstk
 
 from .. import spec as spec_mod
-from ..cells import CELLS, draw_cell
+from ..cells import cell_width, draw_cell
 from ..pcells import Mos, ntap, ptap
 from ..pcells.draw import Drawing
 from ..rules import Rules
@@ -15,16 +15,16 @@ from ..rules import Rules
 def abutment_array(short: str, columns: int = 2, rows: int = 2) -> gdstk.Cell:
     """rows x (tap, cell * columns, tap); odd rows mirrored about their bottom edge so that
     neighbouring rows share a rail, as a placer lays them. rows=1, columns=1 is the cell between taps."""
-    cells = {s: draw_cell(s) for s in ("tap_1", short)}
     spec = spec_mod.load()
-    site, height = spec.row["site_width"], spec.row["height"]
+    cells = {s: draw_cell(s) for s in (spec.tap, short)}
+    height = spec.row["height"]
     top = gdstk.Cell(f"{spec.cell_name(short)}_array_{columns}x{rows}")
-    widths = {"tap_1": CELLS["tap_1"].SITES * site, short: CELLS[short].SITES * site}
+    widths = {s: cell_width(c) for s, c in cells.items()}
     for j in range(rows):
         x = 0.0
         flip = j % 2 == 1
         y = (j + 1) * height if flip else j * height
-        for s in ["tap_1"] + [short] * columns + ["tap_1"]:
+        for s in [spec.tap] + [short] * columns + [spec.tap]:
             top.add(gdstk.Reference(cells[s], (round(x, 3), round(y, 3)), x_reflection=flip))
             x += widths[s]
     return top

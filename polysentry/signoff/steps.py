@@ -20,7 +20,7 @@ from ..pcells import nfet, pfet, write_gds
 from ..rules import Rules
 from ..views.characterize import CellSource, characterize_library, write_libraries
 from ..views.datasheet import write_datasheet
-from ..views.lef import PinTable, check_lef_pins, read_lef, write_lef
+from ..views.lef import PinTable, check_lef_pins, layout_abstract, read_lef, write_lef
 from ..views.liberty import compare_libraries, read_liberty
 from ..views.verilog import verilog_path, write_verilog
 from . import klayout, magic, netgen
@@ -82,7 +82,7 @@ def cell_names() -> dict[str, str]:
 
 def logic_cells() -> list[str]:
     """Cells with devices and logic (the ones that get LVS, extraction and timing)."""
-    return [short for short, mod in CELLS.items() if mod.LOGIC.has_devices]
+    return [short for short, cell in CELLS.items() if cell.logic.has_devices]
 
 
 def cells(build: Path) -> Path:
@@ -90,12 +90,6 @@ def cells(build: Path) -> Path:
         for short in CELLS:
             build_cell(short, out)
     return once(build, "cells", make)
-
-
-def inverter_variants(r: Rules) -> list:
-    """The PCell variants inv_1 is built from."""
-    from ..cells import inv_1
-    return [nfet(r, **inv_1.NMOS), pfet(r, **inv_1.PMOS)]
 
 
 def pcell_sweep(r: Rules) -> list:
@@ -117,14 +111,13 @@ class CheckLayout:
 
 def layouts(build: Path) -> Path:
     """Everything DRC signs off: each logic cell between taps and in a flipped abutment array,
-    the PCell variants the cells use, and the PCell sweep."""
+    and the PCell sweep."""
     def make(out: Path) -> None:
         r = Rules.load(RULES_FILE)
         for short in logic_cells():
             for cols, rows in ((1, 1), (3, 2)):
                 top = abutment_array(short, cols, rows)
                 write_gds(top, out / f"{top.name}.gds")
-        write_gds(pcell_harness(r, inverter_variants(r), "inv_1_pcells"), out / "inv_1_pcells.gds")
         write_gds(pcell_harness(r, pcell_sweep(r), "pcell_sweep"), out / "pcell_sweep.gds")
     return once(build, "layouts", make)
 
@@ -162,13 +155,13 @@ def kit_our_flow(build: Path) -> Path:
         kit_lef = read_lef(hd_lef())
         sources = []
         for short in logic_cells():
-            name = CELLS[short].KIT_EQUIVALENT
+            name = CELLS[short].kit_equivalent
             lib = gdstk.Library()
             lib.add(kit_cells[name])
             lib.write_gds(out / f"{name}.gds")
             netlist = magic.extract(out / f"{name}.gds", name, out / "run" / name, parasitics=True)
             area = kit_lef[name].width * kit_lef[name].height / 1e6
-            sources.append(CellSource(name, CELLS[short].LOGIC, round(area, 4), netlist))
+            sources.append(CellSource(name, CELLS[short].logic, round(area, 4), netlist))
         write_libraries(out, s, characterize_library(sources, s, out / "run", corners=[tt.name]))
     return once(build, "kit_our_flow", make) / f"{spec().library}__{spec().corners[0].name}.lib"
 
@@ -191,29 +184,30 @@ def views(build: Path) -> Path:
         s = spec()
         built, ext = cells(build), extracted(build)
         sources = []
-        for short, mod in CELLS.items():
+        for short, cell in CELLS.items():
             name = s.cell_name(short)
             gds = built / f"{name}.gds"
-            cls = "CORE" if mod.LOGIC.has_devices else "CORE WELLTAP"
-            write_lef(gds, name, out / "lef" / f"{name}.lef", _pin_table(mod.LOGIC), cls, s.row["site"])
-            area = mod.SITES * s.row["site_width"] * s.row["height"]
-            netlist = ext / f"{name}.pex.spice" if mod.LOGIC.kind == "comb" else None
-            sources.append(CellSource(name, mod.LOGIC, round(area, 4), netlist))
+            cls = "CORE" if cell.logic.has_devices else "CORE WELLTAP"
+            write_lef(gds, name, out / "lef" / f"{name}.lef", _pin_table(cell.logic), cls, s.row["site"])
+            outline = layout_abstract(gds, name)
+            area = outline.width * outline.height / 1e6
+            netlist = ext / f"{name}.pex.spice" if cell.logic.kind == "comb" else None
+            sources.append(CellSource(name, cell.logic, round(area, 4), netlist))
         by_corner = characterize_library(sources, s, build / "run" / "characterize", jobs=2)
         libs = write_libraries(out / "lib", s, by_corner)
         tt = next(p for p in libs if s.corners[0].name in p.name)
         write_verilog(verilog_path(out / "verilog", s.library), read_liberty(tt),
                       s.sdc["input_transition"], s.sdc["output_load"])
-        for short, mod in CELLS.items():
+        for short, cell in CELLS.items():
             name = s.cell_name(short)
-            write_datasheet(name, built / f"{name}.gds", tt, out / "datasheets", mod.KIT_EQUIVALENT,
+            write_datasheet(name, built / f"{name}.gds", tt, out / "datasheets", cell.kit_equivalent,
                             summary(short), kit_our_flow(build))
     return once(build, "views", make)
 
 
 def summary(short: str) -> str:
-    """The one-line description under a datasheet's title: the cell module's first docstring line."""
-    return (CELLS[short].__doc__ or "").splitlines()[0].split(": ", 1)[-1]
+    """The one-line description under a datasheet's title."""
+    return CELLS[short].summary
 
 
 def view_files(root: Path) -> list[Path]:
@@ -249,7 +243,7 @@ def gate_pex(build: Path) -> list[str]:
     problems = []
     for short in logic_cells():
         name = s.cell_name(short)
-        result = check_function(name, CELLS[short].LOGIC, ext / f"{name}.pex.spice", models, s,
+        result = check_function(name, CELLS[short].logic, ext / f"{name}.pex.spice", models, s,
                                 build / "run" / f"pex_{short}")
         problems += [f"{name}: {m}" for m in result.mismatches]
     return problems

@@ -1,0 +1,125 @@
+"""A logic cell's description (cells/<short>.toml): what its schematic cannot say.
+
+The schematic (schematics/<cell>.spice) holds the devices, their sizes and nets. The description
+holds the rest: the one-line summary, the kit equivalent it is compared with, its logic (for the
+views), the order of the gate columns (a P-row device over an N-row device), where the diffusion
+is broken, which nets may also run on met1, and where each pin sits on the spec's pin grid.
+load() checks the two against each other and refuses any disagreement by name.
+"""
+from __future__ import annotations
+
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from .logic import FlipFlop, Logic
+from .netlist import Schematic, read_schematic
+
+BREAK = "|"             # a column list entry: the diffusion of both rows ends here
+EMPTY = "-"             # a column half: no device in that row
+POWER = ("VGND", "VNB", "VPB", "VPWR")
+
+
+class DescriptionError(ValueError):
+    """The description is malformed or does not fit its schematic."""
+
+
+@dataclass(frozen=True)
+class Column:
+    p: str | None       # schematic instance in the P row, or None
+    n: str | None
+    break_before: bool  # the diffusion of both rows is broken between this column and the last
+
+
+@dataclass(frozen=True)
+class CellDescription:
+    short: str                      # dffr_1
+    name: str                       # poly_sentry__dffr_1
+    summary: str
+    kit_equivalent: str
+    logic: Logic
+    schematic: Schematic
+    columns: tuple[Column, ...]
+    met1_nets: frozenset[str]       # nets the router may also put on met1 (all run on li1)
+    pins: dict[str, tuple[int, int]]  # signal pin -> (column, track) on the spec's pin grid
+
+
+def _require(path: Path, table: dict, key: str, kind: type, where: str = ""):
+    value = table.get(key)
+    if not isinstance(value, kind):
+        raise DescriptionError(f"{path}: {where}{key} is missing or not a {kind.__name__}")
+    return value
+
+
+def _logic(path: Path, raw: dict) -> Logic:
+    inputs = _require(path, raw, "inputs", list, "logic.")
+    outputs = _require(path, raw, "outputs", dict, "logic.")
+    ff = raw.get("ff")
+    if ff is None:
+        return Logic(tuple(inputs), dict(outputs))
+    if not isinstance(ff, dict) or not {"clocked_on", "next_state"} <= set(ff) or set(ff) - {"clocked_on", "next_state", "clear"}:
+        raise DescriptionError(f"{path}: logic.ff takes clocked_on, next_state and clear")
+    return Logic(tuple(inputs), dict(outputs), "seq", FlipFlop(ff["clocked_on"], ff["next_state"], ff.get("clear", "")))
+
+
+def _columns(path: Path, entries: list, schematic: Schematic) -> tuple[Column, ...]:
+    columns: list[Column] = []
+    pending_break = False
+    for entry in entries:
+        if entry == BREAK:
+            if not columns or pending_break:
+                raise DescriptionError(f"{path}: a break must stand between two columns")
+            pending_break = True
+            continue
+        halves = entry.split("/") if isinstance(entry, str) else []
+        if len(halves) != 2:
+            raise DescriptionError(f"{path}: column {entry!r} is not \"P-device/N-device\"")
+        p, n = (None if h.strip() == EMPTY else h.strip() for h in halves)
+        if p is None and n is None:
+            raise DescriptionError(f"{path}: column {entry!r} has no device")
+        columns.append(Column(p, n, pending_break))
+        pending_break = False
+    if pending_break:
+        raise DescriptionError(f"{path}: a break must stand between two columns")
+    placed = [d for c in columns for d in (c.p, c.n) if d is not None]
+    unknown = sorted(set(placed) - set(schematic.devices))
+    twice = sorted({d for d in placed if placed.count(d) > 1})
+    missing = sorted(set(schematic.devices) - set(placed))
+    if unknown or twice or missing:
+        raise DescriptionError(f"{path}: columns do not place each device of {schematic.cell} once: "
+                               f"unknown {unknown}, twice {twice}, missing {missing}")
+    for c in columns:
+        for device, polarity in ((c.p, "pfet"), (c.n, "nfet")):
+            if device is not None and polarity not in schematic.devices[device].model:
+                raise DescriptionError(f"{path}: {device} ({schematic.devices[device].model}) "
+                                       f"is not a {polarity}: wrong row")
+    return tuple(columns)
+
+
+def load(path: Path, short: str, cell_name: str, schematic_path: Path) -> CellDescription:
+    try:
+        with open(path, "rb") as f:
+            raw = tomllib.load(f)
+    except (OSError, tomllib.TOMLDecodeError) as e:
+        raise DescriptionError(f"{path}: {e}") from None
+    schematic = read_schematic(schematic_path, cell_name)
+    logic = _logic(path, _require(path, raw, "logic", dict))
+    signal = set(logic.inputs) | set(logic.outputs)
+    if set(schematic.ports) != signal | set(POWER) or len(schematic.ports) != len(signal) + len(POWER):
+        raise DescriptionError(f"{path}: logic pins {sorted(signal)} and the supplies are not the ports "
+                               f"{list(schematic.ports)} of {schematic_path}")
+    layout = _require(path, raw, "layout", dict)
+    columns = _columns(path, _require(path, layout, "columns", list, "layout."), schematic)
+    met1 = layout.get("met1", [])
+    if not isinstance(met1, list) or set(met1) - schematic.nets:
+        raise DescriptionError(f"{path}: layout.met1 names nets the schematic does not have: "
+                               f"{sorted(set(met1) - schematic.nets) if isinstance(met1, list) else met1}")
+    pins = _require(path, layout, "pins", dict, "layout.")
+    if set(pins) != signal:
+        raise DescriptionError(f"{path}: layout.pins must place exactly the signal pins {sorted(signal)}")
+    for pin, at in pins.items():
+        if not (isinstance(at, list) and len(at) == 2 and all(isinstance(v, int) and v >= 0 for v in at)):
+            raise DescriptionError(f"{path}: layout.pins.{pin} is not [column, track] on the pin grid")
+    return CellDescription(short, cell_name, _require(path, raw, "summary", str),
+                           _require(path, raw, "kit_equivalent", str), logic, schematic, columns,
+                           frozenset(met1), {p: (at[0], at[1]) for p, at in pins.items()})
