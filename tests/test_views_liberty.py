@@ -272,7 +272,7 @@ def test_characterizer_command_refuses_a_netlist_without_the_cell(tmp_path: Path
 
 def test_characterizer_command_refuses_an_unknown_corner(tmp_path: Path) -> None:
     ran = subprocess.run([sys.executable, "-m", "polysentry.views.characterize", "--cell", INV, "--netlist",
-                          str(ROOT / "schematics" / f"{INV}.spice"), "--output", "Y=!A", "--area", "1", "--corner", "ff_n40C_1v95",
+                          str(ROOT / "schematics" / f"{INV}.spice"), "--output", "Y=!A", "--area", "1", "--corner", "ss_n40C_1v60",
                           "--out-dir", str(tmp_path / "out"), "--run-dir", str(tmp_path / "run")],
                          capture_output=True, text=True)
     assert ran.returncode != 0 and "unknown corner" in ran.stderr and not (tmp_path / "out").exists()
