@@ -1,4 +1,5 @@
-"""The library spec (spec/library.toml): row template, corners, characterisation grid, SDC, limits."""
+"""The library spec (spec/library.toml): row template, corners, STA corners, check blocks,
+characterisation grid, SDC, limits."""
 from __future__ import annotations
 
 import tomllib
@@ -35,7 +36,31 @@ class Spec:
         return [Corner(name, **c) for name, c in self.data["corners"].items()]
 
     def corner(self, name: str) -> Corner:
-        return next(c for c in self.corners if c.name == name)
+        found = [c for c in self.corners if c.name == name]
+        if not found:
+            raise ValueError(f"unknown corner {name!r}; the spec has {[c.name for c in self.corners]}")
+        return found[0]
+
+    @property
+    def setup_corner(self) -> Corner:
+        """The corner whose setup slack the block gate reports: it must be timed with max RC."""
+        return self._sta_corner("setup_corner", "max")
+
+    @property
+    def hold_corner(self) -> Corner:
+        """The corner whose hold slack the block gate reports: it must be timed with min RC."""
+        return self._sta_corner("hold_corner", "min")
+
+    def _sta_corner(self, key: str, rc: str) -> Corner:
+        corner = self.corner(self.data["sta"][key])
+        if corner.rc != rc:
+            raise ValueError(f"[sta] {key} {corner.name} is paired with the {corner.rc} RC deck, "
+                             f"not {rc}")
+        return corner
+
+    @property
+    def check_blocks(self) -> list[str]:
+        return self.data["signoff"]["blocks"]
 
     @property
     def characterization(self) -> dict:

@@ -1,6 +1,8 @@
-"""The check block's scripts hold the spec's values and nothing else: the SDC, the derates and the
-corner/RC-deck pairs of the STA, the row of the PnR; a value just past the spec is refused. Then
-the block itself: routed, DRC and LVS clean, and timed within the spec at every corner."""
+"""The check blocks' scripts hold the spec's values and nothing else: the SDC (the spec's shared
+values and the few a block sets), the derates and the corner/RC-deck pairs of the STA (setup
+reported at the slow corner with max RC, hold at the fast one with min RC), the row and floorplan
+of the PnR; a value just past the spec is refused. Then inv_chain itself: routed, DRC and LVS
+clean, and timed within the spec at every corner."""
 from __future__ import annotations
 
 import copy
@@ -12,12 +14,16 @@ from pathlib import Path
 import pytest
 
 from polysentry import spec as spec_mod
-from polysentry.signoff import pnr, sta
+from polysentry.signoff import pnr, sta, steps
 from polysentry.signoff.kit import Violation
+
+pytestmark = pytest.mark.central
 
 SPEC = spec_mod.load()
 BUILD = spec_mod.ROOT / "build"
-SDC_VALUES = {**SPEC.sdc, **SPEC.limits}
+BLOCKS = sorted(p.parent.name for p in pnr.BLOCKS.glob("*/config.toml"))
+VALUES = {block: sta.sdc_values(SPEC, pnr.load_block(block)) for block in BLOCKS}
+CLOCKED = "johnson16"       # the block with a clock port and a reset port
 
 
 def tcl_variables(script: str) -> dict[str, str]:
@@ -28,13 +34,19 @@ def tcl_variables(script: str) -> dict[str, str]:
     return found
 
 
+def tcl_list(value: str) -> list[str]:
+    """The words of a `[list {a} {b}]` a generated script sets."""
+    return re.findall(r"\{([^}]*)\}", value)
+
+
 def sta_script_errors(script: str, corner: spec_mod.Corner) -> list[str]:
-    """Why one corner's STA script is not the spec's: its corner, the Liberty and RC deck paired
-    with it, and the derates."""
+    """Why one corner's STA script is not the spec's: its corner, the Liberty files and RC deck
+    paired with it, and the derates."""
     v = tcl_variables(script)
     errors = [] if v.get("corner") == corner.name else [f"corner {v.get('corner')}"]
-    if not Path(v.get("liberty", "")).name.endswith(f"__{corner.name}.lib"):
-        errors.append(f"{corner.name}: Liberty {v.get('liberty')}")
+    libs = tcl_list(v.get("liberty", ""))
+    if not libs or not all(Path(lib).name.endswith(f"__{corner.name}.lib") for lib in libs):
+        errors.append(f"{corner.name}: Liberty {libs}")
     if Path(v.get("rc_deck", "")).name != f"rules.openrcx.sky130A.{corner.rc}.calibre":
         errors.append(f"{corner.name}: RC deck {v.get('rc_deck')}, the spec pairs {corner.rc}")
     for side in ("early", "late"):
@@ -50,11 +62,11 @@ def spec_with(section: str, key: str, value) -> spec_mod.Spec:
     return spec_mod.Spec(data)
 
 
-def fake_layout(tmp_path: Path) -> pnr.Layout:
+def fake_layout(tmp_path: Path, block: str = "inv_chain") -> pnr.Layout:
     """Paths only: enough to write the STA scripts without running anything."""
     cells = pnr.cell_set(SPEC, BUILD)
     p = tmp_path / "b"
-    return pnr.Layout("inv_chain", tmp_path, cells, p.with_suffix(".def"), p.with_suffix(".odb"),
+    return pnr.Layout(block, block, tmp_path, cells, p.with_suffix(".def"), p.with_suffix(".odb"),
                       p.with_suffix(".v"), p.with_suffix(".pg.v"), p.with_suffix(".gds"), 0, {})
 
 
@@ -69,39 +81,72 @@ def template_names(template: Path) -> set[str]:
 
 # --- SDC -------------------------------------------------------------------------------------
 
-def test_generated_sdc_is_the_spec() -> None:
-    assert sta.sdc_errors(sta.sdc_text(SPEC), SPEC) == []
+@pytest.mark.parametrize("block", BLOCKS)
+def test_generated_sdc_is_the_blocks(block: str) -> None:
+    assert sta.sdc_errors(sta.sdc_text(VALUES[block]), VALUES[block]) == []
 
 
-def test_sdc_sets_every_value_of_the_spec() -> None:
-    written = set(re.findall(r"\{(\w+)\}", "\n".join(sta.SDC)))
-    assert written == SDC_VALUES.keys()
+@pytest.mark.parametrize("block", BLOCKS)
+def test_sdc_sets_every_value_of_the_spec_and_the_block(block: str) -> None:
+    written = set(re.findall(r"\{(\w+)\}", "\n".join(sta.sdc_commands(VALUES[block]))))
+    assert written == VALUES[block].keys() == {*SPEC.sdc, *SPEC.limits, *pnr.load_block(block).get("sdc", {})}
 
 
-@pytest.mark.parametrize("key", sorted(k for k, v in SDC_VALUES.items() if not isinstance(v, str)))
+def test_a_clocked_block_has_its_clock_port_and_reset_port() -> None:
+    assert VALUES[CLOCKED]["clock_port"] == "CLK" and VALUES[CLOCKED]["reset_port"] == "RESET_B"
+    text = sta.sdc_text(VALUES[CLOCKED])
+    assert "[get_ports CLK]" in text and "set_propagated_clock [all_clocks]" in text
+    assert "-clock_fall [get_ports RESET_B]" in text and "[all_inputs -no_clocks]" in text
+    assert "[get_ports" not in sta.sdc_text(VALUES["inv_chain"])   # a virtual clock, no port
+
+
+@pytest.mark.parametrize("block,key", [(b, k) for b in BLOCKS for k, v in VALUES[b].items()
+                                       if not isinstance(v, str)])
 @pytest.mark.parametrize("factor", [0.99, 1.01])
-def test_sdc_one_percent_off_is_refused(key: str, factor: float) -> None:
-    section = "sdc" if key in SPEC.sdc else "limits"
-    off = spec_with(section, key, SDC_VALUES[key] * factor)
-    errors = sta.sdc_errors(sta.sdc_text(off), SPEC)
+def test_sdc_one_percent_off_is_refused(block: str, key: str, factor: float) -> None:
+    off = {**VALUES[block], key: VALUES[block][key] * factor}
+    errors = sta.sdc_errors(sta.sdc_text(off), VALUES[block])
     assert errors and all(key in e for e in errors)
 
 
-@pytest.mark.parametrize("edit", [
-    lambda t: t.replace("-name vclk", "-name clk"),                      # another clock
-    lambda t: t.replace("set_load", "# set_load"),                       # a value left out
-    lambda t: t + "set_false_path -to [all_outputs]\n",                  # a command not in the spec
-    lambda t: t + t.splitlines()[2] + "\n",                              # a command twice
-    lambda t: t.replace("[all_outputs]\nset_max", "[all_outputs]; set_max_fanout 99\nset_max"),
-    lambda t: t.replace("-time ns", "-time ps"),                         # other units
+@pytest.mark.parametrize("block,key", [(b, k) for b in BLOCKS for k, v in VALUES[b].items()
+                                       if isinstance(v, str)])
+def test_sdc_other_name_is_refused(block: str, key: str) -> None:
+    off = {**VALUES[block], key: VALUES[block][key] + "x"}
+    assert sta.sdc_errors(sta.sdc_text(off), VALUES[block])
+
+
+def test_sdc_off_the_spec_is_refused_through_the_spec() -> None:
+    off = sta.sdc_values(spec_with("sdc", "period", SPEC.sdc["period"] * 1.01), pnr.load_block(CLOCKED))
+    assert sta.sdc_errors(sta.sdc_text(off), VALUES[CLOCKED])
+
+
+@pytest.mark.parametrize("block,edit", [
+    ("inv_chain", lambda t: t.replace("-name vclk", "-name clk")),                 # another clock
+    ("inv_chain", lambda t: t.replace("set_load", "# set_load")),                  # a value left out
+    ("inv_chain", lambda t: t + "set_false_path -to [all_outputs]\n"),             # a command not in the spec
+    ("inv_chain", lambda t: t + t.splitlines()[2] + "\n"),                         # a command twice
+    ("inv_chain", lambda t: t.replace("[all_outputs]\nset_max", "[all_outputs]; set_max_fanout 99\nset_max")),
+    ("inv_chain", lambda t: t.replace("-time ns", "-time ps")),                    # other units
+    (CLOCKED, lambda t: t.replace("set_propagated_clock [all_clocks]", "")),       # an ideal clock
+    (CLOCKED, lambda t: t.replace("[all_inputs -no_clocks]", "[all_inputs]")),     # a delay on the clock port
+    (CLOCKED, lambda t: t.replace(" -clock_fall", "")),                            # reset from the rising edge
+    (CLOCKED, lambda t: t.replace("[get_ports CLK]", "")),                         # a virtual clock
 ])
-def test_sdc_edits_are_refused(edit) -> None:
-    assert sta.sdc_errors(edit(sta.sdc_text(SPEC)), SPEC)
+def test_sdc_edits_are_refused(block: str, edit) -> None:
+    text = sta.sdc_text(VALUES[block])
+    assert edit(text) != text and sta.sdc_errors(edit(text), VALUES[block])
+
+
+@pytest.mark.parametrize("key", ["input_delay", "max_fanout", "clock_period"])
+def test_a_block_sets_only_its_own_sdc_values(key: str) -> None:
+    with pytest.raises(ValueError, match=f"not {key}: shared values live in spec/library.toml"):
+        sta.sdc_values(SPEC, {"sdc": {"clock": "clk", key: 1.0}})
 
 
 def test_run_sta_refuses_an_sdc_off_the_spec(tmp_path: Path) -> None:
     sdc = tmp_path / "off.sdc"
-    sdc.write_text(sta.sdc_text(spec_with("sdc", "period", SPEC.sdc["period"] * 1.01)))
+    sdc.write_text(sta.sdc_text(sta.sdc_values(spec_with("sdc", "period", SPEC.sdc["period"] * 1.01))))
     with pytest.raises(ValueError, match="period"):
         sta.run_sta(fake_layout(tmp_path), SPEC, sdc)  # refused before any tool runs
 
@@ -114,6 +159,26 @@ def test_sta_script_has_the_spec_corner_rc_and_derates(tmp_path: Path, corner) -
     assert sta_script_errors(pnr.tcl_script(v, sta.TEMPLATE), corner) == []
 
 
+def test_setup_is_reported_at_ss_with_max_rc_and_hold_at_ff_with_min_rc(tmp_path: Path) -> None:
+    assert (SPEC.setup_corner.name, SPEC.setup_corner.rc) == ("ss_100C_1v60", "max")
+    assert (SPEC.hold_corner.name, SPEC.hold_corner.rc) == ("ff_n40C_1v95", "min")
+    for corner, deck in ((SPEC.setup_corner, "max"), (SPEC.hold_corner, "min")):
+        v = sta.sta_variables(fake_layout(tmp_path), corner, SPEC, tmp_path / "x.sdc", tmp_path)
+        assert Path(v["rc_deck"]).name == f"rules.openrcx.sky130A.{deck}.calibre"
+        assert [p.name for p in v["liberty"]] == [f"{SPEC.library}__{corner.name}.lib"]
+
+
+@pytest.mark.parametrize("key,corner,message", [
+    ("setup_corner", "tt_025C_1v80", "paired with the nom RC deck, not max"),
+    ("setup_corner", "ff_n40C_1v95", "paired with the min RC deck, not max"),
+    ("hold_corner", "ss_100C_1v60", "paired with the max RC deck, not min"),
+    ("hold_corner", "ff_n40C_1v80", "unknown corner 'ff_n40C_1v80'"),
+])
+def test_spec_refuses_an_sta_corner_off_its_rc_deck(key: str, corner: str, message: str) -> None:
+    with pytest.raises(ValueError, match=re.escape(message)):
+        getattr(spec_with("sta", key, corner), key)
+
+
 @pytest.mark.parametrize("key", ["early", "late"])
 @pytest.mark.parametrize("factor", [0.99, 1.01])
 def test_sta_script_with_derate_off_is_refused(tmp_path: Path, key: str, factor: float) -> None:
@@ -123,12 +188,15 @@ def test_sta_script_with_derate_off_is_refused(tmp_path: Path, key: str, factor:
     assert sta_script_errors(pnr.tcl_script(v, sta.TEMPLATE), corner)
 
 
-def test_sta_script_with_rc_decks_swapped_is_refused(tmp_path: Path) -> None:
-    a, b = SPEC.corners[:2]
+@pytest.mark.parametrize("a,b", [(a, b) for a in SPEC.corners for b in SPEC.corners if a != b],
+                         ids=lambda c: c.name)
+def test_sta_script_with_another_corners_rc_deck_or_liberty_is_refused(tmp_path: Path, a, b) -> None:
     assert a.rc != b.rc
-    v = sta.sta_variables(fake_layout(tmp_path), a, SPEC, tmp_path / "x.sdc", tmp_path)
-    v["rc_deck"] = sta.rc_deck(b.rc)
-    assert sta_script_errors(pnr.tcl_script(v, sta.TEMPLATE), a)
+    layout = fake_layout(tmp_path)
+    for key, value in (("rc_deck", sta.rc_deck(b.rc)), ("liberty", layout.cells.liberty[b.name])):
+        v = sta.sta_variables(layout, a, SPEC, tmp_path / "x.sdc", tmp_path)
+        v[key] = value
+        assert sta_script_errors(pnr.tcl_script(v, sta.TEMPLATE), a)
 
 
 def test_sta_template_takes_derates_and_rc_from_variables() -> None:
@@ -144,7 +212,7 @@ def test_sta_template_takes_derates_and_rc_from_variables() -> None:
 def test_pnr_script_has_the_spec_row(tmp_path: Path) -> None:
     cfg = pnr.load_block("inv_chain")
     cells = pnr.cell_set(SPEC, BUILD)
-    variables = pnr.pnr_variables(cfg, SPEC, cells, tmp_path / "in.v", tmp_path)
+    variables = pnr.pnr_variables(cfg, SPEC, cells, pnr.BLOCKS / "inv_chain" / "inv_chain.v", tmp_path)
     v = tcl_variables(pnr.tcl_script(variables, pnr.PNR_TCL))
     assert v["site"] == SPEC.row["site"]
     assert v["rail_layer"] == SPEC.row["rail_layer"]
@@ -152,9 +220,39 @@ def test_pnr_script_has_the_spec_row(tmp_path: Path) -> None:
     assert v["tap_cell"] == cells.cell("tap_1")
 
 
+def utilization(fp: dict, cells: pnr.CellSet, netlist: str) -> float:
+    """The share of the core the netlist's cells fill, from the LEF sizes."""
+    x0, y0, x1, y1 = fp["core_area"]
+    lef = {n: m for f in cells.lefs for n, m in pnr.read_lef(f).items()}
+    area = sum(lef[c].width * lef[c].height / 1e6 for c, _ in pnr.instances(netlist).values())
+    return area / ((x1 - x0) * (y1 - y0))
+
+
+def test_floorplan_is_whole_rows_and_sites_filled_to_the_utilization() -> None:
+    cfg, cells = pnr.load_block("inv_chain"), pnr.cell_set(SPEC, BUILD)
+    netlist = (pnr.BLOCKS / "inv_chain" / "inv_chain.v").read_text()
+    fp = pnr.floorplan(cfg["floorplan"], SPEC, cells, netlist)
+    x0, y0, x1, y1 = fp["core_area"]
+    (mx, my), height, site = cfg["floorplan"]["margin"], SPEC.row["height"], SPEC.row["site_width"]
+    assert (x0, y0) == (mx, my) and fp["die_area"] == [0.0, 0.0, round(x1 + mx, 4), round(y1 + my, 4)]
+    rows, sites = (y1 - y0) / height, (x1 - x0) / site
+    assert rows == pytest.approx(round(rows)) and sites == pytest.approx(round(sites))
+    assert utilization(fp, cells, netlist) <= cfg["floorplan"]["utilization"]
+    # One site column fewer would fill the core past the utilization: the core is no larger than needed.
+    narrower = {"core_area": [x0, y0, x1 - site, y1]}
+    assert utilization(narrower, cells, netlist) > cfg["floorplan"]["utilization"]
+
+
+@pytest.mark.parametrize("value", [0.0, -0.1, 1.01])
+def test_floorplan_refuses_a_utilization_past_its_limits(value: float) -> None:
+    fp = {**pnr.load_block("inv_chain")["floorplan"], "utilization": value}
+    with pytest.raises(ValueError, match=r"utilization .* is not in \(0, 1\]"):
+        pnr.floorplan(fp, SPEC, pnr.cell_set(SPEC, BUILD), "")
+
+
 @pytest.mark.parametrize("template,variables", [
-    (pnr.PNR_TCL, lambda tmp: pnr.pnr_variables(pnr.load_block("inv_chain"), SPEC,
-                                                pnr.cell_set(SPEC, BUILD), tmp / "in.v", tmp)),
+    (pnr.PNR_TCL, lambda tmp: pnr.pnr_variables(pnr.load_block("inv_chain"), SPEC, pnr.cell_set(SPEC, BUILD),
+                                                pnr.BLOCKS / "inv_chain" / "inv_chain.v", tmp)),
     (sta.TEMPLATE, lambda tmp: sta.sta_variables(fake_layout(tmp), SPEC.corners[0], SPEC,
                                                  tmp / "x.sdc", tmp)),
 ])
@@ -162,16 +260,46 @@ def test_templates_read_only_variables_that_are_set(tmp_path: Path, template, va
     assert template_names(template) <= variables(tmp_path).keys()
 
 
-def test_block_netlist_uses_only_our_inverter() -> None:
+# --- the blocks' netlists --------------------------------------------------------------------
+
+def block_cells(block: str) -> set[str]:
+    cfg = pnr.load_block(block)
+    return {cell for cell, _ in pnr.instances((pnr.BLOCKS / block / cfg["design"]["verilog"]).read_text()).values()}
+
+
+def test_inv_chain_uses_only_our_inverter() -> None:
     cfg = pnr.load_block("inv_chain")
     found = pnr.instances((pnr.BLOCKS / "inv_chain" / cfg["design"]["verilog"]).read_text())
     assert 20 <= len(found) <= 40
     assert {cell for cell, _ in found.values()} == {SPEC.cell_name("inv_1")}
 
 
+def test_the_gates_blocks_use_every_cell_of_the_library() -> None:
+    """With the taps tapcell places. A new cell fails this until a block of the gate uses it:
+    once poly_sentry__dffr_1 is in the library, [signoff] blocks lists johnson16."""
+    used = set().union(*(block_cells(b) for b in SPEC.check_blocks)) | {SPEC.cell_name("tap_1")}
+    assert used == set(steps.cell_names().values())
+
+
+def test_johnson16_uses_every_logic_cell_and_only_designed_cells() -> None:
+    """Every logic cell of the library, and only cells with a hand-written schematic."""
+    used = block_cells(CLOCKED)
+    assert {steps.cell_names()[s] for s in steps.logic_cells()} <= used
+    assert all((spec_mod.ROOT / "schematics" / f"{cell}.spice").is_file() for cell in used)
+
+
+def test_a_block_with_a_cell_the_library_lacks_is_refused_before_any_run(tmp_path: Path) -> None:
+    netlist = tmp_path / "other.v"
+    netlist.write_text("module inv_chain (a, y);\n  input a;\n  output y;\n"
+                       "  poly_sentry__nocell_1 u0 (.A(a), .Y(y));\nendmodule\n")
+    with pytest.raises(ValueError, match="uses poly_sentry__nocell_1, not a cell of the library"):
+        pnr.place_and_route("inv_chain", tmp_path / "run", SPEC, BUILD, verilog=netlist)
+    assert not (tmp_path / "run").exists()
+
+
 # --- the STA gate ----------------------------------------------------------------------------
 
-GOOD = sta.CornerTiming("tt", "nom", 0.5, 0.1, 1.0, 0.1, 9.0, 0, 0, 0, 0, 0, Path("x"), Path("y"))
+GOOD = sta.CornerTiming("tt", "nom", 0.5, 0.1, 1.0, 0.1, 9.0, 0, 0, 0, 0, 0, 0, 16, 0, Path("x"), Path("y"))
 
 
 def test_gate_passes_good_figures() -> None:
@@ -189,11 +317,27 @@ def test_gate_fails_a_single_violation(name: str) -> None:
     assert dataclasses.replace(GOOD, **{name: 1}).failures()
 
 
+def test_timing_reports_setup_at_the_setup_corner_and_hold_at_the_hold_corner() -> None:
+    corners = tuple(dataclasses.replace(GOOD, corner=c.name, rc=c.rc, setup_slack=0.1 * n,
+                                        hold_slack=0.01 * n) for n, c in enumerate(SPEC.corners, 1))
+    timing = sta.Timing(corners, SPEC.setup_corner.name, SPEC.hold_corner.name, Path("x.sdc"), 1.0)
+    n_setup = 1 + [c.name for c in SPEC.corners].index(SPEC.setup_corner.name)
+    n_hold = 1 + [c.name for c in SPEC.corners].index(SPEC.hold_corner.name)
+    assert timing.setup_slack == pytest.approx(0.1 * n_setup)
+    assert timing.hold_slack == pytest.approx(0.01 * n_hold)
+    assert timing.report()[:2] == [f"setup slack {0.1 * n_setup:.4f} ns at ss_100C_1v60 (max RC)",
+                                   f"hold slack {0.01 * n_hold:.4f} ns at ff_n40C_1v95 (min RC)"]
+    # Every corner is still judged: a hold violation at the setup corner fails the gate.
+    bad = tuple(dataclasses.replace(c, hold_slack=-0.001) if c.corner == SPEC.setup_corner.name else c
+                for c in corners)
+    assert dataclasses.replace(timing, corners=bad).failures()
+
+
 # --- the block, routed and checked (tools) ---------------------------------------------------
 
-@pytest.fixture(scope="module")
-def layout(tmp_path_factory: pytest.TempPathFactory) -> pnr.Layout:
-    return pnr.place_and_route("inv_chain", tmp_path_factory.mktemp("inv_chain"), SPEC, BUILD)
+@pytest.fixture(scope="module", params=SPEC.check_blocks)
+def layout(request: pytest.FixtureRequest, tmp_path_factory: pytest.TempPathFactory) -> pnr.Layout:
+    return pnr.place_and_route(request.param, tmp_path_factory.mktemp(request.param), SPEC, BUILD)
 
 
 def test_block_routes_and_signs_off(layout: pnr.Layout) -> None:
@@ -212,7 +356,9 @@ def test_block_timing_meets_the_spec(layout: pnr.Layout) -> None:
     timing = sta.run_sta(layout, SPEC)
     assert timing.failures() == []
     assert [c.corner for c in timing.corners] == [c.name for c in SPEC.corners]
-    assert sta.sdc_errors(timing.sdc.read_text(), SPEC) == []
+    assert (timing.setup_corner, timing.hold_corner) == (SPEC.setup_corner.name, SPEC.hold_corner.name)
+    assert timing.corner(timing.setup_corner).rc == "max" and timing.corner(timing.hold_corner).rc == "min"
+    assert sta.sdc_errors(timing.sdc.read_text(), VALUES[layout.block]) == []
     for c in SPEC.corners:  # the scripts that ran, not only the ones the unit tests write
         assert sta_script_errors((timing.sdc.parent / c.name / "sta.tcl").read_text(), c) == []
 
@@ -223,11 +369,13 @@ def test_sta_counts_what_breaks_the_spec(layout: pnr.Layout, tmp_path: Path) -> 
                            "limits": {"max_transition": 0.01, "max_capacitance": 0.0001,
                                       "max_fanout": 0.5}})
     sdc = tmp_path / "tight.sdc"
-    sdc.write_text(sta.sdc_text(tight))
+    sdc.write_text(sta.sdc_text(sta.sdc_values(tight, pnr.load_block(layout.block))))
     c = sta.time_corner(layout, SPEC.corners[0], tight, sdc, tmp_path / "tight")
     assert c.setup_slack < 0
     assert c.transition_violations and c.capacitance_violations and c.fanout_violations
     # No output delay: every output is an unconstrained endpoint.
-    sdc.write_text("\n".join(l for l in sta.sdc_text(SPEC).splitlines() if "output_delay" not in l))
+    sdc.write_text("\n".join(l for l in sta.sdc_text(VALUES[layout.block]).splitlines() if "output_delay" not in l))
     c = sta.time_corner(layout, SPEC.corners[0], SPEC, sdc, tmp_path / "open")
-    assert c.unconstrained_endpoints == 4
+    outputs = [port for ports in re.findall(r"^\s*output\s+([^;]*);", layout.verilog.read_text(), flags=re.M)
+               for port in ports.split(",")]
+    assert c.unconstrained_endpoints == len(outputs) > 0

@@ -6,9 +6,11 @@ router's own DRC count is read here; sign-off DRC, LVS (check_block) and STA (st
 """
 from __future__ import annotations
 
+import math
 import re
 import time
 import tomllib
+from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -17,6 +19,7 @@ import gdstk
 from polysentry import spec as spec_mod
 from polysentry.signoff import kit, klayout, magic, netgen
 from polysentry.signoff.kit import ToolError, Violation
+from polysentry.views.lef import read_lef
 
 PNR_TCL = Path(__file__).with_name("pnr.tcl")
 MERGE_TCL = Path(__file__).with_name("merge.tcl")
@@ -32,7 +35,7 @@ class CellSet:
     """The cells a block is built from, and where their views lie."""
     names: dict[str, str]       # short -> cell name, e.g. inv_1 -> poly_sentry__inv_1
     lefs: tuple[Path, ...]
-    liberty: dict[str, Path]    # corner name -> Liberty
+    liberty: dict[str, tuple[Path, ...]]    # corner name -> the Liberty files of that corner
     gds: tuple[Path, ...]       # one GDS per cell, named after it
     spice: tuple[Path, ...]     # subcircuits of the cells (LVS reference)
 
@@ -43,6 +46,7 @@ class CellSet:
 @dataclass(frozen=True)
 class Layout:
     """A placed, routed and merged block."""
+    block: str                  # its folder under blocks/
     top: str
     run_dir: Path
     cells: CellSet
@@ -83,7 +87,7 @@ def cell_set(spec: spec_mod.Spec, build: Path) -> CellSet:
     return CellSet(
         names,
         tuple(steps.LIBRARY / "lef" / f"{n}.lef" for n in names.values()),
-        {c.name: steps.LIBRARY / "lib" / f"{spec.library}__{c.name}.lib" for c in spec.corners},
+        {c.name: (steps.LIBRARY / "lib" / f"{spec.library}__{c.name}.lib",) for c in spec.corners},
         tuple(steps.cells(build) / f"{n}.gds" for n in names.values()),
         tuple(steps.schematic(short) for short in steps.logic_cells()))
 
@@ -111,6 +115,34 @@ def load_block(name: str) -> dict:
         return tomllib.load(f)
 
 
+def floorplan(fp: dict, spec: spec_mod.Spec, cells: CellSet, netlist: str) -> dict:
+    """Die and core areas (x0 y0 x1 y1, um): a roughly square core of whole rows and sites that
+    the netlist's cells fill to at most fp["utilization"], and the die fp["margin"] larger on
+    each side. Sized from the cells' LEF, so a block follows its cells as their layouts change."""
+    utilization = fp["utilization"]
+    if not 0 < utilization <= 1:
+        raise ValueError(f"[floorplan] utilization {utilization} is not in (0, 1]")
+    sizes = {name: (m.width / 1000, m.height / 1000)
+             for lef in cells.lefs for name, m in read_lef(lef).items()}
+    area = sum(math.prod(sizes[cell]) for cell, _ in instances(netlist).values()) / utilization
+    height, site = spec.row["height"], spec.row["site_width"]
+    rows = math.ceil(math.sqrt(area) / height)
+    sites = math.ceil(area / (rows * height) / site)
+    mx, my = fp["margin"]
+    core = [mx, my, mx + sites * site, my + rows * height]
+    return {"die_area": [round(v, 4) for v in (0.0, 0.0, core[2] + mx, core[3] + my)],
+            "core_area": [round(v, 4) for v in core]}
+
+
+def check_cells(netlist: str, cells: CellSet, verilog: Path) -> None:
+    """Every cell the netlist instantiates is one of the cell set, or the block cannot be built."""
+    missing = sorted({cell for cell, _ in instances(netlist).values()} - set(cells.names.values()))
+    if missing:
+        raise ValueError(f"{verilog} uses {', '.join(missing)}, not a cell of the library "
+                         f"(cells: {', '.join(sorted(cells.names.values()))}): build its layout "
+                         f"and views first (make library)")
+
+
 def pnr_variables(cfg: dict, spec: spec_mod.Spec, cells: CellSet, verilog: Path,
                   run_dir: Path) -> dict:
     """Everything pnr.tcl reads: block config, spec row, cell set, output paths."""
@@ -121,7 +153,7 @@ def pnr_variables(cfg: dict, spec: spec_mod.Spec, cells: CellSet, verilog: Path,
         # Placement and routing need no timing: any corner's Liberty links the design.
         "liberty": cells.liberty[spec.corners[0].name],
         "site": row["site"], "rail_layer": row["rail_layer"], "rail_width": row["rail_width"],
-        "die_area": fp["die_area"], "core_area": fp["core_area"],
+        **floorplan(fp, spec, cells, verilog.read_text()),
         "tap_cell": cells.cell("tap_1"), "tap_distance": fp["tap_distance"],
         "fill_cells": [cells.cell("tap_1")],     # our taps fill the gaps: we have no fill cell
         "strap_layer": pdn["strap_layer"], "strap_width": pdn["strap_width"],
@@ -136,18 +168,21 @@ def pnr_variables(cfg: dict, spec: spec_mod.Spec, cells: CellSet, verilog: Path,
 
 
 def place_and_route(block: str = "inv_chain", run_dir: Path | None = None,
-                    spec: spec_mod.Spec | None = None, build: Path = RUN_ROOT.parent) -> Layout:
-    """Route blocks/<block> with OpenROAD and merge its GDS with Magic, all in run_dir; the
-    cells' GDS come from build/ (built from source if need be)."""
+                    spec: spec_mod.Spec | None = None, build: Path = RUN_ROOT.parent,
+                    cells: CellSet | None = None, verilog: Path | None = None) -> Layout:
+    """Route blocks/<block> with OpenROAD and merge its GDS with Magic, all in run_dir. The cells
+    are the library's (GDS built from source into build/ if need be) unless a cell set is given;
+    the netlist is the block's own unless another is given."""
     spec = spec or spec_mod.load()
     cfg = load_block(block)
     top = cfg["design"]["name"]
+    t0 = time.monotonic()
+    cells = cells or cell_set(spec, build)
+    verilog = verilog or BLOCKS / block / cfg["design"]["verilog"]
+    netlist = verilog.read_text()
+    check_cells(netlist, cells, verilog)
     run_dir = (run_dir or RUN_ROOT / f"block-{block}").resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
-    t0 = time.monotonic()
-    cells = cell_set(spec, build)
-    verilog = BLOCKS / block / cfg["design"]["verilog"]
-    netlist = verilog.read_text()
 
     v = pnr_variables(cfg, spec, cells, verilog, run_dir)
     outputs = [v[k] for k in ("out_def", "out_odb", "out_verilog", "out_verilog_pg")]
@@ -166,7 +201,7 @@ def place_and_route(block: str = "inv_chain", run_dir: Path | None = None,
     t0 = time.monotonic()
     gds = merge_gds(top, cells, v["out_def"], run_dir)
     seconds["merge"] = time.monotonic() - t0
-    return Layout(top, run_dir, cells, v["out_def"], v["out_odb"], v["out_verilog"],
+    return Layout(block, top, run_dir, cells, v["out_def"], v["out_odb"], v["out_verilog"],
                   v["out_verilog_pg"], gds, route_drc, seconds)
 
 
@@ -187,6 +222,13 @@ def instances(verilog: str, skip: set[str] = frozenset()) -> dict[str, tuple[str
         if cell not in skip:
             found[inst] = (cell, frozenset(CONNECTION.findall(pins)))
     return found
+
+
+def placed_cells(def_: Path) -> Counter:
+    """How many instances of each cell a DEF places (taps and fillers included)."""
+    text = def_.read_text()
+    components = text[text.index("\nCOMPONENTS"):text.index("\nEND COMPONENTS")]
+    return Counter(re.findall(r"^\s*- \S+ (\S+)", components, flags=re.M))
 
 
 def merge_gds(top: str, cells: CellSet, def_: Path, run_dir: Path) -> Path:

@@ -3,7 +3,7 @@
 
 read_lef $tech_lef
 foreach lef $cell_lefs { read_lef $lef }
-read_liberty $liberty
+foreach lib $liberty { read_liberty $lib }
 read_verilog $verilog
 link_design $design
 

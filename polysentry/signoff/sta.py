@@ -1,8 +1,12 @@
 """Sign-off STA of a routed block: every corner of the spec, with the RC deck paired with it.
+Setup and hold are checked at every corner; the gate reports setup at the spec's setup corner
+(slow models, max RC) and hold at its hold corner (fast models, min RC) first.
 
-The SDC is generated from the spec's [sdc] and [limits] (a given SDC is refused unless every
-value in it is the spec's); derates come from [derates]. The gate fails on a negative slack, an
-unconstrained endpoint, an unannotated net, or a transition, capacitance or fanout violation.
+The SDC is generated from the spec's [sdc] and [limits] and the few values a block's config may
+set (a given SDC is refused unless every value in it is those); derates come from [derates]. The
+gate fails on a negative slack, an unconstrained endpoint, a register pin without a setup or a
+hold check, an unclocked register, an unannotated net, or a transition, capacitance or fanout
+violation.
 """
 from __future__ import annotations
 
@@ -15,34 +19,62 @@ from pathlib import Path
 from polysentry import spec as spec_mod
 from polysentry.signoff import kit
 from polysentry.signoff.kit import ToolError
-from polysentry.signoff.pnr import Layout, run_openroad
+from polysentry.signoff.pnr import Layout, load_block, run_openroad
 
 TEMPLATE = Path(__file__).with_name("sta.tcl")
 RC_DECK = "libs.tech/openlane/rules.openrcx.sky130A.{rc}.calibre"  # in $PDK_ROOT/sky130A
 
-# The block's SDC, one command a line: {name} is a key of the spec's [sdc] or [limits]. The same
-# table writes the SDC and reads one back, so a value cannot be written in one way and read in
-# another. set_units makes OpenSTA warn (STA-0345, an error here) when the Liberty's time or
-# capacitance unit is not the spec's ns and pF.
-SDC = (
-    "set_units -time ns -capacitance pF",
-    "create_clock -name {clock} -period {period}",
-    "set_input_delay {input_delay} -clock {clock} [all_inputs]",
-    "set_output_delay {output_delay} -clock {clock} [all_outputs]",
-    "set_input_transition {input_transition} [all_inputs]",
-    "set_load {output_load} [all_outputs]",
-    "set_max_transition {max_transition} [current_design]",
-    "set_max_capacitance {max_capacitance} [current_design]",
-    "set_max_fanout {max_fanout} [current_design]",
-)
-SDC_HEADER = "# Generated from spec/library.toml [sdc] and [limits] by polysentry.signoff.sta."
+# What a block's config may set in its own [sdc]; everything else is the spec's, shared by all.
+BLOCK_SDC_KEYS = ("clock", "clock_port", "reset_port", "period")
+SDC_HEADER = ("# Generated from spec/library.toml [sdc] and [limits] and the block's [sdc] by "
+              "polysentry.signoff.sta.")
+
+
+def sdc_values(spec: spec_mod.Spec, block: dict | None = None) -> dict:
+    """The values of a block's SDC: the spec's [sdc] and [limits], and the block config's [sdc]."""
+    own = (block or {}).get("sdc", {})
+    foreign = sorted(set(own) - set(BLOCK_SDC_KEYS))
+    if foreign:
+        raise ValueError(f"a block's [sdc] may set only {', '.join(BLOCK_SDC_KEYS)}, not "
+                         f"{', '.join(foreign)}: shared values live in spec/library.toml")
+    return {**spec.sdc, **own, **spec.limits}
+
+
+def sdc_commands(values: dict) -> tuple[str, ...]:
+    """The block's SDC, one command a line: {name} is a key of values. The same table writes the
+    SDC and reads one back, so a value cannot be written in one way and read in another.
+    set_units makes OpenSTA warn (STA-0345, an error here) when the Liberty's time or
+    capacitance unit is not the spec's ns and pF."""
+    if "clock_port" in values:
+        # The library has no clock buffer: the clock reaches the flops as a routed net through
+        # the netlist's inverters, and its delay and skew are timed as extracted.
+        clock = ("create_clock -name {clock} -period {period} [get_ports {clock_port}]",
+                 "set_propagated_clock [all_clocks]")
+    else:
+        clock = ("create_clock -name {clock} -period {period}",)
+    # Launched from the falling edge (as by a reset synchroniser on it); this replaces the
+    # rising-edge delay the line before sets on the port.
+    reset = ("set_input_delay {input_delay} -clock {clock} -clock_fall [get_ports {reset_port}]",
+             ) if "reset_port" in values else ()
+    return (
+        "set_units -time ns -capacitance pF",
+        *clock,
+        "set_input_delay {input_delay} -clock {clock} [all_inputs -no_clocks]",
+        *reset,
+        "set_output_delay {output_delay} -clock {clock} [all_outputs]",
+        "set_input_transition {input_transition} [all_inputs]",
+        "set_load {output_load} [all_outputs]",
+        "set_max_transition {max_transition} [current_design]",
+        "set_max_capacitance {max_capacitance} [current_design]",
+        "set_max_fanout {max_fanout} [current_design]",
+    )
 
 
 # What sta.tcl reports. A slack must be finite and not negative; OpenSTA gives 1e30 for "no
 # path" or "no limit", so a slack that large fails as well. A count must be 0.
 SLACKS = ("setup_slack", "hold_slack", "transition_slack", "capacitance_slack", "fanout_slack")
 COUNTS = ("transition_violations", "capacitance_violations", "fanout_violations",
-          "unconstrained_endpoints")
+          "unconstrained_endpoints", "unchecked_register_pins", "unclocked_registers")
 NO_PATH = 1e20
 
 
@@ -61,6 +93,9 @@ class CornerTiming:
     capacitance_violations: int
     fanout_violations: int
     unconstrained_endpoints: int
+    unchecked_register_pins: int    # register inputs (clock aside) without a check on either side
+    unclocked_registers: int
+    registers: int
     unannotated_drivers: int    # drivers the SPEF left without parasitics, fully or partly
     spef: Path
     log: Path
@@ -75,8 +110,29 @@ class CornerTiming:
 @dataclass(frozen=True)
 class Timing:
     corners: tuple[CornerTiming, ...]
+    setup_corner: str           # the corners whose setup and hold slacks the gate reports
+    hold_corner: str
     sdc: Path
     seconds: float
+
+    def corner(self, name: str) -> CornerTiming:
+        return next(c for c in self.corners if c.corner == name)
+
+    @property
+    def setup_slack(self) -> float:
+        return self.corner(self.setup_corner).setup_slack
+
+    @property
+    def hold_slack(self) -> float:
+        return self.corner(self.hold_corner).hold_slack
+
+    def report(self) -> list[str]:
+        """Setup at the setup corner and hold at the hold corner, then every corner's figures."""
+        s, h = self.corner(self.setup_corner), self.corner(self.hold_corner)
+        lines = [f"setup slack {s.setup_slack:.4f} ns at {s.corner} ({s.rc} RC)",
+                 f"hold slack {h.hold_slack:.4f} ns at {h.corner} ({h.rc} RC)"]
+        return lines + [f"{c.corner} ({c.rc} RC): setup {c.setup_slack:.4f} ns, hold "
+                        f"{c.hold_slack:.4f} ns, {c.registers} registers" for c in self.corners]
 
     def failures(self) -> list[str]:
         return [f for c in self.corners for f in c.failures()]
@@ -86,31 +142,31 @@ class Timing:
         return not self.failures()
 
 
-def sdc_text(spec: spec_mod.Spec) -> str:
-    values = {**spec.sdc, **spec.limits}
-    return "\n".join([SDC_HEADER, *(line.format(**values) for line in SDC), ""])
+def sdc_text(values: dict) -> str:
+    return "\n".join([SDC_HEADER, *(line.format(**values) for line in sdc_commands(values)), ""])
 
 
-def sdc_errors(text: str, spec: spec_mod.Spec) -> list[str]:
-    """Why an SDC is not the spec's: each command of SDC exactly once, nothing else, and every
-    value equal to the spec's (numbers to 1e-9 relative)."""
+def sdc_errors(text: str, values: dict) -> list[str]:
+    """Why an SDC is not the one of these values: each command of sdc_commands exactly once,
+    nothing else, and every value equal (numbers to 1e-9 relative)."""
+    commands = sdc_commands(values)
     patterns = [re.compile(re.sub(r"\\\{(\w+)\\\}", r"(?P<\1>\\S+)", re.escape(line)))
-                for line in SDC]
-    expected = {**spec.sdc, **spec.limits}
-    errors, seen = [], [0] * len(SDC)
+                for line in commands]
+    expected = values
+    errors, seen = [], [0] * len(commands)
     for n, line in enumerate(text.splitlines(), 1):
         line = " ".join(line.split("#", 1)[0].split())
         if not line:
             continue
         hits = [i for i, p in enumerate(patterns) if p.fullmatch(line)]
         if not hits:
-            errors.append(f"line {n}: {line!r} is not a command of the spec's SDC")
+            errors.append(f"line {n}: {line!r} is not a command of the block's SDC")
             continue
         seen[hits[0]] += 1
         for key, got in patterns[hits[0]].fullmatch(line).groupdict().items():
             if not same(got, expected[key]):
                 errors.append(f"line {n}: {key} is {got}, the spec says {expected[key]}")
-    errors += [f"{SDC[i]!r} appears {k} times, not once" for i, k in enumerate(seen) if k != 1]
+    errors += [f"{commands[i]!r} appears {k} times, not once" for i, k in enumerate(seen) if k != 1]
     return errors
 
 
@@ -139,19 +195,21 @@ def sta_variables(layout: Layout, corner: spec_mod.Corner, spec: spec_mod.Spec, 
 
 
 def run_sta(layout: Layout, spec: spec_mod.Spec | None = None, sdc: Path | None = None) -> Timing:
-    """Time a routed block at every corner of the spec. Without sdc, the spec's is written."""
+    """Time a routed block at every corner of the spec. Without sdc, the block's is written."""
     spec = spec or spec_mod.load()
     t0 = time.monotonic()
     run_dir = layout.run_dir / "sta"
     run_dir.mkdir(parents=True, exist_ok=True)
+    values = sdc_values(spec, load_block(layout.block))
     if sdc is None:
         sdc = run_dir / f"{layout.top}.sdc"
-        sdc.write_text(sdc_text(spec))
-    errors = sdc_errors(sdc.read_text(), spec)
+        sdc.write_text(sdc_text(values))
+    errors = sdc_errors(sdc.read_text(), values)
     if errors:
-        raise ValueError(f"{sdc} is not the spec's SDC:\n" + "\n".join(errors))
+        raise ValueError(f"{sdc} is not the block's SDC:\n" + "\n".join(errors))
     corners = tuple(time_corner(layout, c, spec, sdc, run_dir / c.name) for c in spec.corners)
-    return Timing(corners, sdc, time.monotonic() - t0)
+    return Timing(corners, spec.setup_corner.name, spec.hold_corner.name, sdc,
+                  time.monotonic() - t0)
 
 
 def time_corner(layout: Layout, corner: spec_mod.Corner, spec: spec_mod.Spec, sdc: Path,
@@ -171,10 +229,10 @@ def corner_timing(corner: spec_mod.Corner, log: str, spef: Path, log_path: Path)
         raise ToolError(f"STA at {corner.name} failed: see {log_path}\n" + "\n".join(problems))
     results = dict(re.findall(r"^PS_RESULT (\w+) (\S+)$", log, flags=re.M))
     unannotated = re.findall(r"^Found (\d+) (?:partially )?unannotated drivers\.$", log, flags=re.M)
-    missing = [n for n in SLACKS + COUNTS if n not in results]
+    missing = [n for n in (*SLACKS, *COUNTS, "registers") if n not in results]
     if missing or len(unannotated) != 2:
         raise ToolError(f"STA at {corner.name}: no {missing or 'annotation report'} in {log_path}")
     return CornerTiming(corner.name, corner.rc, **{n: float(results[n]) for n in SLACKS},
-                        **{n: int(results[n]) for n in COUNTS},
+                        **{n: int(results[n]) for n in COUNTS}, registers=int(results["registers"]),
                         unannotated_drivers=sum(int(n) for n in unannotated), spef=spef,
                         log=log_path)

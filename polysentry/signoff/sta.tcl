@@ -7,7 +7,7 @@
 proc ps_result {name value} { puts "PS_RESULT $name $value" }
 
 read_db $odb
-read_liberty $liberty
+foreach lib $liberty { read_liberty $lib }
 extract_parasitics -ext_model_file $rc_deck
 write_spef $spef
 # Time the SPEF on disk, as every later reader of it will.
@@ -30,11 +30,35 @@ ps_result fanout_slack [sta::max_fanout_check_slack]
 ps_result transition_violations [sta::max_slew_violation_count]
 ps_result capacitance_violations [sta::max_capacitance_violation_count]
 ps_result fanout_violations [sta::max_fanout_violation_count]
-# check_setup's own list: {message endpoint ...} for the unconstrained-endpoints check only.
-set unconstrained 0
-foreach error [sta::check_timing_cmd 0 0 0 0 1 0 0] {
-  puts [join $error "\n  "]
-  incr unconstrained [expr {[llength $error] - 1}]
+# check_setup's own lists, {message pin ...}: flags no_input_delay, no_output_delay,
+# reg_multiple_clks, reg_no_clks, unconstrained_endpoints, loops, generated_clks.
+proc listed {flags} {
+  set count 0
+  foreach error [sta::check_timing_cmd {*}$flags] {
+    puts [join $error "\n  "]
+    incr count [expr {[llength $error] - 1}]
+  }
+  return $count
 }
-ps_result unconstrained_endpoints $unconstrained
+ps_result unconstrained_endpoints [listed {0 0 0 0 1 0 0}]
+ps_result unclocked_registers [listed {0 0 0 1 0 0 0}]
+# Every input of a register but its clock needs a check on both sides (setup and hold, or
+# recovery and removal). A pin whose Liberty has none keeps no slack (INF), check_setup does not
+# count it as unconstrained, and all_registers -data_pins leaves it out: count it here.
+set clock_pins [lmap pin [all_registers -clock_pins] {get_full_name $pin}]
+set unchecked 0
+foreach register [all_registers -cells] {
+  foreach pin [get_pins -of_objects $register -filter "direction == input"] {
+    if {[get_full_name $pin] in $clock_pins} { continue }
+    foreach side {slack_max slack_min} {
+      set slack [get_property $pin $side]
+      if {![string is double -strict $slack] || $slack > 1e20} {
+        puts "no $side check at [get_full_name $pin]"
+        incr unchecked
+      }
+    }
+  }
+}
+ps_result unchecked_register_pins $unchecked
+ps_result registers [llength [all_registers]]
 puts PS_DONE

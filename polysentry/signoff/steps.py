@@ -25,9 +25,9 @@ from ..views.liberty import compare_libraries, read_liberty
 from ..views.verilog import verilog_path, write_verilog
 from . import klayout, magic, netgen
 from .kit import hd_gds, hd_lef
-from .pnr import check_block, place_and_route
+from .pnr import BlockCheck, check_block, place_and_route, placed_cells
 from .spice import check_function
-from .sta import run_sta
+from .sta import Timing, run_sta
 from .layouts import abutment_array, pcell_harness
 from .xor import kit_equals
 
@@ -276,8 +276,26 @@ def gate_xor(build: Path) -> list[str]:
 
 
 def gate_block(build: Path) -> list[str]:
-    layout = place_and_route("inv_chain", build / "run" / "block", build=build)
-    return check_block(layout).failures() + run_sta(layout).failures()
+    """Each check block of the spec routed, signed off and timed; its figures printed."""
+    problems = []
+    for block in spec().check_blocks:
+        layout = place_and_route(block, build / "run" / f"block_{block}", build=build)
+        check, timing = check_block(layout), run_sta(layout)
+        for line in block_report(check, timing):
+            print(f"{block}: {line}")
+        problems += [f"{block}: {p}" for p in check.failures() + timing.failures()]
+    return problems
+
+
+def block_report(check: BlockCheck, timing: Timing) -> list[str]:
+    """The figures of a routed block: its cells, setup and hold slacks, and run times."""
+    layout = check.layout
+    placed = placed_cells(layout.def_)
+    taps = placed.pop(layout.cells.cell("tap_1"), 0)
+    seconds = {**layout.seconds, **check.seconds, "sta": timing.seconds}
+    return [f"{placed.total()} cells ({', '.join(f'{n} {c}' for c, n in sorted(placed.items()))})"
+            f" and {taps} taps", *timing.report(),
+            " ".join(f"{step} {s:.1f} s" for step, s in seconds.items())]
 
 
 GATES = {"drc": gate_drc, "lvs": gate_lvs, "pex": gate_pex, "match": gate_match, "xor": gate_xor,
