@@ -1,5 +1,6 @@
-"""ngspice plumbing shared by characterisation and sign-off, and the functional check:
-every input vector simulated on a (extracted) netlist must settle to what the Verilog model says.
+"""ngspice plumbing shared by characterisation and sign-off, and the functional checks: every
+input vector of a combinational cell, or a flop's vector sequence, simulated on a (extracted)
+netlist must settle to what the Verilog model says.
 
 ngspice exits 0 when a .meas fails or an analysis aborts, so results are read from its output
 and every expected value must be there.
@@ -17,7 +18,7 @@ from typing import Callable, Iterable, Sequence, TypeVar
 from polysentry.cells.logic import Logic
 from polysentry.signoff import kit
 from polysentry.spec import Corner, Spec
-from polysentry.views.liberty import supply_voltages
+from polysentry.views.liberty import evaluate, function_pins, parse_function, supply_voltages
 
 # One thread per run (only a .spiceinit in the run folder sets it); the combined models need hsa.
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
@@ -115,10 +116,13 @@ class Mismatch:
     output: str
     expected: str           # what the Verilog model gives: "0", "1" or "x"
     volts: float            # settled output in the simulation
+    step: str = ""          # in a sequence: its number and what it checks
 
     def __str__(self) -> str:
         vec = " ".join(f"{k}={v}" for k, v in self.inputs.items())
-        return f"{self.corner}: {vec}: {self.output} is {self.volts:.3f} V, Verilog model says {self.expected}"
+        where = f"{self.step}: " if self.step else ""
+        return (f"{self.corner}: {where}{vec}: {self.output} is {self.volts:.3f} V, Verilog model says "
+                f"{self.expected}")
 
 
 @dataclass(frozen=True)
@@ -214,9 +218,17 @@ def check_function(cell: str, logic: Logic, netlist: Path, verilog: Path, spec: 
     compare the settled outputs with the Verilog model's."""
     if logic.kind != "comb":
         raise ValueError(f"{cell}: functional check needs a combinational cell, not {logic.kind}")
+    return compare_with_model(cell, logic, netlist, verilog, spec, run_dir, corners, jobs,
+                              input_vectors(logic))
+
+
+def compare_with_model(cell: str, logic: Logic, netlist: Path, verilog: Path, spec: Spec,
+                       run_dir: Path, corners: Sequence[str] | None, jobs: int,
+                       vectors: list[dict[str, int]], notes: Sequence[str] = ()) -> FunctionalResult:
+    """Apply the vectors one after another, each held VECTOR_HOLD_NS, to `netlist` at each corner
+    and to the Verilog model; every output read at the end of every vector must agree."""
     ports = check_ports(netlist, cell, logic)
     chosen = pick_corners(spec, corners)
-    vectors = input_vectors(logic)
     run_dir = Path(run_dir)
     expected = verilog_outputs(cell, logic, verilog, vectors, run_dir / f"{cell}_verilog")
 
@@ -229,9 +241,79 @@ def check_function(cell: str, logic: Logic, netlist: Path, verilog: Path, spec: 
                 v = volts[f"v{n}_{out.lower()}"]
                 simulated = logic_value(v, corner.voltage)
                 if simulated != expected[n][out] or simulated == "x":
-                    found.append(Mismatch(corner.name, vec, out, expected[n][out], v))
+                    step = f"step {n} ({notes[n]})" if notes else ""
+                    found.append(Mismatch(corner.name, vec, out, expected[n][out], v, step))
         return found
 
     per_corner = run_parallel(simulate, chosen, jobs)
     return FunctionalResult(cell, tuple(c.name for c in chosen), len(vectors),
                             tuple(m for found in per_corner for m in found))
+
+
+# --- sequential check -----------------------------------------------------------------------
+
+# A flop's vector sequence: (clock, data, clear asserted, what the step checks). Each step changes
+# one input and holds it VECTOR_HOLD_NS, far from any setup or hold window; the output is compared
+# with the Verilog model's at the end of every step. A flop that captured on the falling edge
+# fails at the steps marked "falling edge".
+FLOP_SEQUENCE = (
+    (0, 0, 1, "clear asserted, clock low"),
+    (1, 0, 1, "clock rises during clear"),
+    (0, 0, 1, "clock falls during clear"),
+    (0, 1, 1, "D rises during clear"),
+    (1, 1, 1, "clock rises with D = 1 during clear: clear wins"),
+    (0, 1, 1, "clock falls during clear"),
+    (0, 1, 0, "clear released, clock low"),
+    (1, 1, 0, "rising edge captures 1"),
+    (1, 0, 0, "D falls while the clock is high: no change"),
+    (0, 0, 0, "falling edge with D = 0: no change"),
+    (1, 0, 0, "rising edge captures 0"),
+    (1, 1, 0, "D rises while the clock is high: no change"),
+    (0, 1, 0, "falling edge with D = 1: no change"),
+    (0, 0, 0, "D falls while the clock is low: no change"),
+    (0, 1, 0, "D rises while the clock is low: no change"),
+    (1, 1, 0, "rising edge captures 1"),
+    (1, 1, 1, "clear asserted while the clock is high"),
+    (1, 1, 0, "clear released while the clock is high: no change"),
+    (0, 1, 0, "falling edge: no change"),
+    (1, 1, 0, "rising edge captures 1"),
+    (0, 1, 0, "falling edge: no change"),
+    (0, 1, 1, "clear asserted while the clock is low"),
+    (0, 1, 0, "clear released while the clock is low: no change"),
+    (1, 1, 0, "rising edge captures 1"),
+    (1, 0, 0, "D falls while the clock is high: no change"),
+    (0, 0, 0, "falling edge with D = 0: no change"),
+    (1, 0, 0, "rising edge captures 0"),
+)
+
+
+def flop_pins(logic: Logic) -> tuple[str, str, str, int]:
+    """(clock, data, clear, the level that asserts clear) of a flop whose inputs are exactly its
+    ff group's clocked_on and next_state pins and the one pin of its clear function."""
+    if logic.ff is None:
+        raise ValueError(f"the sequential check needs a flop, not a {logic.kind} cell")
+    ff = logic.ff
+    clock, data, clear = (parse_function(f) for f in (ff.clocked_on, ff.next_state, ff.clear or "0"))
+    clear_pins = sorted(function_pins(clear))
+    if (clock[0], data[0], len(clear_pins)) != ("pin", "pin", 1) or \
+            sorted([clock[1], data[1], *clear_pins]) != sorted(logic.inputs):
+        raise ValueError(f"the sequential check needs a flop whose inputs {logic.inputs} are a clock "
+                         f"pin, a data pin and a clear of one pin, not clocked_on {ff.clocked_on!r}, "
+                         f"next_state {ff.next_state!r}, clear {ff.clear!r}")
+    asserted = next(level for level in (0, 1) if evaluate(clear, {clear_pins[0]: bool(level)}))
+    return clock[1], data[1], clear_pins[0], asserted
+
+
+def flop_vectors(logic: Logic) -> tuple[list[dict[str, int]], list[str]]:
+    """FLOP_SEQUENCE on the cell's own pins, and what each step checks."""
+    clock, data, clear, asserted = flop_pins(logic)
+    vectors = [{clock: c, data: d, clear: asserted if r else 1 - asserted} for c, d, r, _ in FLOP_SEQUENCE]
+    return vectors, [what for *_, what in FLOP_SEQUENCE]
+
+
+def check_sequence(cell: str, logic: Logic, netlist: Path, verilog: Path, spec: Spec, run_dir: Path,
+                   corners: Sequence[str] | None = None, jobs: int = 2) -> FunctionalResult:
+    """Run FLOP_SEQUENCE on `netlist` at each corner (default: all of the spec's) and on the
+    Verilog model: the outputs must agree at the end of every step."""
+    vectors, notes = flop_vectors(logic)
+    return compare_with_model(cell, logic, netlist, verilog, spec, run_dir, corners, jobs, vectors, notes)

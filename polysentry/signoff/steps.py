@@ -26,7 +26,7 @@ from ..views.verilog import verilog_path, write_verilog
 from . import klayout, magic, netgen
 from .kit import hd_gds, hd_lef
 from .pnr import BlockCheck, check_block, place_and_route, placed_cells
-from .spice import check_function
+from .spice import check_function, check_sequence
 from .sta import Timing, run_sta
 from .layouts import abutment_array, pcell_harness
 from .xor import kit_equals
@@ -242,15 +242,19 @@ def gate_lvs(build: Path) -> list[str]:
     return problems
 
 
+# The functional check of each kind of logic cell: every input vector, or a flop's sequence.
+FUNCTIONAL_CHECKS = {"comb": check_function, "seq": check_sequence}
+
+
 def gate_pex(build: Path) -> list[str]:
     """ngspice on the extraction with R and C against the committed Verilog model, every corner."""
     s, ext = spec(), extracted(build)
     models = LIBRARY / "verilog" / f"{s.library}.v"
     problems = []
     for short in logic_cells():
-        name = s.cell_name(short)
-        result = check_function(name, CELLS[short].LOGIC, ext / f"{name}.pex.spice", models, s,
-                                build / "run" / f"pex_{short}")
+        name, logic = s.cell_name(short), CELLS[short].LOGIC
+        result = FUNCTIONAL_CHECKS[logic.kind](name, logic, ext / f"{name}.pex.spice", models, s,
+                                               build / "run" / f"pex_{short}")
         problems += [f"{name}: {m}" for m in result.mismatches]
     return problems
 

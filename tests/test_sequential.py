@@ -1,0 +1,110 @@
+"""The sequential functional check: a flop's vector sequence on its netlist in ngspice against its
+Verilog model in Icarus, at every corner. The hand-written schematic of poly_sentry__dffr_1
+passes; a copy with its clock phases exchanged inside the cell (it captures on the falling edge)
+fails. Until polysentry.views writes the flop's model, both run against a hand-written one, which
+itself must agree with the kit's model of sky130_fd_sc_hd__dfrtp_1 on the sequence."""
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+import pytest
+
+from polysentry import spec as spec_module
+from polysentry.cells.logic import FlipFlop, Logic
+from polysentry.signoff import kit
+from polysentry.signoff.spice import FLOP_SEQUENCE, check_sequence, flop_pins, flop_vectors, verilog_outputs
+
+pytestmark = pytest.mark.sequential
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+SPEC = spec_module.load()
+CELL = "poly_sentry__dffr_1"
+SCHEMATIC = ROOT / "schematics" / f"{CELL}.spice"
+FALLING_EDGE = CASES / f"{CELL}_falling_edge.spice"
+MODEL = CASES / f"{CELL}_model.v"
+LOGIC = Logic(inputs=("CLK", "D", "RESET_B"), outputs={"Q": "IQ"}, kind="seq",
+              ff=FlipFlop(clocked_on="CLK", next_state="D", clear="!RESET_B"))
+# Q of a positive-edge flop with an asynchronous clear at the end of each step of FLOP_SEQUENCE.
+EXPECTED_Q = "000000011100000100011001110"
+CLOCK_NETS = {"CLK", "ckb", "ckbb"}
+
+
+def test_each_step_changes_one_input() -> None:
+    vectors, notes = flop_vectors(LOGIC)
+    assert len(vectors) == len(notes) == len(FLOP_SEQUENCE) == len(EXPECTED_Q)
+    assert vectors[0] == {"CLK": 0, "D": 0, "RESET_B": 0}   # RESET_B low is the clear
+    for before, after in zip(vectors, vectors[1:]):
+        assert sum(before[p] != after[p] for p in LOGIC.inputs) == 1, (before, after)
+
+
+def test_hand_model_and_kit_model_agree_on_the_sequence(tmp_path: Path) -> None:
+    """The kit's model, read where it lies, through a wrapper under our cell's name."""
+    verilog = kit.kit_root() / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
+    wrapper = tmp_path / "kit_dfrtp_1.v"
+    wrapper.write_text(
+        "`define FUNCTIONAL\n`define UNIT_DELAY #1\n"
+        f'`include "{verilog / "primitives.v"}"\n`include "{verilog / "sky130_fd_sc_hd.v"}"\n'
+        f"module {CELL} (Q, CLK, D, RESET_B, VGND, VNB, VPB, VPWR);\n"
+        "  output Q; input CLK, D, RESET_B, VGND, VNB, VPB, VPWR;\n"
+        "  sky130_fd_sc_hd__dfrtp_1 kit (.Q(Q), .CLK(CLK), .D(D), .RESET_B(RESET_B), .VGND(VGND),"
+        " .VNB(VNB), .VPB(VPB), .VPWR(VPWR));\nendmodule\n")
+    vectors, _ = flop_vectors(LOGIC)
+    for name, model in (("hand", MODEL), ("kit", wrapper)):
+        q = "".join(row["Q"] for row in verilog_outputs(CELL, LOGIC, model, vectors, tmp_path / name))
+        assert q == EXPECTED_Q, name
+
+
+def test_schematic_matches_the_model_at_every_corner(tmp_path: Path) -> None:
+    result = check_sequence(CELL, LOGIC, SCHEMATIC, MODEL, SPEC, tmp_path)
+    assert result.corners == tuple(c.name for c in SPEC.corners)
+    assert result.vectors == len(FLOP_SEQUENCE)
+    assert result.ok, [str(m) for m in result.mismatches]
+
+
+def test_falling_edge_copy_fails(tmp_path: Path) -> None:
+    result = check_sequence(CELL, LOGIC, FALLING_EDGE, MODEL, SPEC, tmp_path, corners=["tt_025C_1v80"])
+    assert not result.ok
+    failed = {m.step for m in result.mismatches}
+    assert "step 9 (falling edge with D = 0: no change)" in failed
+    assert "step 12 (falling edge with D = 1: no change)" in failed
+
+
+def devices(netlist: Path) -> dict[str, list[str]]:
+    """Instance name -> its words (terminals, model, sizes) in a flat subcircuit."""
+    return {w[0]: w[1:] for w in map(str.split, netlist.read_text().splitlines())
+            if w and w[0].upper().startswith("X")}
+
+
+def test_falling_edge_copy_differs_only_in_clock_gates() -> None:
+    """The damaged copy is the schematic with gate nets exchanged among the clock phases."""
+    good, bad = devices(SCHEMATIC), devices(FALLING_EDGE)
+    assert good.keys() == bad.keys()
+    changed = {name for name in good if good[name] != bad[name]}
+    assert len(changed) == 8    # two transmission gates and two keepers, two devices each
+    for name in changed:
+        (d, g, s, b, *rest), (d2, g2, s2, b2, *rest2) = good[name], bad[name]
+        assert (d, s, b, rest) == (d2, s2, b2, rest2) and {g, g2} <= CLOCK_NETS, name
+    assert re.search(rf"^\.subckt {CELL} ", FALLING_EDGE.read_text(), re.M)
+
+
+@pytest.mark.parametrize("logic", [
+    Logic(inputs=("A",), outputs={"Y": "!A"}),                                            # no flop
+    Logic(inputs=("CLK", "D", "R", "S"), outputs={"Q": "IQ"}, kind="seq",                 # clear of two pins
+          ff=FlipFlop("CLK", "D", "!R&!S")),
+    Logic(inputs=("CLK", "D", "RESET_B", "SE"), outputs={"Q": "IQ"}, kind="seq",          # an input it does not drive
+          ff=FlipFlop("CLK", "D", "!RESET_B")),
+    Logic(inputs=("CLK", "D"), outputs={"Q": "IQ"}, kind="seq", ff=FlipFlop("CLK", "D")),  # no clear
+    Logic(inputs=("CLK", "D", "RESET_B"), outputs={"Q": "IQ"}, kind="seq",                # clock not a pin
+          ff=FlipFlop("!CLK", "D", "!RESET_B")),
+])
+def test_flops_the_sequence_cannot_drive_are_refused(logic: Logic) -> None:
+    with pytest.raises(ValueError, match="sequential check needs"):
+        flop_pins(logic)
+
+
+def test_active_high_clear_is_driven_high() -> None:
+    logic = Logic(inputs=("CLK", "D", "RESET"), outputs={"Q": "IQ"}, kind="seq", ff=FlipFlop("CLK", "D", "RESET"))
+    vectors, _ = flop_vectors(logic)
+    assert vectors[0]["RESET"] == 1 and vectors[6]["RESET"] == 0
