@@ -10,7 +10,7 @@ from polysentry.signoff import kit
 
 @pytest.fixture
 def unknown_kit(tmp_path, monkeypatch):
-    (tmp_path / "gf180mcuC" / "libs.tech").mkdir(parents=True)   # some kit, not ours
+    (tmp_path / "nokit" / "libs.tech").mkdir(parents=True)   # a made-up kit, not ours
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     return tmp_path
 
