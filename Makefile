@@ -7,13 +7,23 @@ BIN := $(VENV)/bin
 JOBS ?= 4
 STEP = $(BIN)/poly-sentry signoff
 
-.PHONY: all setup cells views drc lvs pex match xor block library check benchmark clean help
+# CI stages, in this order (tests/conftest.py assigns each test its stage): the central cells and
+# the routed blocks, then the sequential cells with their Liberty arcs, then the rest.
+STAGES := central sequential rest
+MARK_central := central
+MARK_sequential := sequential
+MARK_rest := not central and not sequential
+
+.PHONY: all setup cells views drc lvs pex match xor block library check $(STAGES:%=check-%) \
+	benchmark clean help
 
 all: setup cells views
 
 help:
 	@echo "make            set up .venv, build every cell and its views into build/"
-	@echo "make check      the tests (all sign-off gates, damaged copies, limits)"
+	@echo "make check      the tests (all sign-off gates, damaged copies, limits), stage by stage:"
+	@echo "                $(STAGES); the first stage that fails stops the run"
+	@echo "make check-STAGE                    run one stage of the tests"
 	@echo "make cells | views                  build one step into build/"
 	@echo "make drc | lvs | pex | match | xor | block   run one sign-off gate"
 	@echo "make library    copy the regenerated views into library/ (to commit)"
@@ -46,7 +56,12 @@ library: views
 	$(STEP) library
 
 check: setup
-	$(BIN)/python -m pytest -n $(JOBS) -p no:cacheprovider
+	@for stage in $(STAGES); do $(MAKE) --no-print-directory check-$$stage || exit 1; done
+
+$(STAGES:%=check-%): check-%: setup
+	@echo "== stage $*"
+	@$(BIN)/python -m pytest -n $(JOBS) -p no:cacheprovider -m "$(MARK_$*)" \
+		|| { echo "check: stage $* failed"; exit 1; }
 
 benchmark: setup
 	$(BIN)/python -m polysentry.signoff.benchmark

@@ -63,6 +63,11 @@ class Spec:
         return self.data["signoff"]["blocks"]
 
     @property
+    def central_cells(self) -> list[str]:
+        """Short names of the cells CI checks first, with the check blocks."""
+        return self.data["signoff"]["central_cells"]
+
+    @property
     def characterization(self) -> dict:
         return self.data["characterization"]
 

@@ -11,6 +11,33 @@ from polysentry.signoff import steps
 
 BUILD = steps.ROOT / "build"
 
+# CI stages (make check runs them in this order and stops at the first that fails): the
+# central cells and the routed blocks, then the sequential cells with their Liberty arcs, then
+# the rest (every module not listed). A test run for one cell (a `short` parameter) goes to that
+# cell's stage whatever its module's.
+STAGE_MODULES = {
+    "central": ("test_drc", "test_lvs", "test_views", "test_views_liberty", "test_liberty_bench",
+                "test_xor", "test_block_spec", "test_block_johnson"),
+    "sequential": ("test_sequential",),
+}
+
+
+def cell_stage(short: str) -> str:
+    if short in steps.spec().central_cells:
+        return "central"
+    return "sequential" if steps.CELLS[short].LOGIC.kind == "seq" else "rest"
+
+
+def pytest_collection_modifyitems(items: list[pytest.Item]) -> None:
+    for item in items:
+        params = getattr(item, "callspec", None) and item.callspec.params
+        if params and "short" in params:
+            stage = cell_stage(params["short"])
+        else:
+            stage = next((s for s, modules in STAGE_MODULES.items() if item.module.__name__ in modules), "rest")
+        if stage != "rest":
+            item.add_marker(stage)
+
 
 @pytest.fixture(scope="session")
 def build() -> Path:

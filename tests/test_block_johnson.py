@@ -17,7 +17,6 @@ import pytest
 from polysentry import spec as spec_mod
 from polysentry.signoff import kit, pnr, sta
 
-pytestmark = pytest.mark.central
 
 SPEC = spec_mod.load()
 BUILD = spec_mod.ROOT / "build"

@@ -9,6 +9,7 @@ import copy
 import dataclasses
 import math
 import re
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -17,7 +18,6 @@ from polysentry import spec as spec_mod
 from polysentry.signoff import pnr, sta, steps
 from polysentry.signoff.kit import Violation
 
-pytestmark = pytest.mark.central
 
 SPEC = spec_mod.load()
 BUILD = spec_mod.ROOT / "build"
@@ -286,6 +286,31 @@ def test_johnson16_uses_every_logic_cell_and_only_designed_cells() -> None:
     used = block_cells(CLOCKED)
     assert {steps.cell_names()[s] for s in steps.logic_cells()} <= used
     assert all((spec_mod.ROOT / "schematics" / f"{cell}.spice").is_file() for cell in used)
+
+
+def test_johnson16_counts_in_a_twisted_ring(tmp_path: Path) -> None:
+    """In Icarus on the cells' Verilog models: reset clears every bit; then each rising edge of
+    CLK shifts the inverted last bit in, 32 states before the ring repeats."""
+    models = [steps.LIBRARY / "verilog" / f"{SPEC.library}.v"]
+    if f"module {SPEC.cell_name('dffr_1')}" not in models[0].read_text():
+        models.append(spec_mod.ROOT / "tests" / "cases" / f"{SPEC.cell_name('dffr_1')}_model.v")  # until views writes it
+    bits = [f"q{i}" for i in range(16)]
+    bench = tmp_path / "bench.v"
+    bench.write_text("`timescale 1ns / 1ps\nmodule bench;\n  reg clk = 0, reset_b = 0;\n"
+                     f"  wire {', '.join(bits)};\n"
+                     f"  {CLOCKED} dut (.CLK(clk), .RESET_B(reset_b), {', '.join(f'.{q}({q})' for q in bits)});\n"
+                     "  always #5 clk = ~clk;\n"
+                     "  initial begin\n    #12 $display(\"S %b\", {" + ", ".join(reversed(bits)) + "});\n"
+                     "    #10 reset_b = 1;\n"
+                     "    repeat (33) begin @(posedge clk); #4 $display(\"S %b\", {"
+                     + ", ".join(reversed(bits)) + "}); end\n    $finish;\n  end\nendmodule\n")
+    run = tmp_path / "bench.vvp"
+    subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(run), *map(str, models),
+                    str(pnr.BLOCKS / CLOCKED / f"{CLOCKED}.v"), str(bench)], check=True)
+    states = re.findall(r"^S ([01]{16})$", subprocess.run(["vvp", "-n", str(run)], capture_output=True,
+                                                          text=True).stdout, flags=re.M)
+    ring = [("0" * (16 - k) + "1" * k) if k <= 16 else ("1" * (32 - k) + "0" * (k - 16)) for k in range(33)]
+    assert states == ["0" * 16] + ring[1:] + [ring[1]]
 
 
 def test_a_block_with_a_cell_the_library_lacks_is_refused_before_any_run(tmp_path: Path) -> None:

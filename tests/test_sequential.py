@@ -15,7 +15,6 @@ from polysentry.cells.logic import FlipFlop, Logic
 from polysentry.signoff import kit
 from polysentry.signoff.spice import FLOP_SEQUENCE, check_sequence, flop_pins, flop_vectors, verilog_outputs
 
-pytestmark = pytest.mark.sequential
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
