@@ -8,12 +8,22 @@ extraction, characterised into Liberty by our own ngspice runs, and placed and r
 ## On a fresh machine
 
     make            # sets up .venv and builds every cell and its views into build/
-    make check      # the tests: DRC, LVS, extracted ngspice, views, the routed block
+    make check      # the tests: DRC, LVS, extracted ngspice, views, the routed blocks
 
 The tools are used where the machine has them: Magic, netgen, KLayout, ngspice, OpenROAD/OpenSTA,
 Icarus Verilog and the sky130A kit under `$PDK_ROOT` (default `/opt/pdk`). `.ci/run` is what CI
 runs: it installs what is missing, then `make check`, and prints `UNMET.md`, the one list of
 figures not yet met.
+
+`make check` runs the tests in three stages and stops at the first that fails, naming it
+(`check: stage central failed`): **central** (the central cells inv_1 and tap_1, and the routed
+check blocks), then **sequential** (sequential cells and their Liberty arcs), then **rest**
+(everything else). `make check-central` (or `-sequential`, `-rest`) runs one stage.
+`tests/conftest.py` gives each test module its stage, and a test run for one cell (a `short`
+parameter) that cell's stage; the central cells are listed in `spec/library.toml` [signoff].
+CI must end within 60 minutes on 2 cores: `make check JOBS=2` from an empty `build/` (the venv
+already set up) took 144 s on the shared 8-core machine in December 2026 (central 105 s,
+sequential 22 s, rest 14 s); `.ci/run` prints its own wall time on its last line.
 
 ## Make targets
 
@@ -21,6 +31,7 @@ One target per step of the chain; each gate prints its problems and exits non-ze
 
     make cells | views                         build into build/ (GDS, regenerated views)
     make drc | lvs | pex | match | xor | block run one sign-off gate
+    make check-central | check-sequential | check-rest   run one CI stage of the tests
     make library                               copy the regenerated views into library/
     make benchmark                             time every step from nothing (reported, not tested)
 
@@ -28,10 +39,33 @@ One target per step of the chain; each gate prints its problems and exits non-ze
 |---|---|
 | drc | Magic drc(full) and the kit's KLayout deck (feol, beol, offgrid): each logic cell between our taps, a 3 x 2 abutment array with flipped rows, the PCell variants the cells use, a sweep of every device |
 | lvs | Magic extraction against the hand-written schematic in `schematics/`, netgen judged strictly |
-| pex | ngspice on the extraction with R and C against the Verilog model, every input vector, tt and ss |
+| pex | ngspice on the extraction with R and C against the Verilog model (Icarus) at tt, ss and ff: every input vector of a combinational cell; for a flop, a 27-step sequence (clear while the clock runs and while it is high or low, capture of 0 and 1 on rising edges, no change on falling edges or while the clock is steady), Q read at the end of every step |
 | match | committed LEF equal to the regenerated one and on the layout; every Liberty figure within 1 % or 0.5 ps |
 | xor | KLayout XOR of diffusion (diff and tap), poly and met1 against every sky130_fd_sc_hd cell: no equal |
-| block | `blocks/inv_chain` placed and routed by OpenROAD; its merged GDS through both DRC decks and LVS against the routed netlist; OpenSTA at both corners with the spec's SDC, derates and RC decks |
+| block | each block of `spec/library.toml` [signoff] blocks placed and routed by OpenROAD; its merged GDS through both DRC decks and LVS against the routed netlist; OpenSTA at every corner with its RC deck, the SDC generated from the spec and the block's config, the spec's derates; reports the cell count, setup slack at ss_100C_1v60 (max RC), hold slack at ff_n40C_1v95 (min RC) and run times; fails on a negative slack at any corner, an unconstrained endpoint, a register input without a check on both sides, an unclocked register, an unannotated net, or a limit broken |
+
+Three corners, each with the RC deck the spec pairs with it: tt_025C_1v80 (nom), ss_100C_1v60
+(max), ff_n40C_1v95 (min). Every cell has a Liberty file at each (`library/lib/`); `[sta]` in the
+spec names the corner whose setup slack and the one whose hold slack the block gate reports.
+
+### Check blocks
+
+One folder per design under `blocks/`, each with a small `config.toml` (floorplan utilization
+and margin, PDN straps, routing layers, and the few SDC values particular to it) and a
+hand-written structural netlist. The core is sized from the cells' LEF areas, so a block follows
+its cells as their layouts change.
+
+- `inv_chain`: four chains of inv_1 between input and output ports, timed on a virtual clock.
+- `johnson16`: a 16-bit Johnson counter of dffr_1 with an active-low reset, its feedback, clock
+  tree and reset tree built from inv_1 (the library has no buffer, so no net drives more than
+  eight pins). CLK is a real clock port, routed as a net and timed propagated; RESET_B is
+  launched from the falling clock edge so that its release is checked for recovery and removal
+  mid-cycle. It uses every cell of the library once dffr_1 is in it. Until then its flow is
+  tested with the kit's sky130_fd_sc_hd__dfrtp_1 standing in (`tests/test_block_johnson.py`):
+  when `library/lef/poly_sentry__dffr_1.lef` and the flop's Liberty files exist, add
+  `"johnson16"` to [signoff] blocks (a test fails until a block of the gate uses every cell)
+  and `make block` routes, checks and times it. The flop's Liberty needs setup and hold arcs on
+  D and recovery and removal arcs on RESET_B: the gate fails a register input left unchecked.
 
 ## Commands
 
