@@ -1,5 +1,6 @@
 """Shared fixtures: the one build the tests check (build/, made once per source state by
-polysentry.signoff.steps, under a lock so parallel workers share it) and damaged copies of it."""
+polysentry.signoff.steps, under a lock so parallel workers share it) and damaged copies of it;
+and the CI stage of each test (the markers `make check` selects stage by stage)."""
 from __future__ import annotations
 
 from pathlib import Path

@@ -4,9 +4,9 @@ Setup and hold are checked at every corner; the gate reports setup at the spec's
 
 The SDC is generated from the spec's [sdc] and [limits] and the few values a block's config may
 set (a given SDC is refused unless every value in it is those); derates come from [derates]. The
-gate fails on a negative slack, an unconstrained endpoint, a register pin without a setup or a
-hold check, an unclocked register, an unannotated net, or a transition, capacitance or fanout
-violation.
+gate fails on a negative slack, an unconstrained endpoint, a register input (its clock aside)
+without a check on both sides, an unclocked register, an unannotated net, or a transition,
+capacitance or fanout violation.
 """
 from __future__ import annotations
 
@@ -93,7 +93,7 @@ class CornerTiming:
     capacitance_violations: int
     fanout_violations: int
     unconstrained_endpoints: int
-    unchecked_register_pins: int    # register inputs (clock aside) without a check on either side
+    unchecked_register_pins: int    # sides (max, min) of register inputs, clock aside, with no check
     unclocked_registers: int
     registers: int
     unannotated_drivers: int    # drivers the SPEF left without parasitics, fully or partly
