@@ -19,7 +19,7 @@ from string import Template
 import pytest
 
 from polysentry import spec as spec_module
-from polysentry.signoff import kit, steps
+from polysentry.signoff import models, steps
 from polysentry.views.liberty import Arc, InputPin, Leakage, Library, read_liberty, write_liberty
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -130,8 +130,8 @@ def simulate_bench(folder: Path, netlist: Path, cell: str, corner_name: str = CO
     vdd, _, load, arc_ramp, cap_ramp = _bench_conditions(corner_name)
     ports = _ports(netlist, cell)
     fields = {
-        "models": kit.spice_lib(),
-        "process": corner.process, "temperature": corner.temperature, "netlist": netlist.resolve(),
+        "models": models.trimmed_library(corner.process, models.instantiated_devices(netlist)),
+        "temperature": corner.temperature, "netlist": netlist.resolve(),
         "cell": cell, "vdd": vdd, "t_up": f"{T_UP_NS}n", "t_down": f"{T_DOWN_NS}n",
         "arc_up_end": f"{T_UP_NS + arc_ramp}n", "arc_down_end": f"{T_DOWN_NS + arc_ramp}n",
         "cap_up_end": f"{T_UP_NS + cap_ramp}n", "cap_down_end": f"{T_DOWN_NS + cap_ramp}n",

@@ -15,7 +15,7 @@ from pathlib import Path
 from typing import Callable, Iterable, Sequence, TypeVar
 
 from polysentry.cells.logic import Logic
-from polysentry.signoff import kit
+from polysentry.signoff import models
 from polysentry.spec import Corner, Spec
 from polysentry.views.liberty import supply_voltages
 
@@ -41,8 +41,10 @@ def pick_corners(spec: Spec, names: Sequence[str] | None) -> list[Corner]:
     return [known[n] for n in names] if names else list(known.values())
 
 
-def model_lines(corner: Corner) -> str:
-    return f'.lib "{kit.spice_lib()}" {corner.process}\n.temp {corner.temperature:g}\n'
+def model_lines(corner: Corner, netlist: Path) -> str:
+    """The corner's models, trimmed to the devices `netlist` instantiates, and its temperature."""
+    library = models.trimmed_library(corner.process, models.instantiated_devices(netlist))
+    return f'.include "{library}"\n.temp {corner.temperature:g}\n'
 
 
 def subckt_ports(netlist: Path, cell: str) -> list[str]:
@@ -185,7 +187,7 @@ def _functional_deck(cell: str, logic: Logic, netlist: Path, ports: list[str], c
                      vectors: list[dict[str, int]], load_pf: float) -> tuple[str, list[str]]:
     v = corner.voltage
     supplies = supply_voltages(corner)
-    lines = [f"* functional check of {cell} at {corner.name}", model_lines(corner).rstrip(),
+    lines = [f"* functional check of {cell} at {corner.name}", model_lines(corner, netlist).rstrip(),
              f'.include "{Path(netlist).resolve()}"']
     lines += [f"v_{p.lower()} n_{p.lower()} 0 {supplies[p]:g}" for p in logic.power_pins]
     for pin in logic.inputs:

@@ -7,8 +7,9 @@
 *   x_lo/x_hi  A held low / high: their supply currents are the leakage of each input state
 * VPWR and VPB of a copy share one source (their energies add anyway); VGND and VNB are ground.
 * The waveforms are written with wrdata; the test computes every figure from them in Python.
-* Fields written as $${name} are filled in by tests/test_liberty_bench.py (string.Template).
-.lib "${models}" ${process}
+* Fields written as $${name} are filled in by tests/test_liberty_bench.py (string.Template);
+* $${models} is the corner's kit models trimmed to the netlist's devices (polysentry.signoff.models).
+.include "${models}"
 .temp ${temperature}
 .include "${netlist}"
 * gmin across every junction (1e-12 S by default) would add picoamps to the leakage
