@@ -38,6 +38,8 @@ SETTLED = 0.001             # of the supply
 START_S = 0.05e-9           # first input edge
 # Max time step: fine against both the input ramp and the output's own edge (which, on a small
 # load, is much faster than a slow input's ramp); .meas interpolates linearly between steps.
+# Never below 1 ps: a finer step on the fastest ramps, held over the whole window, doubled the
+# run time and moved delays by under 0.02 ps (the source's breakpoints still land on the ramp).
 STEPS_PER_RAMP = 100
 STEP_FLOOR_S = 1e-12
 STEP_OHMS = 1e3             # output edge time scale per load, below any of our cells' drive resistance
@@ -130,7 +132,7 @@ class _Deck:
 
 
 def _max_step(ramp: float, load_f: float) -> float:
-    return min(ramp / STEPS_PER_RAMP, STEP_FLOOR_S + STEP_OHMS * load_f)
+    return min(max(ramp / STEPS_PER_RAMP, STEP_FLOOR_S), STEP_FLOOR_S + STEP_OHMS * load_f)
 
 
 def _timing(ramp: float, load_f: float) -> tuple[float, float, float]:
@@ -141,7 +143,7 @@ def _timing(ramp: float, load_f: float) -> tuple[float, float, float]:
 
 def _netlist_deck(cell: CellSource, corner: Corner, ports: list[str]) -> list[str]:
     supplies = supply_voltages(corner)
-    lines = [f"* characterisation of {cell.name} at {corner.name}", model_lines(corner).rstrip(),
+    lines = [f"* characterisation of {cell.name} at {corner.name}", model_lines(corner, cell.netlist).rstrip(),
              f'.include "{Path(cell.netlist).resolve()}"',
              ".option reltol=1e-4"]  # delays to 0.1 ps, supply charge to well under 1 %
     lines += [f"v_{p.lower()} n_{p.lower()} 0 {supplies[p]:g}" for p in cell.logic.power_pins]
