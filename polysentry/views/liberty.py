@@ -2,7 +2,9 @@
 and the committed-vs-regenerated comparison CI runs.
 
 Units are the kit's: time ns, capacitance pF, voltage V, current mA, leakage nW, internal
-energy pJ per transition. NLDM tables have index_1 = input slew, index_2 = output load.
+energy pJ per transition. NLDM tables have index_1 = input slew, index_2 = output load; an input
+pin's internal power is 1-D over its own slew; constraint tables have index_1 = the related
+(clock) pin's slew, index_2 = the constrained pin's slew.
 """
 from __future__ import annotations
 
@@ -13,31 +15,53 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import Iterator, Sequence
 
+from polysentry.cells.logic import FlipFlop
 from polysentry.spec import Corner, Spec
 from polysentry.views import write_atomic
 
+# Table templates: name -> (variable_1, variable_2 or None for a 1-D table).
 DELAY_TEMPLATE = "delay_template"
 POWER_TEMPLATE = "power_template"
+INPUT_POWER_TEMPLATE = "input_power_template"
+CONSTRAINT_TEMPLATE = "constraint_template"
+WIDTH_TEMPLATE = "width_template"
+SCALAR = "scalar"               # Liberty's built-in template of a single value
+TEMPLATES = {DELAY_TEMPLATE: ("input_net_transition", "total_output_net_capacitance"),
+             POWER_TEMPLATE: ("input_transition_time", "total_output_net_capacitance"),
+             INPUT_POWER_TEMPLATE: ("input_transition_time", None),
+             CONSTRAINT_TEMPLATE: ("related_pin_transition", "constrained_pin_transition"),
+             WIDTH_TEMPLATE: ("related_pin_transition", None)}
 # Supply pins by role, named as the kit names them; the Liberty pg_type of each.
 PG_TYPES = {"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"}
 BIAS_OF = {"VPWR": "VPB", "VGND": "VNB"}  # related_bias_pin of a rail, when the cell has it
 NEGATIVE_UNATE = "negative_unate"
 POSITIVE_UNATE = "positive_unate"
+NON_UNATE = "non_unate"
+COMBINATIONAL = "combinational"
+RISING_EDGE = "rising_edge"     # an output's arc from the clock of a positive-edge flop
+CLEAR = "clear"                 # an output's arc from an asynchronous clear
+# Violation criterion of every constraint arc: the related output's delay grown by this much.
+VIOLATION_DELAY_DEGRADE_PCT = 10
 
 
 # --- data -----------------------------------------------------------------------------------
 
 @dataclass(frozen=True)
 class Table:
-    index_1: tuple[float, ...]              # input slew, ns
-    index_2: tuple[float, ...]              # output load, pF
-    values: tuple[tuple[float, ...], ...]   # values[slew][load]
+    index_1: tuple[float, ...]              # input slew, ns; () for a scalar
+    index_2: tuple[float, ...]              # output load, pF; () for a 1-D table or a scalar
+    values: tuple[tuple[float, ...], ...]   # values[slew][load]; a 1-D table has one per row
 
-    def at(self, slew: float, load: float) -> float:
-        """Bilinear interpolation, linear extrapolation past the grid (as OpenSTA does)."""
-        i, u = _segment(self.index_1, slew)
-        j, w = _segment(self.index_2, load)
+    def at(self, slew: float, load: float = 0.0) -> float:
+        """Bilinear interpolation, linear extrapolation past the grid (as OpenSTA does); a 1-D
+        table ignores the load, a scalar both."""
         v = self.values
+        if not self.index_1:
+            return v[0][0]
+        i, u = _segment(self.index_1, slew)
+        if not self.index_2:
+            return (1 - u) * v[i][0] + u * v[i + 1][0]
+        j, w = _segment(self.index_2, load)
         return ((1 - u) * (1 - w) * v[i][j] + u * (1 - w) * v[i + 1][j]
                 + (1 - u) * w * v[i][j + 1] + u * w * v[i + 1][j + 1])
 
@@ -49,14 +73,33 @@ def _segment(index: tuple[float, ...], x: float) -> tuple[int, float]:
 
 @dataclass(frozen=True)
 class Arc:
+    """An output's timing arc from one related pin and the internal power related to that pin;
+    a table the arc cannot have is None (a clear arc only falls)."""
     related_pin: str
-    timing_sense: str           # negative_unate or positive_unate
-    cell_rise: Table
-    cell_fall: Table
-    rise_transition: Table
-    fall_transition: Table
-    rise_power: Table           # internal energy of an output rise, pJ
-    fall_power: Table
+    timing_sense: str           # negative_unate, positive_unate or non_unate
+    cell_rise: Table | None
+    cell_fall: Table | None
+    rise_transition: Table | None
+    fall_transition: Table | None
+    rise_power: Table | None    # internal energy of an output rise, pJ
+    fall_power: Table | None
+    timing_type: str = COMBINATIONAL    # or rising_edge, clear
+
+
+ARC_DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+POWER_TABLES = ("rise_power", "fall_power")
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
+
+
+@dataclass(frozen=True)
+class Constraint:
+    """A timing check on an input pin (setup_rising, hold_rising, recovery_rising, removal_rising,
+    min_pulse_width), in ns; a side the check does not have is None."""
+    related_pin: str
+    timing_type: str
+    rise_constraint: Table | None
+    fall_constraint: Table | None
+    related_output_pin: str = ""        # the output whose delay the check degrades (min_pulse_width)
 
 
 @dataclass(frozen=True)
@@ -65,6 +108,10 @@ class InputPin:
     rise_capacitance: float     # pF
     fall_capacitance: float
     capacitance: float | None = None   # default: the mean of rise and fall, as the kit's Liberty has it
+    clock: bool = False
+    rise_power: Table | None = None    # internal energy of the pin's own rising edge, 1-D over its slew, pJ
+    fall_power: Table | None = None
+    constraints: tuple[Constraint, ...] = ()
 
     def __post_init__(self) -> None:
         if self.capacitance is None:
@@ -93,6 +140,7 @@ class Cell:
     outputs: tuple[OutputPin, ...] = ()
     leakage: tuple[Leakage, ...] = ()
     cell_leakage_power: float | None = None   # nW; default: the mean over the states, as the kit's has it
+    ff: FlipFlop | None = None                # a flop's state (IQ, IQ_N), which its outputs are functions of
 
     def __post_init__(self) -> None:
         if self.cell_leakage_power is None and self.leakage:
@@ -214,14 +262,19 @@ def _csv(xs: Sequence[float]) -> str:
     return ", ".join(_num(x) for x in xs)
 
 
-def _table_lines(kind: str, template: str, t: Table, indent: str) -> list[str]:
-    next_row = ", \\\n" + indent + " " * 11     # one row of the table per line, as the kit writes them
-    rows = next_row.join(f'"{_csv(r)}"' for r in t.values)
-    return [f'{indent}{kind} ("{template}") {{',
-            f'{indent}    index_1("{_csv(t.index_1)}");',
-            f'{indent}    index_2("{_csv(t.index_2)}");',
-            f"{indent}    values({rows});",
-            f"{indent}}}"]
+def _table_lines(kind: str, template: str, t: Table, indent: str, used: dict[str, Table]) -> list[str]:
+    """One table group; `used` collects the first table of each template (the header needs its size)."""
+    if not t.index_1:
+        return [f'{indent}{kind} ("{SCALAR}") {{', f'{indent}    values("{_num(t.values[0][0])}");', f"{indent}}}"]
+    used.setdefault(template, t)
+    lines = [f'{indent}{kind} ("{template}") {{', f'{indent}    index_1("{_csv(t.index_1)}");']
+    if t.index_2:
+        next_row = ", \\\n" + indent + " " * 11     # one row of the table per line, as the kit writes them
+        rows = next_row.join(f'"{_csv(r)}"' for r in t.values)
+        lines.append(f'{indent}    index_2("{_csv(t.index_2)}");')
+    else:
+        rows = f'"{_csv([r[0] for r in t.values])}"'
+    return lines + [f"{indent}    values({rows});", f"{indent}}}"]
 
 
 def _placeholders(n: int) -> str:
@@ -229,11 +282,36 @@ def _placeholders(n: int) -> str:
     return ", ".join(str(k + 1) for k in range(n))
 
 
+def _template_lines(used: dict[str, Table]) -> list[str]:
+    """The templates the tables use, each sized like its first table."""
+    out = []
+    for name, (var_1, var_2) in TEMPLATES.items():
+        if name not in used:
+            continue
+        kind = "lu_table_template" if name in (DELAY_TEMPLATE, CONSTRAINT_TEMPLATE, WIDTH_TEMPLATE) else "power_lut_template"
+        out += [f'    {kind} ("{name}") {{', f'        variable_1 : "{var_1}";']
+        if var_2:
+            out.append(f'        variable_2 : "{var_2}";')
+        out.append(f'        index_1 ("{_placeholders(len(used[name].index_1))}");')
+        if var_2:
+            out.append(f'        index_2 ("{_placeholders(len(used[name].index_2))}");')
+        out.append("    }")
+    return out
+
+
+def _function(function: str) -> str:
+    """Quoted as the kit writes it: a bare state or pin name as is, an expression in parentheses."""
+    return function if re.fullmatch(r"[A-Za-z_]\w*", function) else f"({function})"
+
+
 def liberty_text(spec: Spec, corner: Corner, cells: Sequence[Cell]) -> str:
     ch, limits = spec.characterization, spec.limits
     delay_pct = _num(100 * ch["delay_threshold"])
     lo_pct, hi_pct = (_num(100 * x) for x in ch["slew_thresholds"])
-    n_slew, n_load = len(ch["input_slews"]), len(ch["loads"])
+    used: dict[str, Table] = {}
+    body: list[str] = []
+    for cell in cells:
+        body += [""] + _cell_lines(cell, limits, used)
     out = [f'library ("{library_name(spec, corner)}") {{',
            '    technology ("cmos");',
            '    delay_model : "table_lookup";',
@@ -265,26 +343,11 @@ def liberty_text(spec: Spec, corner: Corner, cells: Sequence[Cell]) -> str:
     for edge in ("rise", "fall"):
         out += [f"    slew_lower_threshold_pct_{edge} : {lo_pct};",
                 f"    slew_upper_threshold_pct_{edge} : {hi_pct};"]
-    out += ['    slew_derate_from_library : 1;',
-            f'    lu_table_template ("{DELAY_TEMPLATE}") {{',
-            '        variable_1 : "input_net_transition";',
-            '        variable_2 : "total_output_net_capacitance";',
-            f'        index_1 ("{_placeholders(n_slew)}");',
-            f'        index_2 ("{_placeholders(n_load)}");',
-            "    }",
-            f'    power_lut_template ("{POWER_TEMPLATE}") {{',
-            '        variable_1 : "input_transition_time";',
-            '        variable_2 : "total_output_net_capacitance";',
-            f'        index_1 ("{_placeholders(n_slew)}");',
-            f'        index_2 ("{_placeholders(n_load)}");',
-            "    }"]
-    for cell in cells:
-        out += [""] + _cell_lines(cell, limits)
-    out.append("}")
+    out += ['    slew_derate_from_library : 1;', *_template_lines(used), *body, "}"]
     return "\n".join(out) + "\n"
 
 
-def _cell_lines(cell: Cell, limits: dict) -> list[str]:
+def _cell_lines(cell: Cell, limits: dict, used: dict[str, Table]) -> list[str]:
     out = [f'    cell ("{cell.name}") {{', f"        area : {_num(cell.area)};"]
     if not cell.inputs and not cell.outputs:
         # A tap: a placement-only master; keep synthesis and resizing away from it.
@@ -296,6 +359,13 @@ def _cell_lines(cell: Cell, limits: dict) -> list[str]:
                 f'            when : "{state.when}";',
                 f"            value : {_num(state.power)};",
                 "        }"]
+    if cell.ff is not None:
+        ff = cell.ff
+        out += [f'        ff ("{ff.state[0]}", "{ff.state[1]}") {{',
+                *([f'            clear : "{ff.clear}";'] if ff.clear else []),
+                f'            clocked_on : "{ff.clocked_on}";',
+                f'            next_state : "{ff.next_state}";',
+                "        }"]
     for pin in cell.power_pins:
         out += [f'        pg_pin ("{pin}") {{', f'            voltage_name : "{pin}";',
                 f'            pg_type : "{PG_TYPES[pin]}";']
@@ -305,29 +375,51 @@ def _cell_lines(cell: Cell, limits: dict) -> list[str]:
             out.append('            physical_connection : "device_layer";')
         out.append("        }")
     rails = ['            related_power_pin : "VPWR";', '            related_ground_pin : "VGND";']
+    ind = " " * 16
     for pin in cell.inputs:
         out += [f'        pin ("{pin.name}") {{', '            direction : "input";',
+                *(["            clock : true;"] if pin.clock else []),
                 f"            capacitance : {_num(pin.capacitance)};",
                 f"            rise_capacitance : {_num(pin.rise_capacitance)};",
                 f"            fall_capacitance : {_num(pin.fall_capacitance)};",
-                f"            max_transition : {_num(limits['max_transition'])};", *rails,
-                "        }"]
+                f"            max_transition : {_num(limits['max_transition'])};", *rails]
+        if pin.rise_power or pin.fall_power:
+            out.append("            internal_power () {")
+            for kind in POWER_TABLES:
+                if getattr(pin, kind):
+                    out += _table_lines(kind, INPUT_POWER_TEMPLATE, getattr(pin, kind), ind, used)
+            out.append("            }")
+        for check in pin.constraints:
+            out += ["            timing () {", f'{ind}related_pin : "{check.related_pin}";',
+                    *([f'{ind}related_output_pin : "{check.related_output_pin}";'] if check.related_output_pin else []),
+                    f'{ind}timing_type : "{check.timing_type}";',
+                    f"{ind}violation_delay_degrade_pct : {VIOLATION_DELAY_DEGRADE_PCT};"]
+            for kind in CONSTRAINT_TABLES:
+                table = getattr(check, kind)
+                if table:
+                    template = CONSTRAINT_TEMPLATE if table.index_2 else WIDTH_TEMPLATE
+                    out += _table_lines(kind, template, table, ind, used)
+            out.append("            }")
+        out.append("        }")
     for pin in cell.outputs:
         out += [f'        pin ("{pin.name}") {{', '            direction : "output";',
-                f'            function : "({pin.function})";',
+                f'            function : "{_function(pin.function)}";',
                 f"            max_capacitance : {_num(limits['max_capacitance'])};",
                 f"            max_transition : {_num(limits['max_transition'])};",
                 '            power_down_function : "(!VPWR + VGND)";', *rails]
         for arc in pin.arcs:
-            ind = " " * 16
             out += ["            timing () {", f'{ind}related_pin : "{arc.related_pin}";',
-                    f'{ind}timing_sense : "{arc.timing_sense}";', f'{ind}timing_type : "combinational";']
-            for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-                out += _table_lines(kind, DELAY_TEMPLATE, getattr(arc, kind), ind)
-            out += ["            }", "            internal_power () {", f'{ind}related_pin : "{arc.related_pin}";']
-            for kind in ("rise_power", "fall_power"):
-                out += _table_lines(kind, POWER_TEMPLATE, getattr(arc, kind), ind)
+                    f'{ind}timing_sense : "{arc.timing_sense}";', f'{ind}timing_type : "{arc.timing_type}";']
+            for kind in ARC_DELAY_TABLES:
+                if getattr(arc, kind):
+                    out += _table_lines(kind, DELAY_TEMPLATE, getattr(arc, kind), ind, used)
             out.append("            }")
+            if arc.rise_power or arc.fall_power:
+                out += ["            internal_power () {", f'{ind}related_pin : "{arc.related_pin}";']
+                for kind in POWER_TABLES:
+                    if getattr(arc, kind):
+                        out += _table_lines(kind, POWER_TEMPLATE, getattr(arc, kind), ind, used)
+                out.append("            }")
         out.append("        }")
     out.append("    }")
     return out
@@ -433,8 +525,20 @@ def _floats(csv: str) -> tuple[float, ...]:
 
 
 def _table(g: Group) -> Table:
-    return Table(_floats(g.complex_attr("index_1")[0]), _floats(g.complex_attr("index_2")[0]),
-                 tuple(_floats(row) for row in g.complex_attr("values")))
+    """A table group: 2-D, 1-D (no index_2) or a scalar (the built-in "scalar" template)."""
+    rows = tuple(_floats(row) for row in g.complex_attr("values"))
+    if g.args == [SCALAR]:
+        return Table((), (), ((rows[0][0],),))
+    index_1 = _floats(g.complex_attr("index_1")[0])
+    if not any(name == "index_2" for name, _ in g.complex):
+        return Table(index_1, (), tuple((v,) for v in rows[0]))
+    return Table(index_1, _floats(g.complex_attr("index_2")[0]), rows)
+
+
+def _tables(g: Group | None, kinds: Sequence[str]) -> list[Table | None]:
+    """Each named table of a group, None where the group (or the table) is absent."""
+    found = {kind: _table(t) for kind in kinds for t in (g.sub(kind) if g else ())}
+    return [found.get(kind) for kind in kinds]
 
 
 def _unquote_function(f: str) -> str:
@@ -442,22 +546,30 @@ def _unquote_function(f: str) -> str:
     return f[1:-1] if f.startswith("(") and f.endswith(")") else f
 
 
-DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-POWER_TABLES = ("rise_power", "fall_power")
-
-
-def _has(g: Group, kinds: Sequence[str]) -> bool:
-    return all(any(True for _ in g.sub(k)) for k in kinds)
-
-
 def _arcs(pin: Group) -> tuple[Arc, ...]:
-    """The output pin's arcs that have all four delay tables and internal power (so a kit flop's
-    one-sided reset arc is left out)."""
-    power = {g.attrs.get("related_pin"): g for g in pin.sub("internal_power") if _has(g, POWER_TABLES)}
-    return tuple(Arc(t.attrs["related_pin"], t.attrs.get("timing_sense", "non_unate"),
-                     *(_table(t.one(k)) for k in DELAY_TABLES),
-                     *(_table(power[t.attrs["related_pin"]].one(k)) for k in POWER_TABLES))
-                 for t in pin.sub("timing") if _has(t, DELAY_TABLES) and t.attrs["related_pin"] in power)
+    """The output pin's timing arcs, each with the internal power related to the same pin."""
+    power = {g.attrs["related_pin"]: g for g in pin.sub("internal_power") if "related_pin" in g.attrs}
+    return tuple(Arc(t.attrs["related_pin"], t.attrs.get("timing_sense", NON_UNATE),
+                     *_tables(t, ARC_DELAY_TABLES), *_tables(power.get(t.attrs["related_pin"]), POWER_TABLES),
+                     t.attrs.get("timing_type", COMBINATIONAL))
+                 for t in pin.sub("timing"))
+
+
+def _input_pin(p: Group) -> InputPin:
+    """An input pin: capacitances, its own internal power (the group without a related pin or a
+    condition) and its timing checks."""
+    own = next((g for g in p.sub("internal_power") if "related_pin" not in g.attrs and "when" not in g.attrs), None)
+    checks = tuple(Constraint(t.attrs["related_pin"], t.attrs["timing_type"], *_tables(t, CONSTRAINT_TABLES),
+                              t.attrs.get("related_output_pin", "")) for t in p.sub("timing"))
+    return InputPin(p.args[0], *(float(p.attrs[k]) for k in ("rise_capacitance", "fall_capacitance", "capacitance")),
+                    p.attrs.get("clock") == "true", *_tables(own, POWER_TABLES), checks)
+
+
+def _flip_flop(c: Group) -> FlipFlop | None:
+    if not any(True for _ in c.sub("ff")):
+        return None
+    ff = c.one("ff")
+    return FlipFlop(ff.attrs["clocked_on"], ff.attrs["next_state"], ff.attrs.get("clear", ""), tuple(ff.args))
 
 
 def read_liberty(path: Path, only: set[str] | None = None) -> Library:
@@ -470,15 +582,14 @@ def read_liberty(path: Path, only: set[str] | None = None) -> Library:
         if only is not None and c.args[0] not in only:
             continue
         pins = list(c.sub("pin"))
-        inputs = tuple(InputPin(p.args[0], *(float(p.attrs[k]) for k in ("rise_capacitance", "fall_capacitance",
-                                                                           "capacitance")))
-                       for p in pins if p.attrs.get("direction") == "input")
+        inputs = tuple(_input_pin(p) for p in pins if p.attrs.get("direction") == "input")
         outputs = tuple(OutputPin(p.args[0], _unquote_function(p.attrs["function"]), _arcs(p))
                         for p in pins if p.attrs.get("direction") == "output")
         cells.append(Cell(c.args[0], float(c.attrs["area"]), tuple(g.args[0] for g in c.sub("pg_pin")), inputs,
                           outputs,
                           tuple(Leakage(g.attrs["when"], float(g.attrs["value"])) for g in c.sub("leakage_power")),
-                          float(c.attrs["cell_leakage_power"]) if "cell_leakage_power" in c.attrs else None))
+                          float(c.attrs["cell_leakage_power"]) if "cell_leakage_power" in c.attrs else None,
+                          _flip_flop(c)))
     return Library(top.args[0], op.args[0], float(op.attrs["voltage"]), float(op.attrs["temperature"]), tuple(cells))
 
 
@@ -494,11 +605,19 @@ def _close(a: float, b: float, quantity: str) -> bool:
     return abs(a - b) <= max(REL_TOLERANCE * max(abs(a), abs(b)), ABS_FLOOR[quantity])
 
 
+def _present(thing, kinds: Sequence[str]) -> tuple[str, ...]:
+    return tuple(k for k in kinds if getattr(thing, k) is not None)
+
+
 def _shape(cell: Cell) -> tuple:
     """Everything about a cell that is not a measured figure."""
-    return (cell.power_pins, [p.name for p in cell.inputs], [s.when for s in cell.leakage],
-            cell.cell_leakage_power is None,
-            [(p.name, p.function, [(r.related_pin, r.timing_sense) for r in p.arcs]) for p in cell.outputs])
+    return (cell.power_pins, cell.ff, [s.when for s in cell.leakage], cell.cell_leakage_power is None,
+            [(p.name, p.clock, _present(p, POWER_TABLES),
+              [(c.related_pin, c.timing_type, c.related_output_pin, _present(c, CONSTRAINT_TABLES))
+               for c in p.constraints]) for p in cell.inputs],
+            [(p.name, p.function, [(r.related_pin, r.timing_sense, r.timing_type,
+                                    _present(r, ARC_DELAY_TABLES + POWER_TABLES)) for r in p.arcs])
+             for p in cell.outputs])
 
 
 def compare_libraries(committed: Library, regenerated: Library) -> list[str]:
@@ -517,6 +636,10 @@ def compare_libraries(committed: Library, regenerated: Library) -> list[str]:
             for j, (x, y) in enumerate(zip(ra, rb)):
                 figure(f"{where}[{i}][{j}]", quantity, x, y)
 
+    def tables(where: str, a, b, kinds: Sequence[str], quantity: str) -> None:
+        for kind in _present(a, kinds):
+            table(f"{where} {kind}", quantity, getattr(a, kind), getattr(b, kind))
+
     for name in ("corner", "voltage", "temperature"):
         if getattr(committed, name) != getattr(regenerated, name):
             diffs.append(f"{name}: committed {getattr(committed, name)}, regenerated {getattr(regenerated, name)}")
@@ -528,7 +651,7 @@ def compare_libraries(committed: Library, regenerated: Library) -> list[str]:
             continue
         b = regenerated.cell(a.name)
         if _shape(a) != _shape(b):
-            diffs.append(f"{a.name}: pins, functions, arcs or leakage states differ")
+            diffs.append(f"{a.name}: pins, functions, arcs, checks, flip-flop or leakage states differ")
             continue
         if a.area != b.area:
             diffs.append(f"{a.name} area: committed {a.area}, regenerated {b.area}")
@@ -540,11 +663,12 @@ def compare_libraries(committed: Library, regenerated: Library) -> list[str]:
             figure(f"{a.name}/{pa.name} capacitance", "capacitance", pa.capacitance, pb.capacitance)
             figure(f"{a.name}/{pa.name} rise_capacitance", "capacitance", pa.rise_capacitance, pb.rise_capacitance)
             figure(f"{a.name}/{pa.name} fall_capacitance", "capacitance", pa.fall_capacitance, pb.fall_capacitance)
+            tables(f"{a.name}/{pa.name} internal_power", pa, pb, POWER_TABLES, "energy")
+            for ca, cb in zip(pa.constraints, pb.constraints):
+                tables(f"{a.name}/{ca.related_pin}->{pa.name} {ca.timing_type}", ca, cb, CONSTRAINT_TABLES, "time")
         for pa, pb in zip(a.outputs, b.outputs):
             for ra, rb in zip(pa.arcs, pb.arcs):
                 where = f"{a.name}/{ra.related_pin}->{pa.name}"
-                for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-                    table(f"{where} {kind}", "time", getattr(ra, kind), getattr(rb, kind))
-                for kind in ("rise_power", "fall_power"):
-                    table(f"{where} {kind}", "energy", getattr(ra, kind), getattr(rb, kind))
+                tables(where, ra, rb, ARC_DELAY_TABLES, "time")
+                tables(where, ra, rb, POWER_TABLES, "energy")
     return diffs
