@@ -73,11 +73,11 @@ def test_verilog_delays_are_the_liberty_delays():
     tt = read_liberty(LIB / "lib" / f"{SPEC.library}__{SPEC.corners[0].name}.lib")
     written = read_specify_delays(LIB / "verilog" / f"{SPEC.library}.v")
     slew, load = SPEC.sdc["input_transition"], SPEC.sdc["output_load"]
-    expected = {(cell.name, a, y): (rise, fall) for cell in tt.cells
+    expected = {(cell.name, a, y): tuple(d for d in (rise, fall) if d is not None) for cell in tt.cells
                 for a, y, _, rise, fall in path_delays(cell, slew, load)}
     assert set(written) == set(expected) and expected
-    for key, (rise, fall) in expected.items():
-        assert written[key] == pytest.approx((rise, fall), abs=1e-6), key
+    for key, delays in expected.items():
+        assert written[key] == pytest.approx(delays, abs=1e-6), key
 
 
 @pytest.mark.parametrize("short", list(steps.cell_names()))

@@ -17,8 +17,11 @@ from polysentry.signoff import kit, steps
 from polysentry.signoff.spice import check_function, logic_value
 from polysentry.views import datasheet, liberty
 from polysentry.views.characterize import sensitize
-from polysentry.views.liberty import (NEGATIVE_UNATE, Arc, Cell, InputPin, Leakage, Library, OutputPin, Table,
-                                      compare_libraries, parse_groups, read_liberty, write_liberty)
+from polysentry.cells.logic import FlipFlop
+from polysentry.views.liberty import (ARC_DELAY_TABLES, CLEAR, CONSTRAINT_TABLES, NEGATIVE_UNATE, NON_UNATE, POSITIVE_UNATE, RISING_EDGE, Arc, Cell,
+                                      Constraint, InputPin, Leakage, Library, OutputPin, POWER_TABLES, Table,
+                                      compare_libraries,
+                                      parse_groups, read_liberty, write_liberty)
 from polysentry.views.verilog import read_specify_delays, write_verilog
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -38,6 +41,24 @@ def grid_table(base: float, per_slew: float, per_load: float, bend: float = 0.0)
                                            for c in loads) for s in slews))
 
 
+def slew_table(base: float, per_slew: float) -> Table:
+    """A 1-D table over the spec's slews (an input pin's internal power)."""
+    slews = tuple(SPEC.characterization["input_slews"])
+    return Table(slews, (), tuple((float(f"{base + per_slew * s:.7g}"),) for s in slews))
+
+
+def check_table(base: float, per_clock: float, per_data: float) -> Table:
+    """A 3 x 3 constraint table over clock slew x data slew, as the kit's vio_3_3_1."""
+    index = (0.01, 0.5, 1.5)
+    return Table(index, index, tuple(tuple(float(f"{base + per_clock * c + per_data * d:.7g}") for d in index)
+                                     for c in index))
+
+
+def width_table(base: float) -> Table:
+    """A 1-D min_pulse_width table over the pin's own slew, as the kit's constraint_3_0_1."""
+    return Table((0.01, 0.5, 1.5), (), ((base,), (0.8333,), (2.5,)))
+
+
 def arc(pin: str, scale: float) -> Arc:
     return Arc(pin, NEGATIVE_UNATE, grid_table(0.02 * scale, 0.5, 5.3, 1.1), grid_table(0.01, 0.4, 4.1 * scale),
                grid_table(0.011, 0.3, 3.7, 0.9), grid_table(0.005, 0.2, 2.2),
@@ -51,8 +72,38 @@ def sample_cells() -> tuple[Cell, ...]:
     nand = Cell("poly_sentry__nand2_1", 2.5024, POWER, (InputPin("A", 0.00231, 0.00222), InputPin("B", 0.00235, 0.00219)),
                 (OutputPin("Y", "!(A&B)", (arc("A", 1.0), arc("B", 1.3))),),
                 tuple(Leakage(w, p) for w, p in (("!A&!B", 0.0011), ("!A&B", 0.0023), ("A&!B", 0.0031), ("A&B", 0.0102))))
-    return (inv, nand, Cell("poly_sentry__tap_1", 0.6256, ("VGND", "VPWR")),
+    return (inv, nand, flop(), Cell("poly_sentry__tap_1", 0.6256, ("VGND", "VPWR")),
             Cell("poly_sentry__fill_1", 0.6256, ("VGND", "VPWR")))
+
+
+FLOP = "poly_sentry__dffr_1"
+FLOP_STATES = ("RESET_B&CLK&D&!Q", "RESET_B&!CLK&!D&!Q", "!RESET_B&CLK&!D&!Q", "RESET_B&CLK&!D&Q",
+               "RESET_B&!CLK&D&Q", "!RESET_B&CLK&D&!Q", "RESET_B&!CLK&D&!Q", "RESET_B&CLK&!D&!Q",
+               "!RESET_B&!CLK&!D&!Q", "RESET_B&CLK&D&Q", "RESET_B&!CLK&!D&Q", "!RESET_B&!CLK&D&!Q")
+
+
+def flop() -> Cell:
+    """A flop with reset in the kit's form: the ff group, a clock pin, input-pin internal power,
+    a rising_edge and a one-sided clear arc, the timing checks the next step adds, 12 leakage states."""
+    clk = InputPin("CLK", 0.001871, 0.001706, clock=True, rise_power=slew_table(0.0162, 0.0001),
+                   fall_power=slew_table(0.0248, 0.0008),
+                   constraints=(Constraint("CLK", "min_pulse_width", width_table(0.2104), width_table(0.1544), "Q"),))
+    d = InputPin("D", 0.002006, 0.001949, rise_power=slew_table(-0.00082, 0.0005), fall_power=slew_table(0.0061, 0.0007),
+                 constraints=(Constraint("CLK", "setup_rising", check_table(0.1, 0.2, 0.3), check_table(0.05, 0.1, 0.15)),
+                              Constraint("CLK", "hold_rising", check_table(-0.04, -0.2, -0.3), check_table(-0.03, -0.1, -0.1))))
+    reset = InputPin("RESET_B", 0.003632, 0.003561, rise_power=slew_table(-0.0054, -0.0002),
+                     fall_power=slew_table(0.0048, 0.0001),
+                     constraints=(Constraint("CLK", "recovery_rising", check_table(0.2, 0.1, 0.2), None),
+                                  Constraint("CLK", "removal_rising", check_table(-0.1, 0.1, -0.2), None),
+                                  Constraint("RESET_B", "min_pulse_width", None, width_table(0.31), "Q")))
+    clocked = Arc("CLK", NON_UNATE, grid_table(0.32, 0.05, 3.3, 0.2), grid_table(0.28, 0.05, 5.9),
+                  grid_table(0.028, 0.01, 4.4), grid_table(0.022, 0.01, 2.7, 0.1),
+                  grid_table(0.018, 0.002, 1.6), grid_table(0.017, 0.001, -1.6), RISING_EDGE)
+    cleared = Arc("RESET_B", POSITIVE_UNATE, None, grid_table(0.27, 0.3, 5.8), None, grid_table(0.021, 0.01, 2.7),
+                  None, grid_table(0.0157, 0.001, -1.6), CLEAR)
+    return Cell(FLOP, 25.024, POWER, (clk, d, reset), (OutputPin("Q", "IQ", (clocked, cleared)),),
+                tuple(Leakage(w, 0.01 + 0.0004 * k) for k, w in enumerate(FLOP_STATES)),
+                ff=FlipFlop(clocked_on="CLK", next_state="D", clear="!RESET_B"))
 
 
 @pytest.fixture
@@ -130,6 +181,36 @@ def test_opensta_reads_the_liberty_and_looks_up_what_the_reader_does(written: Pa
     assert float(rise.group(1)) == pytest.approx(arc_a.cell_rise.at(slew, load), abs=1e-6)
 
 
+def _sta(script_text: str, tmp_path: Path) -> str:
+    script = tmp_path / "sta.tcl"
+    script.write_text(script_text)
+    ran = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True,
+                         stdin=subprocess.DEVNULL)
+    return ran.stdout + ran.stderr
+
+
+def test_opensta_sees_the_flop_arcs_the_reader_does(written: Path, tmp_path: Path) -> None:
+    """OpenSTA takes the flop without a warning, finds CLK a clock and the ff's register, and its
+    CLK->Q (rising_edge) and RESET_B->Q (clear) delays at the SDC point are Table.at's."""
+    top = tmp_path / "top.v"
+    top.write_text("module top (clk, d, rb, q);\n  input clk, d, rb;\n  output q;\n"
+                   f"  {FLOP} u (.CLK(clk), .D(d), .RESET_B(rb), .Q(q));\nendmodule\n")
+    slew, load = SPEC.sdc["input_transition"], SPEC.sdc["output_load"]
+    out = _sta(f"read_liberty {written}\nread_verilog {top}\nlink_design top\n"
+               f"set_input_transition {slew} [all_inputs]\nset_load {load} [get_ports q]\n"
+               "puts \"REGISTERS [get_full_name [all_registers -cells]]\"\n"
+               "puts \"CLOCK_PINS [get_full_name [all_registers -clock_pins]]\"\n"
+               "report_dcalc -from [get_pins u/CLK] -to [get_pins u/Q] -digits 7\n"
+               "report_dcalc -from [get_pins u/RESET_B] -to [get_pins u/Q] -digits 7\n", tmp_path)
+    assert not re.search(r"warning|error", out, re.I), out
+    assert "REGISTERS u" in out and "CLOCK_PINS u/CLK" in out, out
+    [clocked, cleared] = read_liberty(written).cell(FLOP).outputs[0].arcs
+    found = dict(re.findall(r"^(CLK \^ -> Q [\^v]|RESET_B v -> Q v)\n.*?Delay = ([-\d.]+)", out, re.M | re.S))
+    assert float(found["CLK ^ -> Q ^"]) == pytest.approx(clocked.cell_rise.at(slew, load), abs=1e-6), out
+    assert float(found["CLK ^ -> Q v"]) == pytest.approx(clocked.cell_fall.at(slew, load), abs=1e-6), out
+    assert float(found["RESET_B v -> Q v"]) == pytest.approx(cleared.cell_fall.at(slew, load), abs=1e-6), out
+
+
 def test_table_interpolates_bilinearly_and_extrapolates_linearly() -> None:
     t = Table((0.0, 1.0, 3.0), (0.0, 2.0), ((0.0, 2.0), (1.0, 5.0), (3.0, 9.0)))
     assert t.at(1.0, 2.0) == 5.0
@@ -154,15 +235,28 @@ def test_verilog_delays_equal_the_liberty_and_compile(written: Path, tmp_path: P
     slew, load = SPEC.sdc["input_transition"], SPEC.sdc["output_load"]
     models = write_verilog(tmp_path / "poly_sentry.v", lib, slew, load)
     delays = read_specify_delays(models)
-    expected = {(c.name, a.related_pin, o.name): (a.cell_rise.at(slew, load), a.cell_fall.at(slew, load))
+    expected = {(c.name, a.related_pin, o.name): tuple(t.at(slew, load) for t in (a.cell_rise, a.cell_fall) if t)
                 for c in lib.cells for o in c.outputs for a in o.arcs}
     assert delays.keys() == expected.keys()
-    for key, (rise, fall) in expected.items():
-        assert delays[key] == (pytest.approx(rise, abs=5e-7), pytest.approx(fall, abs=5e-7)), key
+    assert expected[(FLOP, "RESET_B", "Q")] == (lib.cell(FLOP).outputs[0].arcs[1].cell_fall.at(slew, load),)
+    for key, values in expected.items():
+        assert delays[key] == pytest.approx(values, abs=5e-7), key
     for define in ([], ["-DUSE_POWER_PINS"]):
         compiled = subprocess.run(["iverilog", "-g2012", "-gspecify", *define, "-o", str(tmp_path / "m.vvp"),
                                    str(models)], capture_output=True, text=True)
         assert compiled.returncode == 0 and not compiled.stderr, compiled.stderr
+
+
+def test_yosys_reads_the_models_with_their_specify_paths(written: Path, tmp_path: Path) -> None:
+    """Yosys takes the file with -specify (as OpenLane reads models) and keeps every path: the
+    inverter's, the NAND's two, the flop's edge-sensitive clock path and its clear path."""
+    models = write_verilog(tmp_path / "poly_sentry.v", read_liberty(written), SPEC.sdc["input_transition"],
+                           SPEC.sdc["output_load"])
+    ran = subprocess.run(["yosys", "-p", f"read_verilog -specify {models}; select -list t:$specify2 t:$specify3"],
+                         capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    assert ran.returncode == 0 and "ERROR" not in ran.stdout, ran.stdout[-2000:]
+    paths = re.findall(r"^(\w+)/\$specify\$\d+$", ran.stdout, re.M)
+    assert sorted(paths) == sorted([INV, "poly_sentry__nand2_1", "poly_sentry__nand2_1", FLOP, FLOP]), ran.stdout[-2000:]
 
 
 def test_verilog_simulates_the_specify_delay(written: Path, tmp_path: Path) -> None:
@@ -182,21 +276,51 @@ def test_verilog_simulates_the_specify_delay(written: Path, tmp_path: Path) -> N
     assert changes[1:] == [(pytest.approx(10 + fall, abs=1e-6), "0"), (pytest.approx(20 + rise, abs=1e-6), "1")], out
 
 
+def test_flop_model_captures_on_rising_edges_clears_at_once_and_keeps_the_liberty_delays(
+        written: Path, tmp_path: Path) -> None:
+    """The flop's model from its ff group: D is taken on CLK rising edges only, RESET_B low clears Q
+    at once and holds it against the clock, and Q moves the specify delays after the edge."""
+    models = write_verilog(tmp_path / "poly_sentry.v", read_liberty(written), SPEC.sdc["input_transition"],
+                           SPEC.sdc["output_load"])
+    rise, fall = read_specify_delays(models)[(FLOP, "CLK", "Q")]
+    [clear] = read_specify_delays(models)[(FLOP, "RESET_B", "Q")]
+    # time: 5 release reset, 10 D=1, 15 CLK rises, 20 D=0, 25 CLK falls (no capture), 30 CLK rises
+    # (captures 0), 35 D=1 and CLK falls, 40 CLK rises (captures 1), 45 reset, 50/55 clock while in reset
+    steps = ["rb = 1;", "d = 1;", "clk = 1;", "d = 0;", "clk = 0;", "clk = 1;", "d = 1; clk = 0;", "clk = 1;",
+             "rb = 0;", "clk = 0;", "d = 1; clk = 1;"]
+    bench = tmp_path / "tb.v"
+    bench.write_text("`timescale 1ns / 1fs\nmodule tb; reg clk, d, rb; wire q;\n"
+                     f"  {FLOP} dut (.Q(q), .CLK(clk), .D(d), .RESET_B(rb));\n"
+                     "  always @(q) $display(\"Q %.6f %b\", $realtime, q);\n"
+                     "  initial begin clk = 0; d = 0; rb = 0;\n"
+                     + "".join(f"    #5 {step}\n" for step in steps) + "    #5 $finish;\n  end\nendmodule\n")
+    subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(tmp_path / "tb.vvp"), str(models), str(bench)],
+                   check=True)
+    out = subprocess.run(["vvp", "-n", str(tmp_path / "tb.vvp")], capture_output=True, text=True).stdout
+    changes = [(float(t), v) for t, v in re.findall(r"^Q (\S+) (\S)", out, re.M)]
+    assert changes[1:] == [(pytest.approx(15 + rise, abs=1e-6), "1"), (pytest.approx(30 + fall, abs=1e-6), "0"),
+                           (pytest.approx(40 + rise, abs=1e-6), "1"), (pytest.approx(45 + clear, abs=1e-6), "0")], out
+    assert len({rise, fall, clear}) == 3
+
+
 # --- committed vs regenerated -----------------------------------------------------------------
 
 def scaled(lib: Library, factor: float) -> Library:
     """Every measured figure of `lib` times factor."""
-    def table(t: Table) -> Table:
-        return dataclasses.replace(t, values=tuple(tuple(v * factor for v in row) for row in t.values))
+    def tables(thing, kinds: tuple[str, ...]) -> dict:
+        return {k: None if getattr(thing, k) is None else dataclasses.replace(
+            getattr(thing, k), values=tuple(tuple(v * factor for v in row) for row in getattr(thing, k).values))
+            for k in kinds}
 
     def cell(c: Cell) -> Cell:
         return dataclasses.replace(
-            c, inputs=tuple(InputPin(p.name, p.rise_capacitance * factor, p.fall_capacitance * factor,
-                                     p.capacitance * factor) for p in c.inputs),
+            c, inputs=tuple(dataclasses.replace(
+                p, rise_capacitance=p.rise_capacitance * factor, fall_capacitance=p.fall_capacitance * factor,
+                capacitance=p.capacitance * factor, **tables(p, POWER_TABLES),
+                constraints=tuple(dataclasses.replace(k, **tables(k, CONSTRAINT_TABLES)) for k in p.constraints))
+                for p in c.inputs),
             outputs=tuple(dataclasses.replace(o, arcs=tuple(
-                Arc(a.related_pin, a.timing_sense, *(table(getattr(a, k)) for k in (
-                    "cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")))
-                for a in o.arcs)) for o in c.outputs),
+                dataclasses.replace(a, **tables(a, ARC_DELAY_TABLES + POWER_TABLES)) for a in o.arcs)) for o in c.outputs),
             leakage=tuple(Leakage(s.when, s.power * factor) for s in c.leakage),
             cell_leakage_power=None if c.cell_leakage_power is None else c.cell_leakage_power * factor)
 
@@ -213,7 +337,9 @@ def test_comparison_accepts_0_8_percent(written: Path, factor: float) -> None:
 def test_comparison_refuses_1_2_percent(written: Path, factor: float) -> None:
     lib = read_liberty(written)
     diffs = compare_libraries(lib, scaled(lib, factor))
-    for what in ("cell_rise", "fall_transition", "rise_power", "capacitance", "leakage"):
+    for what in ("cell_rise", "fall_transition", "rise_power", "capacitance", "leakage", "CLK->Q cell_fall",
+                 "RESET_B->Q fall_transition", "CLK internal_power rise_power", "D internal_power fall_power",
+                 "CLK->D setup_rising rise_constraint", "RESET_B->RESET_B min_pulse_width fall_constraint"):
         assert any(what in d for d in diffs), (what, diffs[:5])
 
 
@@ -247,6 +373,20 @@ def test_comparison_reports_structure_changes(written: Path) -> None:
     assert any(d.startswith("cells:") for d in compare_libraries(lib, fewer))
     hot = dataclasses.replace(lib, corner="ss_100C_1v60")
     assert any(d.startswith("corner:") for d in compare_libraries(lib, hot))
+    dff = lib.cell(FLOP)
+    [clk, d, reset] = dff.inputs
+    [q] = dff.outputs
+    changes = {"no ff group": dataclasses.replace(dff, ff=None),
+               "CLK not a clock": dataclasses.replace(dff, inputs=(dataclasses.replace(clk, clock=False), d, reset)),
+               "clear arc combinational": dataclasses.replace(dff, outputs=(dataclasses.replace(q, arcs=(
+                   q.arcs[0], dataclasses.replace(q.arcs[1], timing_type="combinational"))),)),
+               "hold check dropped": dataclasses.replace(dff, inputs=(clk, dataclasses.replace(
+                   d, constraints=d.constraints[:1]), reset)),
+               "D pin power dropped": dataclasses.replace(dff, inputs=(clk, dataclasses.replace(
+                   d, rise_power=None, fall_power=None), reset))}
+    for what, changed in changes.items():
+        other = dataclasses.replace(lib, cells=tuple(changed if c.name == FLOP else c for c in lib.cells))
+        assert any("differ" in d for d in compare_libraries(lib, other)), what
 
 
 # --- bad input --------------------------------------------------------------------------------
@@ -303,6 +443,30 @@ def test_functional_check_catches_a_missing_pull_down(models: Path, tmp_path: Pa
 
 
 # --- reading the kit's Liberty, and the arcs the characterizer would build --------------------
+
+def test_kit_flop_reads_back_whole_and_round_trips(tmp_path: Path) -> None:
+    """The kit's dfrtp_1 through our reader: its ff group, the clock pin, both Q arcs, each input's
+    internal power and timing checks, twelve leakage states; our writer keeps every figure of it
+    (to its 7 digits) and OpenSTA reads what it wrote without a warning."""
+    name = "sky130_fd_sc_hd__dfrtp_1"
+    cell = datasheet.liberty_cell(kit.kit_root() / "libs.ref" / "sky130_fd_sc_hd" / "lib" /
+                                  "sky130_fd_sc_hd__tt_025C_1v80.lib", name)
+    assert cell.ff == FlipFlop(clocked_on="CLK", next_state="D", clear="!RESET_B")
+    assert [(p.name, p.clock, p.rise_power is not None, [c.timing_type for c in p.constraints]) for p in cell.inputs] == [
+        ("CLK", True, True, ["min_pulse_width"]), ("D", False, True, ["setup_rising", "hold_rising"]),
+        ("RESET_B", False, True, ["recovery_rising", "removal_rising", "min_pulse_width"])]
+    [q] = cell.outputs
+    assert q.function == "IQ"
+    assert [(a.related_pin, a.timing_sense, a.timing_type, a.cell_rise is None) for a in q.arcs] == [
+        ("CLK", NON_UNATE, RISING_EDGE, False), ("RESET_B", POSITIVE_UNATE, CLEAR, True)]
+    assert q.arcs[1].rise_power.at(0.05, 0.005) == 0.0            # the kit's "scalar" table
+    assert len(cell.leakage) == 12 and cell.leakage[0].when == "RESET_B&CLK&D&!Q"
+    assert cell.inputs[0].capacitance == 0.001788
+    written = write_liberty(tmp_path / "kit.lib", SPEC, TT, [cell])
+    assert read_liberty(written).cell(name) == seven_digits(cell)
+    out = _sta(f"read_liberty {written}\n", tmp_path)
+    assert not re.search(r"warning|error", out, re.I), out
+
 
 def test_reader_gets_the_kit_figures_the_notes_quote() -> None:
     """The kit's inv_1 and dfrtp_1 at 0.05 ns / 5 fF, tt: 63/45 ps and CLK->Q 332/368 ps."""

@@ -1,6 +1,9 @@
 """Verilog models of the library's cells, written from a Liberty file: one module per cell,
 function as a continuous assignment, and a specify block whose (rise, fall) delays are the
-Liberty's tables at the SDC's input transition and output load.
+Liberty's tables at the SDC's input transition and output load. A flop's state comes from its
+Liberty ff group: an always block captures next_state on the clock edge and clears at once while
+clear is true; its arcs are edge-sensitive paths, (posedge CLK => (Q +: D)) and, for a one-sided
+clear arc, one delay (negedge RESET_B => (Q +: RESET_B)) = (fall), as the kit's models write them.
 
 Power pins are ports only with USE_POWER_PINS (as in the kit's models); without it they are
 supplies. With them, a powered-down or unbiased cell drives X.
@@ -11,8 +14,9 @@ import re
 from pathlib import Path
 
 from polysentry.views import write_atomic
-from polysentry.views.liberty import (NEGATIVE_UNATE, POSITIVE_UNATE, Cell, Library,
-                                      parse_function)
+from polysentry.cells.logic import FlipFlop
+from polysentry.views.liberty import (CLEAR, COMBINATIONAL, NEGATIVE_UNATE, POSITIVE_UNATE, RISING_EDGE, Cell,
+                                      Library, evaluate, function_pins, parse_function)
 
 # Delays are written to 1 fs so that the file's figures equal the Liberty's interpolated values
 # to well under the 0.5 ps the committed-vs-regenerated check allows.
@@ -20,7 +24,7 @@ TIMESCALE = "`timescale 1ns / 1fs"
 DECIMALS = 6
 SUPPLY_NET = {"VPWR": "supply1", "VPB": "supply1", "VGND": "supply0", "VNB": "supply0"}
 POWER_GOOD = {"VPWR": "1'b1", "VPB": "1'b1", "VGND": "1'b0", "VNB": "1'b0"}
-POLARITY = {NEGATIVE_UNATE: "-=>", POSITIVE_UNATE: "+=>"}
+POLARITY = {NEGATIVE_UNATE: "-", POSITIVE_UNATE: "+"}
 
 
 def verilog_expression(tree: tuple) -> str:
@@ -35,10 +39,60 @@ def verilog_expression(tree: tuple) -> str:
     return f"({verilog_expression(tree[1])} {kind} {verilog_expression(tree[2])})"
 
 
-def path_delays(cell: Cell, slew: float, load: float) -> list[tuple[str, str, str, float, float]]:
-    """(input, output, timing_sense, rise ns, fall ns) of each arc, read off the Liberty tables."""
-    return [(arc.related_pin, out.name, arc.timing_sense, arc.cell_rise.at(slew, load), arc.cell_fall.at(slew, load))
+def path_delays(cell: Cell, slew: float, load: float) -> list[tuple[str, str, str, float | None, float | None]]:
+    """(input, output, timing_sense, rise ns, fall ns) of each arc, read off the Liberty tables;
+    a side the arc does not have (a clear arc never rises) is None."""
+    return [(arc.related_pin, out.name, arc.timing_sense, *(None if t is None else t.at(slew, load)
+                                                             for t in (arc.cell_rise, arc.cell_fall)))
             for out in cell.outputs for arc in out.arcs]
+
+
+def _single_pin(function: str, what: str, cell: str) -> tuple[str, bool]:
+    """The one pin of a function such as "CLK" or "!RESET_B", and the level at which it is true."""
+    tree = parse_function(function)
+    pins = function_pins(tree)
+    if len(pins) != 1:
+        raise ValueError(f"{cell}: {what} {function!r} must be a function of one pin")
+    [pin] = pins
+    if evaluate(tree, {pin: True}) == evaluate(tree, {pin: False}):
+        raise ValueError(f"{cell}: {what} {function!r} does not depend on {pin}")
+    return pin, evaluate(tree, {pin: True})
+
+
+def _edge(rising: bool) -> str:
+    return "posedge" if rising else "negedge"
+
+
+def _state_lines(cell: Cell, ff: FlipFlop) -> list[str]:
+    """The flop's state register: capture on the clock edge, clear while clear is true."""
+    clock, clock_high = _single_pin(ff.clocked_on, "clocked_on", cell.name)
+    iq, iq_n = ff.state
+    events = [f"{_edge(clock_high)} {clock}"]
+    capture = f"{iq} <= {verilog_expression(parse_function(ff.next_state))};"
+    body = [f"        {capture}"]
+    if ff.clear:
+        pin, high = _single_pin(ff.clear, "clear", cell.name)
+        events.append(f"{_edge(high)} {pin}")
+        body = [f"        if ({verilog_expression(parse_function(ff.clear))}) {iq} <= 1'b0;", f"        else {capture}"]
+    used = set().union(*(function_pins(parse_function(out.function)) for out in cell.outputs))
+    inverted = [f"    wire {iq_n} = ~{iq};"] if iq_n in used else []
+    return [f"    reg {iq};", *inverted, f"    always @({' or '.join(events)})", *body]
+
+
+def _path_line(cell: Cell, pin: str, out: str, sense: str, rise: float | None, fall: float | None,
+               timing_type: str) -> str:
+    values = [v for v in (rise, fall) if v is not None]
+    if min(values) < 0:
+        raise ValueError(f"{cell.name} {pin}->{out}: delay {values} ns is negative; a specify path cannot hold it")
+    delays = ", ".join(f"{v:.{DECIMALS}f}" for v in values)
+    if timing_type == COMBINATIONAL:
+        return f"        ({pin} {POLARITY[sense]}=> {out}) = ({delays});"
+    if timing_type == RISING_EDGE:
+        return f"        (posedge {pin} => ({out} +: {cell.ff.next_state})) = ({delays});"
+    if timing_type == CLEAR:
+        _, high = _single_pin(cell.ff.clear, "clear", cell.name)
+        return f"        ({_edge(high)} {pin} => ({out} {POLARITY[sense]}: {pin})) = ({delays});"
+    raise ValueError(f"{cell.name} {pin}->{out}: no Verilog path for timing_type {timing_type!r}")
 
 
 def module_text(cell: Cell, slew: float, load: float) -> str:
@@ -56,14 +110,14 @@ def module_text(cell: Cell, slew: float, load: float) -> str:
     if cell.outputs:
         powered = " && ".join(f"{p} === {POWER_GOOD[p]}" for p in cell.power_pins)
         lines.append(f"    wire powered = {powered};")
+        if cell.ff is not None:
+            lines += _state_lines(cell, cell.ff)
         for out in cell.outputs:
             lines.append(f"    assign {out.name} = powered ? {verilog_expression(parse_function(out.function))} : 1'bx;")
         lines.append("    specify")
-        for pin, out, sense, rise, fall in path_delays(cell, slew, load):
-            if min(rise, fall) < 0:
-                raise ValueError(f"{cell.name} {pin}->{out}: delay ({rise:.4f}, {fall:.4f}) ns at slew {slew} ns,"
-                                 f" load {load} pF is negative; a specify path cannot hold it")
-            lines.append(f"        ({pin} {POLARITY[sense]} {out}) = ({rise:.{DECIMALS}f}, {fall:.{DECIMALS}f});")
+        arcs = [arc for out in cell.outputs for arc in out.arcs]
+        for arc, (pin, out, sense, rise, fall) in zip(arcs, path_delays(cell, slew, load)):
+            lines.append(_path_line(cell, pin, out, sense, rise, fall, arc.timing_type))
         lines.append("    endspecify")
     lines += ["endmodule", "`endcelldefine"]
     return "\n".join(lines) + "\n"
@@ -88,14 +142,17 @@ def write_verilog(path: Path, library: Library, slew: float, load: float) -> Pat
     return path
 
 
-_SPECIFY_PATH = re.compile(r"\(\s*(\w+)\s*[-+]?=>\s*(\w+)\s*\)\s*=\s*\(\s*([-\d.eE+]+)\s*,\s*([-\d.eE+]+)\s*\)")
+# A specify path: "(A -=> Y)", "(posedge CLK => (Q +: D))" or "(negedge RESET_B => (Q +: RESET_B))",
+# then one or two delays.
+_SPECIFY_PATH = re.compile(r"\(\s*(?:(?:pos|neg)edge\s+)?(\w+)\s*[-+]?=>\s*\(?\s*(\w+)[^)]*\)?\s*\)\s*=\s*"
+                           r"\(\s*([-\d.eE+]+)\s*(?:,\s*([-\d.eE+]+)\s*)?\)")
 _MODULE = re.compile(r"\bmodule\s+(\w+)(.*?)\bendmodule\b", re.S)
 
 
-def read_specify_delays(path: Path) -> dict[tuple[str, str, str], tuple[float, float]]:
-    """{(module, input, output): (rise, fall)} from the specify blocks of a model file."""
+def read_specify_delays(path: Path) -> dict[tuple[str, str, str], tuple[float, ...]]:
+    """{(module, input, output): delays as written, (rise, fall) or one value} from the specify blocks."""
     found = {}
     for module in _MODULE.finditer(Path(path).read_text()):
         for m in _SPECIFY_PATH.finditer(module.group(2)):
-            found[(module.group(1), m.group(1), m.group(2))] = (float(m.group(3)), float(m.group(4)))
+            found[(module.group(1), m.group(1), m.group(2))] = tuple(float(v) for v in m.group(3, 4) if v is not None)
     return found
