@@ -1,15 +1,18 @@
-"""NLDM characterisation of single-stage combinational cells with ngspice.
+"""Characterisation with ngspice: NLDM tables, pin capacitance, internal power and leakage of
+each cell at each corner, into the Liberty data of polysentry.views.liberty.
 
-One ngspice process per (cell, corner) sweeps every arc over the whole slew x load grid with
-`alter` in a .control block (loading the models costs about 6 s; a transient well under 0.1 s).
-Each transient drives the switching input with a linear ramp (0-100 % = slew / (upper - lower
-slew threshold)), up then down, the other inputs held at a sensitising value, and measures:
+Combinational cells (here) sweep every arc over the whole slew x load grid with `alter` in one
+ngspice process. Each transient drives the switching input with a linear ramp (0-100 % = slew /
+(upper - lower slew threshold)), up then down, the other inputs held at a sensitising value, and
+measures:
   delay       input 50 % -> output 50 %                      (cell_rise / cell_fall)
   transition  output 20 % -> 80 %                            (rise_transition / fall_transition)
   energy      supply energy over the edge's window minus the load's 1/2 C V^2 (pJ)
 Pin capacitance: charge into the pin during its input ramp (at the SDC input transition and
 output load) over V. Leakage: supply power at DC in every input state, with gmin lowered
 (ngspice's default 1e-12 S across each junction adds picoamps, as much as the leakage itself).
+Sequential cells: polysentry.views.sequential. Each cell at each corner is a Plan of one or more
+ngspice processes; a library's processes all run side by side, `jobs` at a time.
 """
 from __future__ import annotations
 
@@ -23,36 +26,16 @@ from typing import Sequence
 from polysentry import spec as spec_module
 from polysentry.cells.logic import Logic
 from polysentry.signoff.kit import NoKit
-from polysentry.signoff.spice import check_ports, model_lines, pick_corners, run_ngspice, run_parallel
+from polysentry.signoff.spice import check_ports, pick_corners, run_ngspice, run_parallel
 from polysentry.spec import Corner, Spec
+from polysentry.views import sequential
 from polysentry.views.liberty import (NEGATIVE_UNATE, POSITIVE_UNATE, Arc, Cell, InputPin, Leakage, OutputPin,
-                                      Table, evaluate, function_pins, liberty_path, parse_function, supply_voltages,
-                                      when, write_liberty)
+                                      Table, evaluate, function_pins, liberty_path, parse_function, when,
+                                      write_liberty)
+from polysentry.views.transient import (LEAKAGE_GMIN, SETTLE_FIXED_S, SETTLE_OHMS, START_S, CellSource, Deck, Plan,
+                                        check_rails, max_step, netlist_lines, pulse_vector, ramp_of, s)
 
-# Window after an input ramp for the output (and the supply current) to settle: a fixed part
-# plus a resistance times the load, sized for the weakest single-stage cell at the slow corner.
-# Each window's end is checked: the output must be within SETTLED of its rail.
-SETTLE_FIXED_S = 0.5e-9
-SETTLE_OHMS = 100e3
-SETTLED = 0.001             # of the supply
-START_S = 0.05e-9           # first input edge
-# Max time step: fine against both the input ramp and the output's own edge (which, on a small
-# load, is much faster than a slow input's ramp); .meas interpolates linearly between steps.
-# Never below 1 ps: a finer step on the fastest ramps, held over the whole window, doubled the
-# run time and moved delays by under 0.02 ps (the source's breakpoints still land on the ramp).
-STEPS_PER_RAMP = 100
-STEP_FLOOR_S = 1e-12
-STEP_OHMS = 1e3             # output edge time scale per load, below any of our cells' drive resistance
-LEAKAGE_GMIN = 1e-15
-
-
-@dataclass(frozen=True)
-class CellSource:
-    """What the characterizer needs of a cell; netlist is None for cells without devices."""
-    name: str
-    logic: Logic
-    area: float
-    netlist: Path | None = None
+__all__ = ["CellSource", "characterize_cell", "characterize_library", "write_libraries", "sensitize"]
 
 
 @dataclass(frozen=True)
@@ -84,111 +67,38 @@ def sensitize(logic: Logic) -> list[Sensitized]:
     return arcs
 
 
-def _s(x: float) -> str:
-    return f"{x:.6e}"
-
-
-def _pulse(low: float, high: float, start: float, ramp: float, width: float) -> str:
-    """PULSE vector for `alter`: low -> high at start, back after `width` at high."""
-    return f"[ {_s(low)} {_s(high)} {_s(start)} {_s(ramp)} {_s(ramp)} {_s(width)} {_s(4 * (width + ramp))} ]"
-
-
-class _Deck:
-    """Builds the .control script; remembers every value it asks ngspice for, and where each
-    edge's output must have settled."""
-
-    def __init__(self, corner: Corner, power_pins: tuple[str, ...]):
-        self.v = corner.voltage
-        self.supplies = {p: v for p, v in supply_voltages(corner).items() if p in power_pins and v != 0.0}
-        self.lines: list[str] = []
-        self.names: list[str] = []
-        self.rails: dict[str, float] = {}     # settled-level measurement -> the rail it must be at
-
-    def meas(self, name: str, what: str) -> None:
-        self.lines.append(f"meas tran {name} {what}")
-        self.names.append(name)
-
-    def cross(self, node: str, fraction: float, edge: str, after: float) -> str:
-        return f"v({node}) val={_s(fraction * self.v)} td={_s(after)} {edge}=1"
-
-    def edge(self, tag: str, pin: str, out: str, in_edge: str, out_edge: str, start: float, stop: float,
-             thresholds: tuple[float, float, float]) -> None:
-        """Measurements of one input edge: delay, output transition, supply charge, settled level."""
-        mid, lo, hi = thresholds
-        node_in, node_out = f"n_{pin.lower()}", f"n_{out.lower()}"
-        self.meas(f"{tag}_d", f"trig {self.cross(node_in, mid, in_edge, start)} "
-                              f"targ {self.cross(node_out, mid, out_edge, start)}")
-        first, last = (lo, hi) if out_edge == "rise" else (hi, lo)
-        self.meas(f"{tag}_t", f"trig {self.cross(node_out, first, out_edge, start)} "
-                              f"targ {self.cross(node_out, last, out_edge, start)}")
-        for supply in self.supplies:
-            self.meas(f"{tag}_q{supply.lower()}", f"integ i(v_{supply.lower()}) from={_s(start)} to={_s(stop)}")
-        self.meas(f"{tag}_v", f"find v({node_out}) at={_s(stop)}")
-        self.rails[f"{tag}_v"] = self.v if out_edge == "rise" else 0.0
-
-    def energy_pj(self, values: dict[str, float], tag: str) -> float:
-        """Energy the supplies delivered over the edge (a source's current is negative when it delivers)."""
-        return -sum(v * values[f"{tag}_q{p.lower()}"] for p, v in self.supplies.items()) * 1e12
-
-
-def _max_step(ramp: float, load_f: float) -> float:
-    return min(max(ramp / STEPS_PER_RAMP, STEP_FLOOR_S), STEP_FLOOR_S + STEP_OHMS * load_f)
-
-
 def _timing(ramp: float, load_f: float) -> tuple[float, float, float]:
     """First edge start, second edge start, stop time."""
     window = ramp + SETTLE_FIXED_S + SETTLE_OHMS * load_f
     return START_S, START_S + window, START_S + 2 * window
 
 
-def _netlist_deck(cell: CellSource, corner: Corner, ports: list[str]) -> list[str]:
-    supplies = supply_voltages(corner)
-    lines = [f"* characterisation of {cell.name} at {corner.name}", model_lines(corner, cell.netlist).rstrip(),
-             f'.include "{Path(cell.netlist).resolve()}"',
-             ".option reltol=1e-4"]  # delays to 0.1 ps, supply charge to well under 1 %
-    lines += [f"v_{p.lower()} n_{p.lower()} 0 {supplies[p]:g}" for p in cell.logic.power_pins]
-    lines += [f"v_{p.lower()} n_{p.lower()} 0 pulse(0 0 0 1p 1p 1n 2n)" for p in cell.logic.inputs]
-    lines.append(f"x_dut {' '.join('n_' + p.lower() for p in ports)} {cell.name}")
-    lines += [f"c_{p.lower()} n_{p.lower()} 0 1f" for p in cell.logic.outputs]
-    return lines
-
-
-def characterize_cell(cell: CellSource, corner: Corner, spec: Spec, run_dir: Path) -> Cell:
-    """Characterise one cell at one corner (one ngspice process); cells without logic get area only."""
-    if not cell.area > 0:
-        raise ValueError(f"{cell.name}: area {cell.area} um2, must be above 0")
-    if cell.logic.kind != "comb":
-        return Cell(cell.name, cell.area, cell.logic.power_pins)   # a tap: area and supplies only
-    if cell.netlist is None:
-        raise ValueError(f"{cell.name}: a combinational cell needs a netlist")
-    ports = check_ports(cell.netlist, cell.name, cell.logic)
-    ch, sdc = spec.characterization, spec.sdc
-    lo, hi = ch["slew_thresholds"]
-    thresholds = (ch["delay_threshold"], lo, hi)
-    slews, loads = ch["input_slews"], ch["loads"]
-    deck = _Deck(corner, cell.logic.power_pins)
+def _plan_comb(cell: CellSource, corner: Corner, spec: Spec) -> Plan:
+    """One ngspice process: every arc over the grid and at the SDC point, then leakage."""
+    sdc = spec.sdc
+    slews, loads = spec.characterization["input_slews"], spec.characterization["loads"]
+    deck = Deck(f"{cell.name}_{corner.name}", corner, spec, cell.logic.power_pins)
     arcs = sensitize(cell.logic)
-    add = deck.lines.append
+    add = deck.add
 
     def set_inputs(arc: Sensitized, ramp: float, first: float, second: float) -> None:
         for other, level in arc.held.items():
-            add(f"alter @v_{other.lower()}[pulse] = {_pulse(level * deck.v, level * deck.v, first, ramp, 1e-9)}")
-        add(f"alter @v_{arc.pin.lower()}[pulse] = {_pulse(0.0, deck.v, first, ramp, second - first - ramp)}")
+            add(f"alter @v_{other.lower()}[pulse] = {pulse_vector(level * deck.v, level * deck.v, first, ramp, 1e-9)}")
+        add(f"alter @v_{arc.pin.lower()}[pulse] = {pulse_vector(0.0, deck.v, first, ramp, second - first - ramp)}")
 
     def transient(arc: Sensitized, tag: str, slew: float, load_pf: float) -> None:
-        ramp = slew * 1e-9 / (hi - lo)
+        ramp = ramp_of(slew, spec)
         first, second, stop = _timing(ramp, load_pf * 1e-12)
         set_inputs(arc, ramp, first, second)
-        add(f"alter c_{arc.output.lower()} {_s(load_pf * 1e-12)}")
-        step = _max_step(ramp, load_pf * 1e-12)
-        add(f"tran {_s(step)} {_s(stop + step)} 0 {_s(step)}")  # past `stop`, which is measured at
+        add(f"alter c_{arc.output.lower()} {s(load_pf * 1e-12)}")
+        step = max_step(ramp, load_pf * 1e-12)
+        add(f"tran {s(step)} {s(stop + step)} 0 {s(step)}")  # past `stop`, which is measured at
         out_first = "rise" if arc.sense == POSITIVE_UNATE else "fall"
         out_second = "fall" if out_first == "rise" else "rise"
-        deck.edge(f"{tag}_1", arc.pin, arc.output, "rise", out_first, first, second, thresholds)
-        deck.edge(f"{tag}_2", arc.pin, arc.output, "fall", out_second, second, stop, thresholds)
-        pin = arc.pin.lower()
-        deck.meas(f"{tag}_cr", f"integ i(v_{pin}) from={_s(first)} to={_s(first + ramp)}")
-        deck.meas(f"{tag}_cf", f"integ i(v_{pin}) from={_s(second)} to={_s(second + ramp)}")
+        deck.edge(f"{tag}_1", arc.pin, arc.output, "rise", out_first, first, second)
+        deck.edge(f"{tag}_2", arc.pin, arc.output, "fall", out_second, second, stop)
+        deck.pin_charge(f"{tag}_cr", arc.pin, first, first + ramp)
+        deck.pin_charge(f"{tag}_cf", arc.pin, second, second + ramp)
         add("destroy all")
 
     for a, arc in enumerate(arcs):
@@ -198,28 +108,18 @@ def characterize_cell(cell: CellSource, corner: Corner, spec: Spec, run_dir: Pat
     states = [dict(zip(cell.logic.inputs, bits))
               for bits in itertools.product((False, True), repeat=len(cell.logic.inputs))]
     add(f"option gmin={LEAKAGE_GMIN:g}")
-    for s, state in enumerate(states):
+    for k, state in enumerate(states):
         for pin, level in state.items():
-            add(f"alter @v_{pin.lower()}[pulse] = {_pulse(level * deck.v, level * deck.v, 0, 1e-12, 1e-9)}")
+            add(f"alter @v_{pin.lower()}[pulse] = {pulse_vector(level * deck.v, level * deck.v, 0, 1e-12, 1e-9)}")
         add("op")
-        power = " + ".join(f"{v:g} * i(v_{p.lower()})" for p, v in deck.supplies.items())
-        add(f"let leak{s} = -({power})")
-        add(f"print leak{s}")
-        deck.names.append(f"leak{s}")
+        deck.leakage(f"leak{k}")
         add("destroy all")
-
-    text = "\n".join(_netlist_deck(cell, corner, ports) + [".control", *deck.lines, ".endc", ".end", ""])
-    values = run_ngspice(text, Path(run_dir) / f"{cell.name}_{corner.name}", deck.names)
-    return _assemble(cell, corner, arcs, slews, loads, deck, values, states)
+    return Plan([deck], lambda values: _assemble_comb(cell, corner, arcs, slews, loads, deck, values, states))
 
 
-def _assemble(cell: CellSource, corner: Corner, arcs: list[Sensitized], slews: list[float], loads: list[float],
-              deck: _Deck, values: dict[str, float], states: list[dict[str, bool]]) -> Cell:
+def _assemble_comb(cell: CellSource, corner: Corner, arcs: list[Sensitized], slews: list[float], loads: list[float],
+                   deck: Deck, values: dict[str, float], states: list[dict[str, bool]]) -> Cell:
     v = corner.voltage
-    for name, rail in deck.rails.items():
-        if abs(values[name] - rail) > SETTLED * v:
-            raise RuntimeError(f"{cell.name} {corner.name}: output {values[name]:.4f} V at the end of window {name},"
-                               f" not within {SETTLED:.1%} of {rail} V: raise SETTLE_OHMS")
     caps: dict[str, InputPin] = {}
     outputs: dict[str, list[Arc]] = {o: [] for o in cell.logic.outputs}
     for a, arc in enumerate(arcs):
@@ -240,21 +140,49 @@ def _assemble(cell: CellSource, corner: Corner, arcs: list[Sensitized], slews: l
         rise, fall = ("1", "2") if arc.sense == POSITIVE_UNATE else ("2", "1")
         outputs[arc.output].append(Arc(arc.pin, arc.sense, table["d" + rise], table["d" + fall],
                                        table["t" + rise], table["t" + fall], table["e" + rise], table["e" + fall]))
-    leakage = tuple(Leakage(when(state), values[f"leak{s}"] * 1e9) for s, state in enumerate(states))
+    leakage = tuple(Leakage(when(state), values[f"leak{k}"] * 1e9) for k, state in enumerate(states))
     return Cell(cell.name, cell.area, cell.logic.power_pins, tuple(caps[p] for p in cell.logic.inputs if p in caps),
                 tuple(OutputPin(o, f, tuple(outputs[o])) for o, f in cell.logic.outputs.items()), leakage)
+
+
+def plan_cell(cell: CellSource, corner: Corner, spec: Spec) -> Plan:
+    """The ngspice processes a cell needs at a corner; cells without logic get area only."""
+    if not cell.area > 0:
+        raise ValueError(f"{cell.name}: area {cell.area} um2, must be above 0")
+    if cell.logic.kind == "tap":
+        return Plan([], lambda values: Cell(cell.name, cell.area, cell.logic.power_pins))
+    if cell.netlist is None:
+        raise ValueError(f"{cell.name}: a {cell.logic.kind} cell needs a netlist")
+    check_ports(cell.netlist, cell.name, cell.logic)
+    return (_plan_comb if cell.logic.kind == "comb" else sequential.plan)(cell, corner, spec)
+
+
+def _deck_text(cell: CellSource, corner: Corner, deck: Deck) -> str:
+    ports = check_ports(cell.netlist, cell.name, cell.logic)
+    source = "pulse(0 0 0 1p 1p 1n 2n)" if cell.logic.kind == "comb" else "pwl(0 0 1n 0)"
+    return "\n".join(netlist_lines(cell, corner, ports, source) + [".control", *deck.lines, ".endc", ".end", ""])
 
 
 def characterize_library(cells: Sequence[CellSource], spec: Spec, run_dir: Path, jobs: int = 2,
                          corners: Sequence[str] | None = None) -> dict[str, list[Cell]]:
     """Every cell at every corner (default: the spec's), up to `jobs` ngspice processes at once."""
     chosen = pick_corners(spec, corners)
-    work = list(itertools.product(chosen, cells))
-    done = run_parallel(lambda job: characterize_cell(job[1], job[0], spec, run_dir), work, jobs)
+    plans = [(corner, cell, plan_cell(cell, corner, spec)) for corner, cell in itertools.product(chosen, cells)]
+    work = [(cell, corner, deck) for corner, cell, plan in plans for deck in plan.decks]
+    done = run_parallel(lambda job: run_ngspice(_deck_text(*job), Path(run_dir) / job[2].name, job[2].names),
+                        work, jobs)
+    values = {id(deck): found for (_, _, deck), found in zip(work, done)}
     by_corner: dict[str, list[Cell]] = {c.name: [] for c in chosen}
-    for (corner, _), cell in zip(work, done):
-        by_corner[corner.name].append(cell)
+    for corner, cell, plan in plans:
+        merged = {k: v for deck in plan.decks for k, v in values[id(deck)].items()}
+        check_rails(cell.name, corner, plan.decks, merged)
+        by_corner[corner.name].append(plan.assemble(merged))
     return by_corner
+
+
+def characterize_cell(cell: CellSource, corner: Corner, spec: Spec, run_dir: Path, jobs: int = 1) -> Cell:
+    """Characterise one cell at one corner."""
+    return characterize_library([cell], spec, run_dir, jobs, [corner.name])[corner.name][0]
 
 
 def write_libraries(out_dir: Path, spec: Spec, by_corner: dict[str, list[Cell]]) -> list[Path]:

@@ -245,6 +245,19 @@ def function_pins(tree: tuple) -> set[str]:
     return set().union(*(function_pins(t) for t in tree[1:]))
 
 
+def single_pin(function: str, what: str) -> tuple[str, bool]:
+    """The one pin of a function such as "CLK" or "!RESET_B", and the level that makes it true
+    (a flop's clock edge and clear level are read this way)."""
+    tree = parse_function(function)
+    pins = function_pins(tree)
+    if len(pins) != 1:
+        raise ValueError(f"{what} {function!r} must be a function of one pin")
+    [pin] = pins
+    if evaluate(tree, {pin: True}) == evaluate(tree, {pin: False}):
+        raise ValueError(f"{what} {function!r} does not depend on {pin}")
+    return pin, evaluate(tree, {pin: True})
+
+
 def when(values: dict[str, bool]) -> str:
     """Input state as a Liberty `when` string: {"A": True, "B": False} -> "A&!B"."""
     return "&".join(("" if v else "!") + pin for pin, v in values.items())

@@ -16,7 +16,7 @@ from pathlib import Path
 from polysentry.views import write_atomic
 from polysentry.cells.logic import FlipFlop
 from polysentry.views.liberty import (CLEAR, COMBINATIONAL, NEGATIVE_UNATE, POSITIVE_UNATE, RISING_EDGE, Cell,
-                                      Library, evaluate, function_pins, parse_function)
+                                      Library, function_pins, parse_function, single_pin)
 
 # Delays are written to 1 fs so that the file's figures equal the Liberty's interpolated values
 # to well under the 0.5 ps the committed-vs-regenerated check allows.
@@ -47,31 +47,19 @@ def path_delays(cell: Cell, slew: float, load: float) -> list[tuple[str, str, st
             for out in cell.outputs for arc in out.arcs]
 
 
-def _single_pin(function: str, what: str, cell: str) -> tuple[str, bool]:
-    """The one pin of a function such as "CLK" or "!RESET_B", and the level at which it is true."""
-    tree = parse_function(function)
-    pins = function_pins(tree)
-    if len(pins) != 1:
-        raise ValueError(f"{cell}: {what} {function!r} must be a function of one pin")
-    [pin] = pins
-    if evaluate(tree, {pin: True}) == evaluate(tree, {pin: False}):
-        raise ValueError(f"{cell}: {what} {function!r} does not depend on {pin}")
-    return pin, evaluate(tree, {pin: True})
-
-
 def _edge(rising: bool) -> str:
     return "posedge" if rising else "negedge"
 
 
 def _state_lines(cell: Cell, ff: FlipFlop) -> list[str]:
     """The flop's state register: capture on the clock edge, clear while clear is true."""
-    clock, clock_high = _single_pin(ff.clocked_on, "clocked_on", cell.name)
+    clock, clock_high = single_pin(ff.clocked_on, f"{cell.name} clocked_on")
     iq, iq_n = ff.state
     events = [f"{_edge(clock_high)} {clock}"]
     capture = f"{iq} <= {verilog_expression(parse_function(ff.next_state))};"
     body = [f"        {capture}"]
     if ff.clear:
-        pin, high = _single_pin(ff.clear, "clear", cell.name)
+        pin, high = single_pin(ff.clear, f"{cell.name} clear")
         events.append(f"{_edge(high)} {pin}")
         body = [f"        if ({verilog_expression(parse_function(ff.clear))}) {iq} <= 1'b0;", f"        else {capture}"]
     used = set().union(*(function_pins(parse_function(out.function)) for out in cell.outputs))
@@ -90,7 +78,7 @@ def _path_line(cell: Cell, pin: str, out: str, sense: str, rise: float | None, f
     if timing_type == RISING_EDGE:
         return f"        (posedge {pin} => ({out} +: {cell.ff.next_state})) = ({delays});"
     if timing_type == CLEAR:
-        _, high = _single_pin(cell.ff.clear, "clear", cell.name)
+        _, high = single_pin(cell.ff.clear, f"{cell.name} clear")
         return f"        ({_edge(high)} {pin} => ({out} {POLARITY[sense]}: {pin})) = ({delays});"
     raise ValueError(f"{cell.name} {pin}->{out}: no Verilog path for timing_type {timing_type!r}")
 
