@@ -152,23 +152,24 @@ def schematic(short: str) -> Path:
     return ROOT / "schematics" / f"{spec().cell_name(short)}.spice"
 
 
+def extract_kit_cell(name: str, logic, out: Path) -> CellSource:
+    """The kit's cell `name` extracted with R and C by our flow into out/ (a copy of its layout in
+    out/<name>.gds, the netlist in out/run/<name>/<name>.spice), as the characterizer takes it."""
+    lib = gdstk.Library()
+    lib.add(gdstk.read_rawcells(str(hd_gds()))[name])
+    lib.write_gds(out / f"{name}.gds")
+    netlist = magic.extract(out / f"{name}.gds", name, out / "run" / name, parasitics=True)
+    macro = read_lef(hd_lef())[name]
+    return CellSource(name, logic, round(macro.width * macro.height / 1e6, 4), netlist)
+
+
 def kit_our_flow(build: Path) -> Path:
     """The kit's equivalent of each logic cell put through our own flow (Magic extraction with R
     and C, our characterizer, tt only): the like-for-like figures the datasheets compare with.
     Returns the Liberty file (library name ours, cells the kit's)."""
     def make(out: Path) -> None:
         s, tt = spec(), spec().corners[0]
-        kit_cells = gdstk.read_rawcells(str(hd_gds()))
-        kit_lef = read_lef(hd_lef())
-        sources = []
-        for short in logic_cells():
-            name = CELLS[short].KIT_EQUIVALENT
-            lib = gdstk.Library()
-            lib.add(kit_cells[name])
-            lib.write_gds(out / f"{name}.gds")
-            netlist = magic.extract(out / f"{name}.gds", name, out / "run" / name, parasitics=True)
-            area = kit_lef[name].width * kit_lef[name].height / 1e6
-            sources.append(CellSource(name, CELLS[short].LOGIC, round(area, 4), netlist))
+        sources = [extract_kit_cell(CELLS[short].KIT_EQUIVALENT, CELLS[short].LOGIC, out) for short in logic_cells()]
         write_libraries(out, s, characterize_library(sources, s, out / "run", corners=[tt.name]))
     return once(build, "kit_our_flow", make) / f"{spec().library}__{spec().corners[0].name}.lib"
 
@@ -197,7 +198,7 @@ def views(build: Path) -> Path:
             cls = "CORE" if mod.LOGIC.has_devices else "CORE WELLTAP"
             write_lef(gds, name, out / "lef" / f"{name}.lef", _pin_table(mod.LOGIC), cls, s.row["site"])
             area = mod.SITES * s.row["site_width"] * s.row["height"]
-            netlist = ext / f"{name}.pex.spice" if mod.LOGIC.kind == "comb" else None
+            netlist = ext / f"{name}.pex.spice" if mod.LOGIC.has_devices else None
             sources.append(CellSource(name, mod.LOGIC, round(area, 4), netlist))
         by_corner = characterize_library(sources, s, build / "run" / "characterize", jobs=2)
         libs = write_libraries(out / "lib", s, by_corner)
