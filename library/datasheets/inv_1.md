@@ -24,6 +24,6 @@ Input transition 50 ps and output load 5 fF (spec [sdc]), interpolated in each c
 | A to Y fall transition (ps) | 33.4 | 30.6 | 33.5 |
 | A to Y internal energy, output rise (fJ) | 15.50 | 14.92 | 15.85 |
 | A to Y internal energy, output fall (fJ) | -8.88 | -9.35 | -8.73 |
-| A input capacitance (fF) | 2.33 | 2.30 | 2.28 |
+| A input capacitance (fF) | 2.33 | 2.30 | 2.27 |
 | Leakage, mean over input states (nW) | 0.00146 | 0.00533 | 0.00146 |
 | Area (um2) | 3.754 | 3.754 | 3.754 |
