@@ -8,15 +8,11 @@ computes every figure in Python from the waveforms ngspice writes. Two ngspice s
 from __future__ import annotations
 
 import dataclasses
-import fcntl
-import os
-import re
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
-from string import Template
 
 import pytest
+from benchlib import crossing, integral, near, once, ports, run_deck, waveforms
 
 from polysentry import spec as spec_module
 from polysentry.signoff import models, steps
@@ -39,23 +35,6 @@ ENERGY_REL, ENERGY_ABS_PJ = 0.03, 1e-4
 LEAK_REL = 0.05
 
 SPEC = spec_module.load()
-
-
-# --- running things once per test session, also under pytest-xdist -------------------------
-
-def _once(tmp_path_factory: pytest.TempPathFactory, name: str, make) -> Path:
-    """Build `name` once in a folder shared by all xdist workers; later callers reuse it."""
-    shared = tmp_path_factory.getbasetemp()
-    if os.environ.get("PYTEST_XDIST_WORKER"):
-        shared = shared.parent
-    folder = shared / name
-    with open(shared / f"{name}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if not (folder / "done").exists():
-            folder.mkdir(parents=True, exist_ok=True)
-            make(folder)
-            (folder / "done").write_text("")
-    return folder
 
 
 @pytest.fixture(scope="session")
@@ -89,31 +68,10 @@ class Measured:
     leakage_high: float          # nW, A = 1
 
 
-def _ports(netlist: Path, cell: str) -> list[str]:
-    text = re.sub(r"\n\+", " ", netlist.read_text())
-    found = re.search(rf"^\s*\.subckt\s+{cell}\s+([^\n]*)", text, re.I | re.M)
-    assert found, f"{netlist} has no .subckt {cell}"
-    return [p for p in found.group(1).split() if "=" not in p]
-
-
 def _connect(ports: list[str], copy: str, a_node: str) -> str:
     nets = {"A": a_node, "Y": f"y_{copy}", "VPWR": f"dd_{copy}", "VPB": f"dd_{copy}", "VGND": "0", "VNB": "0"}
     assert sorted(ports) == sorted(nets), f"unexpected ports {ports}"
     return " ".join(nets[p] for p in ports)
-
-
-def _crossing(t: list[float], v: list[float], level: float, rising: bool, after: float) -> float:
-    for k in range(1, len(t)):
-        if t[k] <= after:
-            continue
-        below_before, below_now = v[k - 1] < level, v[k] < level
-        if below_before != below_now and below_before == rising:
-            return t[k - 1] + (level - v[k - 1]) * (t[k] - t[k - 1]) / (v[k] - v[k - 1])
-    raise AssertionError(f"no {'rising' if rising else 'falling'} crossing of {level} V after {after}")
-
-
-def _integral(t: list[float], y: list[float], start: float, stop: float) -> float:
-    return sum((t[k] - t[k - 1]) * (y[k] + y[k - 1]) / 2 for k in range(1, len(t)) if start < t[k] <= stop)
 
 
 def _bench_conditions(corner: str = CORNER) -> tuple[float, float, float, float, float]:
@@ -128,7 +86,7 @@ def simulate_bench(folder: Path, netlist: Path, cell: str, corner_name: str = CO
     """Fill in the hand-written deck and run it; the waveforms land in folder/bench.dat."""
     corner = SPEC.corner(corner_name)
     vdd, _, load, arc_ramp, cap_ramp = _bench_conditions(corner_name)
-    ports = _ports(netlist, cell)
+    cell_ports = ports(netlist, cell)
     fields = {
         "models": models.trimmed_library(corner.process, models.instantiated_devices(netlist)),
         "temperature": corner.temperature, "netlist": netlist.resolve(),
@@ -136,15 +94,10 @@ def simulate_bench(folder: Path, netlist: Path, cell: str, corner_name: str = CO
         "arc_up_end": f"{T_UP_NS + arc_ramp}n", "arc_down_end": f"{T_DOWN_NS + arc_ramp}n",
         "cap_up_end": f"{T_UP_NS + cap_ramp}n", "cap_down_end": f"{T_DOWN_NS + cap_ramp}n",
         "arc_load": f"{load}p", "cap_load": f"{SPEC.sdc['output_load']}p",
-        "arc_ports": _connect(ports, "arc", "a_arc"), "cap_ports": _connect(ports, "cap", "a_cap"),
-        "lo_ports": _connect(ports, "lo", "0"), "hi_ports": _connect(ports, "hi", "a_hi"),
+        "arc_ports": _connect(cell_ports, "arc", "a_arc"), "cap_ports": _connect(cell_ports, "cap", "a_cap"),
+        "lo_ports": _connect(cell_ports, "lo", "0"), "hi_ports": _connect(cell_ports, "hi", "a_hi"),
         "step": f"{BENCH_STEP_NS}n", "stop": f"{STOP_NS}n"}
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    (folder / "bench.spice").write_text(Template(DECK.read_text()).substitute(fields))
-    with open(folder / "ngspice.log", "w") as log:
-        subprocess.run(["ngspice", "-b", "bench.spice"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                       stdin=subprocess.DEVNULL, timeout=600)
+    run_deck(folder, DECK, fields, timeout_s=600)
 
 
 def measure(folder: Path, corner: str = CORNER) -> tuple[Measured, Measured]:
@@ -153,18 +106,12 @@ def measure(folder: Path, corner: str = CORNER) -> tuple[Measured, Measured]:
     vdd, slew, load, _, cap_ramp = _bench_conditions(corner)
     lo, hi = SPEC.characterization["slew_thresholds"]
     mid = SPEC.characterization["delay_threshold"] * vdd
-    data = folder / "bench.dat"
-    assert data.exists(), (folder / "ngspice.log").read_text()[-2000:]
-    rows = data.read_text().splitlines()
-    names = [n.lower() for n in rows[0].split()]
-    columns = list(zip(*(map(float, r.split()) for r in rows[1:] if r.strip())))
-    assert len(columns) == len(names), f"{data}: {len(columns)} columns for {names}"
-    col = dict(zip(names, columns))
+    col = waveforms(folder)
     t = [x * 1e9 for x in col["time"]]                      # ns
     assert t[-1] >= STOP_NS * 0.999, f"transient stopped at {t[-1]} ns"
     i_pin = [i * 1e3 for i in col["i(v_a_cap)"]]            # mA; over ns gives pC
-    q_rise = -_integral(t, i_pin, T_UP_NS, T_UP_NS + cap_ramp)
-    q_fall = _integral(t, i_pin, T_DOWN_NS, T_DOWN_NS + cap_ramp)
+    q_rise = -integral(t, i_pin, T_UP_NS, T_UP_NS + cap_ramp)
+    q_fall = integral(t, i_pin, T_DOWN_NS, T_DOWN_NS + cap_ramp)
     static = dict(rise_capacitance=q_rise / vdd, fall_capacitance=q_fall / vdd,
                   leakage_low=-vdd * col["i(v_dd_lo)"][-1] * 1e9, leakage_high=-vdd * col["i(v_dd_hi)"][-1] * 1e9)
 
@@ -175,15 +122,15 @@ def measure(folder: Path, corner: str = CORNER) -> tuple[Measured, Measured]:
         def edge(output_rises: bool, after: float) -> tuple[float, float]:
             """Output 50 % time and 20-80 % transition of the output edge after `after`."""
             first, last = (lo, hi) if output_rises else (hi, lo)
-            return (_crossing(t, y, mid, output_rises, after),
-                    _crossing(t, y, last * vdd, output_rises, after) - _crossing(t, y, first * vdd, output_rises, after))
+            return (crossing(t, y, mid, output_rises, after),
+                    crossing(t, y, last * vdd, output_rises, after) - crossing(t, y, first * vdd, output_rises, after))
 
         (y1, tr1), (y2, tr2) = edge(not falls, T_UP_NS), edge(falls, T_DOWN_NS)
-        d1, d2 = y1 - _crossing(t, a, mid, True, T_UP_NS), y2 - _crossing(t, a, mid, False, T_DOWN_NS)
+        d1, d2 = y1 - crossing(t, a, mid, True, T_UP_NS), y2 - crossing(t, a, mid, False, T_DOWN_NS)
         supply = [-vdd * i * 1e3 for i in col[f"i(v_dd_{name})"]]   # mW; over ns gives pJ
         half_cv2 = 0.5 * load * vdd * vdd                             # pF V^2 = pJ
-        e1 = _integral(t, supply, T_UP_NS, T_DOWN_NS) - half_cv2
-        e2 = _integral(t, supply, T_DOWN_NS, STOP_NS) - half_cv2
+        e1 = integral(t, supply, T_UP_NS, T_DOWN_NS) - half_cv2
+        e2 = integral(t, supply, T_DOWN_NS, STOP_NS) - half_cv2
         rise, fall = (1, 0) if falls else (0, 1)                      # which edge made the output rise
         return Measured(slew, load, falls, (d1, d2)[rise], (d1, d2)[fall], (tr1, tr2)[rise], (tr1, tr2)[fall],
                         (e1, e2)[rise], (e1, e2)[fall], **static)
@@ -194,7 +141,7 @@ def measure(folder: Path, corner: str = CORNER) -> tuple[Measured, Measured]:
 
 @pytest.fixture(scope="session")
 def bench(tmp_path_factory: pytest.TempPathFactory, netlist: Path) -> tuple[Measured, Measured]:
-    return measure(_once(tmp_path_factory, "bench_run", lambda folder: simulate_bench(folder, netlist, CELL)))
+    return measure(once(tmp_path_factory, "bench_run", lambda folder: simulate_bench(folder, netlist, CELL)))
 
 
 @pytest.fixture(scope="session")
@@ -205,17 +152,13 @@ def measured(bench: tuple[Measured, Measured]) -> Measured:
 
 # --- the comparison -------------------------------------------------------------------------
 
-def _near(value: float, reference: float, rel: float, floor: float = 0.0) -> bool:
-    return abs(value - reference) <= max(rel * abs(reference), floor)
-
-
 def bench_mismatches(lib: Library, m: Measured, name: str = CELL) -> list[str]:
     """What in the Liberty's inverter disagrees with the bench."""
     cell = lib.cell(name)
     found = []
 
     def check(name: str, liberty_value: float, bench_value: float, rel: float, floor: float = 0.0) -> None:
-        if not _near(liberty_value, bench_value, rel, floor):
+        if not near(liberty_value, bench_value, rel, floor):
             found.append(f"{name}: Liberty {liberty_value:.6g}, bench {bench_value:.6g}")
 
     [out] = cell.outputs
@@ -340,7 +283,7 @@ def test_kit_cell_through_our_flow_agrees_with_bench(build: Path, tmp_path_facto
     reference = steps.kit_our_flow(build)
     kit_cell = steps.CELLS["inv_1"].KIT_EQUIVALENT
     netlist = reference.parent / "run" / kit_cell / f"{kit_cell}.spice"
-    at_grid, at_sdc = measure(_once(tmp_path_factory, "bench_kit_run",
+    at_grid, at_sdc = measure(once(tmp_path_factory, "bench_kit_run",
                                     lambda folder: simulate_bench(folder, netlist, kit_cell)))
     lib = read_liberty(reference)
     assert bench_mismatches(lib, at_grid, kit_cell) == [] and bench_mismatches(lib, at_sdc, kit_cell) == []
@@ -350,7 +293,7 @@ def test_kit_cell_through_our_flow_agrees_with_bench(build: Path, tmp_path_facto
 def test_other_corners_agree_with_bench(netlist: Path, tmp_path_factory: pytest.TempPathFactory, corner: str) -> None:
     """The shipped Liberty of every other corner (ss) against the bench run at that corner."""
     lib = read_liberty(steps.LIBRARY / "lib" / f"{SPEC.library}__{corner}.lib")
-    at_grid, at_sdc = measure(_once(tmp_path_factory, f"bench_run_{corner}",
+    at_grid, at_sdc = measure(once(tmp_path_factory, f"bench_run_{corner}",
                                     lambda folder: simulate_bench(folder, netlist, CELL, corner)), corner)
     assert bench_mismatches(lib, at_grid) == [] and bench_mismatches(lib, at_sdc) == []
     # min for max: the tt Liberty must not pass for this corner's
