@@ -24,7 +24,7 @@ from pathlib import Path
 from typing import Sequence
 
 from polysentry import spec as spec_module
-from polysentry.cells.logic import Logic
+from polysentry.cells.logic import FlipFlop, Logic
 from polysentry.signoff.kit import NoKit
 from polysentry.signoff.spice import check_ports, pick_corners, run_ngspice, run_parallel
 from polysentry.spec import Corner, Spec
@@ -192,12 +192,23 @@ def write_libraries(out_dir: Path, spec: Spec, by_corner: dict[str, list[Cell]])
             for name, cells in by_corner.items()]
 
 
+def _logic(outputs: dict[str, str], ff: FlipFlop | None) -> Logic:
+    """Inputs are the pins the functions (or the ff group) name, sorted; a flop's outputs name its state."""
+    functions = [*outputs.values()] if ff is None else [ff.clocked_on, ff.next_state, *([ff.clear] if ff.clear else [])]
+    pins = sorted(set().union(*(function_pins(parse_function(f)) for f in functions)))
+    return Logic(inputs=tuple(pins), outputs=outputs) if ff is None else Logic(tuple(pins), outputs, "seq", ff)
+
+
 def main(argv: Sequence[str] | None = None) -> int:
-    """Characterise one combinational cell into a Liberty per corner (quick runs and tests)."""
+    """Characterise one cell into a Liberty per corner (quick runs and tests): combinational from
+    its output functions, or a flop from its ff group (--clocked-on, --next-state, --clear)."""
     parser = argparse.ArgumentParser(prog="python -m polysentry.views.characterize", description=main.__doc__)
     parser.add_argument("--cell", required=True, help="full cell name, e.g. poly_sentry__inv_1")
     parser.add_argument("--netlist", required=True, type=Path)
-    parser.add_argument("--output", required=True, action="append", help="PIN=FUNCTION, e.g. Y=!A")
+    parser.add_argument("--output", required=True, action="append", help="PIN=FUNCTION, e.g. Y=!A or Q=IQ")
+    parser.add_argument("--clocked-on", help="a flop's clock, e.g. CLK")
+    parser.add_argument("--next-state", help="a flop's data, e.g. D")
+    parser.add_argument("--clear", default="", help="a flop's asynchronous clear, e.g. !RESET_B")
     parser.add_argument("--area", required=True, type=float, help="um2")
     parser.add_argument("--corner", action="append", help="default: every corner of the spec")
     parser.add_argument("--out-dir", required=True, type=Path)
@@ -207,9 +218,10 @@ def main(argv: Sequence[str] | None = None) -> int:
     try:
         if any("=" not in o for o in args.output):
             raise ValueError(f"--output takes PIN=FUNCTION, got {args.output}")
-        outputs = dict(o.split("=", 1) for o in args.output)
-        pins = sorted(set().union(*(function_pins(parse_function(f)) for f in outputs.values())))
-        logic = Logic(inputs=tuple(pins), outputs=outputs)
+        if bool(args.clocked_on) != bool(args.next_state) or (args.clear and not args.clocked_on):
+            raise ValueError("a flop needs both --clocked-on and --next-state (and --clear only with them)")
+        ff = FlipFlop(args.clocked_on, args.next_state, args.clear) if args.clocked_on else None
+        logic = _logic(dict(o.split("=", 1) for o in args.output), ff)
         spec = spec_module.load()
         by_corner = characterize_library([CellSource(args.cell, logic, args.area, args.netlist)], spec,
                                          args.run_dir, args.jobs, args.corner)
