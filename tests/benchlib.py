@@ -5,6 +5,7 @@ from __future__ import annotations
 
 import fcntl
 import os
+from bisect import bisect_right
 import re
 import subprocess
 from pathlib import Path
@@ -69,7 +70,16 @@ def crossing(t: list[float], v: list[float], level: float, rising: bool, after: 
 
 
 def integral(t: list[float], y: list[float], start: float, stop: float) -> float:
-    return sum((t[k] - t[k - 1]) * (y[k] + y[k - 1]) / 2 for k in range(1, len(t)) if start < t[k] <= stop)
+    """Trapezoids of y over [start, stop], the first and last cut at the bounds (y linear between points)."""
+    total = 0.0
+    for k in range(bisect_right(t, start), len(t)):
+        a, b = max(t[k - 1], start), min(t[k], stop)
+        if b > a:
+            slope = (y[k] - y[k - 1]) / (t[k] - t[k - 1])
+            total += (b - a) * (y[k - 1] + slope * ((a + b) / 2 - t[k - 1]))
+        if t[k] >= stop:
+            break
+    return total
 
 
 def near(value: float, reference: float, rel: float, floor: float = 0.0) -> bool:
