@@ -1,6 +1,7 @@
 """Datasheet of a stand-in cell: figures interpolated from a run-time Liberty, kit column from the kit."""
 from __future__ import annotations
 
+import dataclasses
 from pathlib import Path
 
 import gdstk
@@ -73,3 +74,71 @@ def test_cell_missing_from_liberty_writes_nothing(standin: tuple[Path, Path], tm
     with pytest.raises(ValueError, match="has no cell poly_sentry__other"):
         datasheet.write_datasheet("poly_sentry__other", tmp_path / "other.gds", lib, tmp_path / "out")
     assert not (tmp_path / "out").exists()
+
+
+FLOP = "poly_sentry__dffr_1"
+KIT_FLOP = "sky130_fd_sc_hd__dfrtp_1"
+
+
+def slew_table(value: float) -> liberty.Table:
+    slews = tuple(spec.load().characterization["input_slews"])
+    return liberty.Table(slews, (), tuple((value,) for _ in slews))
+
+
+@pytest.fixture
+def flop_standin(tmp_path: Path) -> tuple[Path, Path]:
+    """The kit's dfrtp_1 drawing under our name with our prBoundary, and a flop Liberty whose
+    tables are linear (or flat), so that the figures at the SDC point are known exactly."""
+    cells = {c.name: c for c in gdstk.read_gds(str(kit.hd_gds())).cells}
+    cell = cells["sky130_fd_sc_hd__dfrtp_1"].flatten().copy(FLOP, deep_copy=True)
+    cell.add(gdstk.rectangle((0, 0), (9.2, 2.72), layer=235, datatype=4))
+    library = gdstk.Library()
+    library.add(cell)
+    gds = tmp_path / "dffr_1.gds"
+    library.write_gds(str(gds))
+    clocked = liberty.Arc("CLK", liberty.NON_UNATE, linear_table(0.2, 0.5, 5), linear_table(0.15, 0.4, 4),
+                          linear_table(0.05, 0.3, 3), linear_table(0.03, 0.2, 2), linear_table(0.02, 0, 0),
+                          linear_table(0.004, 0, 0), liberty.RISING_EDGE)
+    cleared = liberty.Arc("RESET_B", liberty.POSITIVE_UNATE, None, linear_table(0.17, 0.4, 4), None,
+                          linear_table(0.04, 0.2, 2), None, linear_table(0.006, 0, 0), liberty.CLEAR)
+    inputs = (liberty.InputPin("CLK", 0.0020, 0.0018, clock=True, rise_power=slew_table(0.0036),
+                               fall_power=slew_table(0.0107)),
+              liberty.InputPin("D", 0.0011, 0.0009, rise_power=slew_table(0.0038), fall_power=slew_table(0.0066)),
+              liberty.InputPin("RESET_B", 0.0014, 0.0013, rise_power=slew_table(-0.0028),
+                               fall_power=slew_table(0.0028)))
+    dffr = liberty.Cell(FLOP, 25.024, ("VGND", "VNB", "VPB", "VPWR"), inputs,
+                        (liberty.OutputPin("Q", "IQ", (clocked, cleared)),),
+                        (liberty.Leakage("!RESET_B&!CLK&!D&!Q", 0.01), liberty.Leakage("RESET_B&CLK&D&Q", 0.03)),
+                        ff=liberty.FlipFlop(clocked_on="CLK", next_state="D", clear="!RESET_B"))
+    data = spec.load()
+    tt = data.corner("tt_025C_1v80")
+    # The kit cell "through our flow": the same figures under the kit's name.
+    liberty.write_liberty(tmp_path / "kit_our_flow.lib", data, tt, [dataclasses.replace(dffr, name=KIT_FLOP)])
+    return gds, liberty.write_liberty(tmp_path / "tt.lib", data, tt, [dffr])
+
+
+def test_flop_datasheet(flop_standin: tuple[Path, Path], tmp_path: Path) -> None:
+    gds, lib = flop_standin
+    markdown = datasheet.write_datasheet(FLOP, gds, lib, tmp_path / "datasheets", KIT_FLOP,
+                                         kit_our_flow=lib.with_name("kit_our_flow.lib"))
+    text = markdown.read_text()
+    assert markdown.name == "dffr_1.md" and "![poly_sentry__dffr_1 layout](dffr_1.svg)" in text
+    assert ("| Function | Q = IQ: flip-flop state IQ takes D on the rising edge of CLK and is 0 while !RESET_B |"
+            in text)
+    assert "| Size | 9.200 um x 2.720 um = 25.024 um2 (20 unithd sites) |" in text
+    assert "\n".join(["| RESET_B | CLK | D | Q |", "|---|---|---|---|", "| 0 | x | x | 0 |",
+                      "| 1 | rising | 0 | 0 |", "| 1 | rising | 1 | 1 |",
+                      "| 1 | 0, 1 or falling | x | no change |"]) in text
+    # At 0.05 ns and 0.005 pF: 0.2 + 0.5 * 0.05 + 5 * 0.005 = 0.250 ns; the kit's dfrtp_1 gives 331.8 ps.
+    assert "| CLK to Q rise delay (ps) | 250.0 | 331.8 | 250.0 |" in text
+    assert "| CLK to Q fall delay (ps) | 190.0 | 367.6 | 190.0 |" in text
+    assert "| RESET_B to Q fall delay (ps) | 210.0 |" in text and "RESET_B to Q rise delay" not in text
+    assert "| RESET_B to Q fall transition (ps) | 60.0 |" in text
+    assert "| CLK input capacitance (fF) | 1.90 | 1.79 | 1.90 |" in text
+    assert "| RESET_B input capacitance (fF) | 1.35 | 3.60 | 1.35 |" in text
+    # (20 + 4) / 2 fJ of Q's power plus CLK's own 3.6 fJ rise; the cycle adds its 10.7 fJ fall.
+    assert "| Internal energy, CLK rise that moves Q (fJ) | 15.60 |" in text
+    assert "| Internal energy, clock cycle that moves Q (fJ) | 26.30 |" in text
+    assert "| Leakage, mean over states of the inputs and the flop (nW) | 0.02 | 0.0117 | 0.02 |" in text
+    assert "| Area (um2) | 25.024 | 25.024 | 25.024 |" in text
+    assert "clock cycle adds the clock pin's own fall" in text

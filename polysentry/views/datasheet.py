@@ -2,6 +2,7 @@
 Liberty figures at the spec's SDC conditions next to those of the kit's equivalent cell."""
 from __future__ import annotations
 
+import itertools
 import re
 import tempfile
 from pathlib import Path
@@ -63,15 +64,60 @@ def _figures(cell: liberty.Cell | None, slew: float, load: float) -> dict[str, s
         for arc in pin.arcs:
             for what, table in (("rise delay", arc.cell_rise), ("fall delay", arc.cell_fall),
                                 ("rise transition", arc.rise_transition), ("fall transition", arc.fall_transition)):
-                figures[f"{arc.related_pin} to {pin.name} {what} (ps)"] = f"{1000 * table.at(slew, load):.1f}"
-            for what, table in (("rise", arc.rise_power), ("fall", arc.fall_power)):
-                figures[f"{arc.related_pin} to {pin.name} internal energy, output {what} (fJ)"] = \
-                    f"{1000 * table.at(slew, load):.2f}"
+                if table is not None:
+                    figures[f"{arc.related_pin} to {pin.name} {what} (ps)"] = f"{1000 * table.at(slew, load):.1f}"
+            if cell.ff is None:
+                for what, table in (("rise", arc.rise_power), ("fall", arc.fall_power)):
+                    figures[f"{arc.related_pin} to {pin.name} internal energy, output {what} (fJ)"] = \
+                        f"{1000 * table.at(slew, load):.2f}"
     for pin in cell.inputs:
         figures[f"{pin.name} input capacitance (fF)"] = f"{1000 * pin.capacitance:.2f}"
+    if cell.ff is not None:
+        figures.update(_clock_energy(cell, slew, load))
     if cell.leakage:
-        figures["Leakage, mean over input states (nW)"] = f"{cell.cell_leakage_power:.3g}"
+        states = "input states" if cell.ff is None else "states of the inputs and the flop"
+        figures[f"Leakage, mean over {states} (nW)"] = f"{cell.cell_leakage_power:.3g}"
     return figures
+
+
+def _clock_energy(cell: liberty.Cell, slew: float, load: float) -> dict[str, str]:
+    """A flop's internal energy per clock edge and per cycle that moves its (first) output: the
+    output's internal power related to the clock plus the clock's own rise energy, the mean of the
+    output rising and falling; the cycle adds the clock's own fall energy."""
+    clock = next(p for p in cell.inputs if p.clock)
+    arc = next(a for a in cell.outputs[0].arcs if a.timing_type == liberty.RISING_EDGE)
+    out = cell.outputs[0].name
+    edge = (arc.rise_power.at(slew, load) + arc.fall_power.at(slew, load)) / 2 + clock.rise_power.at(slew)
+    return {f"Internal energy, {clock.name} rise that moves {out} (fJ)": f"{1000 * edge:.2f}",
+            f"Internal energy, clock cycle that moves {out} (fJ)": f"{1000 * (edge + clock.fall_power.at(slew)):.2f}"}
+
+
+def _flop_function(cell: liberty.Cell) -> tuple[str, list[str]]:
+    """The function row and a function table of a flop, from its ff group."""
+    ff = cell.ff
+    clock, rising = liberty.single_pin(ff.clocked_on, f"{cell.name} clocked_on")
+    data = sorted(liberty.function_pins(liberty.parse_function(ff.next_state)))
+    clear = liberty.single_pin(ff.clear, f"{cell.name} clear") if ff.clear else None
+    outputs = [(p.name, liberty.parse_function(p.function)) for p in cell.outputs]
+
+    def values(iq: bool) -> list[str]:
+        return [str(int(liberty.evaluate(tree, dict(zip(ff.state, (iq, not iq)))))) for _, tree in outputs]
+
+    edge = "rising" if rising else "falling"
+    columns = [*([clear[0]] if clear else []), clock, *data]
+    inactive = [str(int(not clear[1]))] if clear else []
+    rows = [[str(int(clear[1])), "x", *["x"] * len(data), *values(False)]] if clear else []
+    for bits in itertools.product((False, True), repeat=len(data)):
+        iq = liberty.evaluate(liberty.parse_function(ff.next_state), dict(zip(data, bits)))
+        rows.append([*inactive, edge, *(str(int(b)) for b in bits), *values(iq)])
+    rows.append([*inactive, f"0, 1 or {'falling' if rising else 'rising'}", *["x"] * len(data),
+                 *["no change"] * len(outputs)])
+    header = [*columns, *(name for name, _ in outputs)]
+    table = [f"| {' | '.join(header)} |", f"|{'---|' * len(header)}", *(f"| {' | '.join(r)} |" for r in rows)]
+    description = (f"{', '.join(f'{p.name} = {p.function}' for p in cell.outputs)}: flip-flop state {ff.state[0]} "
+                   f"takes {ff.next_state} on the {edge} edge of {clock}"
+                   + (f" and is 0 while {ff.clear}" if ff.clear else ""))
+    return description, table
 
 
 def _area(size: tuple[int, int]) -> str:
@@ -92,6 +138,9 @@ def datasheet_text(cell: str, abstract: lef.Abstract, ours: liberty.Library, kit
     width, height = abstract.width, abstract.height
     sites = width // round(row["site_width"] * 1000)
     functions = ", ".join(f"{p.name} = {p.function}" for p in mine.outputs) or "none (no logic)"
+    function_table: list[str] = []
+    if mine.ff is not None:
+        functions, function_table = _flop_function(mine)
 
     def pins(names: list[str]) -> str:
         return ", ".join(f"{n} ({'/'.join(dict.fromkeys(layer for layer, _ in abstract.pins[n]))})"
@@ -107,6 +156,7 @@ def datasheet_text(cell: str, abstract: lef.Abstract, ours: liberty.Library, kit
              f"| Outputs | {pins([p.name for p in mine.outputs])} |",
              f"| Supplies | {pins([n for n in abstract.pins if n not in signal])} |",
              "",
+             *(["## Function", "", *function_table, ""] if function_table else []),
              f"## Figures at {ours.corner}",
              "",
              f"Input transition {slew * 1000:g} ps and output load {load * 1000:g} fF (spec [sdc]), "
@@ -122,6 +172,12 @@ def datasheet_text(cell: str, abstract: lef.Abstract, ours: liberty.Library, kit
     lines += [f"| Figure | {cell} | {kit_cell}, kit Liberty | {kit_cell}, our flow |", "|---|---:|---:|---:|"]
     lines += [f"| {name} | {value} | {kit_figures.get(name, '-')} | {same_flow.get(name, '-')} |"
               for name, value in our_figures.items()]
+    if mine.ff is not None:
+        lines += ["", "Internal energy is the supply's energy less the load's 1/2 C V^2, as the Liberty's "
+                  "internal power: a clock rise that moves the output is the output's internal power related "
+                  "to the clock plus the clock pin's own rise, the mean of the output rising and falling; "
+                  "the clock cycle adds the clock pin's own fall, which every cycle spends, so that a flop "
+                  "that moves work onto the falling edge does not look cheaper for it."]
     return "\n".join(lines) + "\n"
 
 
