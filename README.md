@@ -56,8 +56,24 @@ From Python:
 | rules | `rules/sky130a.toml`, `polysentry/rules` | layer roles, per-layer and in-device rules, the five MOS devices; every entry cites its SKY130 rule |
 | pcells | `polysentry/pcells` | nfet, pfet (W per finger, S/D/S, vertical gates, origin at the active's lower-left), ntap, ptap |
 | cells | `spec/library.toml`, `polysentry/cells`, `schematics/` | the hd row template; inv_1, tap_1, fill_1 (names `poly_sentry__*`); hand-written schematics |
-| views | `polysentry/views`, `library/` | LEF from the layout, Liberty from ngspice, Verilog with specify, datasheets |
-| signoff | `polysentry/signoff`, `blocks/` | Magic and KLayout DRC, Magic extraction + netgen LVS, extracted simulation, OpenROAD block, OpenSTA, kit XOR |
+| views | `polysentry/views`, `library/` | LEF from the layout, Liberty from ngspice (combinational cells in `characterize.py`, flops in `sequential.py`), Verilog with specify, datasheets |
+| signoff | `polysentry/signoff`, `blocks/` | Magic and KLayout DRC, Magic extraction + netgen LVS, extracted simulation, OpenROAD block, OpenSTA, kit XOR; `models.py` trims the kit's SPICE models for every deck |
+
+## Characterisation
+
+Every ngspice deck the project writes (characterizer, functional check, benches) includes the
+corner's kit models trimmed to the devices its netlist instantiates: `polysentry/signoff/models.py`
+follows the corner's `.lib`/`.include` chain of `libs.tech/combined/sky130.lib.spice` and keeps the
+statements those devices need (build/models/, never committed; a device the corner lacks is an
+error). It loads in 0.06 s instead of 6 s and gives the same figures bit for bit.
+
+Flops (a `Logic` of kind `seq` with a Liberty `ff` group) are characterised in the kit's form: the
+`ff` group, a clock pin, CLK->Q `rising_edge` and RESET_B->Q `clear` arcs over the 7 x 7 grid, each
+input's own internal power (1-D, edges that leave Q as it is), Q's internal power less the related
+pin's own edge, capacitances, and leakage with `when` in every reachable state. The definitions
+are in `polysentry/views/sequential.py`; `tests/test_flop_bench.py` re-simulates every entry type
+with a hand-written deck. `python -m polysentry.views.characterize --clocked-on CLK --next-state D
+--clear '!RESET_B' --output Q=IQ ...` characterises one flop netlist.
 
 Generated files go to `build/` (never committed); the views a library user needs are committed in
 `library/` and CI checks that they equal what the sources regenerate.
