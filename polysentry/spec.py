@@ -73,6 +73,12 @@ class Spec:
         return self.data["signoff"]["blocks"]
 
     @property
+    def kit_neighbours(self) -> tuple[str, str]:
+        """The kit cells each logic cell is checked between (left, right)."""
+        left, right = self.data["signoff"]["kit_neighbours"]
+        return left, right
+
+    @property
     def central_cells(self) -> list[str]:
         """Short names of the cells CI checks first, with the check blocks."""
         return self.data["signoff"]["central_cells"]

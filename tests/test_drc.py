@@ -1,6 +1,7 @@
 """DRC sign-off: Magic drc(full) and the kit's KLayout deck report zero on each logic cell between
-taps, on a flipped abutment array, and on the PCell variants; one grid step past a rule, each
-kind (spacing, width, enclosure) is caught."""
+taps, on a flipped abutment array, meeting a copy of itself corner to corner across rows, and
+between kit cells, and on the PCell sweep; one grid step past a rule, each kind (spacing, width,
+enclosure) is caught."""
 from __future__ import annotations
 
 import pytest
@@ -16,37 +17,56 @@ def layouts(build):
     return {layout.name: layout for layout in steps.check_layouts(build)}
 
 
+def _check_layouts() -> list[tuple[str, str]]:
+    """(cell short name or "", layout name) of every check layout: each is tested on its own."""
+    names = steps.cell_names()
+    found = [("", "pcell_sweep")]
+    for short in steps.logic_cells():
+        base = names[short]
+        found += [(short, f"{base}_array_1x1"), (short, f"{base}_array_3x2"), (short, f"{base}_corner"),
+                  (short, f"{base}_beside_kit")]
+    return found
+
+
+CHECKS = _check_layouts()
+
+
 @pytest.mark.parametrize("tool", [magic, klayout], ids=["magic", "klayout"])
-@pytest.mark.parametrize("layout", ["poly_sentry__inv_1_array_1x1", "poly_sentry__inv_1_array_3x2",
-                                    "inv_1_pcells", "pcell_sweep"])
-def test_clean(build, tmp_path, tool, layout):
+@pytest.mark.parametrize("short,layout", [pytest.param(s, l, id=l) for s, l in CHECKS])
+def test_clean(build, tmp_path, tool, short, layout):
     found = layouts(build)[layout]
     assert tool.drc(found.gds, found.name, tmp_path) == []
 
 
-def _y_strip_left(cell):
-    """inv_1's output strip moves one grid step toward the input pad: li1 spacing 0.165 < 0.17."""
-    y = shape(cell, LI1, lambda x0, y0, x1, y1: y1 - y0 > 1.5 and x0 > 0.6)
-    y.translate(-STEP, 0)
+def test_every_check_layout_is_tested(build):
+    assert {name for _, name in CHECKS} == set(layouts(build))
+
+
+def _strip_toward_output(cell):
+    """inv_1's VGND strip moved right until it is one grid step under li.3 from Y's N strip."""
+    vgnd = shape(cell, LI1, lambda x0, y0, x1, y1: y0 == 0.0 and y1 < 1.0 and x1 - x0 < 0.2)
+    y_strip = min(p.bounding_box()[0][0] for p in cell.polygons if (p.layer, p.datatype) == LI1
+                  and p.bounding_box()[0][0] > vgnd.bounding_box()[1][0] and p.bounding_box()[0][1] < 0.6)
+    vgnd.translate(y_strip - 0.17 + STEP - vgnd.bounding_box()[1][0], 0)
 
 
 def _gate_narrow(cell):
-    """The nfet's gate finger one grid step narrower than poly.1a."""
-    g = shape(cell, POLY, lambda x0, y0, x1, y1: abs(x1 - x0 - 0.15) < 1e-6)
+    """The nfet's gate one grid step narrower than poly.1a."""
+    g = shape(cell, POLY, lambda x0, y0, x1, y1: abs(x1 - x0 - 0.15) < 1e-6 and y0 == 0.235)
     g.scale(0.145 / 0.15, 1, center=g.bounding_box()[0])
 
 
 def _pad_short(cell):
     """The gate contact's poly pad one grid step short of licon.8 on its left."""
-    pad = shape(cell, POLY, lambda x0, y0, x1, y1: x1 - x0 > 0.3)
+    pad = shape(cell, POLY, lambda x0, y0, x1, y1: abs(x1 - x0 - 0.27) < 1e-6)
     (x0, y0), (x1, y1) = pad.bounding_box()
     cell.remove(pad)
     cell.add(type(pad)([(x0 + STEP, y0), (x1, y0), (x1, y1), (x0 + STEP, y1)], layer=pad.layer, datatype=pad.datatype))
 
 
 DAMAGES = {
-    "li1 spacing": ("poly_sentry__inv_1", _y_strip_left, ("li.3",), ("li.3",)),
-    "poly width": (steps.inverter_variants(steps.Rules.load(steps.RULES_FILE))[0].name, _gate_narrow, ("poly.1a",), ("poly.1a",)),
+    "li1 spacing": ("poly_sentry__inv_1", _strip_toward_output, ("li.3",), ("li.3",)),
+    "poly width": ("poly_sentry__inv_1", _gate_narrow, ("poly.1a",), ("poly.1a",)),
     "licon enclosure": ("poly_sentry__inv_1", _pad_short, ("licon.8",), ()),
 }
 

@@ -281,7 +281,7 @@ def test_kit_cell_through_our_flow_agrees_with_bench(build: Path, tmp_path_facto
     """The datasheet's like-for-like column: the kit's inverter, extracted and characterised by our
     flow, re-simulated by this bench at the grid point and at the reported point."""
     reference = steps.kit_our_flow(build)
-    kit_cell = steps.CELLS["inv_1"].KIT_EQUIVALENT
+    kit_cell = steps.CELLS["inv_1"].kit_equivalent
     netlist = reference.parent / "run" / kit_cell / f"{kit_cell}.spice"
     at_grid, at_sdc = measure(once(tmp_path_factory, "bench_kit_run",
                                     lambda folder: simulate_bench(folder, netlist, kit_cell)))

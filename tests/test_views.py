@@ -83,9 +83,8 @@ def test_verilog_delays_are_the_liberty_delays():
 @pytest.mark.parametrize("short", list(steps.cell_names()))
 def test_datasheet_follows_the_committed_liberty(build, tmp_path, short):
     name = steps.cell_names()[short]
-    mod = steps.CELLS[short]
     tt = LIB / "lib" / f"{SPEC.library}__{SPEC.corners[0].name}.lib"
-    write_datasheet(name, steps.cells(build) / f"{name}.gds", tt, tmp_path, mod.KIT_EQUIVALENT,
+    write_datasheet(name, steps.cells(build) / f"{name}.gds", tt, tmp_path, steps.CELLS[short].kit_equivalent,
                     steps.summary(short), steps.kit_our_flow(build))
     for suffix in (".md", ".svg"):
         assert (tmp_path / f"{short}{suffix}").read_text() == (LIB / "datasheets" / f"{short}{suffix}").read_text()

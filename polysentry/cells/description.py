@@ -3,7 +3,8 @@
 The schematic (schematics/<cell>.spice) holds the devices, their sizes and nets. The description
 holds the rest: the one-line summary, the kit equivalent it is compared with, its logic (for the
 views), the order of the gate columns (a P-row device over an N-row device), where the diffusion
-is broken, which nets may also run on met1, and where each pin sits on the spec's pin grid.
+is broken, which nets may also run on met1, and where each pin sits on the spec's pin grid (the
+generator takes the nearest point of the grid that no other net's contact crowds).
 load() checks the two against each other and refuses any disagreement by name.
 """
 from __future__ import annotations

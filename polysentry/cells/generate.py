@@ -8,25 +8,37 @@ from ..pcells.draw import Drawing
 from ..rules import Rules
 from .description import CellDescription
 from .place import Placement, Placer, _npc_hull
-from .route import Grid, Router
+from .route import Congested, Grid, Router
 from .row import Row
 from .shapes import LayoutError, Rect, Shape
 
 ROLES = {"diff_n": "diffusion", "diff_p": "diffusion", "poly": "poly", "licon_diff": "diff_contact",
          "licon_poly": "poly_contact", "li1": "li1", "mcon": "mcon", "met1": "met1", "npc": "npc"}
 RAILS = ("VGND", "VPWR")
+WIDEN_STEP = 60         # dbu a congested gap grows by before the router tries again
+WIDEN_ROUNDS = 40
 
 
 def build(r: Rules, row: Row, desc: CellDescription) -> Drawing:
     placer = Placer(r, row, desc)
     placement = placer.place()
+    requested = {pin: row.pin_point(*at) for pin, at in desc.pins.items()}
+    # Where the nets do not fit, the gaps they collide in grow a little, until they do: first
+    # without the pins (whose places the description gives for the finished cell), then with them.
+    extra = [0] * (len(placement.xs) - 1)
+    for with_pins in (False, True):
+        for _ in range(WIDEN_ROUNDS):
+            try:
+                pins = dict(requested) if with_pins else {}
+                wires = _route(r, row, desc, placement, pins)
+                break
+            except Congested as jam:
+                for j in {sum(1 for c in placement.xs[1:-1] if c <= x) for x in jam.xs}:
+                    extra[j] += WIDEN_STEP
+                placement = placer.widened(extra)
+        else:
+            raise LayoutError(f"{desc.name}: the nets still do not fit after widening {WIDEN_ROUNDS} times")
     width = placement.width
-    pins = {pin: row.pin_point(*at) for pin, at in desc.pins.items()}
-    for pin, (x, y) in pins.items():
-        if not (0 < x < width and y in row.tracks):
-            raise LayoutError(f"pin {pin} at ({x / 1000:.3f}, {y / 1000:.3f}) um is outside the cell "
-                              f"({width / 1000:.3f} um wide) or off its routing tracks")
-    wires = _route(r, row, desc, placement, pins)
 
     d = Drawing(r, desc.name)
     row.frame(d, width // row.site)
@@ -53,31 +65,32 @@ def build(r: Rules, row: Row, desc: CellDescription) -> Drawing:
 
 def _route(r: Rules, row: Row, desc: CellDescription, placement: Placement,
            pins: dict[str, tuple[int, int]]) -> dict[str | None, list[tuple[str, Rect]]]:
-    xs = sorted(set(placement.xs) | set(placement.sd_xs) | set(placement.pad_xs) | {x for x, _ in pins.values()})
-    grid = Grid(r, xs, row.tracks, desc.met1_nets)
+    # Vertical lines at the gate columns, the contact columns and the pin grid's columns ...
+    pin_columns = range(row.pin_x[0], placement.width, row.pin_x[1])
+    xs = sorted(set(placement.xs) | set(placement.sd_xs) | set(placement.pad_xs) | set(pin_columns))
+    # and between them where there is room, and halfway between tracks: a wire may pass between
+    # two obstacles that a coarser grid would not fit it between
+    xs = sorted(set(xs) | {(a + b) // 2 // r.grid * r.grid for a, b in zip(xs, xs[1:])
+                           if b - a >= 2 * r.layer("li1").min_width.value})
+    ys = sorted(set(row.tracks) | {(a + b) // 2 for a, b in zip(row.tracks, row.tracks[1:])})
+    grid = Grid(r, xs, ys, desc.met1_nets)
     fixed = [s for s in placement.shapes if s.layer == "li1"] + _rails(r, row, placement.width)
     terminals: dict[str, list[list[int]]] = {}
     for t in placement.terminals:
         if t.net in RAILS:
             continue
-        nodes = [grid.node_id[("li1", i, k)] for i, x in enumerate(xs) for k, y in enumerate(row.tracks)
+        nodes = [grid.node_id[("li1", i, k)] for i, x in enumerate(xs) for k, y in enumerate(ys)
                  if any(rx0 <= x <= rx1 and ry0 <= y <= ry1 for rx0, ry0, rx1, ry1 in t.li1)]
         if not nodes:
             raise LayoutError(f"a terminal of {t.net} at {t.li1} reaches no routing track")
         terminals.setdefault(t.net, []).append(nodes)
-    for pin, (x, y) in pins.items():
-        terminals.setdefault(pin, []).append([grid.node_id[("li1", xs.index(x), row.tracks.index(y))]])
-    single = [net for net, ts in terminals.items() if len(ts) < 2]
-    if single:
-        raise LayoutError(f"nets with a single terminal (nothing to connect): {single}")
+    probe = Router(grid, fixed, {})
+    for pin, at in pins.items():
+        x, y = _pin_point(probe, grid, row, placement.width, pin, at)
+        terminals.setdefault(pin, []).append([grid.node_id[("li1", xs.index(x), ys.index(y))]])
+        pins[pin] = (x, y)
+    terminals = {net: ts for net, ts in terminals.items() if len(ts) > 1}   # one strip may join a net
     router = Router(grid, fixed, terminals)
-    for pin, (x, y) in pins.items():
-        if not router.allowed(grid.node_id[("li1", xs.index(x), row.tracks.index(y))], pin):
-            free = [[i, t] for i in range((placement.width - row.pin_x[0]) // row.pin_x[1] + 1)
-                    for t in range(row.height // row.pin_y[1]) if row.pin_point(i, t)[1] in row.tracks
-                    and _free(router, grid, row, pin, *row.pin_point(i, t))]
-            raise LayoutError(f"pin {pin} at {list(desc.pins[pin])} of the pin grid sits too near another net's "
-                              f"contact; free points: {free}")
     used = router.route()
     wires: dict[str | None, list[tuple[str, Rect]]] = {}
     for net, elements in used.items():
@@ -90,11 +103,17 @@ def _route(r: Rules, row: Row, desc: CellDescription, placement: Placement,
     return wires
 
 
-def _free(router: Router, grid: Grid, row: Row, net: str, x: int, y: int) -> bool:
-    """Is a pin-grid point clear of every other net's li1 (as a node of the grid would be)?"""
-    half = grid.half["li1"]
-    node = (x - half, y - half, x + half, y + half)
-    return not any(sep < grid.space["li1"] for sep in router.distances(node, net))
+def _pin_point(probe: Router, grid: Grid, row: Row, width: int, pin: str, at: tuple[int, int]) -> tuple[int, int]:
+    """The pin-grid point the description asks for, or, where another net's contact is too near
+    it, the nearest one that is clear."""
+    x0, y0 = at
+    points = [row.pin_point(i, t) for i in range((width - row.pin_x[0]) // row.pin_x[1] + 1)
+              for t in range(row.height // row.pin_y[1] + 1)]
+    points = [(x, y) for x, y in points if 0 < x < width and y in row.tracks]
+    for x, y in sorted(points, key=lambda p: (abs(p[0] - x0) + abs(p[1] - y0), p)):
+        if probe.allowed(grid.node_id[("li1", grid.xs.index(x), grid.ys.index(y))], pin):
+            return x, y
+    raise LayoutError(f"pin {pin}: no point of the pin grid in the cell is clear of other nets' contacts")
 
 
 def _rails(r: Rules, row: Row, width: int) -> list[Shape]:
@@ -119,12 +138,10 @@ def _implants(d: Drawing, r: Rules, row: Row, desc: CellDescription, placement: 
         raise LayoutError(f"{desc.name}: P devices of different threshold markers {sorted(markers)} in one row")
     row.band(d, "nimplant", width)
     y0, y1 = row.bands["pimplant"]
-    x = 0
-    for nx0, _, nx1, ny1 in placement.psdm_notches:
-        d.rect("pimplant", (x, y0, nx0, y1))
-        d.rect("pimplant", (nx0, ny1, nx1, y1))
-        x = nx1
-    d.rect("pimplant", (x, y0, width, y1))
+    band = gdstk.rectangle((0, y0), (width, y1))
+    notches = [gdstk.rectangle(n[:2], n[2:]) for n in placement.psdm_notches]
+    for poly in gdstk.boolean(band, notches, "not"):
+        d.polygon("pimplant", [(round(x), round(y)) for x, y in poly.points])
     for marker in next(iter(markers), ()):
         row.band(d, marker, width)
 
@@ -141,13 +158,40 @@ def _merge(r: Rules, placement: Placement, wires) -> dict[tuple[str, str], list[
             continue
         for layer, rect in items:
             rects.setdefault((layer, net), []).append(rect)
-    merged = {}
-    for (layer, net), rs in rects.items():
-        half = r.layer(layer).min_spacing.value / 2
-        polys = gdstk.boolean([gdstk.rectangle(rc[:2], rc[2:]) for rc in rs], [], "or")
-        closed = gdstk.offset(gdstk.offset(polys, half, join="miter"), -half, join="miter")
-        merged[(layer, net)] = [[(round(x), round(y)) for x, y in p.points] for p in closed]
+    merged = {key: _closed(r, key[0], rs) for key, rs in rects.items()}
+    # A piece below the layer's minimum area (an mcon's landing, say) grows along the first
+    # direction that keeps its spacing to every other net.
+    for (layer, net), polys in merged.items():
+        area = r.layer(layer).min_area * 1e6
+        for poly in [p for p in polys if gdstk.Polygon(p).area() < area - 1e-6]:
+            others = [q for (lay, n), ps in merged.items() if lay == layer and n != net for q in ps]
+            grown = _grow(r, layer, poly, area, others)
+            if grown is not None:
+                rects[(layer, net)].append(grown)
+        merged[(layer, net)] = _closed(r, layer, rects[(layer, net)])
     return merged
+
+
+def _closed(r: Rules, layer: str, rects: list[Rect]) -> list[list[tuple[int, int]]]:
+    half = r.layer(layer).min_spacing.value / 2
+    polys = gdstk.boolean([gdstk.rectangle(rc[:2], rc[2:]) for rc in rects], [], "or")
+    closed = gdstk.offset(gdstk.offset(polys, half, join="miter"), -half, join="miter")
+    return [[(round(x), round(y)) for x, y in p.points] for p in closed]
+
+
+def _grow(r: Rules, layer: str, poly, area: float, others) -> Rect | None:
+    (x0, y0), (x1, y1) = gdstk.Polygon(poly).bounding_box()
+    x0, y0, x1, y1 = (round(v) for v in (x0, y0, x1, y1))
+    grid, space = r.grid, r.layer(layer).min_spacing.value
+    w, h = x1 - x0, y1 - y0
+    long_x = -(-int(area / h) // grid) * grid          # the length that gives the area
+    long_y = -(-int(area / w) // grid) * grid
+    blockers = gdstk.offset([gdstk.Polygon(q) for q in others], space - 1, join="round", tolerance=1)
+    for rect in ((x0, y0, x0 + long_x, y1), (x1 - long_x, y0, x1, y1),
+                 (x0, y0, x1, y0 + long_y), (x0, y1 - long_y, x1, y1)):
+        if not gdstk.boolean(gdstk.rectangle(rect[:2], rect[2:]), blockers, "and"):
+            return rect
+    return None
 
 
 def _check(r: Rules, row: Row, metal, width: int) -> None:

@@ -25,6 +25,7 @@ MAX_GAP = 3000           # dbu: a gap the checker still refuses here means the d
 # A strip straight across the channel saves the router an N-to-P connection through a crowded
 # channel: worth this much cell width (dbu) to the placement.
 THROUGH_WORTH = 200
+BEAM = 80                # contact choices of one column carried on to the next (the cheapest)
 
 
 @dataclass(frozen=True)
@@ -222,7 +223,7 @@ class Placer:
         else:   # the extremes, and the heights nearest each track between the rows whose pad covers it
             reach = r["li_contact_enc_end"]
             heights = sorted({low, high} | {min(max(y + d, low), high) for y in row.tracks[1:-1]
-                                            for d in (-reach, 0, reach)})
+                                            for d in (-reach, reach)})
         gates = self.gates[j]
         # li1 over the licon (its 0.08 end enclosure above and below it, or left and right), on to
         # the nearest track away from the diffusion it must keep clear of
@@ -239,7 +240,10 @@ class Placer:
         else:
             pad = self.half_c + r["poly_contact_enc_end"]
             apart = 2 * pad + r.layer("poly").min_spacing.value
-            choices = [(n, p) for n, p in product(options, options) if p[0] - n[0] >= apart]
+            # the N contact as low as it goes, the P contact as high: two heights each
+            lows, highs = sorted({o[0] for o in options})[:2], sorted({o[0] for o in options})[-2:]
+            choices = [(n, p) for n, p in product(options, options)
+                       if n[0] in lows and p[0] in highs and p[0] - n[0] >= apart and n[3] == p[3]]
         if not choices:
             raise LayoutError(f"column {j + 1} ({'/'.join(g.net for g in gates)}): no track between the rows "
                               f"leaves room for its gate contact{'s' if len(gates) > 1 else ''} "
@@ -462,17 +466,21 @@ class Placer:
         key = ("cols", a, ha, hb)
         if key not in self._checked:
             left, right = self._column_at(a, 0, ha), self._column_at(a + 1, 0, hb)
+            by_layer: dict[str, list[Shape]] = {}
+            for sh in right:
+                by_layer.setdefault(sh.layer, []).append(sh)
             need = self._poly_gap(a)
             for rule in self.rules:
                 if rule.a == rule.b and rule.a.startswith("diff"):
                     continue        # the diffusion between them is checked with each column
-                for s, t in ((s, t) for s in left for t in right
-                             if {s.layer, t.layer} == {rule.a, rule.b}):
-                    dy = max(s.rect[1] - t.rect[3], t.rect[1] - s.rect[3])
-                    if dy >= rule.distance:
-                        continue
-                    dx = rule.distance if dy <= 0 else math.sqrt(rule.distance ** 2 - dy ** 2)
-                    need = max(need, math.ceil(s.rect[2] - t.rect[0] + dx - 1e-6))
+                for la, lb in {(rule.a, rule.b), (rule.b, rule.a)}:
+                    for s in (sh for sh in left if sh.layer == la):
+                        for t in by_layer.get(lb, ()):
+                            dy = max(s.rect[1] - t.rect[3], t.rect[1] - s.rect[3])
+                            if dy >= rule.distance:
+                                continue
+                            dx = rule.distance if dy <= 0 else math.sqrt(rule.distance ** 2 - dy ** 2)
+                            need = max(need, math.ceil(s.rect[2] - t.rect[0] + dx - 1e-6))
             grid = self.r.grid
             self._checked[key] = -(-need // grid) * grid
         return self._checked[key]
@@ -518,10 +526,16 @@ class Placer:
                     nxt[h] = min(options, key=lambda o: o[0])
             if not nxt:
                 raise LayoutError(f"columns {j} and {j + 1}: no spacing up to {MAX_GAP / 1000:g} um passes the rules")
-            best = nxt
+            best = dict(sorted(nxt.items(), key=lambda kv: kv[1][0])[:BEAM])
         _, heights, steps = min(best.values(), key=lambda o: o[0])
         across = frozenset((j, j + 1) for j, st in enumerate(steps) if st[2])
-        return self._finish(heights, [st[1] for st in steps], across)
+        self.plan = (heights, [st[1] for st in steps], across)
+        return self._finish(*self.plan)
+
+    def widened(self, extra: list[int]) -> Placement:
+        """The placement again with each gap widened by extra[gap] (room the router asked for)."""
+        heights, gaps, across = self.plan
+        return self._finish(heights, [g + e for g, e in zip(gaps, extra)], across)
 
     def _all_shapes(self, xs: dict[int, int], heights: list, across: frozenset) -> list[Shape]:
         shapes = [s for j in range(len(heights)) for s in self.column_shapes(j, xs[j], heights[j])]

@@ -14,6 +14,8 @@ import heapq
 from dataclasses import dataclass, field
 from itertools import count
 
+import numpy as np
+
 from ..rules import Rules
 from .shapes import LayoutError, Rect, Shape, separation
 
@@ -98,28 +100,37 @@ class Grid:
         self._conflicts()
 
     def _conflicts(self) -> None:
-        """Element pairs whose rectangles would break a spacing rule (or touch) if two nets used them."""
-        cells: dict[tuple[str, int, int], list[tuple[int, Rect]]] = {}
-        bucket = 500
-        for e, el in enumerate(self.elements):
-            for layer, rect in el.shapes:
-                for bx in range(rect[0] // bucket - 1, rect[2] // bucket + 2):
-                    for by in range(rect[1] // bucket - 1, rect[3] // bucket + 2):
-                        cells.setdefault((layer, bx, by), []).append((e, rect))
-        pairs: set[tuple[int, int]] = set()
-        for (layer, _, _), items in cells.items():
-            for a in range(len(items)):
-                for b in range(a + 1, len(items)):
-                    (e1, r1), (e2, r2) = items[a], items[b]
-                    if e1 != e2 and separation(r1, r2) < self.space[layer]:
-                        pairs.add((min(e1, e2), max(e1, e2)))
-        for e1, e2 in pairs:
-            self.elements[e1].conflicts.append(e2)
-            self.elements[e2].conflicts.append(e1)
+        """Element pairs whose rectangles would break a spacing rule (or touch) if two nets used
+        them: per layer, each rectangle against all the others at once."""
+        for layer, space in self.space.items():
+            owners, rects = [], []
+            for e, el in enumerate(self.elements):
+                for lay, rect in el.shapes:
+                    if lay == layer:
+                        owners.append(e)
+                        rects.append(rect)
+            if not rects:
+                continue
+            owner, box = np.array(owners), np.array(rects, dtype=float)
+            for i in range(len(box)):
+                dx = np.maximum(np.maximum(box[i, 0] - box[:, 2], box[:, 0] - box[i, 2]), 0)
+                dy = np.maximum(np.maximum(box[i, 1] - box[:, 3], box[:, 1] - box[i, 3]), 0)
+                near = owner[(dx * dx + dy * dy < space * space) & (owner != owner[i])]
+                self.elements[owner[i]].conflicts.extend(int(e) for e in near)
+        for el in self.elements:
+            el.conflicts = sorted(set(el.conflicts))
 
     def usable(self, e: int, net: str) -> bool:
         el = self.elements[e]
         return all(layer != "met1" and layer != "mcon" or net in self.met1_nets for layer, _ in el.shapes)
+
+
+class Congested(LayoutError):
+    """The nets do not fit: after every round some still collide, at these x positions (dbu)."""
+
+    def __init__(self, message: str, xs: list[int]):
+        super().__init__(message)
+        self.xs = xs
 
 
 class Router:
@@ -128,8 +139,13 @@ class Router:
         self.terminals = terminals            # net -> list of terminals, each a list of node elements
         self.fixed = fixed
         self.blocked = self._blocked(fixed)   # element -> nets it may not be used by
+        self._ok: dict[str, list[bool]] = {}
         self.history = [0.0] * len(grid.elements)
         self.used: dict[str, set[int]] = {net: set() for net in terminals}
+        # near[e][net]: elements net uses that are e or conflict with it; vias_near[e]: used mcons
+        # that conflict with e (mcons keep their spacing within a net as well)
+        self.near: list[dict[str, int]] = [{} for _ in grid.elements]
+        self.vias_near = [0] * len(grid.elements)
 
     def distances(self, rect: Rect, net: str) -> list[float]:
         """Distances from rect to the fixed li1 of every other net."""
@@ -149,6 +165,12 @@ class Router:
         return blocked
 
     def allowed(self, e: int, net: str) -> bool:
+        ok = self._ok.get(net)
+        if ok is None:
+            ok = self._ok[net] = [self._allowed(e, net) for e in range(len(self.g.elements))]
+        return ok[e]
+
+    def _allowed(self, e: int, net: str) -> bool:
         bad = self.blocked.get(e)
         if bad and ("*" in bad or None in bad or bad - {net}):
             return False
@@ -156,11 +178,22 @@ class Router:
 
     def _cost(self, e: int, net: str, pressure: float) -> float:
         el = self.g.elements[e]
-        others = sum(1 for c in el.conflicts for o in self.g.elements[c].owners if o != net)
-        others += sum(1 for o in el.owners if o != net)
-        if el.key[0] == "via":     # mcons keep their spacing within a net as well
-            others += sum(1 for c in el.conflicts if self.g.elements[c].key[0] == "via" and self.g.elements[c].owners)
+        near = self.near[e]
+        others = sum(near.values()) - near.get(net, 0)
+        if el.key[0] == "via":
+            others += self.vias_near[e]
         return (el.cost + self.history[e]) * (1.0 + pressure * others)
+
+    def _own(self, net: str, elements: set[int], sign: int) -> None:
+        """Take (sign 1) or give up (sign -1) elements for net, keeping the counts of _cost."""
+        g = self.g
+        for e in elements:
+            el = g.elements[e]
+            (el.owners.add if sign > 0 else el.owners.discard)(net)
+            for c in [e] + el.conflicts:
+                self.near[c][net] = self.near[c].get(net, 0) + sign
+                if el.key[0] == "via" and c != e:
+                    self.vias_near[c] += sign
 
     def _path(self, net: str, tree: set[int], targets: set[int], pressure: float) -> list[int]:
         """Cheapest run of elements from the tree's nodes to any target node (Dijkstra)."""
@@ -196,8 +229,7 @@ class Router:
         return []
 
     def _route_net(self, net: str, pressure: float) -> bool:
-        for e in self.used[net]:
-            self.g.elements[e].owners.discard(net)
+        self._own(net, self.used[net], -1)
         terms = [set(t) for t in self.terminals[net]]
         tree, used = set(terms[0]), set()
         left = terms[1:]
@@ -212,8 +244,7 @@ class Router:
                 tree |= t          # a terminal's own li1 joins all of its access nodes
                 left.remove(t)
         self.used[net] = used
-        for e in used:
-            self.g.elements[e].owners.add(net)
+        self._own(net, used, 1)
         return True
 
     def _collisions(self) -> set[int]:
@@ -242,6 +273,6 @@ class Router:
             for e in bad:
                 self.history[e] += HISTORY_STEP
             pressure *= 1.4
-        raise LayoutError(f"routing does not converge after {ITERATIONS} rounds: "
-                          f"{len(bad)} elements still collide near "
-                          f"{sorted({self.g.elements[e].key for e in bad})[:6]}")
+        xs = sorted({(rect[0] + rect[2]) // 2 for e in bad for _, rect in self.g.elements[e].shapes})
+        raise Congested(f"routing does not converge after {ITERATIONS} rounds: {len(bad)} grid elements "
+                        f"still collide, between x {xs[0] / 1000:.3f} and {xs[-1] / 1000:.3f} um", xs)

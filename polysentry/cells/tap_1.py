@@ -24,4 +24,14 @@ def build(r: Rules, row: Row, name: str) -> Drawing:
     d.place(n.cell, x, y_n)
     d.rect("li1", (x, 0, x + p.tap[2], y_p))
     d.rect("li1", (x, y_n + n.h, x + n.tap[2], row.height))
+    # Implants edge to edge, as the logic cells draw theirs, so that no two cells of neighbouring
+    # (flipped) rows meet at a corner of theirs: each tap's own implant across the cell, the
+    # logic cells' bands where they straddle the rails, and the threshold band.
+    n_lo, p_hi = row.bands["nimplant"][0], row.bands["pimplant"][1]
+    enc = r["tap_implant_enc"]
+    d.rect("nimplant", (0, n_lo, width, -n_lo))
+    d.rect("pimplant", (0, -n_lo, width, y_p + p.h + enc))
+    d.rect("nimplant", (0, y_n - enc, width, 2 * row.height - p_hi))
+    d.rect("pimplant", (0, 2 * row.height - p_hi, width, p_hi))
+    row.band(d, "hvtp", width)
     return d

@@ -10,24 +10,58 @@ from ..cells import cell_width, draw_cell
 from ..pcells import Mos, ntap, ptap
 from ..pcells.draw import Drawing
 from ..rules import Rules
+from ..views.lef import read_lef
+from .kit import hd_gds, hd_lef
+
+
+def rows_of(name: str, rows: list[list[tuple[gdstk.Cell, float]]]) -> gdstk.Cell:
+    """Rows of (cell, width) left to right, each row on the one below it, odd rows mirrored about
+    their bottom edge so that neighbouring rows share a rail, as a placer lays them."""
+    height = spec_mod.load().row["height"]
+    top = gdstk.Cell(name)
+    for j, row in enumerate(rows):
+        flip = j % 2 == 1
+        x, y = 0.0, (j + 1) * height if flip else j * height
+        for cell, width in row:
+            top.add(gdstk.Reference(cell, (round(x, 3), round(y, 3)), x_reflection=flip))
+            x += width
+    return top
+
+
+def _ours(*shorts: str) -> dict[str, tuple[gdstk.Cell, float]]:
+    cells = {s: draw_cell(s) for s in shorts}
+    return {s: (c, cell_width(c)) for s, c in cells.items()}
 
 
 def abutment_array(short: str, columns: int = 2, rows: int = 2) -> gdstk.Cell:
-    """rows x (tap, cell * columns, tap); odd rows mirrored about their bottom edge so that
-    neighbouring rows share a rail, as a placer lays them. rows=1, columns=1 is the cell between taps."""
+    """rows x (tap, cell * columns, tap). rows=1, columns=1 is the cell between taps."""
     spec = spec_mod.load()
-    cells = {s: draw_cell(s) for s in (spec.tap, short)}
-    height = spec.row["height"]
-    top = gdstk.Cell(f"{spec.cell_name(short)}_array_{columns}x{rows}")
-    widths = {s: cell_width(c) for s, c in cells.items()}
-    for j in range(rows):
-        x = 0.0
-        flip = j % 2 == 1
-        y = (j + 1) * height if flip else j * height
-        for s in [spec.tap] + [short] * columns + [spec.tap]:
-            top.add(gdstk.Reference(cells[s], (round(x, 3), round(y, 3)), x_reflection=flip))
-            x += widths[s]
-    return top
+    c = _ours(spec.tap, short)
+    return rows_of(f"{spec.cell_name(short)}_array_{columns}x{rows}",
+                   [[c[spec.tap]] + [c[short]] * columns + [c[spec.tap]] for _ in range(rows)])
+
+
+def corner_pair(short: str) -> gdstk.Cell:
+    """Two copies of the cell in neighbouring (mirrored) rows meeting corner to corner, with taps
+    around them: where a band that stops short of the cell edge would break a rule."""
+    spec = spec_mod.load()
+    c = _ours(spec.tap, short)
+    taps_before = round(c[short][1] / c[spec.tap][1]) + 1
+    return rows_of(f"{spec.cell_name(short)}_corner",
+                   [[c[spec.tap], c[short], c[spec.tap], c[spec.tap]],
+                    [c[spec.tap]] * taps_before + [c[short], c[spec.tap]]])
+
+
+def beside_kit(short: str, left: str, right: str) -> gdstk.Cell:
+    """tap, a kit cell, the cell, another kit cell, tap: the kit's cells read from the kit."""
+    spec = spec_mod.load()
+    c = _ours(spec.tap, short)
+    library = gdstk.read_gds(str(hd_gds()))
+    sizes = read_lef(hd_lef())
+    kit = {name: (next(k for k in library.cells if k.name == name), sizes[name].width / 1000)
+           for name in (left, right)}
+    return rows_of(f"{spec.cell_name(short)}_beside_kit",
+                   [[c[spec.tap], kit[left], c[short], kit[right], c[spec.tap]]])
 
 
 def pcell_harness(r: Rules, variants: list[Mos], name: str = "pcell_harness", gap: float = 4.0) -> gdstk.Cell:

@@ -28,7 +28,7 @@ from .kit import hd_gds, hd_lef
 from .pnr import BlockCheck, check_block, place_and_route, placed_cells
 from .spice import check_function, check_sequence
 from .sta import Timing, run_sta
-from .layouts import abutment_array, pcell_harness
+from .layouts import abutment_array, beside_kit, corner_pair, pcell_harness
 from .xor import kit_equals
 
 ROOT = spec_mod.ROOT
@@ -110,13 +110,13 @@ class CheckLayout:
 
 
 def layouts(build: Path) -> Path:
-    """Everything DRC signs off: each logic cell between taps and in a flipped abutment array,
-    and the PCell sweep."""
+    """Everything DRC signs off: each logic cell between taps, in a flipped abutment array, meeting
+    a copy of itself corner to corner in the next row, and between two kit cells; the PCell sweep."""
     def make(out: Path) -> None:
         r = Rules.load(RULES_FILE)
         for short in logic_cells():
-            for cols, rows in ((1, 1), (3, 2)):
-                top = abutment_array(short, cols, rows)
+            for top in (abutment_array(short, 1, 1), abutment_array(short, 3, 2), corner_pair(short),
+                        beside_kit(short, *spec().kit_neighbours)):
                 write_gds(top, out / f"{top.name}.gds")
         write_gds(pcell_harness(r, pcell_sweep(r), "pcell_sweep"), out / "pcell_sweep.gds")
     return once(build, "layouts", make)
