@@ -58,7 +58,7 @@ def test_rails_only_cell_equals_the_kit_fill(tmp_path: Path) -> None:
     assert xor.kit_equals(gds, "poly_sentry__rails", tmp_path / "run") == ["sky130_fd_sc_hd__fill_1"]
 
 
-@pytest.mark.parametrize("short", ["inv_1", "tap_1"])
+@pytest.mark.parametrize("short", list(steps.cell_names()))
 def test_our_cells_have_no_equal(build: Path, tmp_path: Path, short: str) -> None:
     name = steps.cell_names()[short]
     assert xor.kit_equals(steps.cells(build) / f"{name}.gds", name, tmp_path) == []

@@ -3,6 +3,7 @@
 drawn by tap_1.py. The spec lists the library's cells and says which one is the tap."""
 from __future__ import annotations
 
+import json
 from dataclasses import dataclass
 from pathlib import Path
 from typing import Callable
@@ -53,12 +54,16 @@ def _cells() -> dict[str, CellDef]:
 CELLS: dict[str, CellDef] = _cells()
 
 
-def draw_cell(short: str, rules: Rules | None = None) -> gdstk.Cell:
-    """One cell drawn from the rule table on the spec's row."""
+def _drawing(short: str, rules: Rules | None = None) -> Drawing:
     if short not in CELLS:
         raise KeyError(f"unknown cell {short!r} (known: {', '.join(CELLS)})")
     r = rules or Rules.load(RULES_FILE)
-    return CELLS[short].draw(r, Row(r, spec_mod.load().row)).cell
+    return CELLS[short].draw(r, Row(r, spec_mod.load().row))
+
+
+def draw_cell(short: str, rules: Rules | None = None) -> gdstk.Cell:
+    """One cell drawn from the rule table on the spec's row."""
+    return _drawing(short, rules).cell
 
 
 def cell_width(cell: gdstk.Cell) -> float:
@@ -68,6 +73,11 @@ def cell_width(cell: gdstk.Cell) -> float:
 
 
 def build_cell(short: str, out_dir: Path, rules: Rules | None = None) -> Path:
-    """Generate one cell and write build/cells/<full name>.gds."""
-    cell = draw_cell(short, rules)
-    return write_gds(cell, out_dir / f"{cell.name}.gds")
+    """Generate one cell and write build/cells/<full name>.gds, and beside it, for a generated
+    cell, <full name>.nets.json: the li1 and met1 polygons (dbu) of each net, for the checks that
+    damage a net on purpose."""
+    d = _drawing(short, rules)
+    gds = write_gds(d.cell, out_dir / f"{d.cell.name}.gds")
+    if d.nets:
+        (out_dir / f"{d.cell.name}.nets.json").write_text(json.dumps(d.nets, sort_keys=True))
+    return gds

@@ -15,7 +15,7 @@ from .shapes import LayoutError, Rect, Shape
 ROLES = {"diff_n": "diffusion", "diff_p": "diffusion", "poly": "poly", "licon_diff": "diff_contact",
          "licon_poly": "poly_contact", "li1": "li1", "mcon": "mcon", "met1": "met1", "npc": "npc"}
 RAILS = ("VGND", "VPWR")
-WIDEN_STEP = 60         # dbu a congested gap grows by before the router tries again
+WIDEN_STEP = 40         # dbu a congested gap grows by before the router tries again
 WIDEN_ROUNDS = 40
 
 
@@ -23,9 +23,10 @@ def build(r: Rules, row: Row, desc: CellDescription) -> Drawing:
     placer = Placer(r, row, desc)
     placement = placer.place()
     requested = {pin: row.pin_point(*at) for pin, at in desc.pins.items()}
-    # Where the nets do not fit, the gaps they collide in grow a little, until they do: first
-    # without the pins (whose places the description gives for the finished cell), then with them.
+    # Where the nets do not fit, the gaps they collide in grow a little, until they do: first without the pins (whose places the description gives for the finished cell), then
+    # with them. Then each grown gap gives back what the nets do not need.
     extra = [0] * (len(placement.xs) - 1)
+    pins = {}
     for with_pins in (False, True):
         for _ in range(WIDEN_ROUNDS):
             try:
@@ -38,6 +39,15 @@ def build(r: Rules, row: Row, desc: CellDescription) -> Drawing:
                 placement = placer.widened(extra)
         else:
             raise LayoutError(f"{desc.name}: the nets still do not fit after widening {WIDEN_ROUNDS} times")
+    for j in sorted(range(len(extra)), key=lambda j: -extra[j]):
+        while extra[j] > 0:
+            extra[j] -= WIDEN_STEP
+            try:
+                trial, trial_pins = placer.widened(extra), dict(requested)
+                wires, placement, pins = _route(r, row, desc, trial, trial_pins), trial, trial_pins
+            except Congested:
+                extra[j] += WIDEN_STEP
+                break
     width = placement.width
 
     d = Drawing(r, desc.name)
@@ -52,6 +62,7 @@ def build(r: Rules, row: Row, desc: CellDescription) -> Drawing:
     metal = _merge(r, placement, wires)
     _check(r, row, metal, width)
     for (layer, net), polygons in metal.items():
+        d.nets.setdefault(net, {})[layer] = polygons
         for poly in polygons:
             d.polygon(layer, poly)
     half = r.layer("li1").min_width.value // 2

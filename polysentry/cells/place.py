@@ -228,7 +228,7 @@ class Placer:
         # li1 over the licon (its 0.08 end enclosure above and below it, or left and right), on to
         # the nearest track away from the diffusion it must keep clear of
         options = []
-        for c, side in product(heights, {g.rows for g in gates}):
+        for c, side in product(heights, sorted({g.rows for g in gates})):
             above = min((y for y in row.tracks if y >= c), default=None)
             below = max((y for y in row.tracks if y <= c), default=None)
             track = {"n": above or below, "p": below or above}.get(side, min((above or below, below or above),

@@ -126,7 +126,8 @@ class Grid:
 
 
 class Congested(LayoutError):
-    """The nets do not fit: after every round some still collide, at these x positions (dbu)."""
+    """The nets do not fit: after every round some still collide: the x (dbu) of each colliding
+    grid element."""
 
     def __init__(self, message: str, xs: list[int]):
         super().__init__(message)
@@ -273,6 +274,6 @@ class Router:
             for e in bad:
                 self.history[e] += HISTORY_STEP
             pressure *= 1.4
-        xs = sorted({(rect[0] + rect[2]) // 2 for e in bad for _, rect in self.g.elements[e].shapes})
+        xs = sorted((rect[0] + rect[2]) // 2 for e in bad for _, rect in self.g.elements[e].shapes[:1])
         raise Congested(f"routing does not converge after {ITERATIONS} rounds: {len(bad)} grid elements "
                         f"still collide, between x {xs[0] / 1000:.3f} and {xs[-1] / 1000:.3f} um", xs)

@@ -43,6 +43,7 @@ class Drawing:
     def __init__(self, rules: Rules, name: str):
         self.r = rules
         self.cell = gdstk.Cell(name)
+        self.nets: dict[str, dict[str, list]] = {}    # net -> layer -> polygons (dbu), where known
 
     def _um(self, v: int) -> float:
         return v * self.r.dbu
