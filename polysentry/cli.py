@@ -14,27 +14,30 @@ import argparse
 import sys
 from pathlib import Path
 
-from .cells import CELLS, RULES_FILE, build_cell
-from .pcells import PCellError, nfet, ntap, pfet, ptap, write_gds
-from .rules import RuleError, Rules
+from .errors import InputError
 from .signoff.kit import NoKit
 
 BUILD = Path("build")
-PCELLS = {"nfet": nfet, "pfet": pfet, "ntap": ntap, "ptap": ptap}
+PCELLS = ("nfet", "ntap", "pfet", "ptap")
 
 
 def _pcell(args: argparse.Namespace) -> int:
+    from .pcells import nfet, ntap, pfet, ptap, write_gds
+    from .rules import Rules
+    pcells = {"nfet": nfet, "pfet": pfet, "ntap": ntap, "ptap": ptap}
     r = Rules.load(args.rules)
     if args.kind in ("nfet", "pfet"):
         device = args.device or f"{args.kind}_01v8"
-        m = PCELLS[args.kind](r, w=args.w, l=args.l, nf=args.nf, device=device)
+        m = pcells[args.kind](r, w=args.w, l=args.l, nf=args.nf, device=device)
     else:
-        m = PCELLS[args.kind](r, h=args.h)
+        m = pcells[args.kind](r, h=args.h)
     print(write_gds(m.cell, BUILD / "pcells" / f"{m.name}.gds"))
     return 0
 
 
 def _cell(args: argparse.Namespace) -> int:
+    from .cells import build_cell
+    from .rules import Rules
     print(build_cell(args.name, BUILD / "cells", Rules.load(args.rules)))
     return 0
 
@@ -45,12 +48,25 @@ def _signoff(args: argparse.Namespace) -> int:
 
 
 def main(argv: list[str] | None = None) -> int:
+    try:
+        return _main(argv)
+    except InputError as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 2
+    except NoKit as e:          # its message starts with "nokit:"
+        print(e, file=sys.stderr)
+        return 3
+
+
+def _main(argv: list[str] | None) -> int:
+    # The cells are read from their descriptions on import: a bad one is an input error too.
+    from .cells import CELLS, RULES_FILE
     p = argparse.ArgumentParser(prog="poly-sentry", description=__doc__.splitlines()[0])
     p.add_argument("--rules", default=str(RULES_FILE), help="rule table (TOML)")
     sub = p.add_subparsers(dest="command", required=True)
 
     pc = sub.add_parser("pcell", help="generate one PCell variant")
-    pc.add_argument("kind", choices=sorted(PCELLS))
+    pc.add_argument("kind", choices=PCELLS)
     # Strings, not floats: the PCell reports a non-number by name, as it does every refusal.
     pc.add_argument("--w", default="1.0", help="width per finger, um (nfet/pfet)")
     pc.add_argument("--l", default="0.15", help="gate length, um (nfet/pfet)")
@@ -68,14 +84,7 @@ def main(argv: list[str] | None = None) -> int:
     s.set_defaults(func=_signoff)
 
     args = p.parse_args(argv)
-    try:
-        return args.func(args)
-    except (PCellError, RuleError) as e:
-        print(f"error: {e}", file=sys.stderr)
-        return 2
-    except NoKit as e:          # its message starts with "nokit:"
-        print(e, file=sys.stderr)
-        return 3
+    return args.func(args)
 
 
 if __name__ == "__main__":

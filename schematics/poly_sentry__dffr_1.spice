@@ -8,7 +8,8 @@
 * (ckb, ckbb) and the slave opens on CLK itself (its nMOS) and ckb (its pMOS): Q starts to move one
 * or two inverter delays earlier than in a flop whose slave waits for both delayed phases.
 * RESET_B low: the master keeper forces m = 1 (so mb = 0) and the slave nand forces sb = 1 (Q = 0),
-* whatever CLK does. The two nMOS reset feet of the master keeper and the slave nand are one device.
+* whatever CLK does. Master and slave have a reset foot each, so that no node runs between them
+* but the ones the data and the clocks need.
 .subckt poly_sentry__dffr_1 CLK D RESET_B VGND VNB VPB VPWR Q
 * clock phases
 XI1N ckb CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
@@ -28,15 +29,16 @@ XK1PC m ckb k1p VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XK1PD k1p mb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XK1PR k1p RESET_B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XK1NC m ckbb k1n VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XK1ND k1n mb rst VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XK1ND k1n mb k1r VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XK1NR k1r RESET_B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * slave transmission gate
 XT2N mb CLK s VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XT2P mb ckb s VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-* slave forward nand: sb = !(s & RESET_B), and the shared reset foot
+* slave forward nand: sb = !(s & RESET_B)
 XG2PS sb s VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XG2PR sb RESET_B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XG2NS sb s rst VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XRN rst RESET_B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XG2NS sb s rst VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
+XRN rst RESET_B VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
 * slave keeper, on while CLK is low: s = !sb
 XK2PC s CLK k2p VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XK2PD k2p sb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15

@@ -13,6 +13,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from ..errors import InputError
 from .logic import FlipFlop, Logic
 from .netlist import Schematic, read_schematic
 
@@ -21,7 +22,7 @@ EMPTY = "-"             # a column half: no device in that row
 POWER = ("VGND", "VNB", "VPB", "VPWR")
 
 
-class DescriptionError(ValueError):
+class DescriptionError(InputError):
     """The description is malformed or does not fit its schematic."""
 
 

@@ -2,6 +2,8 @@
 spec's row, and check the drawn geometry before anyone else sees it."""
 from __future__ import annotations
 
+import math
+
 import gdstk
 
 from ..pcells.draw import Drawing
@@ -23,8 +25,9 @@ def build(r: Rules, row: Row, desc: CellDescription) -> Drawing:
     placer = Placer(r, row, desc)
     placement = placer.place()
     requested = {pin: row.pin_point(*at) for pin, at in desc.pins.items()}
-    # Where the nets do not fit, the gaps they collide in grow a little, until they do: first without the pins (whose places the description gives for the finished cell), then
-    # with them. Then each grown gap gives back what the nets do not need.
+    # Where the nets do not fit, the gaps they collide in grow a little, until they do: first
+    # without the pins (the description places them on the finished cell), then with them. Then
+    # each grown gap gives back what the nets do not need.
     extra = [0] * (len(placement.xs) - 1)
     pins = {}
     for with_pins in (False, True):
@@ -170,6 +173,16 @@ def _merge(r: Rules, placement: Placement, wires) -> dict[tuple[str, str], list[
         for layer, rect in items:
             rects.setdefault((layer, net), []).append(rect)
     merged = {key: _closed(r, key[0], rs) for key, rs in rects.items()}
+    # Where a net's rectangles meet corner to corner, the neck between two inner corners may be
+    # narrower than the layer's width: the notch at one of the two corners is filled.
+    for (layer, net), rs in rects.items():
+        others = [q for (lay, n), ps in merged.items() if lay == layer and n != net for q in ps]
+        for points in merged[(layer, net)]:
+            for i, j in _necks(points, r.layer(layer).min_width.value):
+                fill = _free(r, layer, [_notch(points, i), _notch(points, j)], others)
+                if fill is not None:
+                    rs.append(fill)
+        merged[(layer, net)] = _closed(r, layer, rs)
     # A piece below the layer's minimum area (an mcon's landing, say) grows along the first
     # direction that keeps its spacing to every other net.
     for (layer, net), polys in merged.items():
@@ -190,19 +203,66 @@ def _closed(r: Rules, layer: str, rects: list[Rect]) -> list[list[tuple[int, int
     return [[(round(x), round(y)) for x, y in p.points] for p in closed]
 
 
-def _grow(r: Rules, layer: str, poly, area: float, others) -> Rect | None:
-    (x0, y0), (x1, y1) = gdstk.Polygon(poly).bounding_box()
-    x0, y0, x1, y1 = (round(v) for v in (x0, y0, x1, y1))
-    grid, space = r.grid, r.layer(layer).min_spacing.value
-    w, h = x1 - x0, y1 - y0
-    long_x = -(-int(area / h) // grid) * grid          # the length that gives the area
-    long_y = -(-int(area / w) // grid) * grid
-    blockers = gdstk.offset([gdstk.Polygon(q) for q in others], space - 1, join="round", tolerance=1)
-    for rect in ((x0, y0, x0 + long_x, y1), (x1 - long_x, y0, x1, y1),
-                 (x0, y0, x1, y0 + long_y), (x0, y1 - long_y, x1, y1)):
+def _inner_corners(points) -> list[tuple[int, tuple[int, int]]]:
+    """(index, outward quadrant) of each inner corner of a rectilinear polygon: the quadrant,
+    as the signs of x and y, that the corner looks into from outside the polygon."""
+    n = len(points)
+    area2 = sum(points[i - 1][0] * points[i][1] - points[i][0] * points[i - 1][1] for i in range(n))
+    corners = []
+    for i in range(n):
+        d1 = (points[i][0] - points[i - 1][0], points[i][1] - points[i - 1][1])
+        d2 = (points[(i + 1) % n][0] - points[i][0], points[(i + 1) % n][1] - points[i][1])
+        turn = d1[0] * d2[1] - d1[1] * d2[0]
+        if turn and (turn < 0) == (area2 > 0):     # turns against the polygon's orientation
+            corners.append((i, tuple(_sign(b) - _sign(a) for a, b in zip(d1, d2))))
+    return corners
+
+
+def _sign(v: float) -> int:
+    return int(v > 0) - int(v < 0)
+
+
+def _necks(points, width: int) -> list[tuple[int, int]]:
+    """Pairs of inner corners (vertex indices) facing each other across the polygon closer than
+    `width`: the neck where two rectangles meet corner to corner, measured euclidean as the
+    sign-off measures width."""
+    corners = _inner_corners(points)
+    found = []
+    for k, (i, out_i) in enumerate(corners):
+        for j, out_j in corners[k + 1:]:
+            step = (points[j][0] - points[i][0], points[j][1] - points[i][1])
+            facing = out_j == (-out_i[0], -out_i[1]) and all(s == 0 or _sign(s) == o for s, o in zip(step, out_j))
+            if facing and math.hypot(*step) < width:
+                found.append((i, j))
+    return found
+
+
+def _notch(points, i: int) -> Rect:
+    """The rectangle outside inner corner i between its two edges: filled, the corner is gone."""
+    xs = [points[k % len(points)][0] for k in (i - 1, i, i + 1)]
+    ys = [points[k % len(points)][1] for k in (i - 1, i, i + 1)]
+    return min(xs), min(ys), max(xs), max(ys)
+
+
+def _free(r: Rules, layer: str, candidates: list[Rect], others) -> Rect | None:
+    """The first candidate that keeps the layer's spacing to every other net's shapes."""
+    blockers = gdstk.offset([gdstk.Polygon(q) for q in others], r.layer(layer).min_spacing.value - 1,
+                            join="round", tolerance=1)
+    for rect in candidates:
         if not gdstk.boolean(gdstk.rectangle(rect[:2], rect[2:]), blockers, "and"):
             return rect
     return None
+
+
+def _grow(r: Rules, layer: str, poly, area: float, others) -> Rect | None:
+    (x0, y0), (x1, y1) = gdstk.Polygon(poly).bounding_box()
+    x0, y0, x1, y1 = (round(v) for v in (x0, y0, x1, y1))
+    grid = r.grid
+    w, h = x1 - x0, y1 - y0
+    long_x = -(-int(area / h) // grid) * grid          # the length that gives the area
+    long_y = -(-int(area / w) // grid) * grid
+    return _free(r, layer, [(x0, y0, x0 + long_x, y1), (x1 - long_x, y0, x1, y1),
+                            (x0, y0, x1, y0 + long_y), (x0, y1 - long_y, x1, y1)], others)
 
 
 def _check(r: Rules, row: Row, metal, width: int) -> None:
@@ -226,6 +286,13 @@ def _check(r: Rules, row: Row, metal, width: int) -> None:
                     (x0, y0), _ = hit[0].bounding_box()
                     problems.append(f"{layer}: {a} and {b} closer than {space / 1000:g} um near "
                                     f"({x0 / 1000:.3f}, {y0 / 1000:.3f})")
+        width = r.layer(layer).min_width
+        for net in nets:
+            for p in polys[(layer, net)]:
+                for i, j in _necks(p.points, width.value):
+                    x, y = (p.points[i] + p.points[j]) / 2
+                    problems.append(f"{layer}: {net} narrower than {width.value / 1000:g} um near "
+                                    f"({x / 1000:.3f}, {y / 1000:.3f}) ({width.rule})")
         area = r.layer(layer).min_area
         for net in nets:
             if (layer, net) in rails:

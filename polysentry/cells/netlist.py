@@ -7,8 +7,10 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from ..errors import InputError
 
-class SchematicError(ValueError):
+
+class SchematicError(InputError):
     """The schematic is not one flat subcircuit of X-instances of kit devices with w and l."""
 
 

@@ -9,10 +9,12 @@ from __future__ import annotations
 import math
 from dataclasses import dataclass, field
 
+from ..errors import InputError
+
 Rect = tuple[int, int, int, int]        # x0, y0, x1, y1 in dbu
 
 
-class LayoutError(ValueError):
+class LayoutError(InputError):
     """The generator cannot build the cell as described without breaking a rule."""
 
 

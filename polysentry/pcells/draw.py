@@ -5,12 +5,13 @@ from pathlib import Path
 
 import gdstk
 
+from ..errors import InputError
 from ..rules import Rules
 
 Rect = tuple[int, int, int, int]   # x0, y0, x1, y1 in dbu
 
 
-class PCellError(ValueError):
+class PCellError(InputError):
     """Parameters the rule table cannot build."""
 
 

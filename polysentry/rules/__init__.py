@@ -10,6 +10,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from ..errors import InputError
+
 # What the PCells and cells draw from: a missing one is an error at load time, not mid-drawing.
 LAYER_ROLES = ("diffusion", "tap", "poly", "nwell", "pwell", "nimplant", "pimplant", "diff_contact",
                "poly_contact", "npc", "li1", "mcon", "met1", "hvtp", "lvtn", "areaid_sc", "boundary")
@@ -24,7 +26,7 @@ IN_DEVICE_RULES = ("gate_contact_space", "poly_endcap", "sd_extension", "implant
 DEVICES = ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_hvt", "pfet_01v8_lvt")
 
 
-class RuleError(ValueError):
+class RuleError(InputError):
     """The rule table is missing or malforms an entry."""
 
 

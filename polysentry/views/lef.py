@@ -12,6 +12,7 @@ from pathlib import Path
 import gdstk
 
 from polysentry import spec
+from polysentry.errors import InputError
 from polysentry.views import write_atomic
 
 NM_PER_UM = 1000
@@ -24,7 +25,7 @@ Points = tuple[tuple[int, int], ...]      # a closed polygon in nm, counter-cloc
 Shape = tuple[str, Points]                # (LEF layer name, polygon)
 
 
-class LefError(ValueError):
+class LefError(InputError):
     """The layout or the LEF breaks a rule the abstract depends on."""
 
 
