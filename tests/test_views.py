@@ -32,11 +32,14 @@ def test_lef_equals_regenerated_and_sits_on_the_layout(build, short):
 def test_lef_pin_moved_off_its_shape_is_caught(build, tmp_path):
     name = steps.cell_names()["inv_1"]
     text = (LIB / "lef" / f"{name}.lef").read_text()
-    # Y's strip: one grid step to the right leaves its right edge off the layout's li1.
-    rect = text.index("RECT ", text.index("LAYER li1", text.index("PIN Y")))
-    line_end = text.index(";", rect)
-    x0, y0, x1, y1 = (float(v) for v in text[rect + 4:line_end].split())
-    moved = text[:rect] + f"RECT {x0 + 0.005:.3f} {y0:.3f} {x1 + 0.005:.3f} {y1:.3f} " + text[line_end:]
+    # Y's first li1 shape (RECT or POLYGON): one grid step to the right leaves its right edge off
+    # the layout's li1.
+    layer = text.index("LAYER li1", text.index("PIN Y"))
+    start = text.index("\n", layer) + 1
+    line_end = text.index(";", start)
+    kind, *coords = text[start:line_end].split()
+    xy = [float(v) + (0.005 if k % 2 == 0 else 0) for k, v in enumerate(coords)]
+    moved = text[:start] + f"        {kind} {' '.join(f'{v:.3f}' for v in xy)} " + text[line_end:]
     bad = tmp_path / f"{name}.lef"
     bad.write_text(moved)
     assert lef.check_lef_pins(bad, steps.cells(build) / f"{name}.gds", name) != []
@@ -51,10 +54,11 @@ def test_liberty_within_one_percent_of_regenerated(build, corner):
 
 
 def _scaled_delays(library, factor):
-    """Every cell_rise of every arc times factor."""
+    """Every cell_rise table times factor."""
     cells = []
     for cell in library.cells:
         outputs = tuple(dataclasses.replace(out, arcs=tuple(
+            arc if arc.cell_rise is None else     # a clear arc only falls
             dataclasses.replace(arc, cell_rise=dataclasses.replace(arc.cell_rise, values=tuple(
                 tuple(v * factor for v in row) for row in arc.cell_rise.values))) for arc in out.arcs))
             for out in cell.outputs)

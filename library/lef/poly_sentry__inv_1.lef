@@ -14,7 +14,7 @@ MACRO poly_sentry__inv_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.320 0.900 0.650 1.480 ;
+        POLYGON 0.605 0.995 0.775 0.995 0.775 1.325 0.605 1.325 0.605 1.275 0.145 1.275 0.145 1.105 0.605 1.105 ;
     END
   END A
   PIN VGND
@@ -56,13 +56,13 @@ MACRO poly_sentry__inv_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.820 0.400 0.990 2.320 ;
+        POLYGON 0.820 0.265 0.990 0.265 0.990 0.595 1.235 0.595 1.235 2.295 0.990 2.295 0.990 2.455 0.820 2.455 0.820 2.125 1.065 2.125 1.065 0.765 0.820 0.765 ;
     END
   END Y
   OBS
       LAYER li1 ;
-        POLYGON 0.000 -0.085 1.380 -0.085 1.380 0.085 0.560 0.085 0.560 0.730 0.390 0.730 0.390 0.085 0.000 0.085 ;
-        POLYGON 0.390 1.650 0.560 1.650 0.560 2.635 1.380 2.635 1.380 2.805 0.000 2.805 0.000 2.635 0.390 2.635 ;
+        POLYGON 0.000 -0.085 1.380 -0.085 1.380 0.085 0.560 0.085 0.560 0.595 0.390 0.595 0.390 0.085 0.000 0.085 ;
+        POLYGON 0.390 2.125 0.560 2.125 0.560 2.635 1.380 2.635 1.380 2.805 0.000 2.805 0.000 2.635 0.390 2.635 ;
   END
 END poly_sentry__inv_1
 

@@ -48,17 +48,21 @@ library ("poly_sentry__tt_025C_1v80") {
         index_1 ("1, 2, 3, 4, 5, 6, 7");
         index_2 ("1, 2, 3, 4, 5, 6, 7");
     }
+    power_lut_template ("input_power_template") {
+        variable_1 : "input_transition_time";
+        index_1 ("1, 2, 3, 4, 5, 6, 7");
+    }
 
     cell ("poly_sentry__inv_1") {
         area : 3.7536;
-        cell_leakage_power : 0.001459645;
+        cell_leakage_power : 0.00145961;
         leakage_power () {
             when : "!A";
-            value : 0.0002083412;
+            value : 0.0002081725;
         }
         leakage_power () {
             when : "A";
-            value : 0.002710949;
+            value : 0.002711047;
         }
         pg_pin ("VGND") {
             voltage_name : "VGND";
@@ -82,9 +86,9 @@ library ("poly_sentry__tt_025C_1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.002329822;
-            rise_capacitance : 0.002400311;
-            fall_capacitance : 0.002259333;
+            capacitance : 0.002187536;
+            rise_capacitance : 0.002265044;
+            fall_capacitance : 0.002110028;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -104,46 +108,46 @@ library ("poly_sentry__tt_025C_1v80") {
                 cell_rise ("delay_template") {
                     index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
                     index_2("0.0005, 0.0013, 0.0036, 0.0095, 0.0254, 0.0679, 0.1813");
-                    values("0.02876256, 0.03585696, 0.05523843, 0.103219, 0.2309095, 0.5712818, 1.479056", \
-                           "0.03382624, 0.04081883, 0.06027896, 0.1085963, 0.2366134, 0.577164, 1.485016", \
-                           "0.04727887, 0.05401072, 0.07317137, 0.1215418, 0.2499397, 0.5908089, 1.498821", \
-                           "0.07275673, 0.08273823, 0.1047778, 0.1526504, 0.2810742, 0.6223205, 1.53062", \
-                           "0.1141805, 0.1301499, 0.1652016, 0.2265072, 0.3546352, 0.6958466, 1.604474", \
-                           "0.1829979, 0.2080228, 0.2638676, 0.3613808, 0.5263391, 0.8668918, 1.775282", \
-                           "0.305745, 0.3427077, 0.4277895, 0.5817702, 0.8437136, 1.263819, 2.170104");
+                    values("0.03147039, 0.03931886, 0.06079241, 0.1140578, 0.2559384, 0.6342181, 1.64313", \
+                           "0.03635533, 0.04411835, 0.06570514, 0.1193379, 0.2615595, 0.6400229, 1.649014", \
+                           "0.04955543, 0.05706199, 0.07836381, 0.1320871, 0.2747217, 0.653518, 1.662675", \
+                           "0.07571676, 0.08623365, 0.1095501, 0.1627897, 0.3054928, 0.6846973, 1.694155", \
+                           "0.1180422, 0.1347165, 0.1714869, 0.2362263, 0.3782374, 0.7574583, 1.767275", \
+                           "0.1881531, 0.2141081, 0.2722507, 0.3744045, 0.5485843, 0.9267347, 1.936386", \
+                           "0.3130205, 0.3511184, 0.4391643, 0.5993535, 0.8737714, 1.319563, 2.327269");
                 }
                 cell_fall ("delay_template") {
                     index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
                     index_2("0.0005, 0.0013, 0.0036, 0.0095, 0.0254, 0.0679, 0.1813");
-                    values("0.01566427, 0.01872391, 0.02708666, 0.04794887, 0.1037195, 0.2525555, 0.6495841", \
-                           "0.02023278, 0.02330896, 0.031772, 0.05274344, 0.1085812, 0.2574473, 0.6544882", \
-                           "0.02755827, 0.03230734, 0.04280028, 0.0639299, 0.1198522, 0.2687671, 0.665829", \
-                           "0.03580124, 0.04329123, 0.05987897, 0.08907532, 0.1459613, 0.2948732, 0.6919445", \
-                           "0.04168306, 0.05358561, 0.0799183, 0.1261097, 0.2051262, 0.3557333, 0.7526251", \
-                           "0.03465825, 0.0534976, 0.09531207, 0.1686458, 0.2932065, 0.4953476, 0.8931842", \
-                           "-0.01220861, 0.01712437, 0.08272914, 0.1987628, 0.3960747, 0.7134774, 1.219049");
+                    values("0.01583647, 0.01893505, 0.02740916, 0.04858382, 0.1052281, 0.2564159, 0.6597271", \
+                           "0.02040816, 0.02353422, 0.032112, 0.05338563, 0.1100873, 0.2613004, 0.6646217", \
+                           "0.02785161, 0.03262512, 0.04316632, 0.06458042, 0.1213573, 0.2726117, 0.6759507", \
+                           "0.03621185, 0.04375869, 0.06043972, 0.08981179, 0.1474535, 0.2986976, 0.7020402", \
+                           "0.04222795, 0.05419334, 0.08069124, 0.1271948, 0.2067615, 0.359499, 0.7626591", \
+                           "0.03533305, 0.05426264, 0.09630599, 0.1701213, 0.2955851, 0.4992481, 0.9030592", \
+                           "-0.01164817, 0.01784527, 0.08384025, 0.2006346, 0.3993187, 0.7190295, 1.228658");
                 }
                 rise_transition ("delay_template") {
                     index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
                     index_2("0.0005, 0.0013, 0.0036, 0.0095, 0.0254, 0.0679, 0.1813");
-                    values("0.02387913, 0.03305609, 0.05949625, 0.1273524, 0.3102162, 0.7989981, 2.103172", \
-                           "0.0238702, 0.03305473, 0.05949655, 0.1273533, 0.3102187, 0.7989976, 2.103171", \
-                           "0.02634658, 0.03416638, 0.05949266, 0.1273543, 0.3102188, 0.7989988, 2.103171", \
-                           "0.040433, 0.04723547, 0.06642329, 0.1277458, 0.3102214, 0.7989996, 2.103172", \
-                           "0.06560952, 0.07585405, 0.09905846, 0.1475305, 0.3112643, 0.7990005, 2.103174", \
-                           "0.1074945, 0.1241978, 0.1602692, 0.2232538, 0.3553237, 0.799856, 2.103174", \
-                           "0.1755556, 0.2017399, 0.2605626, 0.3612358, 0.529991, 0.8879908, 2.103188");
+                    values("0.02708705, 0.03743654, 0.06721732, 0.1435994, 0.3493932, 0.8994332, 2.367052", \
+                           "0.02708457, 0.03743582, 0.06721661, 0.1436, 0.3493931, 0.8994332, 2.367052", \
+                           "0.02909112, 0.03818308, 0.06721879, 0.1435991, 0.3493932, 0.8994331, 2.367052", \
+                           "0.04318636, 0.05038663, 0.07309803, 0.1436566, 0.3493946, 0.899434, 2.367052", \
+                           "0.06857705, 0.07963639, 0.1051727, 0.1612227, 0.349705, 0.8994373, 2.367054", \
+                           "0.1111078, 0.1287005, 0.1671243, 0.2357983, 0.388572, 0.8994776, 2.367059", \
+                           "0.1798829, 0.2071995, 0.2688889, 0.3757903, 0.5595113, 0.9751573, 2.367097");
                 }
                 fall_transition ("delay_template") {
                     index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
                     index_2("0.0005, 0.0013, 0.0036, 0.0095, 0.0254, 0.0679, 0.1813");
-                    values("0.009763219, 0.01350482, 0.02427802, 0.05192356, 0.1264237, 0.3255554, 0.8568853", \
-                           "0.01064511, 0.0138977, 0.02426833, 0.05192408, 0.1264241, 0.325556, 0.8568854", \
-                           "0.0167425, 0.01993105, 0.0278598, 0.05236644, 0.1264251, 0.3255566, 0.8568857", \
-                           "0.02792363, 0.03250373, 0.04302942, 0.06352248, 0.127832, 0.3255588, 0.856886", \
-                           "0.04797369, 0.05509182, 0.07086508, 0.09935359, 0.1542848, 0.3278145, 0.8568923", \
-                           "0.08364084, 0.09489073, 0.1195245, 0.1627697, 0.2388353, 0.3840932, 0.8588736", \
-                           "0.1485749, 0.1662848, 0.2051886, 0.2728423, 0.3884491, 0.5826664, 0.970321");
+                    values("0.01014413, 0.01392789, 0.02488786, 0.05308175, 0.1291042, 0.3323301, 0.8745941", \
+                           "0.01097212, 0.01430079, 0.02487386, 0.0530819, 0.1291041, 0.3323302, 0.8745941", \
+                           "0.0169862, 0.02021632, 0.02835852, 0.05348644, 0.1291031, 0.3323301, 0.8745942", \
+                           "0.02820348, 0.03282433, 0.04345155, 0.06443605, 0.1304167, 0.3323322, 0.8745951", \
+                           "0.04843252, 0.05554985, 0.07139275, 0.1001854, 0.1564344, 0.3343882, 0.8745975", \
+                           "0.08441042, 0.0956692, 0.120378, 0.1639357, 0.2409611, 0.3897186, 0.8762633", \
+                           "0.1499626, 0.1677014, 0.2066915, 0.2746165, 0.3912209, 0.5878594, 0.9855845");
                 }
             }
             internal_power () {
@@ -151,24 +155,24 @@ library ("poly_sentry__tt_025C_1v80") {
                 rise_power ("power_template") {
                     index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
                     index_2("0.0005, 0.0013, 0.0036, 0.0095, 0.0254, 0.0679, 0.1813");
-                    values("0.008282812, 0.00971127, 0.01362341, 0.02332409, 0.04916022, 0.1180442, 0.3017665", \
-                           "0.008050378, 0.009461228, 0.01339928, 0.02318124, 0.04909218, 0.1180157, 0.3017542", \
-                           "0.007893394, 0.009260793, 0.01314962, 0.02295683, 0.04895875, 0.1179545, 0.301731", \
-                           "0.007851845, 0.009177741, 0.01298642, 0.02271863, 0.04874717, 0.1178355, 0.3016767", \
-                           "0.007990794, 0.009276485, 0.0130023, 0.02260958, 0.04853176, 0.1176464, 0.3015722", \
-                           "0.008533219, 0.009763853, 0.01337939, 0.02282319, 0.04852533, 0.1174826, 0.3014174", \
-                           "0.01011806, 0.01123909, 0.01465447, 0.02381814, 0.04915674, 0.1176931, 0.3013597");
+                    values("0.008233587, 0.009652097, 0.01354817, 0.02323482, 0.04906284, 0.1179431, 0.3016638", \
+                           "0.008005936, 0.009411811, 0.01333803, 0.02310393, 0.0490022, 0.1179197, 0.3016548", \
+                           "0.007847377, 0.009213223, 0.01309687, 0.0228919, 0.04887817, 0.1178636, 0.3016328", \
+                           "0.007802894, 0.009127901, 0.01293531, 0.02266266, 0.04867913, 0.1177518, 0.301584", \
+                           "0.007936182, 0.009222327, 0.01294815, 0.02255491, 0.04847229, 0.1175751, 0.3014883", \
+                           "0.008464973, 0.009697702, 0.01331579, 0.02276152, 0.04846525, 0.117418, 0.3013426", \
+                           "0.01001232, 0.0111386, 0.01456309, 0.0237357, 0.04907948, 0.1176245, 0.3012921");
                 }
                 fall_power ("power_template") {
                     index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
                     index_2("0.0005, 0.0013, 0.0036, 0.0095, 0.0254, 0.0679, 0.1813");
-                    values("-0.001506627, -0.002719463, -0.006349455, -0.01584797, -0.04157738, -0.1104158, -0.2941195", \
-                           "-0.001730986, -0.002912009, -0.006475363, -0.01591101, -0.04160402, -0.1104264, -0.2941234", \
-                           "-0.001984414, -0.003166369, -0.00668495, -0.01603613, -0.04166133, -0.1104496, -0.2941324", \
-                           "-0.002151333, -0.003376723, -0.006930351, -0.01623721, -0.0417724, -0.1104982, -0.2941517", \
-                           "-0.002111269, -0.003396038, -0.007059058, -0.01644551, -0.0419436, -0.1105885, -0.2941905", \
-                           "-0.001625128, -0.002990569, -0.006813848, -0.01641228, -0.04206136, -0.1107008, -0.294249", \
-                           "-1.718838e-05, -0.001516036, -0.00561382, -0.01560395, -0.0416927, -0.1106264, -0.2942537");
+                    values("-0.001409609, -0.002634577, -0.006282967, -0.01579496, -0.04153145, -0.1103726, -0.2940771", \
+                           "-0.001619572, -0.002809991, -0.006393735, -0.01584924, -0.04155423, -0.110382, -0.2940812", \
+                           "-0.001871827, -0.003055858, -0.006586286, -0.01596018, -0.04160423, -0.1104023, -0.2940893", \
+                           "-0.002050142, -0.003273035, -0.006824831, -0.01614362, -0.04170191, -0.1104445, -0.294106", \
+                           "-0.002022269, -0.003305272, -0.006962715, -0.01634443, -0.04185531, -0.1105225, -0.2941391", \
+                           "-0.001550484, -0.002914565, -0.006734142, -0.01632389, -0.04196537, -0.1106183, -0.294187", \
+                           "2.593314e-05, -0.001469921, -0.005562619, -0.01554432, -0.04161739, -0.1105389, -0.2941784");
                 }
             }
         }
@@ -184,6 +188,266 @@ library ("poly_sentry__tt_025C_1v80") {
         pg_pin ("VPWR") {
             voltage_name : "VPWR";
             pg_type : "primary_power";
+        }
+    }
+
+    cell ("poly_sentry__dffr_1") {
+        area : 33.7824;
+        cell_leakage_power : 0.01835115;
+        leakage_power () {
+            when : "!RESET_B&!CLK&!D&!Q";
+            value : 0.01792147;
+        }
+        leakage_power () {
+            when : "!RESET_B&!CLK&D&!Q";
+            value : 0.01952501;
+        }
+        leakage_power () {
+            when : "!RESET_B&CLK&!D&!Q";
+            value : 0.01226382;
+        }
+        leakage_power () {
+            when : "!RESET_B&CLK&D&!Q";
+            value : 0.02036906;
+        }
+        leakage_power () {
+            when : "RESET_B&!CLK&!D&!Q";
+            value : 0.01797261;
+        }
+        leakage_power () {
+            when : "RESET_B&!CLK&!D&Q";
+            value : 0.01943761;
+        }
+        leakage_power () {
+            when : "RESET_B&!CLK&D&!Q";
+            value : 0.01957851;
+        }
+        leakage_power () {
+            when : "RESET_B&!CLK&D&Q";
+            value : 0.02091936;
+        }
+        leakage_power () {
+            when : "RESET_B&CLK&!D&!Q";
+            value : 0.01234697;
+        }
+        leakage_power () {
+            when : "RESET_B&CLK&!D&Q";
+            value : 0.01572339;
+        }
+        leakage_power () {
+            when : "RESET_B&CLK&D&!Q";
+            value : 0.02044896;
+        }
+        leakage_power () {
+            when : "RESET_B&CLK&D&Q";
+            value : 0.02370704;
+        }
+        ff ("IQ", "IQ_N") {
+            clear : "!RESET_B";
+            clocked_on : "CLK";
+            next_state : "D";
+        }
+        pg_pin ("VGND") {
+            voltage_name : "VGND";
+            pg_type : "primary_ground";
+            related_bias_pin : "VNB";
+        }
+        pg_pin ("VNB") {
+            voltage_name : "VNB";
+            pg_type : "pwell";
+            physical_connection : "device_layer";
+        }
+        pg_pin ("VPB") {
+            voltage_name : "VPB";
+            pg_type : "nwell";
+            physical_connection : "device_layer";
+        }
+        pg_pin ("VPWR") {
+            voltage_name : "VPWR";
+            pg_type : "primary_power";
+            related_bias_pin : "VPB";
+        }
+        pin ("CLK") {
+            direction : "input";
+            clock : true;
+            capacitance : 0.004279544;
+            rise_capacitance : 0.004326442;
+            fall_capacitance : 0.004232647;
+            max_transition : 1.5;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            internal_power () {
+                rise_power ("input_power_template") {
+                    index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
+                    values("0.00924523, 0.009201145, 0.009120922, 0.008975281, 0.008829345, 0.008886506, 0.00953591");
+                }
+                fall_power ("input_power_template") {
+                    index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
+                    values("0.02687179, 0.02678612, 0.02664735, 0.02650803, 0.02642623, 0.02656842, 0.02728396");
+                }
+            }
+        }
+        pin ("D") {
+            direction : "input";
+            capacitance : 0.001571;
+            rise_capacitance : 0.001631867;
+            fall_capacitance : 0.001510133;
+            max_transition : 1.5;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            internal_power () {
+                rise_power ("input_power_template") {
+                    index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
+                    values("0.01025404, 0.01019603, 0.01011898, 0.01004559, 0.01001559, 0.01015007, 0.01075464");
+                }
+                fall_power ("input_power_template") {
+                    index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
+                    values("0.01318134, 0.01308014, 0.01298888, 0.01292168, 0.01290737, 0.01306067, 0.01366478");
+                }
+            }
+        }
+        pin ("RESET_B") {
+            direction : "input";
+            capacitance : 0.003091322;
+            rise_capacitance : 0.003099958;
+            fall_capacitance : 0.003082686;
+            max_transition : 1.5;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            internal_power () {
+                rise_power ("input_power_template") {
+                    index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
+                    values("-0.003417092, -0.00341665, -0.003416759, -0.003414682, -0.003410537, -0.003402472, -0.003388423");
+                }
+                fall_power ("input_power_template") {
+                    index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
+                    values("0.003468209, 0.003475235, 0.003476298, 0.003477025, 0.003477897, 0.0034789, 0.003480693");
+                }
+            }
+        }
+        pin ("Q") {
+            direction : "output";
+            function : "IQ";
+            max_capacitance : 0.18;
+            max_transition : 1.5;
+            power_down_function : "(!VPWR + VGND)";
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            timing () {
+                related_pin : "CLK";
+                timing_sense : "non_unate";
+                timing_type : "rising_edge";
+                cell_rise ("delay_template") {
+                    index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
+                    index_2("0.0005, 0.0013, 0.0036, 0.0095, 0.0254, 0.0679, 0.1813");
+                    values("0.3003323, 0.3107541, 0.3370965, 0.3957101, 0.5393879, 0.9100934, 1.893783", \
+                           "0.3053732, 0.3157951, 0.3421375, 0.4007515, 0.5444294, 0.9151362, 1.898827", \
+                           "0.3171701, 0.327592, 0.3539356, 0.4125497, 0.556228, 0.9269362, 1.91063", \
+                           "0.3453795, 0.355802, 0.3821459, 0.4407596, 0.5844345, 0.9551417, 1.938838", \
+                           "0.4106541, 0.4210616, 0.4473788, 0.505921, 0.649526, 1.020195, 2.003882", \
+                           "0.4978885, 0.5082673, 0.5345458, 0.5931472, 0.7366082, 1.107214, 2.09089", \
+                           "0.5890761, 0.5994467, 0.6257083, 0.6843089, 0.8283547, 1.198903, 2.182509");
+                }
+                cell_fall ("delay_template") {
+                    index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
+                    index_2("0.0005, 0.0013, 0.0036, 0.0095, 0.0254, 0.0679, 0.1813");
+                    values("0.2334665, 0.2416645, 0.2607219, 0.2970777, 0.3702901, 0.5331143, 0.9466832", \
+                           "0.2382396, 0.2464379, 0.2654971, 0.3018558, 0.3750695, 0.5378938, 0.9514622", \
+                           "0.2488497, 0.2570478, 0.2761047, 0.3124679, 0.3856865, 0.5485125, 0.9620798", \
+                           "0.2711561, 0.279345, 0.2983919, 0.3347563, 0.4079815, 0.5708076, 0.9843714", \
+                           "0.305022, 0.3132068, 0.3322479, 0.3686193, 0.4418547, 0.6046762, 1.018229", \
+                           "0.3443911, 0.3525454, 0.3715272, 0.4079407, 0.4812414, 0.6441693, 1.057735", \
+                           "0.373836, 0.3820131, 0.4010018, 0.4373328, 0.5108715, 0.6736737, 1.087156");
+                }
+                rise_transition ("delay_template") {
+                    index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
+                    index_2("0.0005, 0.0013, 0.0036, 0.0095, 0.0254, 0.0679, 0.1813");
+                    values("0.05255131, 0.06270318, 0.0908866, 0.1623697, 0.3580609, 0.8912445, 2.324486", \
+                           "0.05254536, 0.06269923, 0.09088888, 0.1623699, 0.3580615, 0.8912446, 2.324486", \
+                           "0.05255544, 0.06270537, 0.09089439, 0.1623762, 0.3580606, 0.8912443, 2.324486", \
+                           "0.05256362, 0.06271135, 0.09089047, 0.1623707, 0.3580581, 0.8912429, 2.324485", \
+                           "0.05242305, 0.06259171, 0.09076621, 0.1622286, 0.3579572, 0.891215, 2.324482", \
+                           "0.05220084, 0.0623573, 0.0906273, 0.1622115, 0.3578119, 0.8911971, 2.324479", \
+                           "0.05215918, 0.06231961, 0.09052367, 0.162252, 0.3581438, 0.8912332, 2.324473");
+                }
+                fall_transition ("delay_template") {
+                    index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
+                    index_2("0.0005, 0.0013, 0.0036, 0.0095, 0.0254, 0.0679, 0.1813");
+                    values("0.04258532, 0.04769203, 0.06056506, 0.08973188, 0.1629605, 0.3619367, 0.9181306", \
+                           "0.04258312, 0.04769006, 0.06056261, 0.08972947, 0.1629604, 0.3619372, 0.9181309", \
+                           "0.04257563, 0.04769608, 0.06055437, 0.08971858, 0.1629596, 0.3619367, 0.9181308", \
+                           "0.04256869, 0.04768861, 0.06054878, 0.08971751, 0.1629531, 0.3619329, 0.9181301", \
+                           "0.04260193, 0.04777054, 0.06068491, 0.08977509, 0.162976, 0.3619363, 0.9181316", \
+                           "0.04250833, 0.04770556, 0.06074904, 0.09018166, 0.1633494, 0.3621324, 0.9181955", \
+                           "0.04296897, 0.04808854, 0.0610055, 0.090095, 0.1644131, 0.3623616, 0.9183294");
+                }
+            }
+            internal_power () {
+                related_pin : "CLK";
+                rise_power ("power_template") {
+                    index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
+                    index_2("0.0005, 0.0013, 0.0036, 0.0095, 0.0254, 0.0679, 0.1813");
+                    values("0.02443325, 0.02576835, 0.02959297, 0.03933239, 0.06533751, 0.1343937, 0.3182251", \
+                           "0.02449894, 0.02583402, 0.02965861, 0.03939797, 0.06540287, 0.1344595, 0.3182909", \
+                           "0.02469612, 0.02603117, 0.0298555, 0.03959473, 0.06559913, 0.1346553, 0.3184885", \
+                           "0.02524476, 0.02657991, 0.03040404, 0.04014336, 0.06614744, 0.1352038, 0.3190368", \
+                           "0.02595264, 0.02728838, 0.03111337, 0.04085465, 0.06685922, 0.1359119, 0.3197446", \
+                           "0.02687202, 0.02820795, 0.03203338, 0.04178252, 0.06778369, 0.1368321, 0.3206639", \
+                           "0.02822504, 0.02956036, 0.03338408, 0.0431195, 0.0691755, 0.1382179, 0.3220478");
+                }
+                fall_power ("power_template") {
+                    index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
+                    index_2("0.0005, 0.0013, 0.0036, 0.0095, 0.0254, 0.0679, 0.1813");
+                    values("0.02120148, 0.01997509, 0.01641692, 0.007104551, -0.0184278, -0.08712569, -0.2707282", \
+                           "0.02118816, 0.01996793, 0.01640396, 0.007098131, -0.01844056, -0.08713247, -0.2707357", \
+                           "0.02109314, 0.01986376, 0.01630842, 0.00699754, -0.0185348, -0.08723343, -0.2708403", \
+                           "0.02085205, 0.0196232, 0.0160645, 0.006752311, -0.01877653, -0.08747535, -0.2710831", \
+                           "0.02060008, 0.01936986, 0.01580277, 0.006490785, -0.01903415, -0.08773135, -0.2713418", \
+                           "0.02054947, 0.01931288, 0.01573858, 0.006416145, -0.0191057, -0.08779909, -0.2714153", \
+                           "0.02104731, 0.0198042, 0.01621081, 0.006871979, -0.01863635, -0.08732015, -0.2709408");
+                }
+            }
+            timing () {
+                related_pin : "RESET_B";
+                timing_sense : "positive_unate";
+                timing_type : "clear";
+                cell_fall ("delay_template") {
+                    index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
+                    index_2("0.0005, 0.0013, 0.0036, 0.0095, 0.0254, 0.0679, 0.1813");
+                    values("0.2491316, 0.258075, 0.2786643, 0.3178736, 0.3905878, 0.5488064, 0.9614408", \
+                           "0.2546017, 0.26355, 0.2841487, 0.3233652, 0.3960848, 0.5543026, 0.9669357", \
+                           "0.2678561, 0.2768061, 0.2974044, 0.3366337, 0.4093622, 0.5675807, 0.9802111", \
+                           "0.2993552, 0.3082973, 0.3288756, 0.368094, 0.4408348, 0.5990592, 1.011687", \
+                           "0.3741351, 0.3830373, 0.4035442, 0.4426907, 0.5154694, 0.6737288, 1.086367", \
+                           "0.5476499, 0.5566187, 0.5771513, 0.6162207, 0.6891979, 0.8475703, 1.26026", \
+                           "0.8637204, 0.8751014, 0.9008243, 0.9473612, 1.024611, 1.183732, 1.59639");
+                }
+                fall_transition ("delay_template") {
+                    index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
+                    index_2("0.0005, 0.0013, 0.0036, 0.0095, 0.0254, 0.0679, 0.1813");
+                    values("0.04982138, 0.05463184, 0.06730235, 0.09501205, 0.1602688, 0.3556136, 0.9156603", \
+                           "0.04981117, 0.05464065, 0.06730299, 0.09501251, 0.1602624, 0.3556114, 0.9156607", \
+                           "0.04981762, 0.05464046, 0.06730673, 0.09500545, 0.1602529, 0.3556108, 0.9156608", \
+                           "0.04979992, 0.05461154, 0.06728542, 0.09499845, 0.1602545, 0.3556135, 0.9156605", \
+                           "0.04967305, 0.05454507, 0.06736705, 0.09507524, 0.1603074, 0.355631, 0.9156658", \
+                           "0.05131582, 0.05593046, 0.06840431, 0.09624536, 0.1608882, 0.3557961, 0.9156926", \
+                           "0.0699073, 0.07510632, 0.08819637, 0.1128633, 0.1698738, 0.3578606, 0.9160566");
+                }
+            }
+            internal_power () {
+                related_pin : "RESET_B";
+                fall_power ("power_template") {
+                    index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
+                    index_2("0.0005, 0.0013, 0.0036, 0.0095, 0.0254, 0.0679, 0.1813");
+                    values("0.02925447, 0.02799023, 0.02437057, 0.01502975, -0.01046277, -0.07909286, -0.2626292", \
+                           "0.02919523, 0.02793095, 0.02431218, 0.01497388, -0.01051757, -0.07914845, -0.2626857", \
+                           "0.02910778, 0.02784294, 0.02422437, 0.01488809, -0.01059972, -0.07923129, -0.2627701", \
+                           "0.02900549, 0.02773971, 0.02411812, 0.01478011, -0.01070343, -0.07933295, -0.262873", \
+                           "0.02891811, 0.02765106, 0.02401832, 0.01465971, -0.01082094, -0.07943374, -0.2629672", \
+                           "0.0289018, 0.02761587, 0.02394451, 0.01453787, -0.01094838, -0.07951676, -0.2630165", \
+                           "0.02935397, 0.02802998, 0.02428379, 0.01478588, -0.01082045, -0.07938106, -0.2628379");
+                }
+            }
         }
     }
 }

@@ -26,7 +26,7 @@ module poly_sentry__inv_1 (
     wire powered = VGND === 1'b0 && VNB === 1'b0 && VPB === 1'b1 && VPWR === 1'b1;
     assign Y = powered ? ~A : 1'bx;
     specify
-        (A -=> Y) = (0.083359, 0.046708);
+        (A -=> Y) = (0.089844, 0.047139);
     endspecify
 endmodule
 `endcelldefine
@@ -44,6 +44,41 @@ module poly_sentry__tap_1 (
     supply0 VGND;
     supply1 VPWR;
 `endif
+endmodule
+`endcelldefine
+
+`celldefine
+module poly_sentry__dffr_1 (
+    Q, CLK, D, RESET_B
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    output Q;
+    input CLK;
+    input D;
+    input RESET_B;
+`ifdef USE_POWER_PINS
+    input VGND;
+    input VNB;
+    input VPB;
+    input VPWR;
+`else
+    supply0 VGND;
+    supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
+`endif
+    wire powered = VGND === 1'b0 && VNB === 1'b0 && VPB === 1'b1 && VPWR === 1'b1;
+    reg IQ;
+    always @(posedge CLK or negedge RESET_B)
+        if (~RESET_B) IQ <= 1'b0;
+        else IQ <= D;
+    assign Q = powered ? IQ : 1'bx;
+    specify
+        (posedge CLK => (Q +: D)) = (0.366664, 0.283672);
+        (negedge RESET_B => (Q +: RESET_B)) = (0.305387);
+    endspecify
 endmodule
 `endcelldefine
 `default_nettype wire

@@ -1,6 +1,6 @@
 # poly_sentry__tap_1
 
-well tap, one site: a p+ tap to VGND below the nwell, an n+ tap to VPWR in it.
+well tap, one site: a p+ tap to VGND below the nwell, an n+ tap to VPWR in it
 
 ![poly_sentry__tap_1 layout](tap_1.svg)
 
