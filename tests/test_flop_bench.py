@@ -5,17 +5,16 @@ Liberty entry the sequential characterizer writes: the ff group and the clock pi
 related to CLK and RESET_B, each input's own internal power and capacitances, leakage per `when`.
 
 Written apart from the characterizer: it imports neither polysentry.views.characterize nor
-.sequential (the Liberty under test comes from running the characterizer as a program on the same
-netlist), writes its timelines out by hand, and computes every figure in Python from the
-waveforms ngspice writes. Until the layout exists it runs on the hand-written schematic; the
-kit's dfrtp_1 is also put through our flow (our extraction with R and C, our characterizer) and
-checked by the same bench.
+.sequential, writes its timelines out by hand, and computes every figure in Python from the
+waveforms ngspice writes. It runs on Magic's extraction of the flop with R and C (what the
+characterizer simulated too) and checks the Liberty the library ships, at every corner; the
+kit's dfrtp_1 put through our flow (our extraction with R and C, our characterizer: the
+datasheet's like-for-like column) is checked by the same bench.
 """
 from __future__ import annotations
 
 import dataclasses
 import subprocess
-import sys
 from bisect import bisect_right
 from dataclasses import dataclass
 from pathlib import Path
@@ -30,7 +29,6 @@ from polysentry.views.liberty import Cell, InputPin, Leakage, Library, Table, re
 
 ROOT = Path(__file__).resolve().parent.parent
 CELL = "poly_sentry__dffr_1"
-SCHEMATIC = ROOT / "schematics" / f"{CELL}.spice"
 KIT_CELL = "sky130_fd_sc_hd__dfrtp_1"
 DFFR = Logic(inputs=("CLK", "D", "RESET_B"), outputs={"Q": "IQ"}, kind="seq",
              ff=FlipFlop(clocked_on="CLK", next_state="D", clear="!RESET_B"))
@@ -38,7 +36,6 @@ DECK = ROOT / "tests" / "cases" / "bench_dffr_1.spice"
 LEAK_DECK = ROOT / "tests" / "cases" / "bench_dffr_1_leakage.spice"
 SPEC = spec_module.load()
 CORNER = "tt_025C_1v80"      # the mutation tests' corner
-OTHER_CORNER = "ss_100C_1v60"
 GRID_POINT = (2, 3)          # (slew, load) indices of the re-simulated arc point
 STEP_NS = 0.001
 FIRST_NS = 1.0               # first edge
@@ -48,12 +45,16 @@ LEAK_STEP_NS = 2e5
 
 # How close the Liberty must be to the bench: delay and transition as the brief sets them; the
 # others tight enough to catch a factor of 2, rise for fall, min or max written for a mean, and
-# two leakage states exchanged. RESET_B's rise and fall capacitances differ by only 1.2 % on the
-# schematic (its min lies 0.6 % under the mean), so capacitance is held to 0.5 %: the bench and
-# the characterizer agree to 0.16 % (its 2 ps step floor), energies to 0.3 %, leakage to 0.02 %.
+# two leakage states exchanged. On the extraction RESET_B's rise and fall capacitances differ by
+# only 0.56 % (its min lies 0.28 % under the mean), inside the 0.5 % a pin's capacitance is held
+# to: the bench's charges run up to 0.12 % above the characterizer's (its 2 ps step floor), an
+# offset common to both edges. It cancels in each edge's split from the mean, which the two agree
+# on to 0.03 % of the mean: held to 0.1 %, that catches a swap (0.56 %) and min or max for the
+# mean (0.28 %). Energies agree to 0.4 %, leakage to 0.9 % (0.1 pW of 10-20 pW).
 TIME_REL, TIME_ABS_NS = 0.05, 0.002
 ENERGY_REL, ENERGY_ABS_PJ = 0.03, 1e-4
-CAP_REL = 0.005
+CAP_REL = 0.005             # a pin's capacitance (the mean of its rise and fall)
+CAP_SPLIT = 0.001           # rise or fall capacitance less the mean, as a share of the mean
 LEAK_REL = 0.02
 
 # Timelines: (pin, level, tag, Q after). Tagged edges ramp at the copy's slew and are measured;
@@ -278,17 +279,6 @@ def run_bench(tmp_path_factory: pytest.TempPathFactory, name: str, netlist: Path
     return tuple(dataclasses.replace(m, leakage=leak) for m in measure(timing, corner))
 
 
-def characterize(folder: Path, netlist: Path, cell: str, corner: str) -> Path:
-    """Our characterizer, run as a program on the netlist (one ngspice at a time)."""
-    ran = subprocess.run([sys.executable, "-m", "polysentry.views.characterize", "--cell", cell, "--netlist",
-                          str(netlist), "--output", "Q=IQ", "--clocked-on", "CLK", "--next-state", "D",
-                          "--clear", "!RESET_B", "--area", "25.024", "--corner", corner, "--jobs", "1",
-                          "--out-dir", str(folder), "--run-dir", str(folder / "run")],
-                         capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    assert ran.returncode == 0, ran.stderr[-3000:]
-    return Path(ran.stdout.split()[-1])
-
-
 # --- the comparison -------------------------------------------------------------------------
 
 def bench_mismatches(lib: Library, m: Measured, name: str = CELL) -> list[str]:
@@ -332,10 +322,12 @@ def bench_mismatches(lib: Library, m: Measured, name: str = CELL) -> list[str]:
         for edge in ("rise", "fall"):
             check(f"{pin} {edge}_power", getattr(pins[pin], f"{edge}_power").at(m.slew), m.own_energy[(pin, edge)],
                   ENERGY_REL, ENERGY_ABS_PJ)
-            check(f"{pin} {edge}_capacitance", getattr(pins[pin], f"{edge}_capacitance"), m.capacitance[(pin, edge)],
-                  CAP_REL)
-        check(f"{pin} capacitance", pins[pin].capacitance,
-              (m.capacitance[(pin, "rise")] + m.capacitance[(pin, "fall")]) / 2, CAP_REL)
+        mean = (m.capacitance[(pin, "rise")] + m.capacitance[(pin, "fall")]) / 2
+        check(f"{pin} capacitance", pins[pin].capacitance, mean, CAP_REL)
+        for edge in ("rise", "fall"):
+            check(f"{pin} {edge}_capacitance less the capacitance",
+                  getattr(pins[pin], f"{edge}_capacitance") - pins[pin].capacitance,
+                  m.capacitance[(pin, edge)] - mean, 0.0, CAP_SPLIT * mean)
     leak = {s.when: s.power for s in cell.leakage}
     if sorted(leak) != sorted(m.leakage):
         found.append(f"leakage states {sorted(leak)}, the bench's {sorted(m.leakage)}")
@@ -348,21 +340,25 @@ def bench_mismatches(lib: Library, m: Measured, name: str = CELL) -> list[str]:
 
 # --- fixtures -------------------------------------------------------------------------------
 
-@pytest.fixture(scope="session")
-def liberty_file(tmp_path_factory: pytest.TempPathFactory) -> Path:
-    """Our characterizer's Liberty of the schematic at tt."""
-    folder = once(tmp_path_factory, "flop_characterized", lambda f: characterize(f, SCHEMATIC, CELL, CORNER))
-    return next(folder.glob("*.lib"))
+def shipped(corner: str) -> Path:
+    """The Liberty the library ships (library/lib) at a corner."""
+    return steps.LIBRARY / "lib" / f"{SPEC.library}__{corner}.lib"
 
 
 @pytest.fixture(scope="session")
-def liberty(liberty_file: Path) -> Library:
-    return read_liberty(liberty_file)
+def netlist(build: Path) -> Path:
+    """Magic's extraction of the flop with R and C: what the characterizer simulated too."""
+    return steps.extracted(build) / f"{CELL}.pex.spice"
 
 
 @pytest.fixture(scope="session")
-def bench(tmp_path_factory: pytest.TempPathFactory) -> tuple[Measured, Measured]:
-    return run_bench(tmp_path_factory, "flop_bench", SCHEMATIC, CELL, CORNER)
+def liberty() -> Library:
+    return read_liberty(shipped(CORNER))
+
+
+@pytest.fixture(scope="session")
+def bench(tmp_path_factory: pytest.TempPathFactory, netlist: Path) -> tuple[Measured, Measured]:
+    return run_bench(tmp_path_factory, "flop_bench", netlist, CELL, CORNER)
 
 
 @pytest.fixture(scope="session")
@@ -526,10 +522,17 @@ def test_energies_just_past_and_inside_the_limit(liberty: Library, measured: Mea
 @pytest.mark.parametrize("past,caught", [(1.4, True), (-1.4, True), (0.6, False), (-0.6, False)])
 def test_capacitances_just_past_and_inside_the_limit(liberty: Library, measured: Measured, pin: str, kind: str,
                                                      past: float, caught: bool) -> None:
-    value = getattr(_pin(liberty, pin), kind)
-    changes = {kind: value * (1 + past * CAP_REL)}
-    if kind != "capacitance":           # keep the mean as it was: only this side is off
-        changes["capacitance"] = _pin(liberty, pin).capacitance
+    """The capacitance (its rise and fall moved with it) put 1.4 or 0.6 times CAP_REL off the bench's
+    mean, or one edge's split from the capacitance 1.4 or 0.6 times CAP_SPLIT off the bench's."""
+    shipped_pin = _pin(liberty, pin)
+    mean = sum(measured.capacitance[(pin, edge)] for edge in ("rise", "fall")) / 2
+    if kind == "capacitance":
+        level = mean * (1 + past * CAP_REL)
+        changes = {edge: level + getattr(shipped_pin, edge) - shipped_pin.capacitance
+                   for edge in ("rise_capacitance", "fall_capacitance")} | {"capacitance": level}
+    else:
+        split = measured.capacitance[(pin, kind.split("_")[0])] - mean
+        changes = {kind: shipped_pin.capacitance + split + past * CAP_SPLIT * mean}
     problems = bench_mismatches(_with_pin(liberty, pin, **changes), measured)
     assert bool([p for p in problems if p.startswith(f"{pin} {kind}")]) == caught and len(problems) == caught, problems
 
@@ -537,37 +540,41 @@ def test_capacitances_just_past_and_inside_the_limit(liberty: Library, measured:
 @pytest.mark.parametrize("past,caught", [(1.3, True), (-1.3, True), (0.7, False), (-0.7, False)])
 def test_leakage_just_past_and_inside_the_limit(liberty: Library, measured: Measured, past: float,
                                                 caught: bool) -> None:
-    """One state's leakage off by 1.3 or 0.7 times the limit (the mean kept as it was)."""
+    """One state's leakage put 1.3 or 0.7 times the limit off the bench's (the mean kept as it was)."""
     first = _cell(liberty).leakage[0]
-    moved = (Leakage(first.when, first.power * (1 + past * LEAK_REL)), *_cell(liberty).leakage[1:])
+    moved = (Leakage(first.when, measured.leakage[first.when] * (1 + past * LEAK_REL)), *_cell(liberty).leakage[1:])
     problems = bench_mismatches(_with_cell(liberty, leakage=moved), measured)
     assert bool([p for p in problems if p.startswith(f"leakage {first.when}")]) == caught, problems
     assert len(problems) == caught, problems
 
 
-def test_opensta_reads_the_characterized_flop(liberty_file: Path, tmp_path: Path) -> None:
+def test_opensta_reads_the_shipped_flop(tmp_path: Path) -> None:
     script = tmp_path / "read.tcl"
-    script.write_text(f"read_liberty {liberty_file}\nputs \"CELLS [get_name [get_lib_cells */*]]\"\n")
+    script.write_text(f"read_liberty {shipped(CORNER)}\n"
+                      "foreach c [get_lib_cells */*] { puts \"CELL [get_name $c]\" }\n")
     ran = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True,
                          stdin=subprocess.DEVNULL)
     out = ran.stdout + ran.stderr
-    assert "warning" not in out.lower() and "error" not in out.lower() and f"CELLS {CELL}" in out, out
+    assert "warning" not in out.lower() and "error" not in out.lower() and f"CELL {CELL}\n" in out, out
 
 
-def test_min_for_max_other_corner_bench_refuses_the_tt_liberty(liberty: Library,
-                                                               tmp_path_factory: pytest.TempPathFactory) -> None:
-    """The tt Liberty must not pass for the slow corner's: the bench at ss finds it off."""
-    at_grid, _ = run_bench(tmp_path_factory, "flop_bench_ss", SCHEMATIC, CELL, OTHER_CORNER)
-    problems = bench_mismatches(liberty, at_grid)
+@pytest.mark.parametrize("corner", [c.name for c in SPEC.corners if c.name != CORNER])
+def test_other_corners_agree_with_bench(netlist: Path, tmp_path_factory: pytest.TempPathFactory, corner: str) -> None:
+    """The shipped Liberty of every other corner against the bench run at that corner; the tt
+    Liberty must not pass for it (min for max): the bench finds its CLK->Q off."""
+    at_grid, at_sdc = run_bench(tmp_path_factory, f"flop_bench_{corner}", netlist, CELL, corner)
+    lib = read_liberty(shipped(corner))
+    assert bench_mismatches(lib, at_grid) == [] and bench_mismatches(lib, at_sdc) == []
+    problems = bench_mismatches(read_liberty(shipped(CORNER)), at_grid)
     assert [p for p in problems if p.startswith("CLK->Q cell_rise")], problems
 
 
-def test_kit_flop_through_our_flow_agrees_with_bench(tmp_path_factory: pytest.TempPathFactory) -> None:
-    """The kit's dfrtp_1, extracted with R and C by our flow and characterised by our characterizer
-    at tt, re-simulated by this bench at the grid point and at the reported point."""
-    folder = once(tmp_path_factory, "kit_flop", lambda f: steps.extract_kit_cell(KIT_CELL, DFFR, f))
-    netlist = folder / "run" / KIT_CELL / f"{KIT_CELL}.spice"
-    lib = read_liberty(next(once(tmp_path_factory, "kit_flop_characterized",
-                                 lambda f: characterize(f, netlist, KIT_CELL, CORNER)).glob("*.lib")))
+def test_kit_flop_through_our_flow_agrees_with_bench(build: Path, tmp_path_factory: pytest.TempPathFactory) -> None:
+    """The datasheet's like-for-like column: the kit's dfrtp_1, extracted with R and C and
+    characterised at tt by our flow, re-simulated by this bench at the grid point and at the
+    reported point."""
+    reference = steps.kit_our_flow(build)
+    netlist = reference.parent / "run" / KIT_CELL / f"{KIT_CELL}.spice"
     at_grid, at_sdc = run_bench(tmp_path_factory, "kit_flop_bench", netlist, KIT_CELL, CORNER)
+    lib = read_liberty(reference)
     assert bench_mismatches(lib, at_grid, KIT_CELL) == [] and bench_mismatches(lib, at_sdc, KIT_CELL) == []

@@ -410,6 +410,23 @@ def test_characterizer_command_refuses_a_netlist_without_the_cell(tmp_path: Path
     assert not (tmp_path / "out").exists()
 
 
+@pytest.mark.parametrize("flop,message", [
+    (["--clocked-on", "CLK", "--next-state", "D", "--clear", "!RESET_B"],
+     "ports ['A', 'Y'], expected ['CLK', 'D', 'Q', 'RESET_B', 'VGND', 'VNB', 'VPB', 'VPWR']"),
+    (["--clear", "!RESET_B"], "a flop needs both --clocked-on and --next-state")])
+def test_characterizer_command_reads_a_flop_from_its_ff_options(tmp_path: Path, flop: list[str],
+                                                                 message: str) -> None:
+    """The flop's inputs come from --clocked-on, --next-state and --clear (checked against the
+    netlist's ports before any ngspice run); a clear without a clock is refused."""
+    netlist = tmp_path / "other.spice"
+    netlist.write_text(f".subckt {FLOP} A Y\n.ends\n")
+    ran = subprocess.run([sys.executable, "-m", "polysentry.views.characterize", "--cell", FLOP, "--netlist",
+                          str(netlist), "--output", "Q=IQ", *flop, "--area", "1", "--out-dir", str(tmp_path / "out"),
+                          "--run-dir", str(tmp_path / "run")], capture_output=True, text=True)
+    assert ran.returncode == 1 and message in ran.stderr, ran.stderr
+    assert not (tmp_path / "out").exists() and not (tmp_path / "run").exists()
+
+
 def test_characterizer_command_refuses_an_unknown_corner(tmp_path: Path) -> None:
     ran = subprocess.run([sys.executable, "-m", "polysentry.views.characterize", "--cell", INV, "--netlist",
                           str(ROOT / "schematics" / f"{INV}.spice"), "--output", "Y=!A", "--area", "1", "--corner", "ss_n40C_1v60",
