@@ -291,9 +291,7 @@ def test_johnson16_uses_every_logic_cell_and_only_designed_cells() -> None:
 def test_johnson16_counts_in_a_twisted_ring(tmp_path: Path) -> None:
     """In Icarus on the cells' Verilog models: reset clears every bit; then each rising edge of
     CLK shifts the inverted last bit in, 32 states before the ring repeats."""
-    models = [steps.LIBRARY / "verilog" / f"{SPEC.library}.v"]
-    if f"module {SPEC.cell_name('dffr_1')}" not in models[0].read_text():
-        models.append(spec_mod.ROOT / "tests" / "cases" / f"{SPEC.cell_name('dffr_1')}_model.v")  # until views writes it
+    model = steps.LIBRARY / "verilog" / f"{SPEC.library}.v"
     bits = [f"q{i}" for i in range(16)]
     bench = tmp_path / "bench.v"
     bench.write_text("`timescale 1ns / 1ps\nmodule bench;\n  reg clk = 0, reset_b = 0;\n"
@@ -305,7 +303,7 @@ def test_johnson16_counts_in_a_twisted_ring(tmp_path: Path) -> None:
                      "    repeat (33) begin @(posedge clk); #4 $display(\"S %b\", {"
                      + ", ".join(reversed(bits)) + "}); end\n    $finish;\n  end\nendmodule\n")
     run = tmp_path / "bench.vvp"
-    subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(run), *map(str, models),
+    subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(run), str(model),
                     str(pnr.BLOCKS / CLOCKED / f"{CLOCKED}.v"), str(bench)], check=True)
     states = re.findall(r"^S ([01]{16})$", subprocess.run(["vvp", "-n", str(run)], capture_output=True,
                                                           text=True).stdout, flags=re.M)

@@ -1,8 +1,8 @@
 """The sequential functional check: a flop's vector sequence on its netlist in ngspice against its
-Verilog model in Icarus, at every corner. The hand-written schematic of poly_sentry__dffr_1
-passes; a copy with its clock phases exchanged inside the cell (it captures on the falling edge)
-fails. Until polysentry.views writes the flop's model, both run against a hand-written one, which
-itself must agree with the kit's model of sky130_fd_sc_hd__dfrtp_1 on the sequence."""
+Verilog model in Icarus, at every corner. Magic's extraction of poly_sentry__dffr_1 with R and C
+passes against the model the library ships (written from its Liberty), which itself must agree
+with the kit's model of sky130_fd_sc_hd__dfrtp_1 on the sequence; a copy of the schematic with its
+clock phases exchanged inside the cell (it captures on the falling edge) fails."""
 from __future__ import annotations
 
 import re
@@ -12,7 +12,7 @@ import pytest
 
 from polysentry import spec as spec_module
 from polysentry.cells.logic import FlipFlop, Logic
-from polysentry.signoff import kit
+from polysentry.signoff import kit, steps
 from polysentry.signoff.spice import FLOP_SEQUENCE, check_sequence, flop_pins, flop_vectors, verilog_outputs
 
 
@@ -22,7 +22,7 @@ SPEC = spec_module.load()
 CELL = "poly_sentry__dffr_1"
 SCHEMATIC = ROOT / "schematics" / f"{CELL}.spice"
 FALLING_EDGE = CASES / f"{CELL}_falling_edge.spice"
-MODEL = CASES / f"{CELL}_model.v"
+MODEL = steps.LIBRARY / "verilog" / f"{SPEC.library}.v"
 LOGIC = Logic(inputs=("CLK", "D", "RESET_B"), outputs={"Q": "IQ"}, kind="seq",
               ff=FlipFlop(clocked_on="CLK", next_state="D", clear="!RESET_B"))
 # Q of a positive-edge flop with an asynchronous clear at the end of each step of FLOP_SEQUENCE.
@@ -38,7 +38,7 @@ def test_each_step_changes_one_input() -> None:
         assert sum(before[p] != after[p] for p in LOGIC.inputs) == 1, (before, after)
 
 
-def test_hand_model_and_kit_model_agree_on_the_sequence(tmp_path: Path) -> None:
+def test_shipped_model_and_kit_model_agree_on_the_sequence(tmp_path: Path) -> None:
     """The kit's model, read where it lies, through a wrapper under our cell's name."""
     verilog = kit.kit_root() / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
     wrapper = tmp_path / "kit_dfrtp_1.v"
@@ -50,13 +50,15 @@ def test_hand_model_and_kit_model_agree_on_the_sequence(tmp_path: Path) -> None:
         "  sky130_fd_sc_hd__dfrtp_1 kit (.Q(Q), .CLK(CLK), .D(D), .RESET_B(RESET_B), .VGND(VGND),"
         " .VNB(VNB), .VPB(VPB), .VPWR(VPWR));\nendmodule\n")
     vectors, _ = flop_vectors(LOGIC)
-    for name, model in (("hand", MODEL), ("kit", wrapper)):
+    for name, model in (("shipped", MODEL), ("kit", wrapper)):
         q = "".join(row["Q"] for row in verilog_outputs(CELL, LOGIC, model, vectors, tmp_path / name))
         assert q == EXPECTED_Q, name
 
 
-def test_schematic_matches_the_model_at_every_corner(tmp_path: Path) -> None:
-    result = check_sequence(CELL, LOGIC, SCHEMATIC, MODEL, SPEC, tmp_path)
+def test_extraction_matches_the_shipped_model_at_every_corner(build: Path, tmp_path: Path) -> None:
+    """What the pex gate runs for the flop: its extraction with R and C, one ngspice at a time."""
+    netlist = steps.extracted(build) / f"{CELL}.pex.spice"
+    result = check_sequence(CELL, LOGIC, netlist, MODEL, SPEC, tmp_path, jobs=1)
     assert result.corners == tuple(c.name for c in SPEC.corners)
     assert result.vectors == len(FLOP_SEQUENCE)
     assert result.ok, [str(m) for m in result.mismatches]
