@@ -18,8 +18,11 @@ def test_matches_schematic(build, tmp_path, names):
 def test_only_contact_of_a_node_removed_fails(build, tmp_path, names):
     name = names["inv_1"]
 
-    def drop_gate_contact(cell):   # the one licon on the gate's poly pad: A no longer reaches the gates
-        cell.remove(shape(cell, LICON, lambda *box: True))
+    # The one licon between the implant rows is the gate's, on its poly pad: A no longer reaches the gates.
+    n_top, p_bottom = steps.spec().row["nimplant"][1], steps.spec().row["pimplant"][0]
+
+    def drop_gate_contact(cell):
+        cell.remove(shape(cell, LICON, lambda x0, y0, x1, y1: n_top <= y0 and y1 <= p_bottom))
     bad = edit_copy(steps.cells(build) / f"{name}.gds", tmp_path / "damaged.gds", name, drop_gate_contact)
     netlist = magic.extract(bad, name, tmp_path / "extract")
     result = netgen.lvs(netlist, name, steps.schematic("inv_1"), name, tmp_path / "lvs")
