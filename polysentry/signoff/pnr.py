@@ -244,9 +244,11 @@ def merge_gds(top: str, cells: CellSet, def_: Path, run_dir: Path) -> Path:
     if "PS_DONE" not in log or "Unknown layer/datatype" in log or not out.is_file():
         raise ToolError(f"Magic did not merge the GDS: see {run_dir / 'merge.log'}\n"
                         f"{kit.tail(log)}")
-    # Nothing but the top cell and what the cells' GDS hold (their own subcells included).
+    # Nothing but the top cell and what the GDS of the cells it places hold (their own subcells
+    # included): Magic writes only the cells in use, and a block need not use every cell.
     found = set(gdstk.read_rawcells(str(out)))
-    wanted = {top}.union(*(gdstk.read_rawcells(str(g)) for g in cells.gds))
+    placed = placed_cells(def_)
+    wanted = {top}.union(*(gdstk.read_rawcells(str(g)) for g in cells.gds if g.stem in placed))
     if found != wanted:
         raise ToolError(f"{out} holds cells {sorted(found)}, not {sorted(wanted)}")
     return out
