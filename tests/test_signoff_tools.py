@@ -56,20 +56,31 @@ def test_bad_input_is_refused_before_any_file(tmp_path, tapped) -> None:
 
 # --- Magic -----------------------------------------------------------------------------------
 
-def _y_strip_left(cell: gdstk.Cell) -> None:
-    """inv_1's output strip one grid step toward the input pad (li1 gap 0.165 < 0.17)."""
-    [y] = [p for p in cell.polygons if (p.layer, p.datatype) == (67, 20) and p.bounding_box()[0][0] > 0.6
-           and p.bounding_box()[1][1] - p.bounding_box()[0][1] > 1.5]
-    y.translate(-0.005, 0)
+def _facing(cell: gdstk.Cell) -> tuple[gdstk.Polygon, float]:
+    """inv_1's input pad (the li1 shape under A's label) and the x (um) of the edge of Y's li1
+    that faces it across the pad's height."""
+    under = {label.text: next(p for p in cell.polygons if (p.layer, p.datatype) == (67, 20)
+                              and p.contain(label.origin)) for label in cell.labels if label.text in ("A", "Y")}
+    (_, y0), (x1, y1) = under["A"].bounding_box()
+    band = gdstk.rectangle((x1, y0), (x1 + 10, y1))
+    return under["A"], min(x for p in gdstk.boolean(under["Y"], band, "and") for x, _ in p.points)
+
+
+def _pad_toward_output(cell: gdstk.Cell) -> None:
+    """inv_1's input pad moved right to one grid step under li.3 from Y's li1 (gap 0.165 < 0.17)."""
+    pad, edge = _facing(cell)
+    pad.translate(edge - 0.165 - pad.bounding_box()[1][0], 0)
 
 
 @pytest.mark.parametrize("tool", [magic, klayout], ids=["magic", "klayout"])
-def test_boxes_are_in_um_in_top_coordinates(tmp_path, tapped, names, tool) -> None:
-    bad = edit_copy(tapped, tmp_path / "damaged.gds", names["inv_1"], _y_strip_left)
+def test_boxes_are_in_um_in_top_coordinates(tmp_path, tapped, inv, tool) -> None:
+    bad = edit_copy(tapped, tmp_path / "damaged.gds", inv[1], _pad_toward_output)
     li3 = next(v for v in tool.drc(bad, ARRAY, tmp_path / "run") if v.rule == "li.3")
     assert "0.17" in li3.description
-    # The gap between A's pad (right edge 0.65) and the moved Y strip (left edge 0.815).
-    assert any(x0 >= TAP_WIDTH + 0.64 and x1 <= TAP_WIDTH + 0.83 for x0, _, x1, _ in li3.where), li3.where
+    # In the 0.165 gap between the moved pad and Y's li1 (to a grid step), shifted by the tap left of inv_1.
+    _, edge = _facing(next(c for c in gdstk.read_gds(str(inv[0])).cells if c.name == inv[1]))
+    left, right = TAP_WIDTH + edge - 0.165 - 0.0051, TAP_WIDTH + edge + 0.0051
+    assert any(left < x0 and x1 < right for x0, _, x1, _ in li3.where), li3.where
 
 
 def _add_layer_73(cell: gdstk.Cell) -> None:
@@ -89,7 +100,7 @@ def test_magic_refuses_wrong_tech(monkeypatch, tmp_path, tapped, names) -> None:
     empty_rc = tmp_path / "empty.magicrc"
     empty_rc.write_text("")  # Magic then loads its minimal tech, which finds no errors at all
     monkeypatch.setattr(magic, "magicrc", lambda: empty_rc)
-    bad = edit_copy(tapped, tmp_path / "damaged.gds", names["inv_1"], _y_strip_left)
+    bad = edit_copy(tapped, tmp_path / "damaged.gds", names["inv_1"], _pad_toward_output)
     with pytest.raises(ToolError, match="not sky130A"):
         magic.drc(bad, ARRAY, tmp_path / "run")
 
