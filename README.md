@@ -60,12 +60,12 @@ its cells as their layouts change.
   tree and reset tree built from inv_1 (the library has no buffer, so no net drives more than
   eight pins). CLK is a real clock port, routed as a net and timed propagated; RESET_B is
   launched from the falling clock edge so that its release is checked for recovery and removal
-  mid-cycle. It uses every cell of the library once dffr_1 is in it. Until then its flow is
-  tested with the kit's sky130_fd_sc_hd__dfrtp_1 standing in (`tests/test_block_johnson.py`):
-  when `library/lef/poly_sentry__dffr_1.lef` and the flop's Liberty files exist, add
-  `"johnson16"` to [signoff] blocks (a test fails until a block of the gate uses every cell)
-  and `make block` routes, checks and times it. The flop's Liberty needs setup and hold arcs on
-  D and recovery and removal arcs on RESET_B: the gate fails a register input left unchecked.
+  mid-cycle. It uses every cell of the library. Its flow is tested with the kit's
+  sky130_fd_sc_hd__dfrtp_1 standing in (`tests/test_block_johnson.py`). dffr_1's LEF and
+  Liberty files are in `library/` now, but its Liberty has no setup and hold arcs on D nor
+  recovery and removal arcs on RESET_B yet, and the gate fails a register input left unchecked:
+  once it has them, add `"johnson16"` to [signoff] blocks (until then the test that the gate's
+  blocks use every cell fails) and `make block` routes, checks and times it.
 
 ## Commands
 
@@ -106,8 +106,12 @@ Flops (a `Logic` of kind `seq` with a Liberty `ff` group) are characterised in t
 input's own internal power (1-D, edges that leave Q as it is), Q's internal power less the related
 pin's own edge, capacitances, and leakage with `when` in every reachable state. The definitions
 are in `polysentry/views/sequential.py`; `tests/test_flop_bench.py` re-simulates every entry type
-with a hand-written deck. `python -m polysentry.views.characterize --clocked-on CLK --next-state D
---clear '!RESET_B' --output Q=IQ ...` characterises one flop netlist.
+with a hand-written deck on the flop's extraction with R and C, at every corner, against the
+Liberty the library ships. `python -m polysentry.views.characterize --clocked-on CLK --next-state D
+--clear '!RESET_B' --output Q=IQ ...` characterises one flop netlist: dffr_1's extraction takes
+about 75 s and 190 CPU-seconds a corner with `--jobs 3` (nine ngspice processes: one per slew row,
+the pins' own edges, leakage; December 2026, shared 8-core machine), and `make views` about 8
+minutes for the whole library and the kit cells through our flow, two processes at a time.
 
 Generated files go to `build/` (never committed); the views a library user needs are committed in
 `library/` and CI checks that they equal what the sources regenerate.
@@ -117,9 +121,10 @@ Generated files go to `build/` (never committed); the views a library user needs
 Python 3.11 with `gdstk` (drawing), `pytest` and `pytest-xdist` (tests), all from PyPI into `.venv`;
 TOML is read with the standard library's `tomllib`. Every package the request names is served.
 
-## How our inverter compares
+## How our cells compare
 
-`library/datasheets/inv_1.md` puts `poly_sentry__inv_1` next to `sky130_fd_sc_hd__inv_1` twice: as
+`library/datasheets/inv_1.md` puts `poly_sentry__inv_1` next to `sky130_fd_sc_hd__inv_1` twice, and
+`dffr_1.md` puts `poly_sentry__dffr_1` next to `sky130_fd_sc_hd__dfrtp_1` the same way: as
 the kit's Liberty gives it, and as our own flow (Magic extraction with R and C, our characterizer)
 gives the kit's cell. Only the second is like for like: the kit's Liberty was characterised
 elsewhere, and our flow puts the kit's own inverter some 30 % slower on the rising edge than it.
