@@ -31,8 +31,11 @@ def _damaged_lvs(build, tmp_path, short: str, edit):
 
 
 def test_only_contact_of_a_node_removed_fails(build, tmp_path):
-    def drop_gate_contact(cell):   # the one licon on the gate's poly pad: A no longer reaches the gates
-        cell.remove(shape(cell, LICON, lambda x0, y0, x1, y1: 0.8 < y0 and y1 < 1.5))
+    # The one licon between the implant rows is the gate's, on its poly pad: A no longer reaches the gates.
+    n_top, p_bottom = steps.spec().row["nimplant"][1], steps.spec().row["pimplant"][0]
+
+    def drop_gate_contact(cell):
+        cell.remove(shape(cell, LICON, lambda x0, y0, x1, y1: n_top <= y0 and y1 <= p_bottom))
     assert not _damaged_lvs(build, tmp_path, "inv_1", drop_gate_contact).ok
 
 
