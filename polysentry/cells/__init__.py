@@ -15,6 +15,7 @@ from ..pcells import write_gds
 from ..pcells.draw import Drawing
 from ..rules import Rules
 from . import description, generate, tap_1
+from .description import Targets
 from .logic import Logic
 from .row import Row
 
@@ -30,12 +31,13 @@ class CellDef:
     kit_equivalent: str         # the kit cell the datasheet compares with
     summary: str                # one line for the datasheet
     draw: Callable[[Rules, Row], Drawing]
+    targets: Targets = Targets()
 
 
 def _described(short: str, name: str) -> CellDef:
     desc = description.load(DESCRIPTIONS / f"{short}.toml", short, name, SCHEMATICS / f"{name}.spice")
     return CellDef(short, desc.logic, desc.kit_equivalent, desc.summary,
-                   lambda r, row: generate.build(r, row, desc))
+                   lambda r, row: generate.build(r, row, desc), desc.targets)
 
 
 def _cells() -> dict[str, CellDef]:

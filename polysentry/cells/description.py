@@ -3,14 +3,15 @@
 The schematic (schematics/<cell>.spice) holds the devices, their sizes and nets. The description
 holds the rest: the one-line summary, the kit equivalent it is compared with, its logic (for the
 views), the order of the gate columns (a P-row device over an N-row device), where the diffusion
-is broken, which nets may also run on met1, and where each pin sits on the spec's pin grid (the
-generator takes the nearest point of the grid that no other net's contact crowds).
+is broken, which nets may also run on met1, where each pin sits on the spec's pin grid (the
+generator takes the nearest point of the grid that no other net's contact crowds), and the
+figures it must meet.
 load() checks the two against each other and refuses any disagreement by name.
 """
 from __future__ import annotations
 
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..errors import InputError
@@ -34,6 +35,14 @@ class Column:
 
 
 @dataclass(frozen=True)
+class Targets:
+    """Figures the cell must meet; each one missed is a row of UNMET.md with its measured value."""
+    sites: int | None = None        # at most this many sites of the spec's row
+    kit_ratio: dict[str, float] = field(default_factory=dict)  # datasheet figure -> at most this
+    # times the kit equivalent's through our own flow, at the first corner
+
+
+@dataclass(frozen=True)
 class CellDescription:
     short: str                      # dffr_1
     name: str                       # poly_sentry__dffr_1
@@ -44,6 +53,7 @@ class CellDescription:
     columns: tuple[Column, ...]
     met1_nets: frozenset[str]       # nets the router may also put on met1 (all run on li1)
     pins: dict[str, tuple[int, int]]  # signal pin -> (column, track) on the spec's pin grid
+    targets: Targets
 
 
 def _require(path: Path, table: dict, key: str, kind: type, where: str = ""):
@@ -98,6 +108,18 @@ def _columns(path: Path, entries: list, schematic: Schematic) -> tuple[Column, .
     return tuple(columns)
 
 
+def _targets(path: Path, raw: dict) -> Targets:
+    targets = raw.get("targets", {})
+    sites, ratios = targets.get("sites"), targets.get("kit_ratio", {})
+    if (not isinstance(targets, dict) or set(targets) - {"sites", "kit_ratio"}
+            or not (sites is None or isinstance(sites, int) and sites > 0)
+            or not isinstance(ratios, dict)
+            or not all(isinstance(v, (int, float)) and v > 0 for v in ratios.values())):
+        raise DescriptionError(f"{path}: targets takes sites (a positive count) and kit_ratio "
+                               "(datasheet figure = a positive ratio)")
+    return Targets(sites, {name: float(v) for name, v in ratios.items()})
+
+
 def load(path: Path, short: str, cell_name: str, schematic_path: Path) -> CellDescription:
     try:
         with open(path, "rb") as f:
@@ -124,4 +146,5 @@ def load(path: Path, short: str, cell_name: str, schematic_path: Path) -> CellDe
             raise DescriptionError(f"{path}: layout.pins.{pin} is not [column, track] on the pin grid")
     return CellDescription(short, cell_name, _require(path, raw, "summary", str),
                            _require(path, raw, "kit_equivalent", str), logic, schematic, columns,
-                           frozenset(met1), {p: (at[0], at[1]) for p, at in pins.items()})
+                           frozenset(met1), {p: (at[0], at[1]) for p, at in pins.items()},
+                           _targets(path, raw))

@@ -1,0 +1,50 @@
+"""A cell's targets (its description's [targets]) against its datasheet: the ones it misses, as the
+rows UNMET.md must hold, each with its measured figure."""
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass
+
+from ..cells.description import DescriptionError, Targets
+
+SIZE = re.compile(r"^\| Size \|.*\((\d+) \S+ sites?\) \|$", re.M)
+FIGURE = re.compile(r"^\| ([^|]+?) \| ([-\d.]+) \| ([-\d.]+) \| ([-\d.]+) \|$", re.M)
+CHECKED_BY = "tests/test_targets.py"
+
+
+@dataclass(frozen=True)
+class Miss:
+    cell: str
+    figure: str
+    target: str
+    measured: str
+
+    def row(self) -> str:
+        return f"| {self.cell}: {self.figure} | {self.target} | {self.measured} | {CHECKED_BY} |"
+
+
+def misses(short: str, targets: Targets, datasheet: str, kit_cell: str) -> list[Miss]:
+    """The targets the datasheet (Markdown) shows missed: sites above the limit, a figure above
+    its ratio times the kit cell's through our own flow (the datasheet's last column)."""
+    found = []
+    if targets.sites is not None:
+        size = SIZE.search(datasheet)
+        if size is None:
+            raise DescriptionError(f"{short}: its datasheet gives no size in sites")
+        if int(size.group(1)) > targets.sites:
+            found.append(Miss(short, "area (sites)", f"at most {targets.sites}", size.group(1)))
+    figures = {m.group(1): (float(m.group(2)), float(m.group(4))) for m in FIGURE.finditer(datasheet)}
+    for figure, ratio in targets.kit_ratio.items():
+        if figure not in figures:
+            raise DescriptionError(f"{short}: targets.kit_ratio names {figure!r}, which its datasheet "
+                                   f"does not give for both cells")
+        ours, kit = figures[figure]
+        if ours > ratio * kit:
+            found.append(Miss(short, figure, f"at most {ratio:g}x {kit_cell} through our flow ({kit:g})",
+                              f"{ours:g} ({ours / kit:.2f}x)"))
+    return found
+
+
+def unmet_rows(text: str) -> set[str]:
+    """The rows of UNMET.md's table that name this module's check."""
+    return {line.strip() for line in text.splitlines() if line.strip().endswith(f"| {CHECKED_BY} |")}

@@ -1,0 +1,47 @@
+"""Each cell's targets (cells/<short>.toml [targets]) against its committed datasheet (which
+test_views holds equal to the regenerated one): every target missed is a row of UNMET.md with
+today's measured figure, and no row stays once its target is met. At the limit a target is met;
+one step past it, missed."""
+from __future__ import annotations
+
+import pytest
+
+from polysentry.cells.description import DescriptionError, Targets
+from polysentry.signoff import steps
+from polysentry.views.targets import misses, unmet_rows
+
+UNMET = steps.ROOT / "UNMET.md"
+KIT = "sky130_fd_sc_hd__kitcell"
+
+
+def test_unmet_lists_exactly_the_targets_missed():
+    expected = set()
+    for short, cell in steps.CELLS.items():
+        if cell.targets != Targets():
+            datasheet = (steps.LIBRARY / "datasheets" / f"{short}.md").read_text()
+            expected |= {m.row() for m in misses(short, cell.targets, datasheet, cell.kit_equivalent)}
+    assert unmet_rows(UNMET.read_text()) == expected
+
+
+def _datasheet(sites: int, ours: float, kit: float) -> str:
+    return (f"| Size | 9.660 um x 2.720 um = 26.275 um2 ({sites} unithd sites) |\n"
+            f"| CLK to Q rise delay (ps) | {ours} | 300.0 | {kit} |\n")
+
+
+@pytest.mark.parametrize("sites,missed", [(18, False), (19, True)], ids=["at the limit", "one past"])
+def test_sites(sites, missed):
+    found = misses("c", Targets(sites=18), _datasheet(sites, 1.0, 1.0), KIT)
+    assert [m.figure for m in found] == (["area (sites)"] if missed else [])
+
+
+@pytest.mark.parametrize("ours,missed", [(270.0, False), (270.1, True)], ids=["at the limit", "one step past"])
+def test_ratio_to_the_kit_cell_through_our_flow(ours, missed):
+    targets = Targets(kit_ratio={"CLK to Q rise delay (ps)": 0.9})
+    found = misses("c", targets, _datasheet(18, ours, 300.0), KIT)
+    assert [m.measured for m in found] == ([f"{ours:g} (0.90x)"] if missed else [])
+
+
+def test_a_target_the_datasheet_does_not_give_is_refused():
+    targets = Targets(kit_ratio={"CLK to Q rise delay (ns)": 0.9})
+    with pytest.raises(DescriptionError, match="CLK to Q rise delay \\(ns\\)"):
+        misses("c", targets, _datasheet(18, 1.0, 1.0), KIT)

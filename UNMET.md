@@ -5,3 +5,4 @@ while it holds a row. Nothing else in the project is skipped or marked expected-
 
 | figure | target | measured | where it is checked |
 |---|---|---|---|
+| dffr_1: area (sites) | at most 18 | 21 | tests/test_targets.py |
