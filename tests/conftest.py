@@ -18,8 +18,8 @@ BUILD = steps.ROOT / "build"
 # cell's stage whatever its module's.
 STAGE_MODULES = {
     "central": ("test_drc", "test_lvs", "test_views", "test_views_liberty", "test_liberty_bench",
-                "test_xor", "test_block_spec", "test_block_johnson"),
-    "sequential": ("test_sequential", "test_flop_bench"),
+                "test_xor", "test_block_spec"),
+    "sequential": ("test_sequential", "test_flop_bench", "test_flop_checks"),
 }
 
 

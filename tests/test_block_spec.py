@@ -356,11 +356,28 @@ def test_timing_reports_setup_at_the_setup_corner_and_hold_at_the_hold_corner() 
     assert dataclasses.replace(timing, corners=bad).failures()
 
 
-# --- the block, routed and checked (tools) ---------------------------------------------------
+# --- the blocks, routed and checked (tools) --------------------------------------------------
+
+@pytest.fixture(scope="module")
+def routed(tmp_path_factory: pytest.TempPathFactory):
+    """Each block placed and routed once per test process, on first use."""
+    done: dict[str, pnr.Layout] = {}
+
+    def route(block: str) -> pnr.Layout:
+        if block not in done:
+            done[block] = pnr.place_and_route(block, tmp_path_factory.mktemp(block), SPEC, BUILD)
+        return done[block]
+    return route
+
 
 @pytest.fixture(scope="module", params=SPEC.check_blocks)
-def layout(request: pytest.FixtureRequest, tmp_path_factory: pytest.TempPathFactory) -> pnr.Layout:
-    return pnr.place_and_route(request.param, tmp_path_factory.mktemp(request.param), SPEC, BUILD)
+def layout(request: pytest.FixtureRequest, routed) -> pnr.Layout:
+    return routed(request.param)
+
+
+@pytest.fixture(scope="module")
+def clocked(routed) -> pnr.Layout:
+    return routed(CLOCKED)
 
 
 def test_block_routes_and_signs_off(layout: pnr.Layout) -> None:
@@ -402,3 +419,72 @@ def test_sta_counts_what_breaks_the_spec(layout: pnr.Layout, tmp_path: Path) -> 
     outputs = [port for ports in re.findall(r"^\s*output\s+([^;]*);", layout.verilog.read_text(), flags=re.M)
                for port in ports.split(",")]
     assert c.unconstrained_endpoints == len(outputs) > 0
+
+
+# --- the clocked block: its clock and its flops' checks --------------------------------------
+
+def test_clock_net_is_routed(clocked: pnr.Layout) -> None:
+    """The clock port's net and the tree's nets carry routing in the DEF (not only pins)."""
+    nets = clocked.def_.read_text().split("\nNETS", 1)[1]
+    for net in ("CLK", "ck_n", "ck0", "ck1"):
+        block = re.search(rf"^\s*- {net}\b(.*?);\s*$", nets, flags=re.M | re.S)
+        assert block and "ROUTED" in block.group(1), net
+
+
+def test_clocked_block_checks_every_flop_at_every_corner(clocked: pnr.Layout) -> None:
+    timing = sta.run_sta(clocked, SPEC)
+    flops = sum(n for cell, n in pnr.placed_cells(clocked.def_).items() if cell == SPEC.cell_name("dffr_1"))
+    assert flops == 16 and timing.failures() == []
+    assert all(c.registers == flops and c.unconstrained_endpoints == 0 and c.unchecked_register_pins == 0
+               for c in timing.corners)
+    assert f"[get_ports {VALUES[CLOCKED]['clock_port']}]" in timing.sdc.read_text()
+
+
+def test_a_virtual_clock_leaves_every_register_unclocked(clocked: pnr.Layout, tmp_path: Path) -> None:
+    """The inv_chain SDC (a virtual clock) on the clocked block: the gate sees 16 unclocked flops."""
+    sdc = tmp_path / "virtual.sdc"
+    sdc.write_text(sta.sdc_text(sta.sdc_values(SPEC)))
+    c = sta.time_corner(clocked, SPEC.setup_corner, SPEC, sdc, tmp_path / "virtual")
+    assert c.unclocked_registers == 16 and c.failures()
+
+
+def without_checks(liberty: Path, cell: str, kinds: tuple[str, ...], out: Path) -> Path:
+    """A copy of a Liberty file whose cell has no timing group of these timing types."""
+    text = liberty.read_text()
+    start = text.index(f'cell ("{cell}")')
+    end = group_end(text, text.index("{", start))
+    body, kept, i = text[start:end], [], 0
+    for m in re.finditer(r"timing \(\) \{", body):
+        stop = group_end(body, m.end() - 1)
+        if re.search(rf'timing_type : "({"|".join(kinds)})";', body[m.start():stop]):
+            kept.append(body[i:m.start()])
+            i = stop
+    out.write_text(text[:start] + "".join(kept) + body[i:] + text[end:])
+    return out
+
+
+def group_end(text: str, brace: int) -> int:
+    """The index just past the brace that closes the one at `brace`."""
+    depth = 0
+    for i in range(brace, len(text)):
+        depth += {"{": 1, "}": -1}.get(text[i], 0)
+        if depth == 0:
+            return i + 1
+    raise ValueError("unbalanced braces")
+
+
+@pytest.mark.parametrize("kinds,pins", [(("setup_rising", "hold_rising"), 2), (("removal_rising",), 1)],
+                         ids=["no setup and hold on D", "no removal on RESET_B"])
+def test_a_flop_without_its_checks_is_caught(clocked: pnr.Layout, tmp_path: Path, kinds, pins: int) -> None:
+    """OpenSTA keeps such a pin as an endpoint with no slack; the gate counts each side missing."""
+    corner = SPEC.hold_corner
+    [ours] = clocked.cells.liberty[corner.name]
+    flop = SPEC.cell_name("dffr_1")
+    damaged = without_checks(ours, flop, kinds, tmp_path / ours.name)
+    cell_text = damaged.read_text().split(f'cell ("{flop}")')[1].split('cell ("')[0]
+    assert not any(kind in cell_text for kind in kinds)
+    cells = dataclasses.replace(clocked.cells, liberty={**clocked.cells.liberty, corner.name: (damaged,)})
+    sdc = tmp_path / "block.sdc"
+    sdc.write_text(sta.sdc_text(VALUES[CLOCKED]))
+    c = sta.time_corner(dataclasses.replace(clocked, cells=cells), corner, SPEC, sdc, tmp_path / "nochecks")
+    assert c.unchecked_register_pins == pins * 16 and c.failures()

@@ -257,15 +257,23 @@ def measure(folder: Path, corner: str) -> tuple[Measured, Measured]:
 
 
 def measure_leakage(folder: Path, corner: str) -> dict[str, float]:
-    """nW per state at the end of the hold, after checking it stopped moving and Q is right."""
+    """nW per state at the end of the hold (the median of its last tenth: the transient's last,
+    shortened step reads the capacitors' current off by about 1 %), after checking it stopped
+    moving since the middle of the hold and Q is right."""
     vdd = SPEC.corner(corner).voltage
     col = waveforms(folder, "leakage.dat")
-    t = col["time"]
-    half = min(range(len(t)), key=lambda i: abs(t[i] - LEAK_HOLD_NS * 1e-9 / 2))
+    t = [x * 1e9 for x in col["time"]]
+
+    def median(values: list[float], start: float, stop: float) -> float:
+        inside = sorted(v for x, v in zip(t, values) if start <= x < stop)
+        return inside[len(inside) // 2]
+
     found = {}
     for k, state in enumerate(LEAK_STATES):
         assert abs(col[f"v(q_lk{k})"][-1] - state[3] * vdd) < 0.01 * vdd, f"state {state}: Q wrong"
-        end, middle = (-vdd * col[f"i(v_dd_lk{k})"][i] * 1e9 for i in (-1, half))
+        power = [-vdd * i * 1e9 for i in col[f"i(v_dd_lk{k})"]]
+        middle = median(power, 0.45 * LEAK_HOLD_NS, 0.55 * LEAK_HOLD_NS)
+        end = median(power, 0.9 * LEAK_HOLD_NS, LEAK_HOLD_NS)
         assert near(middle, end, 0.01), f"state {state}: leakage still moving ({middle} -> {end} nW)"
         found[_leak_when(*state)] = end
     return found

@@ -17,17 +17,34 @@ from polysentry.signoff.spice import FLOP_SEQUENCE, check_sequence, flop_pins, f
 
 
 ROOT = Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases"
 SPEC = spec_module.load()
 CELL = "poly_sentry__dffr_1"
 SCHEMATIC = ROOT / "schematics" / f"{CELL}.spice"
-FALLING_EDGE = CASES / f"{CELL}_falling_edge.spice"
 MODEL = steps.LIBRARY / "verilog" / f"{SPEC.library}.v"
 LOGIC = Logic(inputs=("CLK", "D", "RESET_B"), outputs={"Q": "IQ"}, kind="seq",
               ff=FlipFlop(clocked_on="CLK", next_state="D", clear="!RESET_B"))
 # Q of a positive-edge flop with an asynchronous clear at the end of each step of FLOP_SEQUENCE.
 EXPECTED_Q = "000000011100000100011001110"
 CLOCK_NETS = {"CLK", "ckb", "ckbb"}
+# The damaged copy: the schematic with the gates of the two latches' clocked devices exchanged
+# among the clock phases (master ckb <-> ckbb, slave CLK <-> ckb). The master is then open while
+# CLK is high and the slave while it is low: the copy captures D on the falling edge of CLK.
+MASTER_GATES = {"XT1N": "ckbb", "XT1P": "ckb", "XK1PC": "ckbb", "XK1NC": "ckb"}
+SLAVE_GATES = {"XT2N": "ckb", "XT2P": "CLK", "XK2PC": "ckb", "XK2NC": "CLK"}
+FALLING_EDGE_GATES = {**MASTER_GATES, **SLAVE_GATES}
+
+
+def falling_edge_copy(out: Path) -> Path:
+    """schematics/poly_sentry__dffr_1.spice with FALLING_EDGE_GATES, written to out."""
+    lines = []
+    for line in SCHEMATIC.read_text().splitlines():
+        words = line.split()
+        if words and words[0] in FALLING_EDGE_GATES:
+            words[2] = FALLING_EDGE_GATES[words[0]]
+            line = " ".join(words)
+        lines.append(line)
+    out.write_text("\n".join(lines) + "\n")
+    return out
 
 
 def test_each_step_changes_one_input() -> None:
@@ -65,7 +82,8 @@ def test_extraction_matches_the_shipped_model_at_every_corner(build: Path, tmp_p
 
 
 def test_falling_edge_copy_fails(tmp_path: Path) -> None:
-    result = check_sequence(CELL, LOGIC, FALLING_EDGE, MODEL, SPEC, tmp_path, corners=["tt_025C_1v80"])
+    result = check_sequence(CELL, LOGIC, falling_edge_copy(tmp_path / f"{CELL}.spice"), MODEL, SPEC, tmp_path,
+                            corners=["tt_025C_1v80"])
     assert not result.ok
     failed = {m.step for m in result.mismatches}
     assert "step 9 (falling edge with D = 0: no change)" in failed
@@ -78,16 +96,17 @@ def devices(netlist: Path) -> dict[str, list[str]]:
             if w and w[0].upper().startswith("X")}
 
 
-def test_falling_edge_copy_differs_only_in_clock_gates() -> None:
-    """The damaged copy is the schematic with gate nets exchanged among the clock phases."""
-    good, bad = devices(SCHEMATIC), devices(FALLING_EDGE)
+def test_falling_edge_copy_exchanges_each_latchs_clock_phases(tmp_path: Path) -> None:
+    """Two transmission gates and two keepers, two devices each: only their gates change, each to
+    the other phase of its own latch (the master's ckb and ckbb, the slave's CLK and ckb)."""
+    good, bad = devices(SCHEMATIC), devices(falling_edge_copy(tmp_path / "copy.spice"))
     assert good.keys() == bad.keys()
     changed = {name for name in good if good[name] != bad[name]}
-    assert len(changed) == 8    # two transmission gates and two keepers, two devices each
+    assert changed == set(FALLING_EDGE_GATES)
     for name in changed:
         (d, g, s, b, *rest), (d2, g2, s2, b2, *rest2) = good[name], bad[name]
-        assert (d, s, b, rest) == (d2, s2, b2, rest2) and {g, g2} <= CLOCK_NETS, name
-    assert re.search(rf"^\.subckt {CELL} ", FALLING_EDGE.read_text(), re.M)
+        latch = {"ckb", "ckbb"} if name in MASTER_GATES else {"CLK", "ckb"}
+        assert (d, s, b, rest) == (d2, s2, b2, rest2) and g != g2 and {g, g2} == latch, name
 
 
 @pytest.mark.parametrize("logic", [

@@ -4,10 +4,11 @@ step with the committed Liberty; a LEF pin moved off its shape and a Liberty 1.2
 from __future__ import annotations
 
 import dataclasses
+import re
 
 import pytest
 
-from polysentry.signoff import steps
+from polysentry.signoff import pnr, steps
 from polysentry.views import lef
 from polysentry.views.datasheet import write_datasheet
 from polysentry.views.liberty import compare_libraries, read_liberty
@@ -27,6 +28,7 @@ def test_lef_equals_regenerated_and_sits_on_the_layout(build, short):
     committed = LIB / "lef" / f"{name}.lef"
     assert committed.read_text() == (steps.views(build) / "lef" / f"{name}.lef").read_text()
     assert lef.check_lef_pins(committed, steps.cells(build) / f"{name}.gds", name) == []
+    assert steps.pin_access(committed, name) == []       # a block's router reaches every pin from met1
 
 
 def test_lef_pin_moved_off_its_shape_is_caught(build, tmp_path):
@@ -92,3 +94,23 @@ def test_datasheet_follows_the_committed_liberty(build, tmp_path, short):
                     steps.summary(short), steps.kit_our_flow(build))
     for suffix in (".md", ".svg"):
         assert (tmp_path / f"{short}{suffix}").read_text() == (LIB / "datasheets" / f"{short}{suffix}").read_text()
+
+
+def test_openroad_reaches_every_pin_of_every_cell(build):
+    """OpenROAD's detailed router finds an access point on every pin, in every orientation."""
+    assert steps.router_pin_access(build) == []
+
+
+def test_pins_without_their_met1_are_caught(tmp_path):
+    """A damaged copy of dffr_1's LEF whose pins keep only their li1: the pad check refuses it, and
+    OpenROAD's router finds no access point on at least one pin."""
+    name = steps.cell_names()["dffr_1"]
+    text = (LIB / "lef" / f"{name}.lef").read_text()
+    damaged = re.sub(r"(  PIN (?:CLK|D|RESET_B|Q)\n(?:(?!  END).*\n)*?)      LAYER met1 ;\n(?:        (?:RECT|POLYGON) .*\n)+",
+                     r"\1", text)
+    assert damaged.count("LAYER met1") == text.count("LAYER met1") - 4
+    lef_path = tmp_path / f"{name}.lef"
+    lef_path.write_text(damaged)
+    assert len(steps.pin_access(lef_path, name)) == 4
+    route = pnr.load_block(SPEC.check_blocks[0])["route"]
+    assert pnr.pin_access((lef_path,), SPEC, tmp_path, route)

@@ -211,3 +211,55 @@ def test_kit_inverter_abstract_matches_kit_lef(tmp_path: Path) -> None:
     for pin, layer in (("A", "li1"), ("Y", "li1"), ("VGND", "met1"), ("VPWR", "met1"), ("VPB", "nwell")):
         assert not gdstk.boolean(_region(ours.pins[pin], layer), _region(theirs.pins[pin], layer), "xor"), pin
     assert not gdstk.boolean(_region(ours.obs, "li1"), _region(theirs.obs, "li1"), "xor")
+
+
+# --- pin access: room for a block router's via stack over a pin point --------------------------
+
+GRID_X, YS = (230, 460), [510, 850, 1190, 1530, 1870, 2210]   # the spec's pin grid, nm
+PAD, LANDING, SPACE = (320, 260), 170, 140
+
+
+def access_lef(tmp_path: Path, obs: tuple[int, int, int, int] | None) -> Path:
+    """One pin A: li1 and a met1 pad on the grid point (690, 1190) alone, and one met1 OBS rect (nm)."""
+    def um(*v: int) -> str:
+        return " ".join(f"{x / 1000:.3f}" for x in v)
+    text = ("MACRO poly_sentry__access\n  CLASS CORE ;\n  SIZE 1.380 BY 2.720 ;\n"
+            "  PIN A\n    DIRECTION INPUT ;\n    USE SIGNAL ;\n    PORT\n      LAYER li1 ;\n"
+            f"        RECT {um(605, 1105, 775, 1275)} ;\n      LAYER met1 ;\n"
+            f"        RECT {um(530, 1060, 850, 1320)} ;\n    END\n  END A\n")
+    if obs:
+        text += f"  OBS\n      LAYER met1 ;\n        RECT {um(*obs)} ;\n  END\n"
+    path = tmp_path / "access.lef"
+    path.write_text(text + "END poly_sentry__access\n")
+    return path
+
+
+def access_errors(path: Path) -> list[str]:
+    return lef.pin_access_errors(path, "poly_sentry__access", GRID_X, YS, PAD, LANDING, SPACE)
+
+
+@pytest.mark.parametrize("step,caught", [(0, False), (5, True)], ids=["at the spacing", "one grid step nearer"])
+@pytest.mark.parametrize("side", ["right", "above", "corner"])
+def test_met1_near_the_pin_point_is_caught(tmp_path: Path, side: str, step: int, caught: bool) -> None:
+    """The pad over (690, 1190) spans x 530-850, y 1060-1320; an OBS met1 rect at met1 spacing from
+    it passes, one grid step nearer does not. Diagonally off its corner the spacing is euclidean:
+    100 nm each way is 141 nm away, 95 nm each way 134 nm."""
+    d, corner = SPACE - step, 100 - step
+    obs = {"right": (850 + d, 1000, 1300, 1400), "above": (500, 1320 + d, 900, 1700),
+           "corner": (850 + corner, 1320 + corner, 1300, 1700)}[side]
+    assert bool(access_errors(access_lef(tmp_path, obs))) == caught
+
+
+@pytest.mark.parametrize("pad,caught", [("0.605 1.105 0.775 1.275", False), ("0.610 1.105 0.780 1.275", True)],
+                         ids=["met1 on the grid point", "one grid step off it"])
+def test_a_pin_needs_met1_on_a_point_of_the_grid(tmp_path: Path, pad: str, caught: bool) -> None:
+    """Only the pin's met1 counts (its li1 stays where it was): a landing square on the point."""
+    path = access_lef(tmp_path, None)
+    path.write_text(path.read_text().replace("0.530 1.060 0.850 1.320", pad))
+    assert bool(access_errors(path)) == caught
+
+
+def test_a_pin_without_met1_is_caught(tmp_path: Path) -> None:
+    path = access_lef(tmp_path, None)
+    path.write_text(path.read_text().replace("      LAYER met1 ;\n        RECT 0.530 1.060 0.850 1.320 ;\n", ""))
+    assert "LAYER met1" not in path.read_text() and access_errors(path)

@@ -15,6 +15,8 @@ MACRO poly_sentry__inv_1
     PORT
       LAYER li1 ;
         POLYGON 0.605 0.995 0.775 0.995 0.775 1.325 0.605 1.325 0.605 1.275 0.145 1.275 0.145 1.105 0.605 1.105 ;
+      LAYER met1 ;
+        RECT 0.070 1.060 0.390 1.320 ;
     END
   END A
   PIN VGND
@@ -57,6 +59,8 @@ MACRO poly_sentry__inv_1
     PORT
       LAYER li1 ;
         POLYGON 0.820 0.265 0.990 0.265 0.990 0.595 1.235 0.595 1.235 2.295 0.990 2.295 0.990 2.455 0.820 2.455 0.820 2.125 1.065 2.125 1.065 0.765 0.820 0.765 ;
+      LAYER met1 ;
+        RECT 0.990 1.060 1.310 1.320 ;
     END
   END Y
   OBS

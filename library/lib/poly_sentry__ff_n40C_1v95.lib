@@ -52,13 +52,19 @@ library ("poly_sentry__ff_n40C_1v95") {
         variable_1 : "input_transition_time";
         index_1 ("1, 2, 3, 4, 5, 6, 7");
     }
+    lu_table_template ("constraint_template") {
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+        index_1 ("1, 2, 3");
+        index_2 ("1, 2, 3");
+    }
 
     cell ("poly_sentry__inv_1") {
         area : 3.7536;
-        cell_leakage_power : 0.004728767;
+        cell_leakage_power : 0.004728691;
         leakage_power () {
             when : "!A";
-            value : 9.92741e-06;
+            value : 9.775188e-06;
         }
         leakage_power () {
             when : "A";
@@ -86,9 +92,9 @@ library ("poly_sentry__ff_n40C_1v95") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.002262982;
-            rise_capacitance : 0.002361;
-            fall_capacitance : 0.002164964;
+            capacitance : 0.002374238;
+            rise_capacitance : 0.002475523;
+            fall_capacitance : 0.002272954;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -108,46 +114,46 @@ library ("poly_sentry__ff_n40C_1v95") {
                 cell_rise ("delay_template") {
                     index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
                     index_2("0.0005, 0.0013, 0.0036, 0.0095, 0.0254, 0.0679, 0.1813");
-                    values("0.02645083, 0.03344223, 0.05262862, 0.1000225, 0.2258021, 0.560783, 1.454026", \
-                           "0.03099426, 0.03777342, 0.0568463, 0.1044924, 0.2306461, 0.5658623, 1.459212", \
-                           "0.04297754, 0.04970208, 0.06826919, 0.1156802, 0.242105, 0.5776843, 1.471245", \
-                           "0.06275012, 0.07298917, 0.09618763, 0.1432832, 0.2693105, 0.6051247, 1.498999", \
-                           "0.09571498, 0.1106802, 0.1449534, 0.2076943, 0.3345284, 0.669646, 1.563623", \
-                           "0.155926, 0.1763437, 0.2251041, 0.3176834, 0.4851833, 0.8211289, 1.71375", \
-                           "0.276784, 0.3035599, 0.3687548, 0.4988357, 0.7456631, 1.173276, 2.063055");
+                    values("0.02744504, 0.03442714, 0.05361121, 0.101014, 0.2267978, 0.5617608, 1.454938", \
+                           "0.03194335, 0.03872283, 0.05780343, 0.1054651, 0.2316309, 0.5668351, 1.460123", \
+                           "0.04404358, 0.05061121, 0.06919256, 0.1166238, 0.2430692, 0.5786466, 1.472151", \
+                           "0.06421631, 0.07425841, 0.09718398, 0.1441971, 0.2702451, 0.6060673, 1.499896", \
+                           "0.09776217, 0.1124646, 0.1463315, 0.2087056, 0.3354304, 0.6705597, 1.564502", \
+                           "0.1586213, 0.1787486, 0.2270415, 0.3190958, 0.4861588, 0.8220142, 1.714601", \
+                           "0.2802526, 0.3066776, 0.3713251, 0.5007965, 0.7470263, 1.174192, 2.063883");
                 }
                 cell_fall ("delay_template") {
                     index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
                     index_2("0.0005, 0.0013, 0.0036, 0.0095, 0.0254, 0.0679, 0.1813");
-                    values("0.01190107, 0.01417613, 0.02036991, 0.03579559, 0.07701274, 0.1869949, 0.4803723", \
-                           "0.01535284, 0.0181312, 0.02447677, 0.03994876, 0.08119913, 0.1911972, 0.4845811", \
-                           "0.0187517, 0.02304396, 0.03257363, 0.04973802, 0.09095292, 0.2009474, 0.494332", \
-                           "0.01979993, 0.02636578, 0.04105929, 0.06727493, 0.113749, 0.223517, 0.5168204", \
-                           "0.01268024, 0.02254387, 0.04485158, 0.08514761, 0.1556899, 0.2765451, 0.569237", \
-                           "-0.0175099, -0.002720834, 0.03073318, 0.09164774, 0.1996029, 0.3799128, 0.6914841", \
-                           "-0.1068512, -0.08496994, -0.0350274, 0.05620095, 0.219114, 0.4943787, 0.9462161");
+                    values("0.01225322, 0.01451624, 0.02070451, 0.03613222, 0.07735038, 0.1873333, 0.4807111", \
+                           "0.01578708, 0.01851265, 0.02480914, 0.04028327, 0.08153583, 0.1915354, 0.4849201", \
+                           "0.01938497, 0.02358743, 0.03299578, 0.05006803, 0.09128774, 0.2012849, 0.4946706", \
+                           "0.02072381, 0.0271601, 0.0416698, 0.06771509, 0.1140785, 0.2238525, 0.5171582", \
+                           "0.01402265, 0.02369996, 0.04573009, 0.08577799, 0.1561229, 0.2768757, 0.5695729", \
+                           "-0.01553014, -0.001030338, 0.03200824, 0.09256846, 0.2002232, 0.3803272, 0.691816", \
+                           "-0.103966, -0.08248954, -0.03314168, 0.05752664, 0.2199928, 0.4949619, 0.9466084");
                 }
                 rise_transition ("delay_template") {
                     index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
                     index_2("0.0005, 0.0013, 0.0036, 0.0095, 0.0254, 0.0679, 0.1813");
-                    values("0.02292708, 0.03216618, 0.0587176, 0.1267813, 0.3101363, 0.8001919, 2.107754", \
-                           "0.0229407, 0.03216278, 0.05871813, 0.1267813, 0.3101363, 0.8001919, 2.107753", \
-                           "0.02743179, 0.03483802, 0.05893702, 0.1267806, 0.3101367, 0.8001919, 2.107753", \
-                           "0.0411623, 0.04941989, 0.06892391, 0.1285427, 0.310139, 0.8001929, 2.107754", \
-                           "0.06259343, 0.07430553, 0.1009872, 0.1532027, 0.3137782, 0.8001974, 2.107755", \
-                           "0.09752595, 0.1142008, 0.1535828, 0.2257594, 0.3676649, 0.8050673, 2.107765", \
-                           "0.16508, 0.1853116, 0.2377445, 0.3438746, 0.536568, 0.9158209, 2.111476");
+                    values("0.02402925, 0.03326191, 0.05981353, 0.1278642, 0.31119, 0.8011674, 2.108521", \
+                           "0.02404047, 0.03326688, 0.05981271, 0.1278645, 0.31119, 0.8011672, 2.108521", \
+                           "0.02824726, 0.03574133, 0.05995993, 0.1278646, 0.3111896, 0.8011673, 2.108522", \
+                           "0.04223643, 0.05036809, 0.06977854, 0.1295468, 0.3111914, 0.801168, 2.108523", \
+                           "0.06412861, 0.07559891, 0.1019567, 0.1540109, 0.3147554, 0.8011709, 2.108523", \
+                           "0.0996531, 0.116103, 0.1550436, 0.2267383, 0.3684997, 0.8060004, 2.108531", \
+                           "0.1675782, 0.18768, 0.2397959, 0.3453996, 0.5375333, 0.9165747, 2.112223");
                 }
                 fall_transition ("delay_template") {
                     index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
                     index_2("0.0005, 0.0013, 0.0036, 0.0095, 0.0254, 0.0679, 0.1813");
-                    values("0.007116001, 0.009891185, 0.01789557, 0.0384458, 0.09387648, 0.2420522, 0.6374278", \
-                           "0.009552471, 0.01158274, 0.01844971, 0.03844738, 0.09387702, 0.2420516, 0.6374276", \
-                           "0.01514231, 0.01800639, 0.02484226, 0.04103323, 0.09387656, 0.2420521, 0.6374277", \
-                           "0.02505584, 0.02931674, 0.03895533, 0.05709485, 0.1002752, 0.2420538, 0.6374283", \
-                           "0.04248584, 0.04886608, 0.06341505, 0.08970423, 0.1379807, 0.2546874, 0.6374353", \
-                           "0.07556729, 0.08467192, 0.1057005, 0.1450041, 0.2155442, 0.3391225, 0.6588711", \
-                           "0.1423618, 0.1549758, 0.1847527, 0.2410483, 0.3460033, 0.5260055, 0.8391721");
+                    values("0.007467745, 0.01022994, 0.01822472, 0.03878351, 0.09421008, 0.2423855, 0.6377613", \
+                           "0.00976792, 0.01183957, 0.01873358, 0.03878142, 0.0942095, 0.2423859, 0.6377614", \
+                           "0.0154949, 0.0183289, 0.02507492, 0.04131239, 0.09420928, 0.2423858, 0.6377613", \
+                           "0.02559599, 0.02977906, 0.03929216, 0.05733533, 0.1005463, 0.2423893, 0.6377621", \
+                           "0.0433004, 0.0495531, 0.06390114, 0.09006965, 0.1381944, 0.2549715, 0.6377701", \
+                           "0.07672556, 0.08566745, 0.1064562, 0.1455615, 0.2158548, 0.3393372, 0.6591672", \
+                           "0.1439472, 0.1563725, 0.1858311, 0.2418378, 0.346504, 0.5263085, 0.8393812");
                 }
             }
             internal_power () {
@@ -155,24 +161,24 @@ library ("poly_sentry__ff_n40C_1v95") {
                 rise_power ("power_template") {
                     index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
                     index_2("0.0005, 0.0013, 0.0036, 0.0095, 0.0254, 0.0679, 0.1813");
-                    values("0.009324783, 0.01100571, 0.01563068, 0.02706473, 0.0574219, 0.1382828, 0.3539061", \
-                           "0.009090218, 0.01072445, 0.01533454, 0.02684931, 0.05731266, 0.1382381, 0.3538906", \
-                           "0.008994919, 0.01056821, 0.0150804, 0.02655985, 0.05711078, 0.1381382, 0.3538492", \
-                           "0.009118578, 0.01063533, 0.01502996, 0.02635867, 0.0568512, 0.1379625, 0.3537651", \
-                           "0.009699649, 0.01114602, 0.01539996, 0.02650873, 0.05674879, 0.1377594, 0.3536264", \
-                           "0.01146117, 0.01276827, 0.01677461, 0.0275422, 0.05731307, 0.1378699, 0.3535348", \
-                           "0.01629523, 0.01731553, 0.02077944, 0.03085877, 0.05978355, 0.1393143, 0.3540924");
+                    values("0.009767263, 0.0114471, 0.01607255, 0.02750974, 0.05787002, 0.1387317, 0.354357", \
+                           "0.009521306, 0.01115661, 0.01576949, 0.02728914, 0.05775795, 0.1386871, 0.3543416", \
+                           "0.009415608, 0.01099043, 0.01550597, 0.02699169, 0.0575504, 0.1385833, 0.3542982", \
+                           "0.009530843, 0.01104962, 0.01544774, 0.02678172, 0.05728244, 0.1384036, 0.3542122", \
+                           "0.01010153, 0.01155186, 0.0158107, 0.02692456, 0.05717105, 0.1381928, 0.3540675", \
+                           "0.01184255, 0.01315928, 0.01717641, 0.02795161, 0.05772869, 0.1382935, 0.3539682", \
+                           "0.01663752, 0.0176756, 0.0211633, 0.031259, 0.06019295, 0.1397301, 0.354516");
                 }
                 fall_power ("power_template") {
                     index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
                     index_2("0.0005, 0.0013, 0.0036, 0.0095, 0.0254, 0.0679, 0.1813");
-                    values("-0.001884854, -0.003315226, -0.007582651, -0.01873281, -0.04892993, -0.1297197, -0.3453161", \
-                           "-0.00214415, -0.003538737, -0.007730268, -0.01880798, -0.04896253, -0.1297334, -0.3453223", \
-                           "-0.002412719, -0.003816602, -0.007966382, -0.01895406, -0.04903102, -0.1297617, -0.3453337", \
-                           "-0.002517039, -0.003986939, -0.008202946, -0.01916544, -0.04915243, -0.1298162, -0.3453556", \
-                           "-0.002133162, -0.003730015, -0.008157706, -0.01929091, -0.04929455, -0.129897, -0.345391", \
-                           "-0.0004396957, -0.002262127, -0.007137099, -0.0187898, -0.04917454, -0.1298994, -0.3454008", \
-                           "0.004486624, 0.002364463, -0.003241575, -0.01610186, -0.04773471, -0.1292655, -0.3451318");
+                    values("-0.001894821, -0.003328283, -0.007597333, -0.01874707, -0.04894352, -0.1297329, -0.3453292", \
+                           "-0.002155678, -0.003553101, -0.007746435, -0.01882353, -0.04897679, -0.1297469, -0.3453355", \
+                           "-0.002432155, -0.003836229, -0.00798604, -0.01897217, -0.04904665, -0.1297758, -0.3453471", \
+                           "-0.002550504, -0.004017482, -0.008229721, -0.01918812, -0.04917101, -0.1298317, -0.3453696", \
+                           "-0.002186256, -0.003776235, -0.008195203, -0.01932156, -0.04931835, -0.1299154, -0.3454062", \
+                           "-0.0005239221, -0.002334154, -0.007191506, -0.01883066, -0.04920614, -0.1299229, -0.3454187", \
+                           "0.004364336, 0.002257164, -0.003324346, -0.01615958, -0.04777587, -0.1292965, -0.3451544");
                 }
             }
         }
@@ -192,55 +198,55 @@ library ("poly_sentry__ff_n40C_1v95") {
     }
 
     cell ("poly_sentry__dffr_1") {
-        area : 33.7824;
-        cell_leakage_power : 0.04560506;
+        area : 26.2752;
+        cell_leakage_power : 0.04560707;
         leakage_power () {
             when : "!RESET_B&!CLK&!D&!Q";
-            value : 0.04649899;
+            value : 0.0464993;
         }
         leakage_power () {
             when : "!RESET_B&!CLK&D&!Q";
-            value : 0.04702751;
+            value : 0.04703481;
         }
         leakage_power () {
             when : "!RESET_B&CLK&!D&!Q";
-            value : 0.03500741;
+            value : 0.03500758;
         }
         leakage_power () {
             when : "!RESET_B&CLK&D&!Q";
-            value : 0.05357464;
+            value : 0.05357479;
         }
         leakage_power () {
             when : "RESET_B&!CLK&!D&!Q";
-            value : 0.04650239;
+            value : 0.04650617;
         }
         leakage_power () {
             when : "RESET_B&!CLK&!D&Q";
-            value : 0.04608973;
+            value : 0.04608135;
         }
         leakage_power () {
             when : "RESET_B&!CLK&D&!Q";
-            value : 0.04702977;
+            value : 0.04704034;
         }
         leakage_power () {
             when : "RESET_B&!CLK&D&Q";
-            value : 0.04661496;
+            value : 0.04661377;
         }
         leakage_power () {
             when : "RESET_B&CLK&!D&!Q";
-            value : 0.03501433;
+            value : 0.03501797;
         }
         leakage_power () {
             when : "RESET_B&CLK&!D&Q";
-            value : 0.03587964;
+            value : 0.03588341;
         }
         leakage_power () {
             when : "RESET_B&CLK&D&!Q";
-            value : 0.05357454;
+            value : 0.0535817;
         }
         leakage_power () {
             when : "RESET_B&CLK&D&Q";
-            value : 0.05444686;
+            value : 0.05444369;
         }
         ff ("IQ", "IQ_N") {
             clear : "!RESET_B";
@@ -270,58 +276,120 @@ library ("poly_sentry__ff_n40C_1v95") {
         pin ("CLK") {
             direction : "input";
             clock : true;
-            capacitance : 0.004345928;
-            rise_capacitance : 0.004403038;
-            fall_capacitance : 0.004288818;
+            capacitance : 0.00387255;
+            rise_capacitance : 0.003932054;
+            fall_capacitance : 0.003813046;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 rise_power ("input_power_template") {
                     index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
-                    values("0.01067822, 0.01061642, 0.01050729, 0.01034425, 0.01034849, 0.01097714, 0.01342929");
+                    values("0.0100874, 0.01002182, 0.009894978, 0.009718855, 0.009730357, 0.01040122, 0.01296082");
                 }
                 fall_power ("input_power_template") {
                     index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
-                    values("0.03155633, 0.03141504, 0.03123172, 0.03111551, 0.03124673, 0.03208371, 0.03466282");
+                    values("0.02722511, 0.02707479, 0.02689641, 0.02678543, 0.02693583, 0.02779402, 0.03041003");
                 }
             }
         }
         pin ("D") {
             direction : "input";
-            capacitance : 0.001618915;
-            rise_capacitance : 0.001683523;
-            fall_capacitance : 0.001554308;
+            capacitance : 0.001781794;
+            rise_capacitance : 0.001846551;
+            fall_capacitance : 0.001717036;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 rise_power ("input_power_template") {
                     index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
-                    values("0.01170396, 0.01163557, 0.01155481, 0.01152741, 0.01171592, 0.01251779, 0.0148983");
+                    values("0.01121839, 0.01114972, 0.01106821, 0.01104002, 0.01122878, 0.01203575, 0.01442982");
                 }
                 fall_power ("input_power_template") {
                     index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
-                    values("0.01515994, 0.01504199, 0.0149541, 0.0149379, 0.01511079, 0.01586123, 0.01805488");
+                    values("0.01504876, 0.01492939, 0.01484, 0.01482218, 0.01499361, 0.01574279, 0.01793725");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : "setup_rising";
+                violation_delay_degrade_pct : 10;
+                rise_constraint ("constraint_template") {
+                    index_1("0.01, 0.5, 1.5");
+                    index_2("0.01, 0.5, 1.5");
+                    values("0.1113003, 0.1817738, 0.1822647", \
+                           "0.04667037, 0.1108029, 0.1101642", \
+                           "0.1055664, 0.162186, 0.1586585");
+                }
+                fall_constraint ("constraint_template") {
+                    index_1("0.01, 0.5, 1.5");
+                    index_2("0.01, 0.5, 1.5");
+                    values("0.1831177, 0.3813267, 0.6523181", \
+                           "0.2261058, 0.4253069, 0.695432", \
+                           "0.4210605, 0.6203119, 0.8924902");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : "hold_rising";
+                violation_delay_degrade_pct : 10;
+                rise_constraint ("constraint_template") {
+                    index_1("0.01, 0.5, 1.5");
+                    index_2("0.01, 0.5, 1.5");
+                    values("-0.018276, -0.0598145, -0.005561971", \
+                           "-0.005444043, -0.04706983, -0.00958265", \
+                           "-0.05964248, -0.09585041, -0.05294671");
+                }
+                fall_constraint ("constraint_template") {
+                    index_1("0.01, 0.5, 1.5");
+                    index_2("0.01, 0.5, 1.5");
+                    values("-0.03681196, -0.2057739, -0.3998313", \
+                           "0.0157709, -0.1664945, -0.3949782", \
+                           "-0.001899764, -0.1822597, -0.4169861");
                 }
             }
         }
         pin ("RESET_B") {
             direction : "input";
-            capacitance : 0.003141126;
-            rise_capacitance : 0.00314959;
-            fall_capacitance : 0.003132662;
+            capacitance : 0.004843267;
+            rise_capacitance : 0.004860041;
+            fall_capacitance : 0.004826492;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 rise_power ("input_power_template") {
                     index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
-                    values("-0.004145077, -0.004139539, -0.00413971, -0.004137807, -0.00413426, -0.004127397, -0.004115445");
+                    values("-0.004295102, -0.004293208, -0.004295013, -0.004294532, -0.00429359, -0.004291921, -0.004288946");
                 }
                 fall_power ("input_power_template") {
                     index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
-                    values("0.00417708, 0.004187528, 0.004188763, 0.004189551, 0.004190397, 0.004191322, 0.004193113");
+                    values("0.004295546, 0.004304035, 0.004305686, 0.004306527, 0.004307191, 0.004307425, 0.004308352");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : "recovery_rising";
+                violation_delay_degrade_pct : 10;
+                rise_constraint ("constraint_template") {
+                    index_1("0.01, 0.5, 1.5");
+                    index_2("0.01, 0.5, 1.5");
+                    values("-0.0903202, -0.003097482, 0.2046518", \
+                           "-0.2151362, -0.1413792, 0.01757647", \
+                           "-0.2207362, -0.1509889, 0.008919851");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : "removal_rising";
+                violation_delay_degrade_pct : 10;
+                rise_constraint ("constraint_template") {
+                    index_1("0.01, 0.5, 1.5");
+                    index_2("0.01, 0.5, 1.5");
+                    values("0.2040405, 0.3278198, 0.5567017", \
+                           "0.2780151, 0.3972168, 0.6209717", \
+                           "0.2862549, 0.3926392, 0.6098022");
                 }
             }
         }
@@ -340,46 +408,46 @@ library ("poly_sentry__ff_n40C_1v95") {
                 cell_rise ("delay_template") {
                     index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
                     index_2("0.0005, 0.0013, 0.0036, 0.0095, 0.0254, 0.0679, 0.1813");
-                    values("0.2050228, 0.2135476, 0.2354648, 0.2855725, 0.4114096, 0.7399094, 1.613289", \
-                           "0.2094157, 0.2179404, 0.2398582, 0.2899655, 0.4158033, 0.7443042, 1.617685", \
-                           "0.220103, 0.2286281, 0.2505464, 0.3006542, 0.4264918, 0.7549934, 1.628375", \
-                           "0.2462513, 0.2547699, 0.2766777, 0.3267745, 0.4526005, 0.7810912, 1.654461", \
-                           "0.2936314, 0.3021282, 0.3240037, 0.3739923, 0.4997281, 0.8281784, 1.701532", \
-                           "0.3326525, 0.3411381, 0.3630115, 0.413196, 0.5388348, 0.8672317, 1.740575", \
-                           "0.3428723, 0.3513497, 0.3732143, 0.4233616, 0.5497822, 0.8780439, 1.751265");
+                    values("0.155124, 0.1625897, 0.1818612, 0.2280002, 0.3500096, 0.6747243, 1.54119", \
+                           "0.1595041, 0.1669697, 0.1862394, 0.2323791, 0.3543879, 0.6791062, 1.545575", \
+                           "0.170045, 0.1775096, 0.1967824, 0.2429217, 0.3649246, 0.6896449, 1.556119", \
+                           "0.1957379, 0.2031966, 0.2224642, 0.2686074, 0.390594, 0.7153127, 1.581799", \
+                           "0.2395734, 0.2470417, 0.2663359, 0.3124446, 0.4344015, 0.7591098, 1.625605", \
+                           "0.2710023, 0.2784743, 0.2978262, 0.3442071, 0.4661666, 0.7908798, 1.657365", \
+                           "0.2706024, 0.2780708, 0.2974059, 0.3437939, 0.4662734, 0.7908377, 1.657297");
                 }
                 cell_fall ("delay_template") {
                     index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
                     index_2("0.0005, 0.0013, 0.0036, 0.0095, 0.0254, 0.0679, 0.1813");
-                    values("0.1627616, 0.1688422, 0.1830069, 0.2100427, 0.2644232, 0.3845122, 0.6876884", \
-                           "0.1668055, 0.1728859, 0.1870521, 0.2140941, 0.2684754, 0.3885651, 0.6917415", \
-                           "0.1756665, 0.1817441, 0.1959104, 0.2229597, 0.2773479, 0.39744, 0.7006163", \
-                           "0.1898439, 0.1959125, 0.2100677, 0.237118, 0.2915121, 0.4116047, 0.714779", \
-                           "0.2044996, 0.2105732, 0.2247507, 0.2518614, 0.3063687, 0.4265178, 0.7296885", \
-                           "0.2101613, 0.2162142, 0.2303403, 0.2574669, 0.3119227, 0.4320443, 0.7352711", \
-                           "0.1783289, 0.1844476, 0.1987057, 0.2259342, 0.2808723, 0.4010115, 0.7040988");
+                    values("0.1418363, 0.1479143, 0.1613347, 0.1860698, 0.2360688, 0.3500333, 0.6438609", \
+                           "0.1458032, 0.151873, 0.1652774, 0.1900157, 0.2400149, 0.353981, 0.6478099", \
+                           "0.154308, 0.1603574, 0.1737374, 0.1984616, 0.2484627, 0.3624321, 0.6562627", \
+                           "0.1682885, 0.1743252, 0.1876799, 0.212392, 0.2623915, 0.3763625, 0.6701944", \
+                           "0.1827898, 0.1888416, 0.2021957, 0.2269424, 0.2770263, 0.3910652, 0.6848967", \
+                           "0.1881212, 0.1941701, 0.2075299, 0.2323951, 0.2824507, 0.3964137, 0.69027", \
+                           "0.1547232, 0.1608841, 0.1744589, 0.1994808, 0.2503116, 0.3642798, 0.6580616");
                 }
                 rise_transition ("delay_template") {
                     index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
                     index_2("0.0005, 0.0013, 0.0036, 0.0095, 0.0254, 0.0679, 0.1813");
-                    values("0.04224941, 0.05109201, 0.07598269, 0.1398757, 0.3155157, 0.7928261, 2.07262", \
-                           "0.04225523, 0.05109237, 0.07598084, 0.1398747, 0.3155169, 0.7928258, 2.07262", \
-                           "0.04224832, 0.05108293, 0.07597202, 0.1398735, 0.3155149, 0.7928249, 2.07262", \
-                           "0.04217164, 0.05100107, 0.07590255, 0.1398085, 0.3154784, 0.7928174, 2.072619", \
-                           "0.04186076, 0.05072269, 0.07563164, 0.1395738, 0.3153397, 0.7927939, 2.072617", \
-                           "0.04177964, 0.05065872, 0.07561211, 0.1396187, 0.3153262, 0.7927631, 2.072625", \
-                           "0.04177551, 0.0506254, 0.07562816, 0.1397012, 0.3155943, 0.7928345, 2.07259");
+                    values("0.02881323, 0.03708395, 0.06125714, 0.1256328, 0.3027119, 0.7777653, 2.046461", \
+                           "0.02880869, 0.03708809, 0.06125111, 0.1256307, 0.3027139, 0.7777648, 2.046461", \
+                           "0.0287864, 0.03707507, 0.06124751, 0.1256333, 0.3027148, 0.7777653, 2.046461", \
+                           "0.02867659, 0.03697505, 0.06119637, 0.1256055, 0.3027028, 0.7777631, 2.046461", \
+                           "0.02851818, 0.03689496, 0.06119861, 0.1255822, 0.3026812, 0.7777604, 2.046463", \
+                           "0.02849574, 0.03691106, 0.06126225, 0.1257057, 0.3028156, 0.7778094, 2.046466", \
+                           "0.02856775, 0.03694199, 0.06119252, 0.1258012, 0.3031007, 0.7779534, 2.046573");
                 }
                 fall_transition ("delay_template") {
                     index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
                     index_2("0.0005, 0.0013, 0.0036, 0.0095, 0.0254, 0.0679, 0.1813");
-                    values("0.03158016, 0.03555139, 0.04538324, 0.06727143, 0.1216753, 0.2683435, 0.6782498", \
-                           "0.03159197, 0.03556432, 0.04536994, 0.06725871, 0.1216671, 0.2683467, 0.6782491", \
-                           "0.031593, 0.03556509, 0.04537138, 0.06725994, 0.121667, 0.2683468, 0.6782496", \
-                           "0.0315713, 0.03555266, 0.04537306, 0.06725693, 0.1216637, 0.2683398, 0.6782496", \
-                           "0.03166108, 0.03569533, 0.04559089, 0.06750537, 0.1218784, 0.2684211, 0.6782656", \
-                           "0.03167228, 0.03569726, 0.04566904, 0.06790835, 0.1219654, 0.2685331, 0.6783689", \
-                           "0.03237184, 0.03639095, 0.04619967, 0.06850384, 0.1238804, 0.2691498, 0.6785612");
+                    values("0.02570779, 0.02940972, 0.03827577, 0.05833486, 0.1094493, 0.2499721, 0.6414217", \
+                           "0.02569951, 0.02941987, 0.03827879, 0.05832982, 0.1094504, 0.2499742, 0.6414222", \
+                           "0.02570936, 0.02942225, 0.03826219, 0.05833807, 0.1094533, 0.2499762, 0.6414233", \
+                           "0.02572062, 0.02943717, 0.0383044, 0.05833542, 0.109444, 0.2499748, 0.6414231", \
+                           "0.02583245, 0.0295901, 0.03856818, 0.05856451, 0.1096471, 0.2500741, 0.6414371", \
+                           "0.02601747, 0.02972681, 0.03883644, 0.05925902, 0.109944, 0.2501127, 0.641493", \
+                           "0.02691544, 0.03066947, 0.03952934, 0.05962967, 0.111369, 0.2508859, 0.641634");
                 }
             }
             internal_power () {
@@ -387,24 +455,24 @@ library ("poly_sentry__ff_n40C_1v95") {
                 rise_power ("power_template") {
                     index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
                     index_2("0.0005, 0.0013, 0.0036, 0.0095, 0.0254, 0.0679, 0.1813");
-                    values("0.02886824, 0.03042182, 0.03488855, 0.04629926, 0.07681107, 0.1578534, 0.373597", \
-                           "0.02897366, 0.0305272, 0.03499373, 0.04640454, 0.07691611, 0.1579603, 0.3737039", \
-                           "0.02937725, 0.03093095, 0.03539759, 0.04680891, 0.07732074, 0.1583643, 0.3741078", \
-                           "0.03012218, 0.03167661, 0.03614565, 0.04756121, 0.07807589, 0.1591178, 0.3748574", \
-                           "0.03100497, 0.03256304, 0.03703815, 0.04845902, 0.0789742, 0.1600088, 0.3757461", \
-                           "0.03228151, 0.03383953, 0.03831866, 0.04975338, 0.08026089, 0.161293, 0.3770294", \
-                           "0.03446114, 0.03601772, 0.04049251, 0.05193217, 0.08221653, 0.1632077, 0.3791568");
+                    values("0.02840488, 0.02994477, 0.03435789, 0.04562048, 0.07586711, 0.1566445, 0.3722185", \
+                           "0.02850874, 0.03004881, 0.03446209, 0.04572446, 0.07597085, 0.156748, 0.3723239", \
+                           "0.02889643, 0.03043611, 0.03485012, 0.04611258, 0.07635789, 0.1571366, 0.3727124", \
+                           "0.02948492, 0.03102665, 0.03544289, 0.04670788, 0.07695024, 0.1577278, 0.3733074", \
+                           "0.03017101, 0.03171649, 0.03613747, 0.04740248, 0.07764101, 0.1584178, 0.3739972", \
+                           "0.03118256, 0.03272654, 0.03714877, 0.04845091, 0.07868789, 0.1594655, 0.3750461", \
+                           "0.03297077, 0.03451487, 0.03893439, 0.05019834, 0.0804091, 0.1611863, 0.3767615");
                 }
                 fall_power ("power_template") {
                     index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
                     index_2("0.0005, 0.0013, 0.0036, 0.0095, 0.0254, 0.0679, 0.1813");
-                    values("0.02486088, 0.02340865, 0.01920941, 0.008240786, -0.02176752, -0.102424, -0.3179286", \
-                           "0.0248155, 0.0233702, 0.01916463, 0.008203727, -0.02181131, -0.1024608, -0.3179661", \
-                           "0.02462434, 0.02316822, 0.01897195, 0.008006661, -0.02199966, -0.1026565, -0.318166", \
-                           "0.0243385, 0.02288233, 0.0186822, 0.007717141, -0.0222825, -0.1029376, -0.3184474", \
-                           "0.02419754, 0.02274019, 0.01853235, 0.007568203, -0.02242872, -0.1030827, -0.318595", \
-                           "0.02465599, 0.02319011, 0.01897097, 0.008002544, -0.02198406, -0.1026299, -0.3181469", \
-                           "0.02653176, 0.02505189, 0.02080539, 0.009823387, -0.02013227, -0.1007702, -0.3162908");
+                    values("0.01889107, 0.01745446, 0.01329513, 0.00234112, -0.02770466, -0.1084183, -0.3239748", \
+                           "0.01883007, 0.0173938, 0.01323002, 0.002279079, -0.02776957, -0.1084795, -0.3240359", \
+                           "0.01857537, 0.01713274, 0.01296693, 0.002011793, -0.028032, -0.1087442, -0.3243011", \
+                           "0.01826057, 0.01681319, 0.01263806, 0.00168271, -0.02835464, -0.1090626, -0.3246174", \
+                           "0.01814239, 0.01669164, 0.01250786, 0.001550861, -0.02848206, -0.1091867, -0.3247395", \
+                           "0.01862823, 0.01716949, 0.01296866, 0.002014998, -0.02800232, -0.1086902, -0.3242355", \
+                           "0.02050066, 0.01902, 0.0147866, 0.003810577, -0.02615042, -0.1068208, -0.3223534");
                 }
             }
             timing () {
@@ -414,24 +482,24 @@ library ("poly_sentry__ff_n40C_1v95") {
                 cell_fall ("delay_template") {
                     index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
                     index_2("0.0005, 0.0013, 0.0036, 0.0095, 0.0254, 0.0679, 0.1813");
-                    values("0.175337, 0.1820481, 0.1975312, 0.226823, 0.2801438, 0.3960769, 0.6983618", \
-                           "0.1803355, 0.1870507, 0.20254, 0.2318433, 0.2851681, 0.4011019, 0.7033863", \
-                           "0.1926121, 0.1993306, 0.2148121, 0.2441189, 0.2974526, 0.4133882, 0.7156724", \
-                           "0.2220989, 0.2288058, 0.2442558, 0.2735447, 0.3268854, 0.4428313, 0.7451181", \
-                           "0.292472, 0.2991298, 0.3144776, 0.34368, 0.3970896, 0.5130877, 0.8153976", \
-                           "0.4397781, 0.4471719, 0.4641183, 0.4953606, 0.5499279, 0.6660442, 0.968316", \
-                           "0.6810047, 0.6900752, 0.7110525, 0.7493061, 0.8078848, 0.9248634, 1.227102");
+                    values("0.1177603, 0.1245328, 0.1394503, 0.1668653, 0.2182812, 0.3301375, 0.6235962", \
+                           "0.1223123, 0.1290777, 0.1440026, 0.1714427, 0.2228737, 0.3347383, 0.6282011", \
+                           "0.1344776, 0.1412283, 0.1561126, 0.1835519, 0.2349837, 0.346856, 0.6403237", \
+                           "0.1646888, 0.1713879, 0.1861925, 0.2135735, 0.2649753, 0.3768615, 0.6703373", \
+                           "0.2354939, 0.2423019, 0.2571671, 0.2845783, 0.3359036, 0.4477937, 0.7412695", \
+                           "0.3612185, 0.3696587, 0.3879977, 0.4201143, 0.4736336, 0.5856364, 0.8788691", \
+                           "0.5722523, 0.5827093, 0.6055609, 0.645813, 0.7034408, 0.8155076, 1.108497");
                 }
                 fall_transition ("delay_template") {
                     index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
                     index_2("0.0005, 0.0013, 0.0036, 0.0095, 0.0254, 0.0679, 0.1813");
-                    values("0.03809121, 0.04184037, 0.05140362, 0.07129635, 0.118698, 0.2626333, 0.6760895", \
-                           "0.03809387, 0.04183899, 0.05140039, 0.07129058, 0.1186927, 0.2626337, 0.6760896", \
-                           "0.03806922, 0.04183286, 0.05140663, 0.07128946, 0.1186941, 0.2626344, 0.6760891", \
-                           "0.03802646, 0.04178515, 0.05137439, 0.07127921, 0.1186902, 0.2626372, 0.6760913", \
-                           "0.03780497, 0.04165655, 0.05144805, 0.07143018, 0.1187954, 0.2626722, 0.6761051", \
-                           "0.04527444, 0.04901184, 0.05851826, 0.07740239, 0.1214377, 0.2630818, 0.6761517", \
-                           "0.06160474, 0.06593243, 0.07685314, 0.09400893, 0.1314199, 0.2657842, 0.6768561");
+                    values("0.03052057, 0.03476007, 0.04462158, 0.06512913, 0.1109166, 0.2474234, 0.6401111", \
+                           "0.03052876, 0.03476498, 0.04461837, 0.0651179, 0.1109011, 0.2474204, 0.6401109", \
+                           "0.0305046, 0.03473551, 0.04459782, 0.06508466, 0.1108698, 0.2474194, 0.6401112", \
+                           "0.03032749, 0.03456546, 0.0444309, 0.06496532, 0.1108041, 0.2474201, 0.6401146", \
+                           "0.0322073, 0.03612641, 0.04548162, 0.06536276, 0.1108566, 0.2474695, 0.6401357", \
+                           "0.04381472, 0.04827464, 0.05835547, 0.07645077, 0.1155571, 0.2483966, 0.6402583", \
+                           "0.06086596, 0.06603569, 0.07821622, 0.09493372, 0.125257, 0.250736, 0.6412647");
                 }
             }
             internal_power () {
@@ -439,13 +507,13 @@ library ("poly_sentry__ff_n40C_1v95") {
                 fall_power ("power_template") {
                     index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
                     index_2("0.0005, 0.0013, 0.0036, 0.0095, 0.0254, 0.0679, 0.1813");
-                    values("0.03433213, 0.0328166, 0.0285242, 0.01750953, -0.01247265, -0.09307374, -0.3085165", \
-                           "0.03423527, 0.0327201, 0.02842881, 0.01741725, -0.01256295, -0.09316493, -0.3086089", \
-                           "0.03410628, 0.03259031, 0.02829811, 0.0172895, -0.01268716, -0.0932893, -0.3087346", \
-                           "0.03398685, 0.03246918, 0.02816996, 0.01715384, -0.01281549, -0.09341151, -0.3088552", \
-                           "0.03394397, 0.03241898, 0.02809835, 0.01705401, -0.01289965, -0.09345944, -0.308885", \
-                           "0.03443155, 0.03285351, 0.02844074, 0.01732336, -0.01267574, -0.09320104, -0.308592", \
-                           "0.03644182, 0.03476615, 0.03018306, 0.01886421, -0.01119468, -0.09181445, -0.307188");
+                    values("0.02508234, 0.02355625, 0.01920546, 0.008014044, -0.02220526, -0.1029841, -0.3185397", \
+                           "0.02487931, 0.02335143, 0.01900262, 0.007819641, -0.02239167, -0.1031666, -0.3187209", \
+                           "0.02467689, 0.02314532, 0.01879284, 0.007614411, -0.02258731, -0.1033579, -0.3189112", \
+                           "0.02453545, 0.02300135, 0.01863858, 0.007460592, -0.02273009, -0.1034959, -0.3190481", \
+                           "0.02455854, 0.02300353, 0.01861174, 0.007411919, -0.02277841, -0.1035432, -0.3190996", \
+                           "0.02527659, 0.02364448, 0.01914911, 0.007889669, -0.02236673, -0.1031751, -0.3187641", \
+                           "0.02783902, 0.02608187, 0.0213889, 0.009940746, -0.02053791, -0.1014826, -0.3171669");
                 }
             }
         }

@@ -52,17 +52,23 @@ library ("poly_sentry__ss_100C_1v60") {
         variable_1 : "input_transition_time";
         index_1 ("1, 2, 3, 4, 5, 6, 7");
     }
+    lu_table_template ("constraint_template") {
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+        index_1 ("1, 2, 3");
+        index_2 ("1, 2, 3");
+    }
 
     cell ("poly_sentry__inv_1") {
         area : 3.7536;
-        cell_leakage_power : 0.005194681;
+        cell_leakage_power : 0.005194571;
         leakage_power () {
             when : "!A";
-            value : 0.00658049;
+            value : 0.006580311;
         }
         leakage_power () {
             when : "A";
-            value : 0.003808873;
+            value : 0.003808832;
         }
         pg_pin ("VGND") {
             voltage_name : "VGND";
@@ -86,9 +92,9 @@ library ("poly_sentry__ss_100C_1v60") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.002120844;
-            rise_capacitance : 0.002181381;
-            fall_capacitance : 0.002060306;
+            capacitance : 0.002228294;
+            rise_capacitance : 0.002290131;
+            fall_capacitance : 0.002166456;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -108,46 +114,46 @@ library ("poly_sentry__ss_100C_1v60") {
                 cell_rise ("delay_template") {
                     index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
                     index_2("0.0005, 0.0013, 0.0036, 0.0095, 0.0254, 0.0679, 0.1813");
-                    values("0.04302863, 0.0533811, 0.08188619, 0.1531958, 0.3438905, 0.8528054, 2.210363", \
-                           "0.04798827, 0.05842062, 0.08725905, 0.159002, 0.3500003, 0.8590611, 2.216678", \
-                           "0.06151641, 0.07178321, 0.1006214, 0.1727658, 0.3642537, 0.8736091, 2.231358", \
-                           "0.09381841, 0.1049601, 0.1333488, 0.2053923, 0.3973268, 0.9071639, 2.265179", \
-                           "0.1492777, 0.1679221, 0.2085877, 0.2831749, 0.4749279, 0.9852166, 2.343674", \
-                           "0.2387994, 0.2700504, 0.3379031, 0.4532202, 0.6560735, 1.166082, 2.524931", \
-                           "0.3837969, 0.4349361, 0.5475235, 0.7396757, 1.05207, 1.584591, 2.942871");
+                    values("0.04460037, 0.05493185, 0.08343016, 0.1547454, 0.3454425, 0.8543432, 2.211851", \
+                           "0.04952674, 0.05994796, 0.0887834, 0.1605383, 0.3515454, 0.8605961, 2.218166", \
+                           "0.06299889, 0.07326421, 0.1021113, 0.1742768, 0.3657844, 0.8751377, 2.232844", \
+                           "0.09555308, 0.1063909, 0.1347919, 0.2068627, 0.3988306, 0.908679, 2.266659", \
+                           "0.1520124, 0.1702279, 0.2102933, 0.2845986, 0.4763889, 0.986706, 2.345142", \
+                           "0.2432254, 0.2737589, 0.340591, 0.4550177, 0.6574965, 1.167532, 2.526376", \
+                           "0.3908141, 0.4408691, 0.5518485, 0.7424987, 1.053832, 1.585994, 2.944279");
                 }
                 cell_fall ("delay_template") {
                     index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
                     index_2("0.0005, 0.0013, 0.0036, 0.0095, 0.0254, 0.0679, 0.1813");
-                    values("0.02248419, 0.02699538, 0.03947253, 0.07084896, 0.1549365, 0.3794515, 0.9784043", \
-                           "0.02750976, 0.032126, 0.04476522, 0.07626907, 0.1604243, 0.3849682, 0.9839324", \
-                           "0.03908949, 0.04438254, 0.05714972, 0.08883928, 0.1731237, 0.3977285, 0.9967176", \
-                           "0.05655785, 0.06511148, 0.08398661, 0.1180131, 0.2024206, 0.4271125, 1.026142", \
-                           "0.08002145, 0.09397165, 0.1246422, 0.177954, 0.2707648, 0.4953983, 1.094429", \
-                           "0.105914, 0.1290328, 0.1795135, 0.2662336, 0.4109965, 0.6535961, 1.25219", \
-                           "0.1187212, 0.1571718, 0.2410898, 0.3841617, 0.6190921, 0.9886153, 1.616512");
+                    values("0.02319664, 0.02769483, 0.0401652, 0.07154217, 0.1556312, 0.3801472, 0.9791006", \
+                           "0.02822437, 0.03282477, 0.045456, 0.07696021, 0.1611183, 0.3856637, 0.9846288", \
+                           "0.03993212, 0.0450799, 0.05783353, 0.08952598, 0.1738153, 0.3984232, 0.9974137", \
+                           "0.05783544, 0.06621312, 0.08482444, 0.118689, 0.2031076, 0.4278047, 1.026837", \
+                           "0.08202374, 0.09566965, 0.1259234, 0.1788395, 0.2714416, 0.4960855, 1.095123", \
+                           "0.109143, 0.131742, 0.1814994, 0.2675763, 0.4118699, 0.654272, 1.252878", \
+                           "0.1239792, 0.161574, 0.2442669, 0.3862395, 0.6203961, 0.9894438, 1.617192");
                 }
                 rise_transition ("delay_template") {
                     index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
                     index_2("0.0005, 0.0013, 0.0036, 0.0095, 0.0254, 0.0679, 0.1813");
-                    values("0.03724018, 0.05085406, 0.09004002, 0.1905649, 0.461439, 1.185445, 3.117246", \
-                           "0.03723821, 0.05085155, 0.09003812, 0.1905649, 0.4614391, 1.185445, 3.117247", \
-                           "0.03724343, 0.05085272, 0.09003989, 0.1905647, 0.4614389, 1.185445, 3.117246", \
-                           "0.04702917, 0.05714975, 0.09126642, 0.190568, 0.4614404, 1.185445, 3.117247", \
-                           "0.07770204, 0.08928686, 0.1161, 0.1971147, 0.4614451, 1.185448, 3.117248", \
-                           "0.1324274, 0.1501496, 0.189264, 0.2613155, 0.4766577, 1.185462, 3.117256", \
-                           "0.2251945, 0.2555054, 0.3196862, 0.4279623, 0.621276, 1.211229, 3.117292");
+                    values("0.03886671, 0.05248206, 0.09166268, 0.1921777, 0.4630258, 1.18696, 3.118572", \
+                           "0.03886733, 0.05248301, 0.09166418, 0.1921776, 0.4630256, 1.18696, 3.118572", \
+                           "0.03886234, 0.05247995, 0.09166365, 0.1921783, 0.4630258, 1.18696, 3.118572", \
+                           "0.04805583, 0.05835373, 0.09273176, 0.1921795, 0.4630275, 1.186961, 3.118573", \
+                           "0.07911354, 0.09048714, 0.1170787, 0.1985196, 0.4630361, 1.186963, 3.118574", \
+                           "0.1346601, 0.1519766, 0.1905944, 0.2622363, 0.4780669, 1.186967, 3.11858", \
+                           "0.2291396, 0.2586837, 0.3218168, 0.4292525, 0.6221773, 1.212559, 3.118613");
                 }
                 fall_transition ("delay_template") {
                     index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
                     index_2("0.0005, 0.0013, 0.0036, 0.0095, 0.0254, 0.0679, 0.1813");
-                    values("0.01568806, 0.02135017, 0.03774651, 0.07988735, 0.193517, 0.4972754, 1.307784", \
-                           "0.0156562, 0.02134926, 0.03774441, 0.07988791, 0.1935179, 0.4972752, 1.307784", \
-                           "0.0195759, 0.02390144, 0.03832624, 0.07988618, 0.1935179, 0.4972751, 1.307784", \
-                           "0.03233407, 0.03763948, 0.05003036, 0.08365456, 0.19352, 0.4972766, 1.307784", \
-                           "0.05593611, 0.06379918, 0.08174667, 0.1153638, 0.2034815, 0.4972846, 1.307788", \
-                           "0.09975052, 0.1121, 0.1392179, 0.188098, 0.2775916, 0.5165071, 1.307801", \
-                           "0.1801106, 0.200694, 0.2444114, 0.3190247, 0.4491319, 0.6785581, 1.338118");
+                    values("0.01636857, 0.02203243, 0.03843223, 0.08057245, 0.1942027, 0.4979609, 1.308469", \
+                           "0.0163422, 0.02203474, 0.03842844, 0.08057374, 0.1942033, 0.4979608, 1.308469", \
+                           "0.02001176, 0.02441742, 0.03894361, 0.08057127, 0.1942035, 0.4979605, 1.308469", \
+                           "0.03296097, 0.03819197, 0.05044296, 0.08423383, 0.1942074, 0.497962, 1.30847", \
+                           "0.05688812, 0.06459885, 0.0822857, 0.1157594, 0.2040353, 0.4979645, 1.308473", \
+                           "0.1012883, 0.113355, 0.1401063, 0.1887117, 0.277964, 0.5170755, 1.308482", \
+                           "0.1827497, 0.2028119, 0.2458554, 0.3199421, 0.4497505, 0.6789691, 1.338713");
                 }
             }
             internal_power () {
@@ -155,24 +161,24 @@ library ("poly_sentry__ss_100C_1v60") {
                 rise_power ("power_template") {
                     index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
                     index_2("0.0005, 0.0013, 0.0036, 0.0095, 0.0254, 0.0679, 0.1813");
-                    values("0.006720429, 0.007817403, 0.01085102, 0.01846384, 0.03884661, 0.0932591, 0.2384144", \
-                           "0.006551573, 0.007660182, 0.01073595, 0.01840124, 0.03882002, 0.09324948, 0.2384127", \
-                           "0.006393021, 0.007485949, 0.0105671, 0.01828304, 0.03876022, 0.09322361, 0.2384028", \
-                           "0.006294594, 0.007360184, 0.01040148, 0.01811514, 0.03864907, 0.09317072, 0.2383804", \
-                           "0.006281549, 0.00732131, 0.01030964, 0.01796239, 0.03848879, 0.09306968, 0.2383321", \
-                           "0.006414459, 0.007426651, 0.01035851, 0.0179241, 0.03835824, 0.09292686, 0.2382442", \
-                           "0.006888262, 0.00785999, 0.01071076, 0.01815284, 0.03842064, 0.09284331, 0.2381305");
+                    values("0.007023542, 0.00811896, 0.01115221, 0.01876585, 0.03914958, 0.09356222, 0.2387175", \
+                           "0.006851042, 0.007959056, 0.01103514, 0.01870186, 0.03912225, 0.09355266, 0.2387159", \
+                           "0.006685894, 0.007779291, 0.01086204, 0.01858062, 0.03906086, 0.09352679, 0.238706", \
+                           "0.006581299, 0.007647595, 0.01069084, 0.01840793, 0.0389465, 0.0934723, 0.2386819", \
+                           "0.006563363, 0.007603891, 0.01059393, 0.0182499, 0.03878124, 0.09336806, 0.2386337", \
+                           "0.006691877, 0.007705224, 0.01063899, 0.01820711, 0.03864525, 0.09321883, 0.2385425", \
+                           "0.007159651, 0.008133619, 0.01098738, 0.01843234, 0.03870332, 0.09313048, 0.238424");
                 }
                 fall_power ("power_template") {
                     index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
                     index_2("0.0005, 0.0013, 0.0036, 0.0095, 0.0254, 0.0679, 0.1813");
-                    values("-0.0009293264, -0.00191153, -0.004811398, -0.01233812, -0.03267844, -0.08707365, -0.2322236", \
-                           "-0.001067109, -0.002020381, -0.004875848, -0.01236867, -0.03269114, -0.0870789, -0.232226", \
-                           "-0.00126179, -0.002196954, -0.005000168, -0.0124352, -0.03271995, -0.08709042, -0.2322306", \
-                           "-0.001448085, -0.002395579, -0.005185176, -0.01255776, -0.03277992, -0.08711533, -0.2322404", \
-                           "-0.001534587, -0.002520101, -0.005361274, -0.01273194, -0.03288922, -0.08716641, -0.2322613", \
-                           "-0.001435845, -0.00246328, -0.005390477, -0.01285752, -0.03303017, -0.08725217, -0.2323001", \
-                           "-0.0009446608, -0.002025194, -0.005065576, -0.0127043, -0.03305155, -0.08732785, -0.2323487");
+                    values("-0.00093668, -0.001920446, -0.00482101, -0.01234746, -0.03268753, -0.0870826, -0.2322325", \
+                           "-0.001073946, -0.002029285, -0.00488599, -0.01237855, -0.03270049, -0.08708796, -0.2322349", \
+                           "-0.001271427, -0.002207384, -0.005011987, -0.01244612, -0.03272983, -0.08709971, -0.2322396", \
+                           "-0.001463554, -0.002410683, -0.005199928, -0.01257099, -0.03279109, -0.08712516, -0.2322496", \
+                           "-0.001557642, -0.00254216, -0.005381342, -0.012749, -0.03290288, -0.08717747, -0.232271", \
+                           "-0.001465709, -0.002491622, -0.005416326, -0.01287978, -0.03304794, -0.08726567, -0.232311", \
+                           "-0.0009821984, -0.002060291, -0.005096995, -0.01273182, -0.03307446, -0.08734537, -0.2323618");
                 }
             }
         }
@@ -192,55 +198,55 @@ library ("poly_sentry__ss_100C_1v60") {
     }
 
     cell ("poly_sentry__dffr_1") {
-        area : 33.7824;
-        cell_leakage_power : 0.0296095;
+        area : 26.2752;
+        cell_leakage_power : 0.0289068;
         leakage_power () {
             when : "!RESET_B&!CLK&!D&!Q";
-            value : 0.02563096;
+            value : 0.02533562;
         }
         leakage_power () {
             when : "!RESET_B&!CLK&D&!Q";
-            value : 0.02893639;
+            value : 0.02884174;
         }
         leakage_power () {
             when : "!RESET_B&CLK&!D&!Q";
-            value : 0.0263832;
+            value : 0.0247644;
         }
         leakage_power () {
             when : "!RESET_B&CLK&D&!Q";
-            value : 0.02829997;
+            value : 0.02669808;
         }
         leakage_power () {
             when : "RESET_B&!CLK&!D&!Q";
-            value : 0.02564232;
+            value : 0.02847334;
         }
         leakage_power () {
             when : "RESET_B&!CLK&!D&Q";
-            value : 0.03095558;
+            value : 0.02751654;
         }
         leakage_power () {
             when : "RESET_B&!CLK&D&!Q";
-            value : 0.0289383;
+            value : 0.03197166;
         }
         leakage_power () {
             when : "RESET_B&!CLK&D&Q";
-            value : 0.03373136;
+            value : 0.03050037;
         }
         leakage_power () {
             when : "RESET_B&CLK&!D&!Q";
-            value : 0.02640308;
+            value : 0.02791356;
         }
         leakage_power () {
             when : "RESET_B&CLK&!D&Q";
-            value : 0.03533822;
+            value : 0.03180127;
         }
         leakage_power () {
             when : "RESET_B&CLK&D&!Q";
-            value : 0.02832266;
+            value : 0.02984726;
         }
         leakage_power () {
             when : "RESET_B&CLK&D&Q";
-            value : 0.03673194;
+            value : 0.03321772;
         }
         ff ("IQ", "IQ_N") {
             clear : "!RESET_B";
@@ -270,58 +276,120 @@ library ("poly_sentry__ss_100C_1v60") {
         pin ("CLK") {
             direction : "input";
             clock : true;
-            capacitance : 0.004208014;
-            rise_capacitance : 0.004246478;
-            fall_capacitance : 0.00416955;
+            capacitance : 0.003730644;
+            rise_capacitance : 0.003769306;
+            fall_capacitance : 0.003691981;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 rise_power ("input_power_template") {
                     index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
-                    values("0.007398238, 0.007371801, 0.00732561, 0.007240261, 0.007100386, 0.006994918, 0.0070586");
+                    values("0.007107053, 0.007080984, 0.007028999, 0.006931862, 0.006779367, 0.006672354, 0.00673697");
                 }
                 fall_power ("input_power_template") {
                     index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
-                    values("0.0211928, 0.02115851, 0.02108637, 0.02098638, 0.02088263, 0.02081715, 0.02089825");
+                    values("0.01828522, 0.01824456, 0.01816894, 0.01806683, 0.01796015, 0.01789587, 0.01798527");
                 }
             }
         }
         pin ("D") {
             direction : "input";
-            capacitance : 0.001495555;
-            rise_capacitance : 0.001530256;
-            fall_capacitance : 0.001460853;
+            capacitance : 0.001658297;
+            rise_capacitance : 0.001693094;
+            fall_capacitance : 0.0016235;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 rise_power ("input_power_template") {
                     index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
-                    values("0.008315383, 0.008282874, 0.008229656, 0.008167477, 0.00810601, 0.008064985, 0.008107846");
+                    values("0.007943005, 0.007910051, 0.007856394, 0.007792962, 0.007728766, 0.007686039, 0.00773064");
                 }
                 fall_power ("input_power_template") {
                     index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
-                    values("0.01060949, 0.01054279, 0.01047245, 0.01040827, 0.01035544, 0.01032938, 0.01038822");
+                    values("0.01043088, 0.01036378, 0.01029243, 0.01022697, 0.01017273, 0.01014328, 0.01019971");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : "setup_rising";
+                violation_delay_degrade_pct : 10;
+                rise_constraint ("constraint_template") {
+                    index_1("0.01, 0.5, 1.5");
+                    index_2("0.01, 0.5, 1.5");
+                    values("0.2309363, 0.4093036, 0.6433769", \
+                           "0.04729698, 0.2227413, 0.4485574", \
+                           "-0.06533403, 0.1021377, 0.3109874");
+                }
+                fall_constraint ("constraint_template") {
+                    index_1("0.01, 0.5, 1.5");
+                    index_2("0.01, 0.5, 1.5");
+                    values("0.4864413, 0.7335145, 1.192428", \
+                           "0.3837852, 0.630959, 1.091304", \
+                           "0.3744902, 0.6216397, 1.082054");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : "hold_rising";
+                violation_delay_degrade_pct : 10;
+                rise_constraint ("constraint_template") {
+                    index_1("0.01, 0.5, 1.5");
+                    index_2("0.01, 0.5, 1.5");
+                    values("-0.04248982, -0.1965095, -0.3363246", \
+                           "0.06174965, -0.09205121, -0.250029", \
+                           "0.1633903, 0.01288613, -0.145917");
+                }
+                fall_constraint ("constraint_template") {
+                    index_1("0.01, 0.5, 1.5");
+                    index_2("0.01, 0.5, 1.5");
+                    values("-0.06850411, -0.3067925, -0.6563514", \
+                           "0.0775842, -0.1641145, -0.5514908", \
+                           "0.2592537, 0.01325528, -0.3861148");
                 }
             }
         }
         pin ("RESET_B") {
             direction : "input";
-            capacitance : 0.003028441;
-            rise_capacitance : 0.003036769;
-            fall_capacitance : 0.003020112;
+            capacitance : 0.004673609;
+            rise_capacitance : 0.004691263;
+            fall_capacitance : 0.004655956;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 rise_power ("input_power_template") {
                     index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
-                    values("-0.002587449, -0.002588289, -0.002588246, -0.002585952, -0.002581201, -0.002571993, -0.002556181");
+                    values("-0.002704495, -0.002707372, -0.002709346, -0.002709185, -0.002708088, -0.002705622, -0.002701096");
                 }
                 fall_power ("input_power_template") {
                     index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
-                    values("0.002662692, 0.002667198, 0.002667588, 0.002667344, 0.002666562, 0.002665108, 0.002664484");
+                    values("0.002744554, 0.002735722, 0.002734112, 0.00273391, 0.002733522, 0.002732509, 0.002732238");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : "recovery_rising";
+                violation_delay_degrade_pct : 10;
+                rise_constraint ("constraint_template") {
+                    index_1("0.01, 0.5, 1.5");
+                    index_2("0.01, 0.5, 1.5");
+                    values("-0.2526233, -0.1076355, 0.2149297", \
+                           "-0.5006552, -0.3720705, -0.1047384", \
+                           "-0.7895042, -0.6696473, -0.4432026");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : "removal_rising";
+                violation_delay_degrade_pct : 10;
+                rise_constraint ("constraint_template") {
+                    index_1("0.01, 0.5, 1.5");
+                    index_2("0.01, 0.5, 1.5");
+                    values("0.5418701, 0.6524658, 1.000916", \
+                           "0.729187, 0.84198, 1.187866", \
+                           "0.9633789, 1.074341, 1.414001");
                 }
             }
         }
@@ -340,46 +408,46 @@ library ("poly_sentry__ss_100C_1v60") {
                 cell_rise ("delay_template") {
                     index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
                     index_2("0.0005, 0.0013, 0.0036, 0.0095, 0.0254, 0.0679, 0.1813");
-                    values("0.5122952, 0.5274281, 0.5652171, 0.6473962, 0.8443734, 1.345969, 2.673632", \
-                           "0.5181069, 0.5332385, 0.5710281, 0.6532076, 0.8501836, 1.35178, 2.679445", \
-                           "0.5314963, 0.5466288, 0.5844191, 0.6665991, 0.8635748, 1.365171, 2.692842", \
-                           "0.5628145, 0.5779484, 0.6157409, 0.6979229, 0.8948976, 1.396494, 2.724172", \
-                           "0.6375745, 0.65271, 0.6905032, 0.7726751, 0.969633, 1.471215, 2.798902", \
-                           "0.7941584, 0.8092595, 0.846997, 0.9291444, 1.125978, 1.627488, 2.955163", \
-                           "1.019799, 1.034871, 1.072546, 1.154632, 1.351728, 1.853101, 3.180758");
+                    values("0.3817008, 0.3944807, 0.42651, 0.4993404, 0.6865303, 1.181223, 2.499391", \
+                           "0.3875053, 0.4002852, 0.4323139, 0.5051454, 0.6923328, 1.187027, 2.5052", \
+                           "0.400835, 0.4136154, 0.4456448, 0.5184752, 0.7056599, 1.200356, 2.518535", \
+                           "0.4319693, 0.4447512, 0.4767825, 0.5496155, 0.7367957, 1.231489, 2.549682", \
+                           "0.5060164, 0.5188053, 0.550854, 0.6236898, 0.8108595, 1.305538, 2.623748", \
+                           "0.6552194, 0.6680109, 0.7000837, 0.7730287, 0.9601534, 1.454797, 2.773009", \
+                           "0.8647481, 0.8775432, 0.9096297, 0.9826355, 1.170283, 1.664867, 2.983077");
                 }
                 cell_fall ("delay_template") {
                     index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
                     index_2("0.0005, 0.0013, 0.0036, 0.0095, 0.0254, 0.0679, 0.1813");
-                    values("0.3860795, 0.3983666, 0.4268968, 0.4811155, 0.589695, 0.830323, 1.441167", \
-                           "0.391733, 0.4040231, 0.4325549, 0.4867768, 0.5953574, 0.8359842, 1.446828", \
-                           "0.4043006, 0.4165885, 0.4451248, 0.4993514, 0.607934, 0.8485595, 1.459401", \
-                           "0.4324587, 0.4447394, 0.4732654, 0.5274947, 0.6360843, 0.8767092, 1.487548", \
-                           "0.4920856, 0.5043548, 0.5328545, 0.5870674, 0.6956679, 0.9362873, 1.547114", \
-                           "0.588206, 0.6004884, 0.6290064, 0.6832526, 0.7919174, 1.03254, 1.643336", \
-                           "0.7245153, 0.7367061, 0.7650356, 0.8190963, 0.9278829, 1.168527, 1.779362");
+                    values("0.3388202, 0.3511643, 0.3784031, 0.4285307, 0.529594, 0.7612457, 1.36123", \
+                           "0.3443813, 0.356719, 0.3839607, 0.4340917, 0.5351566, 0.7668094, 1.366794", \
+                           "0.3567019, 0.3690318, 0.3962532, 0.4463768, 0.5474416, 0.779095, 1.379081", \
+                           "0.3840129, 0.3963202, 0.4235016, 0.4735857, 0.5746401, 0.8062945, 1.406283", \
+                           "0.4425741, 0.4548642, 0.4820036, 0.5320422, 0.6330936, 0.8647475, 1.464737", \
+                           "0.537711, 0.5500173, 0.5772142, 0.6273915, 0.7285686, 0.9602467, 1.560238", \
+                           "0.6737938, 0.6860745, 0.7131788, 0.763209, 0.8646149, 1.0963, 1.696321");
                 }
                 rise_transition ("delay_template") {
                     index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
                     index_2("0.0005, 0.0013, 0.0036, 0.0095, 0.0254, 0.0679, 0.1813");
-                    values("0.07768938, 0.09136308, 0.1289471, 0.2230072, 0.4794761, 1.180249, 3.070486", \
-                           "0.07768821, 0.09137073, 0.1289505, 0.22301, 0.4794775, 1.180248, 3.070486", \
-                           "0.07769708, 0.0913722, 0.1289531, 0.2230133, 0.4794796, 1.180249, 3.070486", \
-                           "0.07769611, 0.09137926, 0.1289582, 0.2230181, 0.4794814, 1.180248, 3.070485", \
-                           "0.07770149, 0.09139029, 0.1290032, 0.2230241, 0.4794737, 1.180242, 3.070485", \
-                           "0.07750898, 0.09118243, 0.1287964, 0.2229077, 0.4793338, 1.180189, 3.070473", \
-                           "0.07729687, 0.09097764, 0.128561, 0.2228173, 0.4793659, 1.180196, 3.070506");
+                    values("0.051566, 0.06432299, 0.1002151, 0.1939058, 0.4541742, 1.156931, 3.035822", \
+                           "0.05154867, 0.06431975, 0.1002067, 0.1939117, 0.4541747, 1.156931, 3.035822", \
+                           "0.05155975, 0.06431358, 0.1002124, 0.1939133, 0.4541762, 1.156932, 3.035822", \
+                           "0.05156044, 0.06433067, 0.1002243, 0.1939162, 0.454178, 1.156932, 3.035822", \
+                           "0.05160108, 0.06438249, 0.1002742, 0.193939, 0.454191, 1.156936, 3.035823", \
+                           "0.05155782, 0.0643438, 0.1002911, 0.1940485, 0.4542196, 1.156938, 3.03583", \
+                           "0.0515687, 0.0643766, 0.1003279, 0.1940359, 0.4545313, 1.157042, 3.03587");
                 }
                 fall_transition ("delay_template") {
                     index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
                     index_2("0.0005, 0.0013, 0.0036, 0.0095, 0.0254, 0.0679, 0.1813");
-                    values("0.06527067, 0.07284863, 0.09181185, 0.1345212, 0.2421336, 0.5356577, 1.357597", \
-                           "0.06527606, 0.0728474, 0.09180673, 0.1345193, 0.2421285, 0.5356593, 1.357597", \
-                           "0.0652697, 0.07283877, 0.09179798, 0.1345137, 0.2421293, 0.5356587, 1.357596", \
-                           "0.06526202, 0.0728374, 0.09179983, 0.134515, 0.2421267, 0.5356576, 1.357596", \
-                           "0.06521427, 0.07281212, 0.09187097, 0.1345479, 0.2421406, 0.5356569, 1.357597", \
-                           "0.06540608, 0.07300059, 0.09209878, 0.1349836, 0.2423212, 0.5356929, 1.357598", \
-                           "0.06512762, 0.0727354, 0.09178709, 0.1346414, 0.2430823, 0.5359681, 1.357779");
+                    values("0.05343705, 0.06072616, 0.0783501, 0.1184632, 0.2226183, 0.5118924, 1.316212", \
+                           "0.05344218, 0.06071781, 0.07834454, 0.118467, 0.2226197, 0.5118938, 1.316212", \
+                           "0.05342808, 0.06071787, 0.07834311, 0.1184583, 0.2226166, 0.5118925, 1.316212", \
+                           "0.05341443, 0.06069524, 0.07833446, 0.1184622, 0.222616, 0.5118917, 1.316212", \
+                           "0.05340217, 0.06071784, 0.0784147, 0.1185292, 0.2226367, 0.5118943, 1.316211", \
+                           "0.0536641, 0.06100682, 0.07879213, 0.1192552, 0.2229227, 0.511975, 1.316229", \
+                           "0.05378056, 0.06108157, 0.07883239, 0.1191491, 0.2237785, 0.512216, 1.316318");
                 }
             }
             internal_power () {
@@ -387,24 +455,24 @@ library ("poly_sentry__ss_100C_1v60") {
                 rise_power ("power_template") {
                     index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
                     index_2("0.0005, 0.0013, 0.0036, 0.0095, 0.0254, 0.0679, 0.1813");
-                    values("0.01900855, 0.02006702, 0.02309361, 0.0307928, 0.05134407, 0.1059163, 0.2511707", \
-                           "0.01904968, 0.02010813, 0.02313469, 0.03083366, 0.05138486, 0.1059559, 0.2512119", \
-                           "0.01913573, 0.02019398, 0.02322029, 0.03091912, 0.05146984, 0.106041, 0.2512984", \
-                           "0.01937556, 0.0204334, 0.02345951, 0.03115786, 0.05170792, 0.1062796, 0.251537", \
-                           "0.01986121, 0.02091923, 0.02394429, 0.03164183, 0.05219075, 0.1067606, 0.2520193", \
-                           "0.02046077, 0.02151809, 0.0245428, 0.03224126, 0.05278851, 0.1073545, 0.2526141", \
-                           "0.02127117, 0.0223276, 0.02535003, 0.03304165, 0.05357956, 0.1081424, 0.2533999");
+                    values("0.01834134, 0.01940449, 0.02242843, 0.03009183, 0.05055824, 0.105036, 0.2502273", \
+                           "0.01838043, 0.01944327, 0.02246733, 0.03013068, 0.05059688, 0.1050756, 0.2502669", \
+                           "0.01846551, 0.01952833, 0.02255231, 0.03021538, 0.05068113, 0.1051585, 0.2503513", \
+                           "0.01870318, 0.01976608, 0.02278974, 0.03045241, 0.05091722, 0.1053945, 0.2505888", \
+                           "0.0191318, 0.02019426, 0.02321791, 0.03088078, 0.05134367, 0.1058195, 0.2510151", \
+                           "0.01964792, 0.02071051, 0.02373512, 0.0314016, 0.05186202, 0.1063336, 0.2515286", \
+                           "0.02036243, 0.02142426, 0.02444625, 0.03210736, 0.0525145, 0.1069852, 0.2521817");
                 }
                 fall_power ("power_template") {
                     index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
                     index_2("0.0005, 0.0013, 0.0036, 0.0095, 0.0254, 0.0679, 0.1813");
-                    values("0.01670152, 0.01573594, 0.01293408, 0.005601206, -0.01453648, -0.06878749, -0.2138311", \
-                           "0.01670566, 0.01574517, 0.01293863, 0.005610802, -0.01453191, -0.06877852, -0.2138225", \
-                           "0.01668582, 0.01571805, 0.01291827, 0.005585626, -0.01455251, -0.06880479, -0.2138515", \
-                           "0.01656701, 0.01560072, 0.01279828, 0.005463864, -0.01467313, -0.06892684, -0.2139738", \
-                           "0.01636567, 0.01539768, 0.01259027, 0.005252717, -0.01488421, -0.06913866, -0.2141879", \
-                           "0.01618911, 0.01521804, 0.01240232, 0.00505738, -0.01507828, -0.06933236, -0.2143867", \
-                           "0.01615909, 0.01518147, 0.01235397, 0.00499288, -0.01513986, -0.06939235, -0.2144531");
+                    values("0.01291922, 0.01196032, 0.009172458, 0.00184077, -0.01833895, -0.07265235, -0.2177573", \
+                           "0.01291878, 0.01196245, 0.009172362, 0.001842914, -0.01833871, -0.07265035, -0.2177553", \
+                           "0.01288339, 0.01192279, 0.009134899, 0.001803067, -0.01837696, -0.07269067, -0.2177965", \
+                           "0.0127296, 0.01176896, 0.00897738, 0.001641983, -0.01853827, -0.07285151, -0.2179562", \
+                           "0.01249167, 0.01152792, 0.008730876, 0.001391132, -0.0187882, -0.07309917, -0.2182023", \
+                           "0.01230152, 0.01133633, 0.008532679, 0.001183689, -0.0189902, -0.07329441, -0.2183951", \
+                           "0.01226328, 0.01129348, 0.00847729, 0.001116952, -0.01906063, -0.07335464, -0.2184497");
                 }
             }
             timing () {
@@ -414,24 +482,24 @@ library ("poly_sentry__ss_100C_1v60") {
                 cell_fall ("delay_template") {
                     index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
                     index_2("0.0005, 0.0013, 0.0036, 0.0095, 0.0254, 0.0679, 0.1813");
-                    values("0.4025661, 0.4156955, 0.4460366, 0.5038076, 0.6153424, 0.8506519, 1.459989", \
-                           "0.4086025, 0.4217335, 0.4520831, 0.5098622, 0.6214019, 0.8567104, 1.466045", \
-                           "0.4231431, 0.4362741, 0.4666317, 0.5244285, 0.635982, 0.8712895, 1.480619", \
-                           "0.457357, 0.4704914, 0.5008456, 0.5586519, 0.6702282, 0.9055387, 1.51486", \
-                           "0.5380794, 0.5511988, 0.5815212, 0.6392932, 0.7508909, 0.9862231, 1.595536", \
-                           "0.7267674, 0.7398354, 0.7700386, 0.8276296, 0.939235, 1.174651, 1.783991", \
-                           "1.149991, 1.164101, 1.196161, 1.255879, 1.368661, 1.604286, 2.213653");
+                    values("0.2805398, 0.2934036, 0.3222361, 0.3763194, 0.4842339, 0.7145516, 1.313758", \
+                           "0.285716, 0.2985868, 0.327447, 0.3815703, 0.4895146, 0.7198443, 1.319056", \
+                           "0.2993516, 0.3122073, 0.3410669, 0.3952206, 0.5032002, 0.7335449, 1.332762", \
+                           "0.3330221, 0.3458577, 0.374672, 0.4288077, 0.5368047, 0.7671632, 1.366385", \
+                           "0.4143588, 0.4271448, 0.4558477, 0.5099037, 0.6178673, 0.8482414, 1.447474", \
+                           "0.6055358, 0.6181568, 0.6466007, 0.7004489, 0.8082641, 1.038677, 1.637952", \
+                           "0.9873861, 1.003191, 1.03738, 1.098146, 1.2107, 1.441235, 2.04026");
                 }
                 fall_transition ("delay_template") {
                     index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
                     index_2("0.0005, 0.0013, 0.0036, 0.0095, 0.0254, 0.0679, 0.1813");
-                    values("0.07378959, 0.08102253, 0.09984127, 0.1432262, 0.2429371, 0.5280021, 1.353879", \
-                           "0.07379389, 0.08102646, 0.09984805, 0.1432259, 0.2429353, 0.5280029, 1.353878", \
-                           "0.07379289, 0.08103759, 0.09984783, 0.1432221, 0.2429304, 0.5280032, 1.353878", \
-                           "0.07380763, 0.0810492, 0.09985572, 0.1432216, 0.2429232, 0.528002, 1.353879", \
-                           "0.07379628, 0.0810558, 0.09994176, 0.1432904, 0.2429576, 0.5280157, 1.353882", \
-                           "0.07357287, 0.08088254, 0.09990741, 0.1435088, 0.2431321, 0.5280899, 1.3539", \
-                           "0.08277276, 0.08967002, 0.1075883, 0.1490255, 0.2458115, 0.5284876, 1.353942");
+                    values("0.05930185, 0.06677542, 0.08579145, 0.1300725, 0.2306948, 0.5096656, 1.313553", \
+                           "0.05931659, 0.06678848, 0.08580944, 0.1300679, 0.230688, 0.5096635, 1.313553", \
+                           "0.05933748, 0.06680307, 0.08582423, 0.1300606, 0.2306746, 0.5096589, 1.313553", \
+                           "0.05930761, 0.06678735, 0.08580106, 0.1300413, 0.2306495, 0.5096503, 1.313553", \
+                           "0.0591105, 0.066641, 0.08577148, 0.1300281, 0.2305893, 0.5096407, 1.313555", \
+                           "0.05872286, 0.06627498, 0.08548177, 0.1300366, 0.2305161, 0.5096555, 1.313575", \
+                           "0.07969499, 0.08695001, 0.104783, 0.1460282, 0.2384985, 0.5106508, 1.313642");
                 }
             }
             internal_power () {
@@ -439,13 +507,13 @@ library ("poly_sentry__ss_100C_1v60") {
                 fall_power ("power_template") {
                     index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
                     index_2("0.0005, 0.0013, 0.0036, 0.0095, 0.0254, 0.0679, 0.1813");
-                    values("0.02291595, 0.02192514, 0.01907808, 0.01171772, -0.008390511, -0.06258083, -0.2075686", \
-                           "0.02288712, 0.02189644, 0.01904951, 0.01169075, -0.008416847, -0.06260769, -0.2075962", \
-                           "0.02284425, 0.02185321, 0.01900645, 0.01164948, -0.008456332, -0.06264779, -0.2076377", \
-                           "0.02278801, 0.02179648, 0.01894911, 0.01159214, -0.00850988, -0.06270125, -0.2076934", \
-                           "0.02272395, 0.02173211, 0.01888174, 0.01151857, -0.00858157, -0.06276782, -0.2077611", \
-                           "0.02266098, 0.02166536, 0.01880122, 0.01141246, -0.008694526, -0.06286072, -0.2078413", \
-                           "0.02266478, 0.02165192, 0.01875318, 0.01131976, -0.008829996, -0.06296974, -0.2079127");
+                    values("0.0170126, 0.01601749, 0.01315113, 0.005713942, -0.01453715, -0.06885743, -0.2139395", \
+                           "0.01693969, 0.01594441, 0.01307898, 0.005644198, -0.01460257, -0.06892148, -0.2140029", \
+                           "0.016832, 0.01583578, 0.01296987, 0.00553864, -0.01470395, -0.06902062, -0.2141018", \
+                           "0.01671534, 0.01571943, 0.01285035, 0.005419018, -0.01481757, -0.06913141, -0.2142121", \
+                           "0.01660793, 0.01561126, 0.01273712, 0.005297534, -0.01493387, -0.06923999, -0.2143198", \
+                           "0.01648575, 0.01547874, 0.01258858, 0.005135059, -0.01509126, -0.06937918, -0.2144504", \
+                           "0.01644595, 0.01541898, 0.0124932, 0.005006834, -0.0152195, -0.0695012, -0.2145639");
                 }
             }
         }

@@ -52,17 +52,23 @@ library ("poly_sentry__tt_025C_1v80") {
         variable_1 : "input_transition_time";
         index_1 ("1, 2, 3, 4, 5, 6, 7");
     }
+    lu_table_template ("constraint_template") {
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+        index_1 ("1, 2, 3");
+        index_2 ("1, 2, 3");
+    }
 
     cell ("poly_sentry__inv_1") {
         area : 3.7536;
-        cell_leakage_power : 0.00145961;
+        cell_leakage_power : 0.001459549;
         leakage_power () {
             when : "!A";
-            value : 0.0002081725;
+            value : 0.0002080476;
         }
         leakage_power () {
             when : "A";
-            value : 0.002711047;
+            value : 0.00271105;
         }
         pg_pin ("VGND") {
             voltage_name : "VGND";
@@ -86,9 +92,9 @@ library ("poly_sentry__tt_025C_1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.002187536;
-            rise_capacitance : 0.002265044;
-            fall_capacitance : 0.002110028;
+            capacitance : 0.002296822;
+            rise_capacitance : 0.002376528;
+            fall_capacitance : 0.002217117;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -108,46 +114,46 @@ library ("poly_sentry__tt_025C_1v80") {
                 cell_rise ("delay_template") {
                     index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
                     index_2("0.0005, 0.0013, 0.0036, 0.0095, 0.0254, 0.0679, 0.1813");
-                    values("0.03147039, 0.03931886, 0.06079241, 0.1140578, 0.2559384, 0.6342181, 1.64313", \
-                           "0.03635533, 0.04411835, 0.06570514, 0.1193379, 0.2615595, 0.6400229, 1.649014", \
-                           "0.04955543, 0.05706199, 0.07836381, 0.1320871, 0.2747217, 0.653518, 1.662675", \
-                           "0.07571676, 0.08623365, 0.1095501, 0.1627897, 0.3054928, 0.6846973, 1.694155", \
-                           "0.1180422, 0.1347165, 0.1714869, 0.2362263, 0.3782374, 0.7574583, 1.767275", \
-                           "0.1881531, 0.2141081, 0.2722507, 0.3744045, 0.5485843, 0.9267347, 1.936386", \
-                           "0.3130205, 0.3511184, 0.4391643, 0.5993535, 0.8737714, 1.319563, 2.327269");
+                    values("0.03262072, 0.04045471, 0.0619227, 0.1151949, 0.2570781, 0.6353414, 1.644196", \
+                           "0.03746544, 0.0452241, 0.06681383, 0.1204592, 0.2626906, 0.6411426, 1.650079", \
+                           "0.05061661, 0.05812545, 0.07943759, 0.1331813, 0.2758359, 0.6546295, 1.663737", \
+                           "0.07726824, 0.08756012, 0.1105874, 0.1638477, 0.3065784, 0.6857926, 1.695209", \
+                           "0.1204052, 0.13672, 0.1729816, 0.2372665, 0.3792902, 0.7585251, 1.768314", \
+                           "0.1917021, 0.2171476, 0.2745265, 0.3759706, 0.5496104, 0.9277663, 1.937401", \
+                           "0.3180833, 0.3555293, 0.4425629, 0.6017169, 0.8752783, 1.320578, 2.328252");
                 }
                 cell_fall ("delay_template") {
                     index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
                     index_2("0.0005, 0.0013, 0.0036, 0.0095, 0.0254, 0.0679, 0.1813");
-                    values("0.01583647, 0.01893505, 0.02740916, 0.04858382, 0.1052281, 0.2564159, 0.6597271", \
-                           "0.02040816, 0.02353422, 0.032112, 0.05338563, 0.1100873, 0.2613004, 0.6646217", \
-                           "0.02785161, 0.03262512, 0.04316632, 0.06458042, 0.1213573, 0.2726117, 0.6759507", \
-                           "0.03621185, 0.04375869, 0.06043972, 0.08981179, 0.1474535, 0.2986976, 0.7020402", \
-                           "0.04222795, 0.05419334, 0.08069124, 0.1271948, 0.2067615, 0.359499, 0.7626591", \
-                           "0.03533305, 0.05426264, 0.09630599, 0.1701213, 0.2955851, 0.4992481, 0.9030592", \
-                           "-0.01164817, 0.01784527, 0.08384025, 0.2006346, 0.3993187, 0.7190295, 1.228658");
+                    values("0.01632168, 0.01940736, 0.02787293, 0.04904876, 0.1056945, 0.2568832, 0.660195", \
+                           "0.02088249, 0.0240037, 0.0325737, 0.05384884, 0.110553, 0.2617677, 0.6650897", \
+                           "0.02857926, 0.03325236, 0.04365326, 0.06503965, 0.1218209, 0.2730782, 0.6764185", \
+                           "0.03730331, 0.04468296, 0.0611468, 0.09032417, 0.1479127, 0.2991619, 0.702507", \
+                           "0.04389708, 0.05561177, 0.0817433, 0.1279396, 0.2072659, 0.359959, 0.7631238", \
+                           "0.03791152, 0.05644587, 0.09792748, 0.1712269, 0.2963191, 0.499732, 0.9035194", \
+                           "-0.007699766, 0.02119815, 0.08633575, 0.2023326, 0.4004012, 0.7197212, 1.229118");
                 }
                 rise_transition ("delay_template") {
                     index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
                     index_2("0.0005, 0.0013, 0.0036, 0.0095, 0.0254, 0.0679, 0.1813");
-                    values("0.02708705, 0.03743654, 0.06721732, 0.1435994, 0.3493932, 0.8994332, 2.367052", \
-                           "0.02708457, 0.03743582, 0.06721661, 0.1436, 0.3493931, 0.8994332, 2.367052", \
-                           "0.02909112, 0.03818308, 0.06721879, 0.1435991, 0.3493932, 0.8994331, 2.367052", \
-                           "0.04318636, 0.05038663, 0.07309803, 0.1436566, 0.3493946, 0.899434, 2.367052", \
-                           "0.06857705, 0.07963639, 0.1051727, 0.1612227, 0.349705, 0.8994373, 2.367054", \
-                           "0.1111078, 0.1287005, 0.1671243, 0.2357983, 0.388572, 0.8994776, 2.367059", \
-                           "0.1798829, 0.2071995, 0.2688889, 0.3757903, 0.5595113, 0.9751573, 2.367097");
+                    values("0.02832162, 0.03866888, 0.0684484, 0.1448185, 0.3505824, 0.9005454, 2.367958", \
+                           "0.02831994, 0.03866769, 0.06844804, 0.1448179, 0.3505821, 0.9005454, 2.367958", \
+                           "0.03009205, 0.03926888, 0.06844897, 0.1448181, 0.3505823, 0.9005455, 2.367958", \
+                           "0.0441878, 0.05118204, 0.07408354, 0.144851, 0.3505834, 0.9005461, 2.367959", \
+                           "0.06999057, 0.08082821, 0.1060351, 0.1621728, 0.3508588, 0.9005509, 2.36796", \
+                           "0.113404, 0.1305894, 0.1684717, 0.2367581, 0.3894901, 0.9005861, 2.367962", \
+                           "0.1834033, 0.2102206, 0.2710948, 0.3771581, 0.5603622, 0.9760139, 2.367996");
                 }
                 fall_transition ("delay_template") {
                     index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
                     index_2("0.0005, 0.0013, 0.0036, 0.0095, 0.0254, 0.0679, 0.1813");
-                    values("0.01014413, 0.01392789, 0.02488786, 0.05308175, 0.1291042, 0.3323301, 0.8745941", \
-                           "0.01097212, 0.01430079, 0.02487386, 0.0530819, 0.1291041, 0.3323302, 0.8745941", \
-                           "0.0169862, 0.02021632, 0.02835852, 0.05348644, 0.1291031, 0.3323301, 0.8745942", \
-                           "0.02820348, 0.03282433, 0.04345155, 0.06443605, 0.1304167, 0.3323322, 0.8745951", \
-                           "0.04843252, 0.05554985, 0.07139275, 0.1001854, 0.1564344, 0.3343882, 0.8745975", \
-                           "0.08441042, 0.0956692, 0.120378, 0.1639357, 0.2409611, 0.3897186, 0.8762633", \
-                           "0.1499626, 0.1677014, 0.2066915, 0.2746165, 0.3912209, 0.5878594, 0.9855845");
+                    values("0.01059779, 0.01438865, 0.02534337, 0.05354061, 0.1295624, 0.3327877, 0.875052", \
+                           "0.01131366, 0.01468984, 0.02533671, 0.05354047, 0.1295624, 0.3327878, 0.875052", \
+                           "0.01737087, 0.02055659, 0.02869621, 0.05391145, 0.1295624, 0.3327882, 0.8750522", \
+                           "0.02878123, 0.03330873, 0.04381442, 0.06473708, 0.1308348, 0.3327908, 0.8750526", \
+                           "0.04932572, 0.05628558, 0.07194532, 0.1005582, 0.1567219, 0.3348193, 0.8750549", \
+                           "0.08585152, 0.09685236, 0.1212112, 0.1645083, 0.2413095, 0.3900401, 0.8767035", \
+                           "0.1522486, 0.1695996, 0.2080473, 0.2754732, 0.3917623, 0.5881892, 0.9859163");
                 }
             }
             internal_power () {
@@ -155,24 +161,24 @@ library ("poly_sentry__tt_025C_1v80") {
                 rise_power ("power_template") {
                     index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
                     index_2("0.0005, 0.0013, 0.0036, 0.0095, 0.0254, 0.0679, 0.1813");
-                    values("0.008233587, 0.009652097, 0.01354817, 0.02323482, 0.04906284, 0.1179431, 0.3016638", \
-                           "0.008005936, 0.009411811, 0.01333803, 0.02310393, 0.0490022, 0.1179197, 0.3016548", \
-                           "0.007847377, 0.009213223, 0.01309687, 0.0228919, 0.04887817, 0.1178636, 0.3016328", \
-                           "0.007802894, 0.009127901, 0.01293531, 0.02266266, 0.04867913, 0.1177518, 0.301584", \
-                           "0.007936182, 0.009222327, 0.01294815, 0.02255491, 0.04847229, 0.1175751, 0.3014883", \
-                           "0.008464973, 0.009697702, 0.01331579, 0.02276152, 0.04846525, 0.117418, 0.3013426", \
-                           "0.01001232, 0.0111386, 0.01456309, 0.0237357, 0.04907948, 0.1176245, 0.3012921");
+                    values("0.008614615, 0.01003137, 0.01392721, 0.02361567, 0.04944551, 0.1183263, 0.302047", \
+                           "0.008379081, 0.009785155, 0.01371283, 0.0234818, 0.04938333, 0.118303, 0.3020398", \
+                           "0.008211487, 0.00957816, 0.01346444, 0.02326417, 0.04925588, 0.1182451, 0.3020161", \
+                           "0.008159726, 0.009485851, 0.01329571, 0.02302775, 0.04905105, 0.1181315, 0.3019655", \
+                           "0.008287029, 0.009574713, 0.01330302, 0.02291352, 0.04883682, 0.1179476, 0.3018662", \
+                           "0.008807899, 0.01004361, 0.01366557, 0.02311508, 0.04882348, 0.1177833, 0.3017169", \
+                           "0.01033986, 0.01147306, 0.01490567, 0.02408422, 0.04943285, 0.1179826, 0.3016591");
                 }
                 fall_power ("power_template") {
                     index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
                     index_2("0.0005, 0.0013, 0.0036, 0.0095, 0.0254, 0.0679, 0.1813");
-                    values("-0.001409609, -0.002634577, -0.006282967, -0.01579496, -0.04153145, -0.1103726, -0.2940771", \
-                           "-0.001619572, -0.002809991, -0.006393735, -0.01584924, -0.04155423, -0.110382, -0.2940812", \
-                           "-0.001871827, -0.003055858, -0.006586286, -0.01596018, -0.04160423, -0.1104023, -0.2940893", \
-                           "-0.002050142, -0.003273035, -0.006824831, -0.01614362, -0.04170191, -0.1104445, -0.294106", \
-                           "-0.002022269, -0.003305272, -0.006962715, -0.01634443, -0.04185531, -0.1105225, -0.2941391", \
-                           "-0.001550484, -0.002914565, -0.006734142, -0.01632389, -0.04196537, -0.1106183, -0.294187", \
-                           "2.593314e-05, -0.001469921, -0.005562619, -0.01554432, -0.04161739, -0.1105389, -0.2941784");
+                    values("-0.001418243, -0.002645816, -0.006295343, -0.01580696, -0.04154299, -0.1103839, -0.2940883", \
+                           "-0.001628568, -0.002821891, -0.006407152, -0.01586212, -0.04156622, -0.1103934, -0.2940924", \
+                           "-0.001885885, -0.003070915, -0.006602051, -0.01597493, -0.04161719, -0.1104142, -0.2941007", \
+                           "-0.002074138, -0.003295431, -0.006845846, -0.01616197, -0.04171704, -0.1104574, -0.2941179", \
+                           "-0.002056293, -0.003337135, -0.006991234, -0.01636868, -0.0418743, -0.1105374, -0.2941518", \
+                           "-0.001596789, -0.002956788, -0.006770761, -0.01635501, -0.04199037, -0.1106372, -0.2942016", \
+                           "-3.845916e-05, -0.001527295, -0.005610013, -0.01558302, -0.04164924, -0.1105636, -0.2941966");
                 }
             }
         }
@@ -192,19 +198,19 @@ library ("poly_sentry__tt_025C_1v80") {
     }
 
     cell ("poly_sentry__dffr_1") {
-        area : 33.7824;
-        cell_leakage_power : 0.01835115;
+        area : 26.2752;
+        cell_leakage_power : 0.01839624;
         leakage_power () {
             when : "!RESET_B&!CLK&!D&!Q";
-            value : 0.01792147;
+            value : 0.01792783;
         }
         leakage_power () {
             when : "!RESET_B&!CLK&D&!Q";
-            value : 0.01952501;
+            value : 0.01954376;
         }
         leakage_power () {
             when : "!RESET_B&CLK&!D&!Q";
-            value : 0.01226382;
+            value : 0.01227018;
         }
         leakage_power () {
             when : "!RESET_B&CLK&D&!Q";
@@ -212,35 +218,35 @@ library ("poly_sentry__tt_025C_1v80") {
         }
         leakage_power () {
             when : "RESET_B&!CLK&!D&!Q";
-            value : 0.01797261;
+            value : 0.01811004;
         }
         leakage_power () {
             when : "RESET_B&!CLK&!D&Q";
-            value : 0.01943761;
+            value : 0.0194213;
         }
         leakage_power () {
             when : "RESET_B&!CLK&D&!Q";
-            value : 0.01957851;
+            value : 0.01971223;
         }
         leakage_power () {
             when : "RESET_B&!CLK&D&Q";
-            value : 0.02091936;
+            value : 0.02090726;
         }
         leakage_power () {
             when : "RESET_B&CLK&!D&!Q";
-            value : 0.01234697;
+            value : 0.0124876;
         }
         leakage_power () {
             when : "RESET_B&CLK&!D&Q";
-            value : 0.01572339;
+            value : 0.01571299;
         }
         leakage_power () {
             when : "RESET_B&CLK&D&!Q";
-            value : 0.02044896;
+            value : 0.02058645;
         }
         leakage_power () {
             when : "RESET_B&CLK&D&Q";
-            value : 0.02370704;
+            value : 0.02370622;
         }
         ff ("IQ", "IQ_N") {
             clear : "!RESET_B";
@@ -270,58 +276,120 @@ library ("poly_sentry__tt_025C_1v80") {
         pin ("CLK") {
             direction : "input";
             clock : true;
-            capacitance : 0.004279544;
-            rise_capacitance : 0.004326442;
-            fall_capacitance : 0.004232647;
+            capacitance : 0.003803726;
+            rise_capacitance : 0.003851906;
+            fall_capacitance : 0.003755547;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 rise_power ("input_power_template") {
                     index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
-                    values("0.00924523, 0.009201145, 0.009120922, 0.008975281, 0.008829345, 0.008886506, 0.00953591");
+                    values("0.008795123, 0.008749701, 0.008659459, 0.008495936, 0.008346825, 0.008416669, 0.009095152");
                 }
                 fall_power ("input_power_template") {
                     index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
-                    values("0.02687179, 0.02678612, 0.02664735, 0.02650803, 0.02642623, 0.02656842, 0.02728396");
+                    values("0.02318713, 0.02309277, 0.02295286, 0.02281596, 0.02273696, 0.0228911, 0.02362557");
                 }
             }
         }
         pin ("D") {
             direction : "input";
-            capacitance : 0.001571;
-            rise_capacitance : 0.001631867;
-            fall_capacitance : 0.001510133;
+            capacitance : 0.001733825;
+            rise_capacitance : 0.001794833;
+            fall_capacitance : 0.001672817;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 rise_power ("input_power_template") {
                     index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
-                    values("0.01025404, 0.01019603, 0.01011898, 0.01004559, 0.01001559, 0.01015007, 0.01075464");
+                    values("0.009817338, 0.009758825, 0.00968102, 0.009605755, 0.009574298, 0.009709238, 0.01031924");
                 }
                 fall_power ("input_power_template") {
                     index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
-                    values("0.01318134, 0.01308014, 0.01298888, 0.01292168, 0.01290737, 0.01306067, 0.01366478");
+                    values("0.01302292, 0.01292081, 0.01282831, 0.01275969, 0.01274259, 0.01289418, 0.01349589");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : "setup_rising";
+                violation_delay_degrade_pct : 10;
+                rise_constraint ("constraint_template") {
+                    index_1("0.01, 0.5, 1.5");
+                    index_2("0.01, 0.5, 1.5");
+                    values("0.1470552, 0.266689, 0.3572278", \
+                           "0.03201668, 0.1443134, 0.2300787", \
+                           "0.0230879, 0.1264135, 0.2012755");
+                }
+                fall_constraint ("constraint_template") {
+                    index_1("0.01, 0.5, 1.5");
+                    index_2("0.01, 0.5, 1.5");
+                    values("0.2766415, 0.5000665, 0.8455237", \
+                           "0.2643842, 0.4883696, 0.8344862", \
+                           "0.3805645, 0.6047571, 0.9510967");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : "hold_rising";
+                violation_delay_degrade_pct : 10;
+                rise_constraint ("constraint_template") {
+                    index_1("0.01, 0.5, 1.5");
+                    index_2("0.01, 0.5, 1.5");
+                    values("-0.02578238, -0.1147875, -0.1334071", \
+                           "0.02553414, -0.06321355, -0.09984672", \
+                           "0.03176107, -0.05338505, -0.08875932");
+                }
+                fall_constraint ("constraint_template") {
+                    index_1("0.01, 0.5, 1.5");
+                    index_2("0.01, 0.5, 1.5");
+                    values("-0.04456435, -0.2437638, -0.480805", \
+                           "0.04902015, -0.1615129, -0.4449015", \
+                           "0.1109402, -0.1006625, -0.3950051");
                 }
             }
         }
         pin ("RESET_B") {
             direction : "input";
-            capacitance : 0.003091322;
-            rise_capacitance : 0.003099958;
-            fall_capacitance : 0.003082686;
+            capacitance : 0.004768732;
+            rise_capacitance : 0.004785881;
+            fall_capacitance : 0.004751583;
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 rise_power ("input_power_template") {
                     index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
-                    values("-0.003417092, -0.00341665, -0.003416759, -0.003414682, -0.003410537, -0.003402472, -0.003388423");
+                    values("-0.003552519, -0.003554375, -0.003556372, -0.003556022, -0.00355501, -0.003552935, -0.003549166");
                 }
                 fall_power ("input_power_template") {
                     index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
-                    values("0.003468209, 0.003475235, 0.003476298, 0.003477025, 0.003477897, 0.0034789, 0.003480693");
+                    values("0.003570349, 0.003570275, 0.003571083, 0.003571948, 0.003572673, 0.003573063, 0.003574036");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : "recovery_rising";
+                violation_delay_degrade_pct : 10;
+                rise_constraint ("constraint_template") {
+                    index_1("0.01, 0.5, 1.5");
+                    index_2("0.01, 0.5, 1.5");
+                    values("-0.1428548, -0.0264892, 0.241", \
+                           "-0.3256094, -0.2288893, -0.01840427", \
+                           "-0.4362431, -0.3510568, -0.1639016");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : "removal_rising";
+                violation_delay_degrade_pct : 10;
+                rise_constraint ("constraint_template") {
+                    index_1("0.01, 0.5, 1.5");
+                    index_2("0.01, 0.5, 1.5");
+                    values("0.3091431, 0.4338379, 0.7059326", \
+                           "0.4327393, 0.5581665, 0.8247681", \
+                           "0.5303345, 0.6464233, 0.9033203");
                 }
             }
         }
@@ -340,46 +408,46 @@ library ("poly_sentry__tt_025C_1v80") {
                 cell_rise ("delay_template") {
                     index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
                     index_2("0.0005, 0.0013, 0.0036, 0.0095, 0.0254, 0.0679, 0.1813");
-                    values("0.3003323, 0.3107541, 0.3370965, 0.3957101, 0.5393879, 0.9100934, 1.893783", \
-                           "0.3053732, 0.3157951, 0.3421375, 0.4007515, 0.5444294, 0.9151362, 1.898827", \
-                           "0.3171701, 0.327592, 0.3539356, 0.4125497, 0.556228, 0.9269362, 1.91063", \
-                           "0.3453795, 0.355802, 0.3821459, 0.4407596, 0.5844345, 0.9551417, 1.938838", \
-                           "0.4106541, 0.4210616, 0.4473788, 0.505921, 0.649526, 1.020195, 2.003882", \
-                           "0.4978885, 0.5082673, 0.5345458, 0.5931472, 0.7366082, 1.107214, 2.09089", \
-                           "0.5890761, 0.5994467, 0.6257083, 0.6843089, 0.8283547, 1.198903, 2.182509");
+                    values("0.2286874, 0.2377126, 0.260548, 0.3135809, 0.4516648, 0.8176422, 1.793329", \
+                           "0.2337256, 0.2427514, 0.2655865, 0.3186199, 0.4567029, 0.8226829, 1.798372", \
+                           "0.2454616, 0.2544878, 0.277323, 0.3303581, 0.4684379, 0.8344201, 1.810115", \
+                           "0.2732821, 0.2823096, 0.305148, 0.3581855, 0.4962586, 0.862237, 1.837941", \
+                           "0.3362603, 0.3452934, 0.3681577, 0.4211922, 0.5592429, 0.9251953, 1.900904", \
+                           "0.4150221, 0.4240566, 0.4469542, 0.5002039, 0.6382331, 1.004146, 1.979859", \
+                           "0.4931797, 0.5022172, 0.525121, 0.5783843, 0.7167641, 1.08269, 2.058401");
                 }
                 cell_fall ("delay_template") {
                     index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
                     index_2("0.0005, 0.0013, 0.0036, 0.0095, 0.0254, 0.0679, 0.1813");
-                    values("0.2334665, 0.2416645, 0.2607219, 0.2970777, 0.3702901, 0.5331143, 0.9466832", \
-                           "0.2382396, 0.2464379, 0.2654971, 0.3018558, 0.3750695, 0.5378938, 0.9514622", \
-                           "0.2488497, 0.2570478, 0.2761047, 0.3124679, 0.3856865, 0.5485125, 0.9620798", \
-                           "0.2711561, 0.279345, 0.2983919, 0.3347563, 0.4079815, 0.5708076, 0.9843714", \
-                           "0.305022, 0.3132068, 0.3322479, 0.3686193, 0.4418547, 0.6046762, 1.018229", \
-                           "0.3443911, 0.3525454, 0.3715272, 0.4079407, 0.4812414, 0.6441693, 1.057735", \
-                           "0.373836, 0.3820131, 0.4010018, 0.4373328, 0.5108715, 0.6736737, 1.087156");
+                    values("0.2044315, 0.2126397, 0.2307485, 0.26421, 0.332052, 0.4879786, 0.8919402", \
+                           "0.2091369, 0.2173394, 0.2354434, 0.2689058, 0.3367494, 0.4926775, 0.8966398", \
+                           "0.2194678, 0.2276512, 0.2457269, 0.2791754, 0.3470166, 0.502947, 0.9069111", \
+                           "0.2411567, 0.2493222, 0.2673616, 0.3007807, 0.3686205, 0.5245527, 0.9285183", \
+                           "0.2745803, 0.282773, 0.3008176, 0.3342699, 0.40214, 0.5580765, 0.9620404", \
+                           "0.3137579, 0.321902, 0.3399331, 0.3734271, 0.4413394, 0.5973183, 1.00132", \
+                           "0.3425137, 0.350732, 0.3688241, 0.4024107, 0.4708004, 0.6267463, 1.03065");
                 }
                 rise_transition ("delay_template") {
                     index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
                     index_2("0.0005, 0.0013, 0.0036, 0.0095, 0.0254, 0.0679, 0.1813");
-                    values("0.05255131, 0.06270318, 0.0908866, 0.1623697, 0.3580609, 0.8912445, 2.324486", \
-                           "0.05254536, 0.06269923, 0.09088888, 0.1623699, 0.3580615, 0.8912446, 2.324486", \
-                           "0.05255544, 0.06270537, 0.09089439, 0.1623762, 0.3580606, 0.8912443, 2.324486", \
-                           "0.05256362, 0.06271135, 0.09089047, 0.1623707, 0.3580581, 0.8912429, 2.324485", \
-                           "0.05242305, 0.06259171, 0.09076621, 0.1622286, 0.3579572, 0.891215, 2.324482", \
-                           "0.05220084, 0.0623573, 0.0906273, 0.1622115, 0.3578119, 0.8911971, 2.324479", \
-                           "0.05215918, 0.06231961, 0.09052367, 0.162252, 0.3581438, 0.8912332, 2.324473");
+                    values("0.03561928, 0.04515633, 0.07230993, 0.1438337, 0.3415504, 0.8734863, 2.294879", \
+                           "0.03563324, 0.04516042, 0.07231135, 0.1438342, 0.3415503, 0.8734866, 2.294879", \
+                           "0.03565084, 0.04515899, 0.07230281, 0.1438415, 0.3415533, 0.8734868, 2.294879", \
+                           "0.03562993, 0.04514688, 0.07230546, 0.1438391, 0.3415544, 0.8734873, 2.29488", \
+                           "0.03558813, 0.04513753, 0.07232599, 0.1438433, 0.3415399, 0.8734859, 2.294881", \
+                           "0.03550672, 0.04509485, 0.07238806, 0.1439814, 0.341616, 0.8734824, 2.294883", \
+                           "0.03555764, 0.04511553, 0.07241705, 0.1440388, 0.3419694, 0.8736951, 2.294958");
                 }
                 fall_transition ("delay_template") {
                     index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
                     index_2("0.0005, 0.0013, 0.0036, 0.0095, 0.0254, 0.0679, 0.1813");
-                    values("0.04258532, 0.04769203, 0.06056506, 0.08973188, 0.1629605, 0.3619367, 0.9181306", \
-                           "0.04258312, 0.04769006, 0.06056261, 0.08972947, 0.1629604, 0.3619372, 0.9181309", \
-                           "0.04257563, 0.04769608, 0.06055437, 0.08971858, 0.1629596, 0.3619367, 0.9181308", \
-                           "0.04256869, 0.04768861, 0.06054878, 0.08971751, 0.1629531, 0.3619329, 0.9181301", \
-                           "0.04260193, 0.04777054, 0.06068491, 0.08977509, 0.162976, 0.3619363, 0.9181316", \
-                           "0.04250833, 0.04770556, 0.06074904, 0.09018166, 0.1633494, 0.3621324, 0.9181955", \
-                           "0.04296897, 0.04808854, 0.0610055, 0.090095, 0.1644131, 0.3623616, 0.9183294");
+                    values("0.03475103, 0.03957647, 0.05131001, 0.07843785, 0.1484056, 0.3419889, 0.880013", \
+                           "0.03474876, 0.03957521, 0.05130875, 0.07843565, 0.1484055, 0.3419891, 0.8800132", \
+                           "0.03473771, 0.03956163, 0.05129499, 0.07844023, 0.1484094, 0.341993, 0.8800137", \
+                           "0.03473519, 0.03955696, 0.05131099, 0.0784369, 0.1483988, 0.3419909, 0.8800134", \
+                           "0.03496797, 0.03981895, 0.0516364, 0.07862267, 0.1484757, 0.342008, 0.8800149", \
+                           "0.03495391, 0.03976361, 0.05169966, 0.07920243, 0.148733, 0.3421666, 0.8800787", \
+                           "0.03550859, 0.04034639, 0.0521687, 0.07964874, 0.1503434, 0.3422911, 0.8801251");
                 }
             }
             internal_power () {
@@ -387,24 +455,24 @@ library ("poly_sentry__tt_025C_1v80") {
                 rise_power ("power_template") {
                     index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
                     index_2("0.0005, 0.0013, 0.0036, 0.0095, 0.0254, 0.0679, 0.1813");
-                    values("0.02443325, 0.02576835, 0.02959297, 0.03933239, 0.06533751, 0.1343937, 0.3182251", \
-                           "0.02449894, 0.02583402, 0.02965861, 0.03939797, 0.06540287, 0.1344595, 0.3182909", \
-                           "0.02469612, 0.02603117, 0.0298555, 0.03959473, 0.06559913, 0.1346553, 0.3184885", \
-                           "0.02524476, 0.02657991, 0.03040404, 0.04014336, 0.06614744, 0.1352038, 0.3190368", \
-                           "0.02595264, 0.02728838, 0.03111337, 0.04085465, 0.06685922, 0.1359119, 0.3197446", \
-                           "0.02687202, 0.02820795, 0.03203338, 0.04178252, 0.06778369, 0.1368321, 0.3206639", \
-                           "0.02822504, 0.02956036, 0.03338408, 0.0431195, 0.0691755, 0.1382179, 0.3220478");
+                    values("0.02380181, 0.02513438, 0.02893478, 0.0385893, 0.06443463, 0.1333294, 0.3170544", \
+                           "0.02386561, 0.02519799, 0.02899839, 0.03865285, 0.06449796, 0.1333916, 0.3171183", \
+                           "0.02406125, 0.02539396, 0.02919412, 0.03884848, 0.06469293, 0.1335885, 0.3173151", \
+                           "0.02455186, 0.02588471, 0.02968526, 0.03933993, 0.06518267, 0.1340775, 0.3178058", \
+                           "0.02512773, 0.02646144, 0.03026499, 0.0399225, 0.06576241, 0.1346518, 0.3183817", \
+                           "0.02589458, 0.02722878, 0.03103055, 0.04068794, 0.06652785, 0.1354152, 0.3191461", \
+                           "0.02706228, 0.02839509, 0.03219761, 0.0418476, 0.06744622, 0.1363394, 0.3200699");
                 }
                 fall_power ("power_template") {
                     index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
                     index_2("0.0005, 0.0013, 0.0036, 0.0095, 0.0254, 0.0679, 0.1813");
-                    values("0.02120148, 0.01997509, 0.01641692, 0.007104551, -0.0184278, -0.08712569, -0.2707282", \
-                           "0.02118816, 0.01996793, 0.01640396, 0.007098131, -0.01844056, -0.08713247, -0.2707357", \
-                           "0.02109314, 0.01986376, 0.01630842, 0.00699754, -0.0185348, -0.08723343, -0.2708403", \
-                           "0.02085205, 0.0196232, 0.0160645, 0.006752311, -0.01877653, -0.08747535, -0.2710831", \
-                           "0.02060008, 0.01936986, 0.01580277, 0.006490785, -0.01903415, -0.08773135, -0.2713418", \
-                           "0.02054947, 0.01931288, 0.01573858, 0.006416145, -0.0191057, -0.08779909, -0.2714153", \
-                           "0.02104731, 0.0198042, 0.01621081, 0.006871979, -0.01863635, -0.08732015, -0.2709408");
+                    values("0.01624078, 0.01502851, 0.01150093, 0.002200548, -0.02337204, -0.09213207, -0.275793", \
+                           "0.01621849, 0.01500852, 0.01147775, 0.002179996, -0.02339522, -0.09215262, -0.2758136", \
+                           "0.0160917, 0.01487545, 0.01134502, 0.002043922, -0.0235294, -0.09228835, -0.2759503", \
+                           "0.01579795, 0.01457869, 0.01104254, 0.001736459, -0.023834, -0.09259129, -0.2762515", \
+                           "0.01553361, 0.01431258, 0.01076723, 0.001457586, -0.02410591, -0.09285855, -0.2765168", \
+                           "0.01548794, 0.01426078, 0.01070353, 0.001390567, -0.02416747, -0.09291217, -0.2765666", \
+                           "0.0159907, 0.01475388, 0.01117613, 0.001848788, -0.02368697, -0.09241354, -0.2760582");
                 }
             }
             timing () {
@@ -414,24 +482,24 @@ library ("poly_sentry__tt_025C_1v80") {
                 cell_fall ("delay_template") {
                     index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
                     index_2("0.0005, 0.0013, 0.0036, 0.0095, 0.0254, 0.0679, 0.1813");
-                    values("0.2491316, 0.258075, 0.2786643, 0.3178736, 0.3905878, 0.5488064, 0.9614408", \
-                           "0.2546017, 0.26355, 0.2841487, 0.3233652, 0.3960848, 0.5543026, 0.9669357", \
-                           "0.2678561, 0.2768061, 0.2974044, 0.3366337, 0.4093622, 0.5675807, 0.9802111", \
-                           "0.2993552, 0.3082973, 0.3288756, 0.368094, 0.4408348, 0.5990592, 1.011687", \
-                           "0.3741351, 0.3830373, 0.4035442, 0.4426907, 0.5154694, 0.6737288, 1.086367", \
-                           "0.5476499, 0.5566187, 0.5771513, 0.6162207, 0.6891979, 0.8475703, 1.26026", \
-                           "0.8637204, 0.8751014, 0.9008243, 0.9473612, 1.024611, 1.183732, 1.59639");
+                    values("0.1694983, 0.1783845, 0.1980633, 0.2348049, 0.3052769, 0.4592196, 0.8627591", \
+                           "0.1743769, 0.1832654, 0.2029622, 0.2397393, 0.3102334, 0.4641864, 0.8677306", \
+                           "0.1872014, 0.1960687, 0.215745, 0.2525331, 0.3230438, 0.4770079, 0.880557", \
+                           "0.2189339, 0.2277712, 0.2473847, 0.2841344, 0.3546344, 0.5086111, 0.9121654", \
+                           "0.2953082, 0.304025, 0.3234533, 0.3600905, 0.4305209, 0.5845324, 0.9881056", \
+                           "0.4560693, 0.4660589, 0.4876843, 0.5267242, 0.5979095, 0.7518436, 1.155336", \
+                           "0.7248851, 0.7380681, 0.7663268, 0.8153398, 0.8919745, 1.046225, 1.449741");
                 }
                 fall_transition ("delay_template") {
                     index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
                     index_2("0.0005, 0.0013, 0.0036, 0.0095, 0.0254, 0.0679, 0.1813");
-                    values("0.04982138, 0.05463184, 0.06730235, 0.09501205, 0.1602688, 0.3556136, 0.9156603", \
-                           "0.04981117, 0.05464065, 0.06730299, 0.09501251, 0.1602624, 0.3556114, 0.9156607", \
-                           "0.04981762, 0.05464046, 0.06730673, 0.09500545, 0.1602529, 0.3556108, 0.9156608", \
-                           "0.04979992, 0.05461154, 0.06728542, 0.09499845, 0.1602545, 0.3556135, 0.9156605", \
-                           "0.04967305, 0.05454507, 0.06736705, 0.09507524, 0.1603074, 0.355631, 0.9156658", \
-                           "0.05131582, 0.05593046, 0.06840431, 0.09624536, 0.1608882, 0.3557961, 0.9156926", \
-                           "0.0699073, 0.07510632, 0.08819637, 0.1128633, 0.1698738, 0.3578606, 0.9160566");
+                    values("0.04012948, 0.04534676, 0.05819397, 0.08683624, 0.1512994, 0.3394833, 0.8783747", \
+                           "0.04014337, 0.04535872, 0.05820102, 0.08683165, 0.1512876, 0.3394796, 0.8783744", \
+                           "0.04013858, 0.0453551, 0.05819298, 0.08681117, 0.151265, 0.3394751, 0.8783741", \
+                           "0.04003203, 0.04524957, 0.05810943, 0.08675618, 0.1512198, 0.3394718, 0.8783752", \
+                           "0.03960159, 0.0448739, 0.0578859, 0.08660483, 0.1510949, 0.3394866, 0.8783851", \
+                           "0.04864817, 0.05361474, 0.06569525, 0.0922035, 0.1529863, 0.339706, 0.8784124", \
+                           "0.06908205, 0.07523404, 0.08922246, 0.1135671, 0.164105, 0.3418492, 0.8791918");
                 }
             }
             internal_power () {
@@ -439,13 +507,13 @@ library ("poly_sentry__tt_025C_1v80") {
                 fall_power ("power_template") {
                     index_1("0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5");
                     index_2("0.0005, 0.0013, 0.0036, 0.0095, 0.0254, 0.0679, 0.1813");
-                    values("0.02925447, 0.02799023, 0.02437057, 0.01502975, -0.01046277, -0.07909286, -0.2626292", \
-                           "0.02919523, 0.02793095, 0.02431218, 0.01497388, -0.01051757, -0.07914845, -0.2626857", \
-                           "0.02910778, 0.02784294, 0.02422437, 0.01488809, -0.01059972, -0.07923129, -0.2627701", \
-                           "0.02900549, 0.02773971, 0.02411812, 0.01478011, -0.01070343, -0.07933295, -0.262873", \
-                           "0.02891811, 0.02765106, 0.02401832, 0.01465971, -0.01082094, -0.07943374, -0.2629672", \
-                           "0.0289018, 0.02761587, 0.02394451, 0.01453787, -0.01094838, -0.07951676, -0.2630165", \
-                           "0.02935397, 0.02802998, 0.02428379, 0.01478588, -0.01082045, -0.07938106, -0.2628379");
+                    values("0.02147458, 0.02020094, 0.01653997, 0.007064068, -0.01863392, -0.08742945, -0.2710765", \
+                           "0.02133528, 0.02006144, 0.01640155, 0.006931069, -0.0187597, -0.08755244, -0.2711986", \
+                           "0.02116673, 0.01989131, 0.01622946, 0.006764229, -0.01891931, -0.08770861, -0.2713538", \
+                           "0.02101701, 0.0197389, 0.01607115, 0.00660437, -0.01907022, -0.08785423, -0.2714985", \
+                           "0.02088513, 0.01960017, 0.01591917, 0.006445533, -0.01921689, -0.08798794, -0.2716291", \
+                           "0.0208732, 0.01956401, 0.01583954, 0.006330933, -0.01934013, -0.0881042, -0.2717459", \
+                           "0.02147482, 0.02012133, 0.01632844, 0.006751466, -0.01894485, -0.0877519, -0.2714162");
                 }
             }
         }

@@ -26,7 +26,7 @@ module poly_sentry__inv_1 (
     wire powered = VGND === 1'b0 && VNB === 1'b0 && VPB === 1'b1 && VPWR === 1'b1;
     assign Y = powered ? ~A : 1'bx;
     specify
-        (A -=> Y) = (0.089844, 0.047139);
+        (A -=> Y) = (0.090926, 0.047617);
     endspecify
 endmodule
 `endcelldefine
@@ -76,8 +76,8 @@ module poly_sentry__dffr_1 (
         else IQ <= D;
     assign Q = powered ? IQ : 1'bx;
     specify
-        (posedge CLK => (Q +: D)) = (0.366664, 0.283672);
-        (negedge RESET_B => (Q +: RESET_B)) = (0.305387);
+        (posedge CLK => (Q +: D)) = (0.288734, 0.252636);
+        (negedge RESET_B => (Q +: RESET_B)) = (0.223196);
     endspecify
 endmodule
 `endcelldefine

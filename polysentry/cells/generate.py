@@ -12,7 +12,7 @@ from .description import CellDescription
 from .place import Placement, Placer, _npc_hull
 from .route import Congested, Grid, Router
 from .row import Row
-from .shapes import LayoutError, Rect, Shape
+from .shapes import LayoutError, Rect, Shape, separation
 
 ROLES = {"diff_n": "diffusion", "diff_p": "diffusion", "poly": "poly", "licon_diff": "diff_contact",
          "licon_poly": "poly_contact", "li1": "li1", "mcon": "mcon", "met1": "met1", "npc": "npc"}
@@ -70,8 +70,10 @@ def build(r: Rules, row: Row, desc: CellDescription) -> Drawing:
             d.polygon(layer, poly)
     half = r.layer("li1").min_width.value // 2
     for net, (x, y) in pins.items():
-        # Magic makes a port of a label on a pin rectangle; the LEF pin is the li1 polygon under it.
+        # Magic makes a port of a label on a pin rectangle; the LEF pin is the li1 and the met1
+        # polygon under its labels.
         d.label("li1", net, (x - half, y - half, x + half, y + half), pin=True)
+        d.label("met1", net, row.pin_pad(x, y), pin=True)
     for layer, rect in wires.get(None, []):
         d.rect(layer, rect)
     return d
@@ -99,14 +101,18 @@ def _route(r: Rules, row: Row, desc: CellDescription, placement: Placement,
             raise LayoutError(f"a terminal of {t.net} at {t.li1} reaches no routing track")
         terminals.setdefault(t.net, []).append(nodes)
     probe = Router(grid, fixed, {})
+    pads: list[Shape] = []
     for pin, at in pins.items():
-        x, y = _pin_point(probe, grid, row, placement.width, pin, at)
+        x, y = _pin_point(probe, grid, row, placement.width, pin, at, fixed + pads)
         terminals.setdefault(pin, []).append([grid.node_id[("li1", xs.index(x), ys.index(y))]])
         pins[pin] = (x, y)
+        pads += _pin_metal(grid, row, pin, x, y)
     terminals = {net: ts for net, ts in terminals.items() if len(ts) > 1}   # one strip may join a net
-    router = Router(grid, fixed, terminals)
+    router = Router(grid, fixed + pads, terminals)
     used = router.route()
     wires: dict[str | None, list[tuple[str, Rect]]] = {}
+    for s in pads:
+        wires.setdefault(None if s.layer == "mcon" else s.net, []).append((s.layer, s.rect))
     for net, elements in used.items():
         for e in elements:
             for layer, rect in grid.elements[e].shapes:
@@ -117,17 +123,31 @@ def _route(r: Rules, row: Row, desc: CellDescription, placement: Placement,
     return wires
 
 
-def _pin_point(probe: Router, grid: Grid, row: Row, width: int, pin: str, at: tuple[int, int]) -> tuple[int, int]:
+def _pin_metal(grid: Grid, row: Row, pin: str, x: int, y: int) -> list[Shape]:
+    """What a pin has on its point besides its li1: an mcon and the met1 pad (row.pin_pad) that a
+    block's router lands its via on."""
+    c = grid.r.layer("mcon").min_width.value // 2
+    return [Shape("li1", grid._node_rect("li1", grid.xs.index(x), grid.ys.index(y)), pin),
+            Shape("mcon", (x - c, y - c, x + c, y + c), pin), Shape("met1", row.pin_pad(x, y), pin)]
+
+
+def _pin_point(probe: Router, grid: Grid, row: Row, width: int, pin: str, at: tuple[int, int],
+               fixed: list[Shape]) -> tuple[int, int]:
     """The pin-grid point the description asks for, or, where another net's contact is too near
-    it, the nearest one that is clear."""
+    it or the met1 over it (row.pin_pad) is not clear of the rails and the other pins' pads, the
+    nearest one that is clear."""
     x0, y0 = at
+    space = grid.space["met1"]
     points = [row.pin_point(i, t) for i in range((width - row.pin_x[0]) // row.pin_x[1] + 1)
               for t in range(row.height // row.pin_y[1] + 1)]
     points = [(x, y) for x, y in points if 0 < x < width and y in row.tracks]
     for x, y in sorted(points, key=lambda p: (abs(p[0] - x0) + abs(p[1] - y0), p)):
-        if probe.allowed(grid.node_id[("li1", grid.xs.index(x), grid.ys.index(y))], pin):
+        pad = row.pin_pad(x, y)
+        if (probe.allowed(grid.node_id[("li1", grid.xs.index(x), grid.ys.index(y))], pin)
+                and all(separation(pad, s.rect) >= space for s in fixed if s.layer == "met1" and s.net != pin)):
             return x, y
-    raise LayoutError(f"pin {pin}: no point of the pin grid in the cell is clear of other nets' contacts")
+    raise LayoutError(f"pin {pin}: no point of the pin grid in the cell is clear of other nets' contacts "
+                      "with room for a via stack over it")
 
 
 def _rails(r: Rules, row: Row, width: int) -> list[Shape]:

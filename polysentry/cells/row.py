@@ -21,6 +21,7 @@ class Row:
         self.pdiff_top = um(row["pdiff_top"])
         self.pin_x = tuple(um(v) for v in row["pin_grid_x"])     # offset, pitch
         self.pin_y = tuple(um(v) for v in row["pin_grid_y"])
+        self.pin_access = tuple(um(v) for v in row["pin_access"])   # met1 width, height over a pin point
 
     @property
     def li_rail_top(self) -> int:
@@ -43,6 +44,12 @@ class Row:
     def pin_point(self, column: int, track: int) -> tuple[int, int]:
         """A point of the pin grid: column and track counted from the cell's lower-left corner."""
         return self.pin_x[0] + column * self.pin_x[1], self.pin_y[0] + track * self.pin_y[1]
+
+    def pin_pad(self, x: int, y: int) -> Rect:
+        """The met1 a block's via stack needs over the pin point (x, y): no other net comes nearer
+        to it than met1's spacing."""
+        w, h = self.pin_access
+        return x - w // 2, y - h // 2, x + w // 2, y + h // 2
 
     def frame(self, d: Drawing, sites: int, well_pins: bool = True) -> int:
         """Outline, VGND/VPWR rails on met1 over li1 (mcon every site), the nwell band and the

@@ -23,6 +23,9 @@ from polysentry.views.lef import read_lef
 
 PNR_TCL = Path(__file__).with_name("pnr.tcl")
 MERGE_TCL = Path(__file__).with_name("merge.tcl")
+PIN_ACCESS_TCL = Path(__file__).with_name("pin_access.tcl")
+# A block's rows alternate N and FS; the placer may mirror either in x (FN, S).
+ORIENTATIONS = (("R0", "MY"), ("MX", "R180"))
 BLOCKS = spec_mod.ROOT / "blocks"
 RUN_ROOT = spec_mod.ROOT / "build" / "run"
 TIMEOUT_S = 600.0
@@ -271,3 +274,40 @@ def check_block(layout: Layout) -> BlockCheck:
     lvs = timed("lvs", netgen.lvs, spice, layout.top, [*layout.cells.spice, layout.verilog_pg],
                 layout.top)
     return BlockCheck(layout, magic_drc, klayout_drc, lvs, seconds)
+
+
+def pin_access(lefs: tuple[Path, ...], spec: spec_mod.Spec, run_dir: Path, route: dict) -> list[str]:
+    """Pins OpenROAD's detailed router finds no access point on: one instance of each cell of the
+    LEF files (taps aside) in each orientation, every signal pin tied to a port of its own. `route`
+    is a block config's [route] (routing and IO layers)."""
+    macros = {name: m for lef in lefs for name, m in read_lef(lef).items() if m.cls == "CORE"}
+    row, site = spec.row["height"], spec.row["site_width"]
+    width = sum(m.width for m in macros.values()) / 1000 * len(ORIENTATIONS[0])
+    ports, cells, placements = [], [], []
+    for r, pair in enumerate(ORIENTATIONS):
+        x = 2 * site
+        for name, m in sorted(macros.items()):
+            for orient in pair:
+                inst = f"u{len(cells)}"
+                pins = [p for p in m.pins if m.uses.get(p) == "SIGNAL"]
+                ports += [f"{inst}_{p}" for p in pins]
+                cells.append(f"  {name} {inst} ({', '.join(f'.{p}({inst}_{p})' for p in pins)});")
+                placements += [inst, round(x, 3), row * (r + 1), orient]
+                x += m.width / 1000
+    verilog = run_dir / "pin_access.v"
+    verilog.write_text(f"module pin_access ({', '.join(ports)});\n  inout {', '.join(ports)};\n"
+                       + "\n".join(cells) + "\nendmodule\n")
+    core_x = math.ceil((width + 4 * site) / site) * site
+    v = {"tech_lef": kit.hd_techlef(), "cell_lefs": lefs, "verilog": verilog, "design": "pin_access",
+         "site": spec.row["site"], "die_area": [0, 0, round(core_x + 2 * site, 3), 4 * row],
+         "core_area": [0, row, round(core_x, 3), 3 * row], "placements": placements,
+         "io_hor_layer": route["io_hor_layer"], "io_ver_layer": route["io_ver_layer"],
+         "min_layer": route["min_layer"], "max_layer": route["max_layer"]}
+    try:
+        log = run_openroad(v, PIN_ACCESS_TCL, run_dir, "pin_access")
+    except ToolError:       # an error of the router ends OpenROAD non-zero: its log tells which
+        log = (run_dir / "pin_access.log").read_text(errors="replace")
+    found = re.findall(r"^\[ERROR DRT-\d+\] (.*)$", log, flags=re.M)
+    if not found and ("PS_DONE" not in log or "Complete pin access" not in log):
+        raise ToolError(f"OpenROAD's pin access stopped before the end: see {run_dir / 'pin_access.log'}")
+    return found

@@ -8,6 +8,7 @@ and every expected value must be there.
 from __future__ import annotations
 
 import itertools
+import os
 import re
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
@@ -67,8 +68,9 @@ def check_ports(netlist: Path, cell: str, logic: Logic) -> list[str]:
     return ports
 
 
-def run_ngspice(deck: str, folder: Path, names: Iterable[str]) -> dict[str, float]:
-    """Run one ngspice batch job in its own folder; return the named values it printed.
+def run_ngspice(deck: str, folder: Path, names: Iterable[str], optional: Iterable[str] = ()) -> dict[str, float]:
+    """Run one ngspice batch job in its own folder; return the named values it printed, and those
+    of `optional` it printed (a .meas whose failure is itself the answer).
 
     Raises NgspiceError naming every expected value that is missing (failed .meas, aborted run).
     """
@@ -87,7 +89,12 @@ def run_ngspice(deck: str, folder: Path, names: Iterable[str]) -> dict[str, floa
         failures = [line for line in log.read_text().splitlines() if re.search(r"error|failed|abort", line, re.I)]
         raise NgspiceError(f"{log}: {len(missing)} of {len(wanted)} values missing (first: {missing[:5]});"
                            f" ngspice said: {failures[:5]}")
-    return {n: printed[n] for n in wanted}
+    return {n: printed[n] for n in (*wanted, *optional) if n in printed}
+
+
+def cores() -> int:
+    """The cores this process may use (its CPU affinity, as `taskset` sets it)."""
+    return len(os.sched_getaffinity(0))
 
 
 def run_parallel(work: Callable[[T], R], items: Sequence[T], jobs: int) -> list[R]:

@@ -16,17 +16,18 @@ import gdstk
 
 from .. import spec as spec_mod
 from ..cells import CELLS, RULES_FILE, build_cell
+from ..cells.row import Row
 from ..pcells import nfet, pfet, write_gds
 from ..rules import Rules
 from ..views.characterize import CellSource, characterize_library, write_libraries
 from ..views.datasheet import write_datasheet
-from ..views.lef import PinTable, check_lef_pins, layout_abstract, read_lef, write_lef
+from ..views.lef import PinTable, check_lef_pins, layout_abstract, pin_access_errors, read_lef, write_lef
 from ..views.liberty import compare_libraries, read_liberty
 from ..views.verilog import verilog_path, write_verilog
-from . import klayout, magic, netgen
+from . import klayout, magic, netgen, pnr
 from .kit import hd_gds, hd_lef
 from .pnr import BlockCheck, check_block, place_and_route, placed_cells
-from .spice import check_function, check_sequence
+from .spice import check_function, check_sequence, cores
 from .sta import Timing, run_sta
 from .layouts import abutment_array, beside_kit, corner_pair, pcell_harness
 from .xor import kit_equals
@@ -163,7 +164,7 @@ def kit_our_flow(build: Path) -> Path:
     def make(out: Path) -> None:
         s, tt = spec(), spec().corners[0]
         sources = [extract_kit_cell(CELLS[short].kit_equivalent, CELLS[short].logic, out) for short in logic_cells()]
-        write_libraries(out, s, characterize_library(sources, s, out / "run", corners=[tt.name]))
+        write_libraries(out, s, characterize_library(sources, s, out / "run", cores(), [tt.name]))
     return once(build, "kit_our_flow", make) / f"{spec().library}__{spec().corners[0].name}.lib"
 
 
@@ -194,7 +195,7 @@ def views(build: Path) -> Path:
             area = outline.width * outline.height / 1e6
             netlist = ext / f"{name}.pex.spice" if cell.logic.has_devices else None
             sources.append(CellSource(name, cell.logic, round(area, 4), netlist))
-        by_corner = characterize_library(sources, s, build / "run" / "characterize", jobs=2)
+        by_corner = characterize_library(sources, s, build / "run" / "characterize", jobs=cores())
         libs = write_libraries(out / "lib", s, by_corner)
         tt = next(p for p in libs if s.corners[0].name in p.name)
         write_verilog(verilog_path(out / "verilog", s.library), read_liberty(tt),
@@ -254,6 +255,23 @@ def gate_pex(build: Path) -> list[str]:
     return problems
 
 
+def pin_access(lef: Path, name: str) -> list[str]:
+    """Pins of a cell's LEF that a block's router cannot reach from met1 on the spec's row."""
+    r = Rules.load(RULES_FILE)
+    row = Row(r, spec().row)
+    return pin_access_errors(lef, name, row.pin_x, row.tracks, row.pin_access, r.layer("mcon").min_width.value,
+                             r.layer("met1").min_spacing.value)
+
+
+def router_pin_access(build: Path) -> list[str]:
+    """OpenROAD's detailed router on the committed LEF of every cell, in every orientation: the
+    pins it finds no access point on (the routing layers of the spec's first check block)."""
+    run_dir = build / "run" / "pin_access"
+    run_dir.mkdir(parents=True, exist_ok=True)
+    lefs = tuple(LIBRARY / "lef" / f"{name}.lef" for name in cell_names().values())
+    return pnr.pin_access(lefs, spec(), run_dir, pnr.load_block(spec().check_blocks[0])["route"])
+
+
 def gate_match(build: Path) -> list[str]:
     """The committed views against the regenerated ones."""
     out, s = views(build), spec()
@@ -263,6 +281,8 @@ def gate_match(build: Path) -> list[str]:
         if (LIBRARY / lef).read_text() != (out / lef).read_text():
             problems.append(f"{lef} differs from the regenerated one")
         problems += [f"{lef}: {p}" for p in check_lef_pins(LIBRARY / lef, cells(build) / f"{name}.gds", name)]
+        problems += [f"{lef}: {p}" for p in pin_access(LIBRARY / lef, name)]
+    problems += router_pin_access(build)
     for corner in s.corners:
         lib = f"lib/{s.library}__{corner.name}.lib"
         problems += [f"{lib}: {d}" for d in compare_libraries(read_liberty(LIBRARY / lib), read_liberty(out / lib))]

@@ -11,8 +11,9 @@ measures:
 Pin capacitance: charge into the pin during its input ramp (at the SDC input transition and
 output load) over V. Leakage: supply power at DC in every input state, with gmin lowered
 (ngspice's default 1e-12 S across each junction adds picoamps, as much as the leakage itself).
-Sequential cells: polysentry.views.sequential. Each cell at each corner is a Plan of one or more
-ngspice processes; a library's processes all run side by side, `jobs` at a time.
+Sequential cells: polysentry.views.sequential, and their timing checks polysentry.views.checks.
+Each cell at each corner is a Plan of ngspice jobs (one process each, or a search's series of
+them); a library's jobs all run side by side, `jobs` at a time.
 """
 from __future__ import annotations
 
@@ -26,14 +27,14 @@ from typing import Sequence
 from polysentry import spec as spec_module
 from polysentry.cells.logic import FlipFlop, Logic
 from polysentry.signoff.kit import NoKit
-from polysentry.signoff.spice import check_ports, pick_corners, run_ngspice, run_parallel
+from polysentry.signoff.spice import check_ports, pick_corners, run_parallel
 from polysentry.spec import Corner, Spec
-from polysentry.views import sequential
+from polysentry.views import checks, sequential
 from polysentry.views.liberty import (NEGATIVE_UNATE, POSITIVE_UNATE, Arc, Cell, InputPin, Leakage, OutputPin,
                                       Table, evaluate, function_pins, liberty_path, parse_function, when,
                                       write_liberty)
 from polysentry.views.transient import (LEAKAGE_GMIN, SETTLE_FIXED_S, SETTLE_OHMS, START_S, CellSource, Deck, Plan,
-                                        check_rails, max_step, netlist_lines, pulse_vector, ramp_of, s)
+                                        check_rails, max_step, pulse_vector, ramp_of, s)
 
 __all__ = ["CellSource", "characterize_cell", "characterize_library", "write_libraries", "sensitize"]
 
@@ -154,13 +155,9 @@ def plan_cell(cell: CellSource, corner: Corner, spec: Spec) -> Plan:
     if cell.netlist is None:
         raise ValueError(f"{cell.name}: a {cell.logic.kind} cell needs a netlist")
     check_ports(cell.netlist, cell.name, cell.logic)
-    return (_plan_comb if cell.logic.kind == "comb" else sequential.plan)(cell, corner, spec)
-
-
-def _deck_text(cell: CellSource, corner: Corner, deck: Deck) -> str:
-    ports = check_ports(cell.netlist, cell.name, cell.logic)
-    source = "pulse(0 0 0 1p 1p 1n 2n)" if cell.logic.kind == "comb" else "pwl(0 0 1n 0)"
-    return "\n".join(netlist_lines(cell, corner, ports, source) + [".control", *deck.lines, ".endc", ".end", ""])
+    if cell.logic.kind == "comb":
+        return _plan_comb(cell, corner, spec)
+    return checks.with_checks(sequential.plan(cell, corner, spec), cell, corner, spec)
 
 
 def characterize_library(cells: Sequence[CellSource], spec: Spec, run_dir: Path, jobs: int = 2,
@@ -168,13 +165,14 @@ def characterize_library(cells: Sequence[CellSource], spec: Spec, run_dir: Path,
     """Every cell at every corner (default: the spec's), up to `jobs` ngspice processes at once."""
     chosen = pick_corners(spec, corners)
     plans = [(corner, cell, plan_cell(cell, corner, spec)) for corner, cell in itertools.product(chosen, cells)]
-    work = [(cell, corner, deck) for corner, cell, plan in plans for deck in plan.decks]
-    done = run_parallel(lambda job: run_ngspice(_deck_text(*job), Path(run_dir) / job[2].name, job[2].names),
-                        work, jobs)
-    values = {id(deck): found for (_, _, deck), found in zip(work, done)}
+    # Searches first: each is a long series of runs, so they start before the single runs.
+    work = [(cell, corner, job) for kind in ("searches", "decks")
+            for corner, cell, plan in plans for job in getattr(plan, kind)]
+    done = run_parallel(lambda w: w[2].run(w[0], w[1], Path(run_dir) / w[2].name), work, jobs)
+    values = {id(job): found for (_, _, job), found in zip(work, done)}
     by_corner: dict[str, list[Cell]] = {c.name: [] for c in chosen}
     for corner, cell, plan in plans:
-        merged = {k: v for deck in plan.decks for k, v in values[id(deck)].items()}
+        merged = {k: v for job in plan.jobs for k, v in values[id(job)].items()}
         check_rails(cell.name, corner, plan.decks, merged)
         by_corner[corner.name].append(plan.assemble(merged))
     return by_corner

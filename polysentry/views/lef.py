@@ -379,3 +379,41 @@ def check_lef_pins(lef: Path, gds: Path, cell: str) -> list[str]:
                 problems.append(f"{cell}: LEF pin {pin} {layer} shape {_bbox_text([_to_polygon(points)])} is off "
                                 f"the layout's {pin} {layer} shape (uncovered {_bbox_text(uncovered)})")
     return problems
+
+
+def pin_access_errors(lef: Path, cell: str, grid_x: tuple[int, int], ys: list[int], pad: tuple[int, int],
+                      landing: int, space: int) -> list[str]:
+    """Signal pins a block's router cannot land a via on. A pin needs a point of the pin grid (nm:
+    columns at offset + k * pitch of grid_x, rows at ys) where a square `landing` wide lies inside
+    the pin's met1, with the met1 `pad` (width, height) centred on it `space` or more from every
+    met1 shape that is not the pin's (OBS, other pins, the rails). A li1-only pin does not count:
+    OpenROAD's router found no access to one among the cell's own met1."""
+    macro = read_lef(lef).get(cell)
+    if macro is None:
+        return [f"{lef}: no MACRO {cell}"]
+    points = [(x, y) for x in range(grid_x[0], macro.width, grid_x[1]) for y in ys]
+    problems = []
+    for pin, shapes in sorted(macro.pins.items()):
+        if macro.uses.get(pin) != "SIGNAL":
+            continue
+        own = [_to_polygon(p) for layer, p in shapes if layer == "met1"]
+        others = [_to_polygon(p) for name, ss in macro.pins.items() if name != pin
+                  for layer, p in ss if layer == "met1"] + [_to_polygon(p) for layer, p in macro.obs if layer == "met1"]
+        if not any(_reachable(x, y, own, others, pad, landing, space) for x, y in points
+                   if 0 < x < macro.width and 0 < y < macro.height):
+            problems.append(f"{cell}: pin {pin} has no point of the pin grid with met1 for a via and a pad of "
+                            f"{_um(pad[0])} x {_um(pad[1])} {_um(space)} clear of other met1")
+    return problems
+
+
+def _reachable(x: int, y: int, own: list[gdstk.Polygon], others: list[gdstk.Polygon], pad: tuple[int, int],
+               landing: int, space: int) -> bool:
+    """Whether a via lands at (x, y), all in nm (the polygons are in um, as _to_polygon makes them)."""
+    def box(half_w: int, half_h: int) -> gdstk.Polygon:
+        return gdstk.rectangle(((x - half_w) / NM_PER_UM, (y - half_h) / NM_PER_UM),
+                               ((x + half_w) / NM_PER_UM, (y + half_h) / NM_PER_UM))
+    if not own or gdstk.boolean([box(landing // 2, landing // 2)], own, "not"):
+        return False
+    # Euclidean spacing: the pad grown by just under `space`, corners rounded, must touch nothing.
+    keepout = gdstk.offset([box(pad[0] // 2, pad[1] // 2)], (space - 1) / NM_PER_UM, join="round", tolerance=1e-4)
+    return not gdstk.boolean(keepout, others, "and")

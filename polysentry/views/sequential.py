@@ -20,9 +20,8 @@ the load's 1/2 C V^2 where an output moves, as the kit's Liberty has it):
   leakage      supply power in every reachable state (inputs and Q), `when` in the kit's order
                (clear pin, clock, data, outputs); each state is held until the current stops moving
                (gear integration, gmin lowered), then read: a flop's state cannot be set at DC.
-Constraint checks (setup/hold, recovery/removal, min_pulse_width) reuse the same parts: a search
-builds Timed events directly (the data edge at an offset from the clock edge) and writes them with
-`transient`, reading CLK->Q push-out from the same delay measurements.
+Timing checks (setup/hold, recovery/removal) are searched by polysentry.views.checks on the same
+state machine and set-up edges.
 """
 from __future__ import annotations
 

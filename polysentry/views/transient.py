@@ -7,12 +7,12 @@ must have settled to the rail the cell's logic says, or the run is refused.
 """
 from __future__ import annotations
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
-from typing import Callable
+from typing import Callable, Protocol
 
 from polysentry.cells.logic import Logic
-from polysentry.signoff.spice import model_lines
+from polysentry.signoff.spice import check_ports, model_lines, run_ngspice
 from polysentry.spec import Corner, Spec
 from polysentry.views.liberty import Cell, supply_voltages
 
@@ -132,12 +132,36 @@ class Deck:
         self.lines += [f"let {name} = -({power})", f"print {name}"]
         self.names.append(name)
 
+    def text(self, cell: CellSource, corner: Corner) -> str:
+        """The whole deck: the cell and its sources, then this .control script."""
+        ports = check_ports(cell.netlist, cell.name, cell.logic)
+        source = "pulse(0 0 0 1p 1p 1n 2n)" if cell.logic.kind == "comb" else "pwl(0 0 1n 0)"
+        return "\n".join(netlist_lines(cell, corner, ports, source) + [".control", *self.lines, ".endc", ".end", ""])
+
+    def run(self, cell: CellSource, corner: Corner, folder: Path) -> dict[str, float]:
+        """One ngspice process in folder: every value the deck asks for."""
+        return run_ngspice(self.text(cell, corner), folder, self.names)
+
+
+class Job(Protocol):
+    """What the characterizer runs side by side: one ngspice process (a Deck) or a series of them
+    in one folder (a search); run() gives the named values."""
+    name: str
+
+    def run(self, cell: CellSource, corner: Corner, folder: Path) -> dict[str, float]: ...
+
 
 @dataclass
 class Plan:
-    """A cell at a corner: the ngspice processes to run and how their values make its Liberty data."""
+    """A cell at a corner: the ngspice jobs to run and how their values make its Liberty data. The
+    decks' windows are checked against their rails; a search judges its own transients."""
     decks: list[Deck]
     assemble: Callable[[dict[str, float]], Cell]
+    searches: list[Job] = field(default_factory=list)
+
+    @property
+    def jobs(self) -> list[Job]:
+        return [*self.decks, *self.searches]
 
 
 def netlist_lines(cell: CellSource, corner: Corner, ports: list[str], source: str) -> list[str]:

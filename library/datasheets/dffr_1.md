@@ -7,9 +7,9 @@ static master-slave D flop, positive edge, active-low asynchronous reset
 | | |
 |---|---|
 | Function | Q = IQ: flip-flop state IQ takes D on the rising edge of CLK and is 0 while !RESET_B |
-| Size | 12.420 um x 2.720 um = 33.782 um2 (27 unithd sites) |
-| Inputs | CLK (li1), D (li1), RESET_B (li1) |
-| Outputs | Q (li1) |
+| Size | 9.660 um x 2.720 um = 26.275 um2 (21 unithd sites) |
+| Inputs | CLK (li1/met1), D (li1/met1), RESET_B (li1/met1) |
+| Outputs | Q (li1/met1) |
 | Supplies | VGND (met1), VNB (pwell), VPB (nwell), VPWR (met1) |
 
 ## Function
@@ -27,18 +27,18 @@ Input transition 50 ps and output load 5 fF (spec [sdc]), interpolated in each c
 
 | Figure | poly_sentry__dffr_1 | sky130_fd_sc_hd__dfrtp_1, kit Liberty | sky130_fd_sc_hd__dfrtp_1, our flow |
 |---|---:|---:|---:|
-| CLK to Q rise delay (ps) | 366.7 | 331.8 | 359.6 |
-| CLK to Q fall delay (ps) | 283.7 | 367.6 | 385.7 |
-| CLK to Q rise transition (ps) | 107.9 | 64.0 | 85.4 |
-| CLK to Q fall transition (ps) | 67.5 | 50.9 | 56.9 |
-| RESET_B to Q fall delay (ps) | 305.4 | 210.1 | 211.4 |
-| RESET_B to Q fall transition (ps) | 73.9 | 56.5 | 60.8 |
-| CLK input capacitance (fF) | 4.28 | 1.79 | 1.73 |
-| D input capacitance (fF) | 1.57 | 1.98 | 2.14 |
-| RESET_B input capacitance (fF) | 3.09 | 3.60 | 4.24 |
-| Internal energy, CLK rise that moves Q (fJ) | 32.26 | 34.68 | 33.98 |
-| Internal energy, clock cycle that moves Q (fJ) | 58.92 | 59.13 | 55.02 |
+| CLK to Q rise delay (ps) | 288.7 | 331.8 | 359.6 |
+| CLK to Q fall delay (ps) | 252.6 | 367.6 | 385.7 |
+| CLK to Q rise transition (ps) | 89.3 | 64.0 | 85.4 |
+| CLK to Q fall transition (ps) | 57.7 | 50.9 | 56.9 |
+| RESET_B to Q fall delay (ps) | 223.2 | 210.1 | 211.4 |
+| RESET_B to Q fall transition (ps) | 65.0 | 56.5 | 60.8 |
+| CLK input capacitance (fF) | 3.80 | 1.79 | 1.73 |
+| D input capacitance (fF) | 1.73 | 1.98 | 2.14 |
+| RESET_B input capacitance (fF) | 4.77 | 3.60 | 4.24 |
+| Internal energy, CLK rise that moves Q (fJ) | 28.98 | 34.68 | 33.98 |
+| Internal energy, clock cycle that moves Q (fJ) | 51.94 | 59.13 | 55.02 |
 | Leakage, mean over states of the inputs and the flop (nW) | 0.0184 | 0.0117 | 0.0175 |
-| Area (um2) | 33.782 | 25.024 | 25.024 |
+| Area (um2) | 26.275 | 25.024 | 25.024 |
 
 Internal energy is the supply's energy less the load's 1/2 C V^2, as the Liberty's internal power: a clock rise that moves the output is the output's internal power related to the clock plus the clock pin's own rise, the mean of the output rising and falling; the clock cycle adds the clock pin's own fall, which every cycle spends, so that a flop that moves work onto the falling edge does not look cheaper for it.
