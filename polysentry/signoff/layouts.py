@@ -3,6 +3,8 @@ and share rails, and PCell variants each beside a tap. Magic's full DRC needs th
 device shows nwell.4 / LU faults)."""
 from __future__ import annotations
 
+import functools
+
 import gdstk
 
 from .. import spec as spec_mod
@@ -28,9 +30,14 @@ def rows_of(name: str, rows: list[list[tuple[gdstk.Cell, float]]]) -> gdstk.Cell
     return top
 
 
+@functools.cache
+def _drawn(short: str) -> gdstk.Cell:
+    """Each cell drawn once a process: the generator takes tens of seconds on a flop."""
+    return draw_cell(short)
+
+
 def _ours(*shorts: str) -> dict[str, tuple[gdstk.Cell, float]]:
-    cells = {s: draw_cell(s) for s in shorts}
-    return {s: (c, cell_width(c)) for s, c in cells.items()}
+    return {s: (_drawn(s), cell_width(_drawn(s))) for s in shorts}
 
 
 def abutment_array(short: str, columns: int = 2, rows: int = 2) -> gdstk.Cell:

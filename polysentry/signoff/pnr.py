@@ -280,6 +280,7 @@ def pin_access(lefs: tuple[Path, ...], spec: spec_mod.Spec, run_dir: Path, route
     """Pins OpenROAD's detailed router finds no access point on: one instance of each cell of the
     LEF files (taps aside) in each orientation, every signal pin tied to a port of its own. `route`
     is a block config's [route] (routing and IO layers)."""
+    run_dir = run_dir.resolve()         # OpenROAD runs in it: every path it reads must be absolute
     macros = {name: m for lef in lefs for name, m in read_lef(lef).items() if m.cls == "CORE"}
     row, site = spec.row["height"], spec.row["site_width"]
     width = sum(m.width for m in macros.values()) / 1000 * len(ORIENTATIONS[0])
