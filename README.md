@@ -21,9 +21,10 @@ check blocks), then **sequential** (sequential cells and their Liberty arcs), th
 (everything else). `make check-central` (or `-sequential`, `-rest`) runs one stage.
 `tests/conftest.py` gives each test module its stage, and a test run for one cell (a `short`
 parameter) that cell's stage; the central cells are listed in `spec/library.toml` [signoff].
-CI must end within 60 minutes on 2 cores: `make check JOBS=2` from an empty `build/` (the venv
-already set up) took 144 s on the shared 8-core machine in December 2026 (central 105 s,
-sequential 22 s, rest 14 s); `.ci/run` prints its own wall time on its last line.
+CI must end within 60 minutes on 2 cores: `.ci/run` on a fresh clone under `taskset -c 0,1`
+(empty HOME, CI=true) took 1806 s in December 2026 (central 22.9 min, most of it characterising
+the library at three corners, sequential 6.8 min, rest 15 s); it prints its own wall time on
+its last line. The characterizer runs as many ngspice processes as the process may use cores.
 
 ## Make targets
 
