@@ -22,8 +22,8 @@ check blocks), then **sequential** (sequential cells and their Liberty arcs), th
 `tests/conftest.py` gives each test module its stage, and a test run for one cell (a `short`
 parameter) that cell's stage; the central cells are listed in `spec/library.toml` [signoff].
 CI must end within 60 minutes on 2 cores: `.ci/run` on a fresh clone under `taskset -c 0,1`
-(empty HOME, CI=true) took 1806 s in December 2026 (central 22.9 min, most of it characterising
-the library at three corners, sequential 6.8 min, rest 15 s); it prints its own wall time on
+(empty HOME, CI=true) took 1765 s in December 2026 (central 21.7 min, most of it characterising
+the library at three corners, sequential 7.3 min, rest 15 s); it prints its own wall time on
 its last line. The characterizer runs as many ngspice processes as the process may use cores.
 
 ## Make targets
