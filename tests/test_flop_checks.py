@@ -95,7 +95,7 @@ def _points(timeline: Timeline, offset: float, vdd: float) -> tuple[dict[str, st
     clock = ready + max(0.0, lead) + ramp
     edge = clock + offset if timeline.after_clock else clock - offset
     pin, level = timeline.checked
-    for at, name, to in sorted([(clock, "CLK", 1), (edge, pin, level)]):
+    for at, name, to in ((clock, "CLK", 1), (edge, pin, level)):      # two pins: each in its own order
         points[name] += [(at - ramp / 2, (1 - to) * vdd), (at + ramp / 2, to * vdd)]
     text = {p: " ".join(f"{t:.6f}n {v:g}" for t, v in pts) for p, pts in points.items()}
     return text, clock, max(clock, edge) + ramp / 2 + SETTLE_NS

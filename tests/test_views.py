@@ -28,7 +28,7 @@ def test_lef_equals_regenerated_and_sits_on_the_layout(build, short):
     committed = LIB / "lef" / f"{name}.lef"
     assert committed.read_text() == (steps.views(build) / "lef" / f"{name}.lef").read_text()
     assert lef.check_lef_pins(committed, steps.cells(build) / f"{name}.gds", name) == []
-    assert steps.pin_access(committed, name) == []       # a block's router reaches every pin from met1
+    assert steps.pin_pad_problems(committed, name) == []       # a block's router reaches every pin from met1
 
 
 def test_lef_pin_moved_off_its_shape_is_caught(build, tmp_path):
@@ -111,6 +111,6 @@ def test_pins_without_their_met1_are_caught(tmp_path):
     assert damaged.count("LAYER met1") == text.count("LAYER met1") - 4
     lef_path = tmp_path / f"{name}.lef"
     lef_path.write_text(damaged)
-    assert len(steps.pin_access(lef_path, name)) == 4
+    assert len(steps.pin_pad_problems(lef_path, name)) == 4
     route = pnr.load_block(SPEC.check_blocks[0])["route"]
     assert pnr.pin_access((lef_path,), SPEC, tmp_path, route)

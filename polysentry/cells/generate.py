@@ -127,7 +127,7 @@ def _pin_metal(grid: Grid, row: Row, pin: str, x: int, y: int) -> list[Shape]:
     """What a pin has on its point besides its li1: an mcon and the met1 pad (row.pin_pad) that a
     block's router lands its via on."""
     c = grid.r.layer("mcon").min_width.value // 2
-    return [Shape("li1", grid._node_rect("li1", grid.xs.index(x), grid.ys.index(y)), pin),
+    return [Shape("li1", grid.node_rect("li1", grid.xs.index(x), grid.ys.index(y)), pin),
             Shape("mcon", (x - c, y - c, x + c, y + c), pin), Shape("met1", row.pin_pad(x, y), pin)]
 
 

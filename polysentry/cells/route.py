@@ -56,7 +56,7 @@ class Grid:
         self.at_node: dict[int, list[int]] = {}      # node element -> elements that touch it
         self._build()
 
-    def _node_rect(self, layer: str, i: int, k: int) -> Rect:
+    def node_rect(self, layer: str, i: int, k: int) -> Rect:
         h = self.half[layer]
         return self.xs[i] - h, self.ys[k] - h, self.xs[i] + h, self.ys[k] + h
 
@@ -74,18 +74,18 @@ class Grid:
                 for k in range(len(self.ys)):
                     e = len(self.elements)
                     self.node_id[(layer, i, k)] = e
-                    self._add(("node", layer, i, k), [(layer, self._node_rect(layer, i, k))], (e,), NODE_COST)
+                    self._add(("node", layer, i, k), [(layer, self.node_rect(layer, i, k))], (e,), NODE_COST)
         factor = {"li1": 1.0, "met1": MET1_FACTOR}
         for layer in LAYERS:
             for i in range(len(self.xs)):
                 for k in range(len(self.ys)):
                     a = self.node_id[(layer, i, k)]
-                    ra = self._node_rect(layer, i, k)
+                    ra = self.node_rect(layer, i, k)
                     for di, dk in ((1, 0), (0, 1)):
                         if i + di >= len(self.xs) or k + dk >= len(self.ys):
                             continue
                         b = self.node_id[(layer, i + di, k + dk)]
-                        rb = self._node_rect(layer, i + di, k + dk)
+                        rb = self.node_rect(layer, i + di, k + dk)
                         rect = (ra[0], ra[1], rb[2], rb[3])
                         length = (self.xs[i + di] - self.xs[i]) + (self.ys[k + dk] - self.ys[k])
                         self._add(("wire", layer, i, k, di, dk), [(layer, rect)], (a, b), length * factor[layer])
@@ -95,7 +95,7 @@ class Grid:
             for k, y in enumerate(self.ys):
                 shapes = [("mcon", (x - c, y - c, x + c, y + c)),
                           ("met1", (x - c - enc_end, y - c - enc, x + c + enc_end, y + c + enc)),
-                          ("li1", self._node_rect("li1", i, k))]
+                          ("li1", self.node_rect("li1", i, k))]
                 self._add(("via", i, k), shapes, (self.node_id[("li1", i, k)], self.node_id[("met1", i, k)]), VIA_COST)
         self._conflicts()
 

@@ -255,8 +255,9 @@ def gate_pex(build: Path) -> list[str]:
     return problems
 
 
-def pin_access(lef: Path, name: str) -> list[str]:
-    """Pins of a cell's LEF that a block's router cannot reach from met1 on the spec's row."""
+def pin_pad_problems(lef: Path, name: str) -> list[str]:
+    """Pins of a cell's LEF without a met1 pad, on the spec's pin grid, that a block's router can
+    land a via on (views.lef.pin_access_errors)."""
     r = Rules.load(RULES_FILE)
     row = Row(r, spec().row)
     return pin_access_errors(lef, name, row.pin_x, row.tracks, row.pin_access, r.layer("mcon").min_width.value,
@@ -281,7 +282,7 @@ def gate_match(build: Path) -> list[str]:
         if (LIBRARY / lef).read_text() != (out / lef).read_text():
             problems.append(f"{lef} differs from the regenerated one")
         problems += [f"{lef}: {p}" for p in check_lef_pins(LIBRARY / lef, cells(build) / f"{name}.gds", name)]
-        problems += [f"{lef}: {p}" for p in pin_access(LIBRARY / lef, name)]
+        problems += [f"{lef}: {p}" for p in pin_pad_problems(LIBRARY / lef, name)]
     problems += router_pin_access(build)
     for corner in s.corners:
         lib = f"lib/{s.library}__{corner.name}.lib"
