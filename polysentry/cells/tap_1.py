@@ -16,7 +16,7 @@ def build(r: Rules, row: Row, name: str, prefix: str) -> Drawing:
     """The cell `name`; its tap subcells' names start with the library's prefix too."""
     d = Drawing(r, name)
     width = row.frame(d, SITES, well_pins=False)
-    p, n = ptap(r, TAP_HEIGHT, prefix), ntap(r, TAP_HEIGHT, prefix)
+    p, n = ptap(r, TAP_HEIGHT, prefix, labels=False), ntap(r, TAP_HEIGHT, prefix, labels=False)
     x = (width - p.tap[2]) // 2
     # Each tap sits in the middle of its half of the row; its li1 strip runs into the rail.
     y_p = (row.nwell[0] - r["tap_nwell_space"] - p.h) // 2 // r.grid * r.grid

@@ -1,6 +1,9 @@
 """Drawing by layer role in integer dbu: the only place that turns rule-table roles into GDS."""
 from __future__ import annotations
 
+import datetime
+import math
+from numbers import Real
 from pathlib import Path
 
 import gdstk
@@ -13,6 +16,43 @@ Rect = tuple[int, int, int, int]   # x0, y0, x1, y1 in dbu
 
 class PCellError(InputError):
     """Parameters the rule table cannot build."""
+
+
+class GdsWriteError(OSError):
+    """A GDS file could not be written whole (no file is left in its place)."""
+
+
+# The time every GDS records: a fixed one, so that a rebuild gives the same bytes.
+GDS_TIMESTAMP = datetime.datetime(2000, 1, 1)
+
+
+def number(name: str, value) -> float:
+    """A parameter as a finite float, or a refusal that names it."""
+    if isinstance(value, bool) or not isinstance(value, Real):
+        try:
+            value = float(value)
+        except (TypeError, ValueError):
+            raise PCellError(f"{name} {value!r} is not a number") from None
+    if not math.isfinite(value):
+        raise PCellError(f"{name} {value} is not a finite number")
+    return float(value)
+
+
+def whole(name: str, value) -> int:
+    """A count as an int, or a refusal that names it."""
+    v = number(name, value)
+    if v != int(v):
+        raise PCellError(f"{name} {value!r} is not a whole number")
+    return int(v)
+
+
+def within(name: str, value: int, low: int, low_why: str, high: int, high_why: str) -> int:
+    """value itself, or a refusal naming the limit it breaks and why that limit stands."""
+    if value < low:
+        raise PCellError(f"{name} {value} is below the minimum {low} ({low_why})")
+    if value > high:
+        raise PCellError(f"{name} {value} is above the maximum {high} ({high_why})")
+    return value
 
 
 def grow(rect: Rect, d: int) -> Rect:
@@ -53,7 +93,8 @@ class Drawing:
         layer = self.r.layer(role)
         gds = getattr(layer, purpose)
         x0, y0, x1, y1 = rect
-        assert x0 < x1 and y0 < y1, f"empty {role} rectangle {rect}"
+        if not (x0 < x1 and y0 < y1):
+            raise ValueError(f"{self.cell.name}: empty {role} rectangle {rect}")   # a drawing bug
         self.cell.add(gdstk.rectangle((self._um(x0), self._um(y0)), (self._um(x1), self._um(y1)),
                                       layer=gds[0], datatype=gds[1]))
         return rect
@@ -83,11 +124,19 @@ class Drawing:
 
 
 def write_gds(cell: gdstk.Cell, path: Path) -> Path:
-    """The cell and everything below it, written whole or not at all."""
+    """The cell and everything below it, written whole or not at all: the file is read back
+    before it takes its name (gdstk reports no failed write, e.g. on a full disk), and the same
+    cell gives the same bytes (GDS_TIMESTAMP)."""
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
     lib.add(cell, *cell.dependencies(True))
-    path.parent.mkdir(parents=True, exist_ok=True)
     tmp = path.with_suffix(".gds.tmp")
-    lib.write_gds(tmp)
-    tmp.replace(path)
+    try:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        lib.write_gds(tmp, timestamp=GDS_TIMESTAMP)
+        if set(gdstk.read_rawcells(str(tmp))) != {c.name for c in lib.cells}:
+            raise OSError("the file read back does not hold the cells written")
+        tmp.replace(path)
+    except (OSError, RuntimeError) as e:     # gdstk raises RuntimeError on a truncated file
+        tmp.unlink(missing_ok=True)
+        raise GdsWriteError(f"cannot write {path}: {e}") from None
     return path

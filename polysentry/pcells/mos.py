@@ -7,12 +7,11 @@ active. Every number comes from the rule table.
 from __future__ import annotations
 
 from dataclasses import dataclass, field
-from numbers import Real
 
 import gdstk
 
 from ..rules import Rules
-from .draw import Drawing, PCellError, Rect, contact_row
+from .draw import Drawing, PCellError, Rect, contact_row, number, whole, within
 
 
 @dataclass
@@ -27,13 +26,13 @@ class Mos:
     terminals: dict[str, list[Rect]] = field(default_factory=dict)  # S, D: li1; G: poly (dbu)
 
 
-def _number(name: str, value) -> float:
-    if isinstance(value, bool) or not isinstance(value, Real):
-        try:
-            return float(value)
-        except (TypeError, ValueError):
-            raise PCellError(f"{name} {value!r} is not a number") from None
-    return float(value)
+# Upper limits, each with its reason: the kit's models are binned up to W and L of 100 um
+# (wmax, lmax in sky130_fd_pr__*__tt.pm3.spice); a variant stays small enough to draw and check.
+MAX_W = 100_000
+MAX_L = 100_000
+MAX_FINGERS = 100
+MODEL_BINS = "the largest the kit's models are binned for"
+SIZE_LIMIT = "the size limit of one variant"
 
 
 def _check(r: Rules, kind: str, w, l, nf, device: str) -> tuple[int, int, int]:
@@ -44,18 +43,10 @@ def _check(r: Rules, kind: str, w, l, nf, device: str) -> tuple[int, int, int]:
     dev = r.device(device)
     if dev.polarity != kind[0]:
         raise PCellError(f"device {device} is {dev.polarity}-channel: not for {kind}")
-    w_dbu = r.snap(_number("width", w))
-    l_dbu = r.snap(_number("length", l))
-    nf_value = _number("fingers", nf)
-    if nf_value != int(nf_value):
-        raise PCellError(f"fingers {nf!r} is not a whole number")
-    if nf_value < 1:
-        raise PCellError(f"fingers {int(nf_value)} is below the minimum 1")
-    if w_dbu < dev.min_w.value:
-        raise PCellError(f"width {w_dbu} is below the minimum {dev.min_w.value} ({dev.min_w.what})")
-    if l_dbu < dev.min_l.value:
-        raise PCellError(f"length {l_dbu} is below the minimum {dev.min_l.value} ({dev.min_l.what})")
-    return w_dbu, l_dbu, int(nf_value)
+    w_dbu = within("width", r.snap(number("width", w)), dev.min_w.value, dev.min_w.what, MAX_W, MODEL_BINS)
+    l_dbu = within("length", r.snap(number("length", l)), dev.min_l.value, dev.min_l.what, MAX_L, MODEL_BINS)
+    nf = within("fingers", whole("fingers", nf), 1, "one finger", MAX_FINGERS, SIZE_LIMIT)
+    return w_dbu, l_dbu, nf
 
 
 def _draw(r: Rules, kind: str, w: int, l: int, nf: int, device: str, prefix: str) -> Mos:

@@ -7,8 +7,8 @@ from dataclasses import dataclass
 import gdstk
 
 from ..rules import Rules
-from .draw import Drawing, PCellError, Rect, contact_row
-from .mos import _number
+from .draw import Drawing, Rect, contact_row, number, within
+from .mos import MAX_W, MODEL_BINS
 
 
 @dataclass
@@ -20,17 +20,17 @@ class Tap:
     terminals: dict[str, list[Rect]]  # B: li1
 
 
-def _tap(r: Rules, kind: str, h, prefix: str) -> Tap:
+def _tap(r: Rules, kind: str, h, prefix: str, labels: bool) -> Tap:
     c = r.layer("diff_contact").min_width.value
     tap_layer = r.layer("tap")
-    h_dbu = r.snap(_number("height", h))
+    h_dbu = r.snap(number("height", h))
     # A tap is one contact wide (licon.7 asks for enclosure only along the column).
     by_contact = c + 2 * r["tap_contact_enc_end"]
     by_area = r.snap_up(tap_layer.min_area / (c * r.dbu) / r.dbu)
     h_min, why = max((by_contact, f"tap contact, {r.rules['tap_contact_enc_end'].rule}"),
                      (by_area, f"tap area, {tap_layer.min_area_rule}"))
-    if h_dbu < h_min:
-        raise PCellError(f"height {h_dbu} is below the minimum {h_min} ({why})")
+    # No taller than the widest device it serves.
+    within("height", h_dbu, h_min, why, MAX_W, MODEL_BINS)
     name = f"{kind}_h{h_dbu}"
     d = Drawing(r, prefix + name)
     tap = d.rect("tap", (0, 0, c, h_dbu))
@@ -43,13 +43,15 @@ def _tap(r: Rules, kind: str, h, prefix: str) -> Tap:
         d.enclose("nwell", tap, r["nwell_tap_enc"])
     else:
         d.enclose("pimplant", tap, r["tap_implant_enc"])
-    d.label("li1", "B", strip)
+    if labels:
+        d.label("li1", "B", strip)
     return Tap(name, d.cell, h_dbu, tap, {"B": [strip]})
 
 
-def ntap(r: Rules, h: float = 1.0, prefix: str = "") -> Tap:
-    return _tap(r, "ntap", h, prefix)
+def ntap(r: Rules, h: float = 1.0, prefix: str = "", labels: bool = True) -> Tap:
+    """labels=False leaves out the B label, for a tap inside a cell whose own pins name its nets."""
+    return _tap(r, "ntap", h, prefix, labels)
 
 
-def ptap(r: Rules, h: float = 1.0, prefix: str = "") -> Tap:
-    return _tap(r, "ptap", h, prefix)
+def ptap(r: Rules, h: float = 1.0, prefix: str = "", labels: bool = True) -> Tap:
+    return _tap(r, "ptap", h, prefix, labels)
