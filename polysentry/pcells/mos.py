@@ -1,8 +1,20 @@
 """Fingered MOS PCells: defaults, check, draw.
 
-Geometry: the gate poly always runs vertically (fixed gate orientation, for matching); fingers
-alternate S/D/S from the left; W is per finger; the origin is the lower-left corner of the
-active. Every number comes from the rule table.
+Geometry: the gate poly always runs vertically (fixed gate orientation, for matching; no
+parameter rotates it); fingers alternate S/D/S from the left; W is per finger; the origin is the
+lower-left corner of the diffusion. S columns join on li1 above the diffusion, D columns below.
+Every number comes from the rule table.
+
+Dummies (dummies=N): N more fingers at each end, on the same pitch, W and L, that are off: their
+gates and outer diffusions are tied to S (a poly head with licon and li1 onto the S bus above).
+Each shares its inner diffusion with the active device's end column, which is S, except on the
+right of an odd nf, where it is D: that dummy is then an off device between D and S. Magic
+extracts every dummy as a device of the same model; the schematic lists them (netgen's sky130A
+setup removes no device), and netgen merges those that are parallel (W added, L equal).
+
+Gate contact (gate_contact="top", "bottom" or "both"): a poly head across the active fingers with
+a row of licon, npc and li1, beyond the S (top) or D (bottom) bus, so a standalone device can be
+wired; the head joins the fingers in place of the poly strap.
 """
 from __future__ import annotations
 
@@ -13,17 +25,21 @@ import gdstk
 from ..rules import Rules
 from .draw import Drawing, PCellError, Rect, contact_row, number, whole, within
 
+GATE_CONTACTS = ("none", "top", "bottom", "both")
+
 
 @dataclass
 class Mos:
-    name: str                   # variant name in dbu, e.g. nfet_w840_l150_nf4_sky130_fd_pr__nfet_01v8_lvt
+    name: str                   # variant name in dbu, e.g. nfet_w840_l150_nf4_sky130_fd_pr__nfet_01v8_lvt_d2
     cell: gdstk.Cell            # named prefix + name
     device: str
     w: int                      # per finger, dbu
     l: int
-    nf: int
+    nf: int                     # active fingers
+    dummies: int                # dummy fingers at each end
+    gate_contact: str
     diff: Rect
-    terminals: dict[str, list[Rect]] = field(default_factory=dict)  # S, D: li1; G: poly (dbu)
+    terminals: dict[str, list[Rect]] = field(default_factory=dict)  # S, D: li1; G: poly, head li1 (dbu)
 
 
 # Upper limits, each with its reason: the kit's models are binned up to W and L of 100 um
@@ -31,11 +47,12 @@ class Mos:
 MAX_W = 100_000
 MAX_L = 100_000
 MAX_FINGERS = 100
+MAX_DUMMIES = 4
 MODEL_BINS = "the largest the kit's models are binned for"
 SIZE_LIMIT = "the size limit of one variant"
 
 
-def _check(r: Rules, kind: str, w, l, nf, device: str) -> tuple[int, int, int]:
+def _check(r: Rules, kind: str, w, l, nf, device: str, dummies, gate_contact) -> tuple[int, int, int, int]:
     """Refuse, before drawing, any parameter the rules cannot build."""
     if device not in r.devices:
         known = ", ".join(d for d in r.devices if r.devices[d].polarity == kind[0])
@@ -43,15 +60,49 @@ def _check(r: Rules, kind: str, w, l, nf, device: str) -> tuple[int, int, int]:
     dev = r.device(device)
     if dev.polarity != kind[0]:
         raise PCellError(f"device {device} is {dev.polarity}-channel: not for {kind}")
+    if gate_contact not in GATE_CONTACTS:
+        raise PCellError(f"gate contact {gate_contact!r} is not one of {', '.join(GATE_CONTACTS)}")
     w_dbu = within("width", r.snap(number("width", w)), dev.min_w.value, dev.min_w.what, MAX_W, MODEL_BINS)
     l_dbu = within("length", r.snap(number("length", l)), dev.min_l.value, dev.min_l.what, MAX_L, MODEL_BINS)
     nf = within("fingers", whole("fingers", nf), 1, "one finger", MAX_FINGERS, SIZE_LIMIT)
-    return w_dbu, l_dbu, nf
+    dummies = within("dummies", whole("dummies", dummies), 0, "none", MAX_DUMMIES, SIZE_LIMIT)
+    return w_dbu, l_dbu, nf, dummies
 
 
-def _draw(r: Rules, kind: str, w: int, l: int, nf: int, device: str, prefix: str) -> Mos:
+class _Head:
+    """Poly heads with a row of licon, npc and li1 over a span of fingers: licon.8 on the sides,
+    licon.8a above and below, li.5 at the ends of the li1 bar, licon.15 npc all round."""
+
+    def __init__(self, r: Rules):
+        self.r = r
+        self.c = r.layer("poly_contact").min_width.value
+        self.enc_x, self.enc_y = r["poly_contact_enc"], r["poly_contact_enc_end"]
+
+    def draw(self, d: Drawing, x0: int, x1: int, licon_y: int) -> dict[str, Rect]:
+        r, c = self.r, self.c
+        left, right = _wide(x0, x1, c + 2 * self.enc_x, r.grid)
+        poly = d.rect("poly", (left, licon_y - self.enc_y, right, licon_y + c + self.enc_y))
+        xs = contact_row(poly[0] + self.enc_x, poly[2] - self.enc_x, c,
+                         r.layer("poly_contact").min_spacing.value, r.grid)
+        for x in xs:
+            d.rect("poly_contact", (x, licon_y, x + c, licon_y + c))
+        li_end = r["li_contact_enc_end"]
+        li1 = d.rect("li1", (xs[0] - li_end, licon_y, xs[-1] + c + li_end, licon_y + c))
+        npc = d.enclose("npc", (xs[0], licon_y, xs[-1] + c, licon_y + c), r["npc_contact_enc"])
+        return {"poly": poly, "li1": li1, "npc": npc}
+
+
+def _wide(x0: int, x1: int, width: int, grid: int) -> tuple[int, int]:
+    """[x0, x1] grown on both sides (on the grid) to at least width."""
+    grow = -(-max(0, width - (x1 - x0)) // (2 * grid)) * grid
+    return x0 - grow, x1 + grow
+
+
+def _draw(r: Rules, kind: str, w: int, l: int, nf: int, device: str, dummies: int, gate_contact: str,
+          prefix: str, labels: bool) -> Mos:
     dev = r.device(device)
-    name = f"{kind}_w{w}_l{l}_nf{nf}_{dev.model}"
+    name = f"{kind}_w{w}_l{l}_nf{nf}_{dev.model}" + (f"_d{dummies}" if dummies else "") \
+        + ("" if gate_contact == "none" else f"_gc{gate_contact}")
     d = Drawing(r, prefix + name)
     c = r.layer("diff_contact").min_width.value
     c_space = r.layer("diff_contact").min_spacing.value
@@ -60,15 +111,19 @@ def _draw(r: Rules, kind: str, w: int, l: int, nf: int, device: str, prefix: str
     gate_space = r["gate_contact_space"]
     sd_outer = max(r["diff_contact_enc_end"] + c + gate_space, r["sd_extension"])
     sd_inner = max(c + 2 * gate_space, r.layer("poly").min_spacing.value)
-    length = 2 * sd_outer + nf * l + (nf - 1) * sd_inner
+    fingers_all = nf + 2 * dummies
+    length = 2 * sd_outer + fingers_all * l + (fingers_all - 1) * sd_inner
 
     diff = d.rect("diffusion", (0, 0, length, w))
-    gates = [sd_outer + i * (l + sd_inner) for i in range(nf)]
+    gates = [sd_outer + i * (l + sd_inner) for i in range(fingers_all)]
+    active = gates[dummies:dummies + nf]
+    left_dummies, right_dummies = gates[:dummies], gates[dummies + nf:]
     endcap = r["poly_endcap"]
-    fingers = [d.rect("poly", (x, -endcap, x + l, w + endcap)) for x in gates]
-    if nf > 1:   # one gate net: a strap joins the fingers past the top endcap
-        strap_top = w + endcap + r.layer("poly").min_width.value
-        d.rect("poly", (gates[0], w + endcap, gates[-1] + l, strap_top))
+    heads = _Head(r)
+    # Where the heads' licon rows sit: clear of the diffusion (licon.14) and, on a pfet, of its
+    # psdm (licon.9); a dummy tie's li1 then reaches the S bus.
+    clear = max(r["poly_contact_diff_space"],
+                r["implant_enc"] + r["poly_contact_psdm_space"] if dev.polarity == "p" else 0)
 
     # S/D contact columns: outer ones at the diff's end enclosure, inner ones centred between gates.
     col_x = [r["diff_contact_enc_end"]] + [x + l + gate_space for x in gates[:-1]] + [length - r["diff_contact_enc_end"] - c]
@@ -82,7 +137,9 @@ def _draw(r: Rules, kind: str, w: int, l: int, nf: int, device: str, prefix: str
         for y in rows:
             d.rect("diff_contact", (x, y, x + c, y + c))
         strip = (x, rows[0] - li_end, x + c, rows[-1] + c + li_end)
-        strips["S" if i % 2 == 0 else "D"].append(d.rect("li1", strip))
+        # Active columns alternate S/D; a dummy's outer columns are S.
+        term = "S" if i < dummies or i > dummies + nf or (i - dummies) % 2 == 0 else "D"
+        strips[term].append(d.rect("li1", strip))
 
     # Columns of one terminal join on li1: S above the active, D below.
     for term, sign in (("S", 1), ("D", -1)):
@@ -96,6 +153,34 @@ def _draw(r: Rules, kind: str, w: int, l: int, nf: int, device: str, prefix: str
             d.rect("li1", (x0, y1, x1, bus[1]) if sign > 0 else (x0, bus[3], x1, y0))
         strips[term] = cols + [bus]
 
+    # Dummies: fingers from endcap to endcap; each end's gates joined by a head whose li1 lies on
+    # the S bus.
+    ties = []
+    for group in (left_dummies, right_dummies):
+        if group:
+            ties.append(heads.draw(d, group[0], group[-1] + l, w + clear))
+            strips["S"].append(ties[-1]["li1"])
+            for x in group:
+                d.rect("poly", (x, -endcap, x + l, max(w + endcap, ties[-1]["poly"][1])))
+
+    # Active fingers, reaching the gate heads asked for; a strap joins them when there is none.
+    at_top, at_bottom = gate_contact in ("top", "both"), gate_contact in ("bottom", "both")
+    g_heads = []
+    if at_top:   # beyond everything drawn above: li1 (li.3), the ties' poly (poly.2) and npc (npc.2)
+        y = max([w + clear] + [y1 + li_space for *_, y1 in strips["S"]]
+                + [t["poly"][3] + r.layer("poly").min_spacing.value + heads.enc_y for t in ties]
+                + [t["npc"][3] + r.layer("npc").min_spacing.value + r["npc_contact_enc"] for t in ties])
+        g_heads.append(heads.draw(d, active[0], active[-1] + l, y))
+    if at_bottom:
+        low = min([y0 for _, y0, *_ in strips["D"]] + [0])
+        y = min(low - li_space, -clear) - heads.c
+        g_heads.append(heads.draw(d, active[0], active[-1] + l, y))
+    y_top = g_heads[0]["poly"][1] if at_top else w + endcap
+    y_bottom = g_heads[-1]["poly"][3] if at_bottom else -endcap
+    fingers = [d.rect("poly", (x, y_bottom, x + l, y_top)) for x in active]
+    if nf > 1 and not g_heads:
+        d.rect("poly", (active[0], w + endcap, active[-1] + l, w + endcap + r.layer("poly").min_width.value))
+
     implant = "nimplant" if dev.polarity == "n" else "pimplant"
     d.enclose(implant, diff, r["implant_enc"])
     if dev.polarity == "p":
@@ -103,19 +188,23 @@ def _draw(r: Rules, kind: str, w: int, l: int, nf: int, device: str, prefix: str
     for marker in dev.markers:
         d.enclose(marker, diff, r["marker_enc"])
 
-    for term in ("S", "D"):
-        d.label("li1", term, strips[term][0])
-    d.label("poly", "G", fingers[0])
-    return Mos(name, d.cell, device, w, l, nf, diff, {"S": strips["S"], "D": strips["D"], "G": fingers})
+    gate = [head["li1"] for head in g_heads] + fingers
+    if labels:   # on pin shapes, so that Magic makes ports of them
+        for term in ("S", "D"):
+            d.label("li1", term, strips[term][0], pin=True)
+        d.label("li1" if g_heads else "poly", "G", gate[0], pin=True)
+    return Mos(name, d.cell, device, w, l, nf, dummies, gate_contact, diff,
+               {"S": strips["S"], "D": strips["D"], "G": gate})
 
 
 def nfet(r: Rules, w: float = 1.0, l: float = 0.15, nf: int = 1, device: str = "nfet_01v8",
-         prefix: str = "") -> Mos:
-    w_dbu, l_dbu, nf = _check(r, "nfet", w, l, nf, device)
-    return _draw(r, "nfet", w_dbu, l_dbu, nf, device, prefix)
+         dummies: int = 0, gate_contact: str = "none", prefix: str = "", labels: bool = True) -> Mos:
+    """labels=False leaves out the S, D, G labels, for a device inside a cell whose own pins name its nets."""
+    w_dbu, l_dbu, nf, dummies = _check(r, "nfet", w, l, nf, device, dummies, gate_contact)
+    return _draw(r, "nfet", w_dbu, l_dbu, nf, device, dummies, gate_contact, prefix, labels)
 
 
 def pfet(r: Rules, w: float = 1.0, l: float = 0.15, nf: int = 1, device: str = "pfet_01v8",
-         prefix: str = "") -> Mos:
-    w_dbu, l_dbu, nf = _check(r, "pfet", w, l, nf, device)
-    return _draw(r, "pfet", w_dbu, l_dbu, nf, device, prefix)
+         dummies: int = 0, gate_contact: str = "none", prefix: str = "", labels: bool = True) -> Mos:
+    w_dbu, l_dbu, nf, dummies = _check(r, "pfet", w, l, nf, device, dummies, gate_contact)
+    return _draw(r, "pfet", w_dbu, l_dbu, nf, device, dummies, gate_contact, prefix, labels)

@@ -44,7 +44,7 @@ def _tap(r: Rules, kind: str, h, prefix: str, labels: bool) -> Tap:
     else:
         d.enclose("pimplant", tap, r["tap_implant_enc"])
     if labels:
-        d.label("li1", "B", strip)
+        d.label("li1", "B", strip, pin=True)   # a port in Magic
     return Tap(name, d.cell, h_dbu, tap, {"B": [strip]})
 
 

@@ -49,6 +49,21 @@ def extract(gds: Path, top: str, run_dir: Path, parasitics: bool = False) -> Pat
     return spice
 
 
+def extract_each(gds: Path, top: str, cells: list[str], run_dir: Path) -> dict[str, Path]:
+    """Each of several cells under top, extracted flat, LVS style, in one Magic run: cell ->
+    run_dir/<cell>.spice. A cell's ports are its own pin labels (not its subcells')."""
+    check_layout(gds, top)
+    for cell in cells:
+        (run_dir / f"{cell}.spice").unlink(missing_ok=True)
+    run_magic(gds, run_dir, "magic_extract_each", f"ps_extract_each {LAYOUT_COPY} {top} {{{' '.join(cells)}}}",
+              prefix=["setarch", platform.machine(), "-R"])
+    netlists = {cell: run_dir / f"{cell}.spice" for cell in cells}
+    missing = [cell for cell, path in netlists.items() if not path.is_file()]
+    if missing:
+        raise ToolError(f"Magic wrote no netlist for {', '.join(missing)} in {run_dir}")
+    return netlists
+
+
 def run_magic(gds: Path, run_dir: Path, name: str, call: str,
               prefix: list[str] | None = None) -> str:
     """Run one ps_* procedure of magic.tcl on a copy of gds; return the log once it is trusted."""

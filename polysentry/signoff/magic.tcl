@@ -47,6 +47,32 @@ proc ps_drc {gds top report} {
 
 proc ps_extract {gds top spice parasitics} {
     ps_read_layout $gds $top
+    ps_extract_cell $top $spice $parasitics
+}
+
+# Each of several cells of one layout into <cell>.spice, flat, LVS style: one Magic start and
+# one extraction of the whole layout for many cells (their ports are their own pin labels).
+proc ps_extract_each {gds top cells} {
+    ps_read_layout $gds $top
+    load $top
+    select top cell
+    extract no capacitance
+    extract no coupling
+    extract no resistance
+    extract no adjust
+    extract all
+    ext2spice lvs
+    ext2spice hierarchy off
+    ext2spice subcircuit top on
+    foreach cell $cells {
+        if {[lsearch -exact [cellname list allcells] $cell] < 0} {
+            error "no cell $cell in $gds"
+        }
+        ext2spice -o $cell.spice $cell
+    }
+}
+
+proc ps_extract_cell {top spice parasitics} {
     # Flatten into a cell named $top so that one flat subckt named $top comes out. The original
     # is renamed first: renaming the flattened copy to a name once used is refused.
     set hier ${top}__ps_hier

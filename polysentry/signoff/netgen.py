@@ -48,7 +48,38 @@ def lvs(layout_netlist: Path, layout_cell: str, schematic_netlist: Path | list[P
     # A Tcl error already made netgen exit non-zero (ps_run); a silent stop leaves no report.
     if "PS_DONE" not in log or not report.is_file() or not report_json.is_file():
         raise ToolError(f"netgen LVS wrote no report or no JSON; see {run_dir / log_name}\n{tail(log)}")
-    reasons = report_reasons(report.read_text()) + json_reasons(json.loads(report_json.read_text()))
+    return _verdict(report)
+
+
+def lvs_each(layout_netlist: Path, schematic_netlist: Path, cells: list[str], run_dir: Path) -> dict[str, LvsResult]:
+    """Each cell of the layout netlist against the schematic's cell of the same name, in one
+    netgen run: cell -> its verdict, judged as lvs() judges one."""
+    for cell in cells:
+        check_cell_name(cell)
+    check_inputs(layout_netlist, cells[0], [schematic_netlist], cells[0])
+    run_dir.mkdir(parents=True, exist_ok=True)
+    reports = {cell: (run_dir / f"{cell}.out").resolve() for cell in cells}
+    for report in reports.values():
+        report.unlink(missing_ok=True)
+        report.with_suffix(".json").unlink(missing_ok=True)
+    script = run_dir / "netgen_lvs_each.tcl"
+    script.write_text(
+        f"source {tcl_word(str(PROCS))}\n"
+        f"ps_run {{ps_lvs_each {tcl_word(str(layout_netlist.resolve()))} "
+        f"{tcl_word(str(schematic_netlist.resolve()))} {{{' '.join(cells)}}} "
+        f"{tcl_word(str(netgen_setup()))} {tcl_word(str(run_dir.resolve()))}}}\n")
+    log_name = "netgen_lvs_each.log"
+    log = run_tool(["netgen", "-batch", "source", script.name], run_dir, log_name, TIMEOUT_S)
+    missing = [cell for cell, report in reports.items()
+               if not report.is_file() or not report.with_suffix(".json").is_file()]
+    if "PS_DONE" not in log or missing:
+        raise ToolError(f"netgen LVS wrote no report or no JSON for {', '.join(missing) or 'some cell'}; "
+                        f"see {run_dir / log_name}\n{tail(log)}")
+    return {cell: _verdict(report) for cell, report in reports.items()}
+
+
+def _verdict(report: Path) -> LvsResult:
+    reasons = report_reasons(report.read_text()) + json_reasons(json.loads(report.with_suffix(".json").read_text()))
     return LvsResult(ok=not reasons, reasons=reasons, report=report)
 
 

@@ -18,6 +18,17 @@ proc ps_lvs {layout layout_cell schematics schematic_cell setup report} {
         $setup $report -json
 }
 
+# Each cell of one layout netlist against the cell of the same name in one schematic netlist:
+# one netgen start for many, a report (and its JSON) per cell in report_dir.
+proc ps_lvs_each {layout schematic cells setup report_dir} {
+    set layout_netlist [readnet spice $layout]
+    set schematic_netlist [readnet spice $schematic]
+    foreach cell $cells {
+        lvs [list $layout_netlist $cell] [list $schematic_netlist $cell] $setup \
+            [file join $report_dir $cell.out] -json
+    }
+}
+
 proc ps_run {script} {
     if {[catch {uplevel #0 $script} err]} {
         puts "PS_ERROR: $err"
