@@ -26,6 +26,8 @@ def test_loads_and_converts_to_dbu():
     assert r.layer("poly").min_width.value == 150 and r.layer("poly").min_width.rule == "poly.1a"
     assert r["poly_endcap"] == 130
     assert r.device("pfet_01v8_lvt").min_l.value == 350
+    assert r.layer("met2").pin == (69, 16) and r.layer("via4").min_width.value == 800
+    assert r["met5_via4_enc"] == 310 and r.rules["met2_via2_enc_end"].rule == "via2.5"
     assert set(r.devices) == set(DEVICES)
 
 

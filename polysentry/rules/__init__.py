@@ -14,7 +14,8 @@ from ..errors import InputError
 
 # What the PCells and cells draw from: a missing one is an error at load time, not mid-drawing.
 LAYER_ROLES = ("diffusion", "tap", "poly", "nwell", "pwell", "nimplant", "pimplant", "diff_contact",
-               "poly_contact", "npc", "li1", "mcon", "met1", "hvtp", "lvtn", "areaid_sc", "boundary")
+               "poly_contact", "npc", "li1", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4",
+               "via4", "met5", "hvtp", "lvtn", "areaid_sc", "boundary")
 MARKER_ROLES = ("pwell", "areaid_sc", "boundary")      # drawn as markers: no width or spacing rule
 LABEL_ONLY_ROLES = ("pwell",)                           # no drawing layer, only a label and a pin
 IN_DEVICE_RULES = ("gate_contact_space", "poly_endcap", "sd_extension", "implant_enc", "tap_implant_enc",
@@ -22,7 +23,10 @@ IN_DEVICE_RULES = ("gate_contact_space", "poly_endcap", "sd_extension", "implant
                    "diff_contact_enc", "diff_contact_enc_end", "tap_contact_enc_end", "poly_contact_enc",
                    "poly_contact_enc_end", "poly_contact_diff_space", "poly_contact_psdm_space", "npc_contact_enc",
                    "npc_diff_contact_space", "poly_diff_space",
-                   "li_contact_enc_end", "met1_contact_enc", "met1_contact_enc_end")
+                   "li_contact_enc_end", "met1_contact_enc", "met1_contact_enc_end",
+                   "li1_mcon_enc", "met1_via_enc", "met1_via_enc_end", "met2_via_enc", "met2_via_enc_end",
+                   "met2_via2_enc", "met2_via2_enc_end", "met3_via2_enc", "met3_via3_enc", "met3_via3_enc_end",
+                   "met4_via3_enc", "met4_via4_enc", "met5_via4_enc")
 DEVICES = ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_hvt", "pfet_01v8_lvt")
 
 
