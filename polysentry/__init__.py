@@ -1,5 +1,5 @@
 """poly-sentry: SKY130 device PCells and the timing-monitor cells built from them."""
-from .pcells import PCellError, nfet, ntap, pfet, ptap
+from .pcells import GuardRing, PCellError, guard_ring, nfet, ntap, pfet, ptap
 from .rules import RuleError, Rules
 
-__all__ = ["Rules", "RuleError", "PCellError", "nfet", "pfet", "ntap", "ptap"]
+__all__ = ["Rules", "RuleError", "PCellError", "nfet", "pfet", "ntap", "ptap", "GuardRing", "guard_ring"]
