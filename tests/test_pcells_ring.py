@@ -39,7 +39,8 @@ def device_in_ring(device, kind: str, met1: bool) -> tuple[Drawing, GuardRing]:
 
 @pytest.fixture(scope="module")
 def layout(tmp_path_factory):
-    """Every variant and both devices in rings, side by side in one GDS, with each tool's verdict."""
+    """Every variant and both devices in rings, side by side in one GDS (and a flat copy), with each
+tool's verdict."""
     rings = [guard_ring(R, inner=inner, kind=kind, met1=met1) for inner, kind, met1 in VARIANTS]
     nfet_ring = device_in_ring(nfet(R, w=1.0, l=0.15, nf=2), "ptap", False)
     pfet_ring = device_in_ring(pfet(R, w=1.0, l=0.15, nf=2), "ntap", True)
@@ -50,9 +51,14 @@ def layout(tmp_path_factory):
         x += outer[2] - outer[0] + GAP
     run = tmp_path_factory.mktemp("rings")
     gds = write_gds(top.cell, run / "rings.gds")
+    # The tools check a flat copy: on a top cell placing a faulty nfet and a faulty pfet, Magic's
+    # hierarchical listing gave the pfet's faults twice (once at its own origin) and left out the
+    # nfet's and the top cell's; flat, it gave them all.
+    flat = top.cell.copy(top.cell.name + "_flat").flatten()
+    flat_gds = write_gds(flat, run / "rings_flat.gds")
     return {"gds": gds, "rings": rings + [nfet_ring[1], pfet_ring[1]],
-            "magic": magic.drc(gds, top.cell.name, run / "magic"),
-            "klayout": klayout.drc(gds, top.cell.name, run / "klayout")}
+            "magic": magic.drc(flat_gds, flat.name, run / "magic"),
+            "klayout": klayout.drc(flat_gds, flat.name, run / "klayout")}
 
 
 def test_names_in_dbu():
