@@ -44,9 +44,15 @@ def _sides(inner: Rect, t: int) -> list[Rect]:
             (x0 - t, y0, x0, y1), (x1, y0, x1 + t, y1)]
 
 
+def _column_clear(via, t: int) -> int:
+    """How far a side's contact column stays from the inner corner: one contact spacing past the
+    bottom and top rows, which sit centred across the ring."""
+    return via.min_spacing.value - (t - via.min_width.value) // 2
+
+
 def _min_inner(r: Rules, kind: str, met1: bool) -> tuple[int, str]:
     """The smallest inner side, and why: the ring must stay legal across its opening, and each
-    side must hold a contact column clear of the corner contacts' rows."""
+    side must hold a contact column clear of the bottom and top rows."""
     t = ring_width(r)
     implant = r.layer("pimplant" if kind == "ptap" else "nimplant")
     tap = r.layer("tap")
@@ -55,8 +61,7 @@ def _min_inner(r: Rules, kind: str, met1: bool) -> tuple[int, str]:
                    f"{implant.name} spacing across the opening, {implant.min_spacing.rule}")]
     for role in ("diff_contact", "mcon") if met1 else ("diff_contact",):
         via = r.layer(role)
-        clear = via.min_spacing.value - (t - via.min_width.value) // 2
-        candidates.append((2 * clear + via.min_width.value,
+        candidates.append((2 * _column_clear(via, t) + via.min_width.value,
                            f"one {via.name} on each side, {via.min_spacing.rule}"))
     return max(candidates)
 
@@ -81,7 +86,7 @@ def _contacts(d: Drawing, role: str, inner: Rect, t: int) -> None:
     for x in contact_row(0, w, size, space, d.r.grid):
         for y in (-t + off, h + off):
             d.rect(role, (x, y, x + size, y + size))
-    clear = space - off
+    clear = _column_clear(via, t)
     for y in contact_row(clear, h - clear, size, space, d.r.grid):
         for x in (-t + off, w + off):
             d.rect(role, (x, y, x + size, y + size))
