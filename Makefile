@@ -14,7 +14,7 @@ MARK_central := central
 MARK_sequential := sequential
 MARK_rest := not central and not sequential
 
-.PHONY: all setup cells views drc lvs pex match xor block library check $(STAGES:%=check-%) \
+.PHONY: all setup cells views drc pcells lvs pex match xor block library check $(STAGES:%=check-%) \
 	benchmark clean help
 
 all: setup cells views
@@ -25,7 +25,7 @@ help:
 	@echo "                $(STAGES); the first stage that fails stops the run"
 	@echo "make check-STAGE                    run one stage of the tests"
 	@echo "make cells | views                  build one step into build/"
-	@echo "make drc | lvs | pex | match | xor | block   run one sign-off gate"
+	@echo "make drc | pcells | lvs | pex | match | xor | block   run one sign-off gate"
 	@echo "make library    copy the regenerated views into library/ (to commit)"
 	@echo "make benchmark  time the steps and report (not a test)"
 
@@ -41,6 +41,8 @@ views: setup
 	$(STEP) views
 drc: setup
 	$(STEP) drc
+pcells: setup
+	$(STEP) pcells
 lvs: setup
 	$(STEP) lvs
 pex: setup

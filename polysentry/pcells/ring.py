@@ -50,7 +50,7 @@ def _column_clear(via, t: int) -> int:
     return via.min_spacing.value - (t - via.min_width.value) // 2
 
 
-def _min_inner(r: Rules, kind: str, met1: bool) -> tuple[int, str]:
+def min_inner(r: Rules, kind: str, met1: bool) -> tuple[int, str]:
     """The smallest inner side, and why: the ring must stay legal across its opening, and each
     side must hold a contact column clear of the bottom and top rows."""
     t = ring_width(r)
@@ -71,7 +71,7 @@ def _check(r: Rules, inner, kind: str, met1: bool) -> tuple[int, int]:
         raise PCellError(f"kind {kind!r} is not one of {', '.join(KINDS)}")
     if isinstance(inner, str) or not isinstance(inner, Sequence) or len(inner) != 2:
         raise PCellError(f"inner {inner!r} is not a pair of numbers (width, height)")
-    low, why = _min_inner(r, kind, met1)
+    low, why = min_inner(r, kind, met1)
     return tuple(within(f"inner {side}", r.snap(number(f"inner {side}", v)), low, why, MAX_INNER, SIZE_LIMIT)
                  for side, v in zip(("width", "height"), inner))
 

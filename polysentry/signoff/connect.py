@@ -19,10 +19,14 @@ SUBCKT = re.compile(r"^\.subckt\s+\S+(.*)$", re.MULTILINE | re.IGNORECASE)
 
 def one_net(gds: Path, top: str, run_dir: Path, a: str, b: str) -> bool:
     """True when the port labels a and b of `top` are one net in Magic's extraction."""
-    spice = magic.extract(gds, top, run_dir)
+    return joined(magic.extract(gds, top, run_dir), a, b)
+
+
+def joined(spice: Path, a: str, b: str) -> bool:
+    """True when the port labels a and b are one net in Magic's netlist `spice` (its .ext beside it)."""
     ports = set(EXT_PORT.findall(spice.with_suffix(".ext").read_text()))
     missing = [name for name in (a, b) if name not in ports]
     if missing:
-        raise ToolError(f"{top}: Magic made no port of {', '.join(missing)} (ports: {', '.join(sorted(ports))})")
+        raise ToolError(f"{spice.stem}: Magic made no port of {', '.join(missing)} (ports: {', '.join(sorted(ports))})")
     nets = SUBCKT.search(spice.read_text()).group(1).split()
     return (a in nets) != (b in nets)

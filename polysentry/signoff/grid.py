@@ -19,8 +19,12 @@ import gdstk
 from ..pcells import GuardRing, Mos, ViaStack, guard_ring, nfet, pfet, via_stack
 from ..pcells.draw import Drawing
 from ..pcells.mos import GATE_CONTACTS
+from ..pcells.ring import KINDS, min_inner
 from ..pcells.via import METALS
 from ..rules import Rules
+from . import magic, netgen
+from .connect import joined
+from .rings import ring_problem
 
 # The grid. MOS: every device x every (nf, dummies, gate contact), each such triple at one
 # (W, L) of the 3 x 3 below, taken in turn, so that every value meets every other value of
@@ -29,12 +33,15 @@ WIDTHS = ("min", 1.0, 5.0)
 LENGTHS = ("min", 0.5, 1.0)
 FINGERS = (1, 2, 7, 16)
 DUMMIES = (0, 1, 2)
-RING_INNERS = ((1.0, 1.0), (6.0, 3.0), (2.5, 10.0))
+RING_INNERS = ("min", (1.0, 1.0), (6.0, 3.0), (2.5, 10.0))
 VIA_ARRAYS = ((1, 1), (2, 1), (3, 2))
 MARGIN = 0.3        # um from a device's outline to its ring's inner edge
 GAP = 2.0           # um between placed variants (more than nwell.2a between their wells)
 ROW_WIDTH = 300.0   # um: a layout's rows wrap past this width
 DEVICE_LINE = re.compile(r"^X\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s.*\bw=(\S+)\s+l=(\S+)", re.MULTILINE)
+
+
+RING_GROUP, VIA_GROUP = "grid_guardring", "grid_viastack"
 
 
 @dataclass(frozen=True)
@@ -58,8 +65,11 @@ def mos_variants(r: Rules, device: str) -> list[Mos]:
 
 
 def ring_variants(r: Rules) -> list[GuardRing]:
-    return [guard_ring(r, inner=inner, kind=kind, met1=met1)
-            for kind in ("ptap", "ntap") for met1 in (False, True) for inner in RING_INNERS]
+    rings = []
+    for kind, met1, inner in itertools.product(KINDS, (False, True), RING_INNERS):
+        side = min_inner(r, kind, met1)[0] / 1000
+        rings.append(guard_ring(r, inner=(side, side) if inner == "min" else inner, kind=kind, met1=met1))
+    return rings
 
 
 def via_variants(r: Rules) -> list[ViaStack]:
@@ -88,8 +98,8 @@ def in_ring(r: Rules, m: Mos) -> Placed:
 def placed_groups(r: Rules) -> dict[str, list[Placed]]:
     """group name -> its placed variants: one group per device, then the rings, then the stacks."""
     groups = {f"grid_{device}": [in_ring(r, m) for m in mos_variants(r, device)] for device in r.devices}
-    groups["grid_guardring"] = [Placed(ring.cell, ring) for ring in ring_variants(r)]
-    groups["grid_viastack"] = [Placed(stack.cell, stack) for stack in via_variants(r)]
+    groups[RING_GROUP] = [Placed(ring.cell, ring) for ring in ring_variants(r)]
+    groups[VIA_GROUP] = [Placed(stack.cell, stack) for stack in via_variants(r)]
     return groups
 
 
@@ -134,3 +144,32 @@ def finger_problems(m: Mos, netlist: str) -> list[str]:
         problems.append(f"active fingers {len(active)}, W {w_sum} nm, L {sorted({l for _, l in active})} um: "
                         f"asked {m.nf} fingers, W {m.nf * m.w} nm, L {m.l / 1000} um")
     return problems
+
+
+def merged_wl_problems(r: Rules, gds: Path, top: str, placed: list[Placed], run_dir: Path) -> list[str]:
+    """Each placed MOS of the layout extracted by Magic, compared by netgen with its schematic
+    (mos_schematic: netgen merges the fingers), and its fingers counted and summed
+    (finger_problems)."""
+    cells = {p.cell.name: p.variant for p in placed}
+    netlists = magic.extract_each(gds, top, list(cells), run_dir / "extract")
+    layout, schematic = run_dir / "layout.spice", run_dir / "schematic.spice"
+    layout.write_text("".join(path.read_text() for path in netlists.values()))
+    schematic.write_text("".join(mos_schematic(r, m, cell) for cell, m in cells.items()))
+    verdicts = netgen.lvs_each(layout, schematic, list(cells), run_dir / "lvs")
+    return [f"{cell}: {problem}" for cell, m in cells.items()
+            for problem in verdicts[cell].reasons + finger_problems(m, netlists[cell].read_text())]
+
+
+def connection_problems(gds: Path, top: str, placed: list[Placed], run_dir: Path) -> list[str]:
+    """Each via stack's two ends one net in Magic's extraction."""
+    netlists = magic.extract_each(gds, top, [p.cell.name for p in placed], run_dir)
+    return [f"{p.cell.name}: {p.variant.lower} and {p.variant.upper} are not one net" for p in placed
+            if not joined(netlists[p.cell.name], p.variant.lower, p.variant.upper)]
+
+
+def ring_problems(r: Rules, gds: Path, placed: list[Placed]) -> list[str]:
+    """Each guard ring's tap one closed ring around its inner rectangle."""
+    tap = r.layer("tap").gds
+    found = ((p.cell.name, ring_problem(gds, p.cell.name, tap, tuple(v / 1000 for v in p.variant.inner)))
+             for p in placed)
+    return [f"{cell}: {problem}" for cell, problem in found if problem]

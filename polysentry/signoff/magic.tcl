@@ -24,15 +24,32 @@ proc ps_read_layout {gds top} {
     }
 }
 
+# The layout flattened into a cell named $top, loaded. The original is renamed first: renaming
+# the flattened copy to a name once used is refused.
+proc ps_flatten {top} {
+    set hier ${top}__ps_hier
+    if {[lsearch -exact [cellname list allcells] $hier] >= 0} {
+        error "cell name $hier is taken"
+    }
+    cellname rename $top $hier
+    load $hier
+    flatten $top
+    load $top
+    if {[cellname list self] ne $top} {
+        error "flattening did not give a cell $top"
+    }
+}
+
 proc ps_drc {gds top report} {
     ps_read_layout $gds $top
-    load $top
+    # Flat: on a hierarchy, Magic's listing missed shapes of the top cell itself (a li.3
+    # spacing between two of them) while it listed its subcells' errors.
+    ps_flatten $top
     drc style drc(full)
     drc euclidean on
     select top cell
     drc check
     drc catchup
-    # The one hierarchical listing that neither misses subcells nor counts twice.
     select top cell
     set why [drc listall why]
     set out [open $report w]
@@ -47,45 +64,9 @@ proc ps_drc {gds top report} {
 
 proc ps_extract {gds top spice parasitics} {
     ps_read_layout $gds $top
-    ps_extract_cell $top $spice $parasitics
-}
+    # Flat, so that one flat subckt named $top comes out.
+    ps_flatten $top
 
-# Each of several cells of one layout into <cell>.spice, flat, LVS style: one Magic start and
-# one extraction of the whole layout for many cells (their ports are their own pin labels).
-proc ps_extract_each {gds top cells} {
-    ps_read_layout $gds $top
-    load $top
-    select top cell
-    extract no capacitance
-    extract no coupling
-    extract no resistance
-    extract no adjust
-    extract all
-    ext2spice lvs
-    ext2spice hierarchy off
-    ext2spice subcircuit top on
-    foreach cell $cells {
-        if {[lsearch -exact [cellname list allcells] $cell] < 0} {
-            error "no cell $cell in $gds"
-        }
-        ext2spice -o $cell.spice $cell
-    }
-}
-
-proc ps_extract_cell {top spice parasitics} {
-    # Flatten into a cell named $top so that one flat subckt named $top comes out. The original
-    # is renamed first: renaming the flattened copy to a name once used is refused.
-    set hier ${top}__ps_hier
-    if {[lsearch -exact [cellname list allcells] $hier] >= 0} {
-        error "cell name $hier is taken"
-    }
-    cellname rename $top $hier
-    load $hier
-    flatten $top
-    load $top
-    if {[cellname list self] ne $top} {
-        error "flattening did not give a cell $top"
-    }
     select top cell
     if {$parasitics} {
         extract style ngspice()
@@ -109,4 +90,26 @@ proc ps_extract_cell {top spice parasitics} {
         ext2spice lvs
     }
     ext2spice -o $spice
+}
+
+# Each of several cells of one layout into <cell>.spice, flat, LVS style: one Magic start and
+# one extraction of the whole layout for many cells (their ports are their own pin labels).
+proc ps_extract_each {gds top cells} {
+    ps_read_layout $gds $top
+    load $top
+    select top cell
+    extract no capacitance
+    extract no coupling
+    extract no resistance
+    extract no adjust
+    extract all
+    ext2spice lvs
+    ext2spice hierarchy off
+    ext2spice subcircuit top on
+    foreach cell $cells {
+        if {[lsearch -exact [cellname list allcells] $cell] < 0} {
+            error "no cell $cell in $gds"
+        }
+        ext2spice -o $cell.spice $cell
+    }
 }

@@ -17,7 +17,7 @@ import gdstk
 from .. import spec as spec_mod
 from ..cells import CELLS, RULES_FILE, build_cell
 from ..cells.row import Row
-from ..pcells import nfet, pfet, write_gds
+from ..pcells import write_gds
 from ..rules import Rules
 from ..views.characterize import CHECK_REPORT, CellSource, characterize_library, write_libraries
 from ..views.datasheet import write_datasheet
@@ -25,13 +25,13 @@ from ..views.lef import PinTable, check_lef_pins, layout_abstract, pin_access_er
 from ..views.liberty import capacitance_limit_problems, compare_libraries, read_liberty
 from ..views.spice import empty_subcircuit, schematic_subcircuit, spice_path, write_spice
 from ..views.verilog import blackbox_path, verilog_path, write_blackbox, write_verilog
-from . import klayout, magic, netgen, pnr
+from . import grid, klayout, magic, netgen, pnr
 from .antenna import antenna_problems
 from .kit import hd_gds, hd_lef
 from .pnr import BlockCheck, check_block, place_and_route, placed_cells
 from .spice import check_function, check_sequence, cores
 from .sta import Timing, run_sta
-from .layouts import abutment_array, beside_kit, corner_pair, pcell_harness
+from .layouts import abutment_array, beside_kit, corner_pair
 from .xor import kit_equals
 
 ROOT = spec_mod.ROOT
@@ -95,17 +95,6 @@ def cells(build: Path) -> Path:
     return once(build, "cells", make)
 
 
-def pcell_sweep(r: Rules) -> list:
-    """Every device at its minimum W and L and at a wider W, with 1, 2 and 5 fingers."""
-    variants = []
-    for dev in r.devices.values():
-        build = nfet if dev.polarity == "n" else pfet
-        for w in (dev.min_w.value, 1300):
-            for nf in (1, 2, 5):
-                variants.append(build(r, w=w / 1000, l=dev.min_l.value / 1000, nf=nf, device=dev.name))
-    return variants
-
-
 @dataclass(frozen=True)
 class CheckLayout:
     name: str       # also the top cell
@@ -113,16 +102,25 @@ class CheckLayout:
 
 
 def layouts(build: Path) -> Path:
-    """Everything DRC signs off: each logic cell between taps, in a flipped abutment array, meeting
-    a copy of itself corner to corner in the next row, and between two kit cells; the PCell sweep."""
+    """Every cell layout DRC signs off: each logic cell between taps, in a flipped abutment array,
+    meeting a copy of itself corner to corner in the next row, and between two kit cells."""
     def make(out: Path) -> None:
-        r = Rules.load(RULES_FILE)
         for short in logic_cells():
             for top in (abutment_array(short, 1, 1), abutment_array(short, 3, 2), corner_pair(short),
                         beside_kit(short, *spec().kit_neighbours)):
                 write_gds(top, out / f"{top.name}.gds")
-        write_gds(pcell_harness(r, pcell_sweep(r), "pcell_sweep"), out / "pcell_sweep.gds")
     return once(build, "layouts", make)
+
+
+def pcell_grid(build: Path) -> dict[str, Path]:
+    """The PCell grid (grid.py), one layout per group: group -> build/grid/<group>.gds."""
+    groups = grid.placed_groups(Rules.load(RULES_FILE))
+
+    def make(out: Path) -> None:
+        for name, placed in groups.items():
+            write_gds(grid.tiled(name, placed), out / f"{name}.gds")
+    out = once(build, "grid", make)
+    return {name: out / f"{name}.gds" for name in groups}
 
 
 def check_layouts(build: Path) -> list[CheckLayout]:
@@ -254,6 +252,27 @@ def gate_drc(build: Path) -> list[str]:
     return problems
 
 
+def gate_pcells(build: Path) -> list[str]:
+    """The PCell grid: every layout clean in both decks; every MOS variant's fingers extracted one
+    device each and merged by netgen to the W and L asked for; every ring closed; every via
+    stack's ends one net."""
+    r, run = Rules.load(RULES_FILE), build / "run" / "pcells"
+    groups = grid.placed_groups(r)
+    problems = []
+    for name, gds in pcell_grid(build).items():
+        for tool in (magic, klayout):
+            tool_name = tool.__name__.split(".")[-1]
+            found = tool.drc(gds, name, run / f"drc_{tool_name}_{name}")
+            problems += [f"{name}: {tool_name}: {v.rule} x{v.count}" for v in found]
+        if name == grid.RING_GROUP:
+            problems += grid.ring_problems(r, gds, groups[name])
+        elif name == grid.VIA_GROUP:
+            problems += grid.connection_problems(gds, name, groups[name], run / f"connect_{name}")
+        else:
+            problems += grid.merged_wl_problems(r, gds, name, groups[name], run / f"lvs_{name}")
+    return problems
+
+
 def gate_lvs(build: Path) -> list[str]:
     problems = []
     ext = extracted(build)
@@ -351,7 +370,7 @@ def block_report(check: BlockCheck, timing: Timing) -> list[str]:
             " ".join(f"{step} {s:.1f} s" for step, s in seconds.items())]
 
 
-GATES = {"drc": gate_drc, "lvs": gate_lvs, "pex": gate_pex, "match": gate_match, "xor": gate_xor,
+GATES = {"drc": gate_drc, "pcells": gate_pcells, "lvs": gate_lvs, "pex": gate_pex, "match": gate_match, "xor": gate_xor,
          "block": gate_block}
 
 
@@ -366,7 +385,7 @@ def copy_views_to_library(build: Path) -> None:
         print(LIBRARY / rel)
 
 
-BUILDS = {"cells": cells, "layouts": layouts, "extracted": extracted, "views": views}
+BUILDS = {"cells": cells, "layouts": layouts, "grid": pcell_grid, "extracted": extracted, "views": views}
 
 
 def run(step: str, build: Path) -> int:

@@ -42,6 +42,7 @@ One target per step of the chain; each gate prints its problems and exits non-ze
     make cells          # build every cell's GDS into build/cells/
     make views          # regenerate the views into build/views/ (characterises every cell)
     make drc            # one sign-off gate (the table below); likewise:
+    make pcells
     make lvs
     make pex
     make match
@@ -53,7 +54,8 @@ One target per step of the chain; each gate prints its problems and exits non-ze
 
 | gate | what it checks |
 |---|---|
-| drc | Magic drc(full) and the kit's KLayout deck (feol, beol, offgrid): each logic cell between our taps, a 3 x 2 abutment array with flipped rows, the PCell variants the cells use, a sweep of every device |
+| drc | Magic drc(full) on a flat copy (on a hierarchy Magic's listing missed errors between shapes of the top cell itself) and the kit's KLayout deck (feol, beol, offgrid): each logic cell between our taps, a 3 x 2 abutment array with flipped rows, a cell meeting its copy corner to corner, a cell between kit cells |
+| pcells | the PCell grid (`polysentry/signoff/grid.py`, 297 variants): every device x W (minimum, 1, 5 um) x L (minimum, 0.5, 1 um) x nf (1, 2, 7, 16) x dummies (0, 1, 2) x gate contact (none, top, bottom, both), each (nf, dummies, gate contact) at one (W, L) in turn, each inside a guard ring of its body's kind; guard rings of both kinds, with and without met1, from the smallest inner size; via stacks over every pair of li1 ... met5 at 1 x 1, 2 x 1 and 3 x 2 cuts. Both DRC decks on every layout; Magic's extraction of every MOS variant (one device per finger, W summed and L exactly as asked) against a schematic written from its parameters, netgen merging the fingers; every ring's tap one closed ring; every via stack's two ends one net |
 | lvs | Magic extraction against the hand-written schematic in `schematics/`, netgen judged strictly |
 | pex | ngspice on the extraction with R and C against the Verilog model (Icarus) at tt, ss and ff: every input vector of a combinational cell; for a flop, a 27-step sequence (clear while the clock runs and while it is high or low, capture of 0 and 1 on rising edges, no change on falling edges or while the clock is steady), Q read at the end of every step |
 | match | committed LEF and SPICE netlist equal to the regenerated ones, the LEF on the layout, its antenna areas (ANTENNAGATEAREA on inputs, ANTENNADIFFAREA on outputs, written from the layout's nets) equal to those of Magic's extraction; every Liberty figure within 1 % or 0.5 ps, each output's max_capacitance where its transition reaches max_transition |
