@@ -32,7 +32,7 @@ def cell_stage(short: str) -> str:
 def pytest_collection_modifyitems(items: list[pytest.Item]) -> None:
     for item in items:
         params = getattr(item, "callspec", None) and item.callspec.params
-        if params and params.get("short"):      # "" is a run for no one cell (the PCell sweep)
+        if params and params.get("short"):
             stage = cell_stage(params["short"])
         else:
             stage = next((s for s, modules in STAGE_MODULES.items() if item.module.__name__ in modules), "rest")

@@ -1,7 +1,7 @@
 """DRC sign-off: Magic drc(full) and the kit's KLayout deck report zero on each logic cell between
 taps, on a flipped abutment array, meeting a copy of itself corner to corner across rows, and
-between kit cells, and on the PCell sweep; one grid step past a rule, each kind (spacing, width,
-enclosure) is caught."""
+between kit cells (the PCells are signed off in test_pcell_grid.py); one grid step past a rule,
+each kind (spacing, width, enclosure) is caught."""
 from __future__ import annotations
 
 import pytest
@@ -18,9 +18,9 @@ def layouts(build):
 
 
 def _check_layouts() -> list[tuple[str, str]]:
-    """(cell short name or "", layout name) of every check layout: each is tested on its own."""
+    """(cell short name, layout name) of every check layout: each is tested on its own."""
     names = steps.cell_names()
-    found = [("", "pcell_sweep")]
+    found = []
     for short in steps.logic_cells():
         base = names[short]
         found += [(short, f"{base}_array_1x1"), (short, f"{base}_array_3x2"), (short, f"{base}_corner"),
