@@ -1,64 +1,23 @@
-"""Guard rings: names, geometry, refusals; every variant and a device inside each kind of ring clean in
-Magic drc(full) and the KLayout deck (one GDS, one run of each tool); the closed-ring check passes on
-every ring and fails on a ring cut open."""
+"""Guard rings: names, geometry, refusals, and a ring cut open caught by the closed-ring check (the
+PCell grid, test_pcell_grid.py, signs off every ring and devices inside them in both DRC decks and
+checks each ring closed)."""
 import math
 import re
 
 import gdstk
 import pytest
 
-from polysentry import GuardRing, PCellError, Rules, guard_ring, nfet, pfet
+from polysentry import GuardRing, PCellError, Rules, guard_ring
 from polysentry.cells import RULES_FILE
 from polysentry.pcells import write_gds
-from polysentry.pcells.draw import Drawing
-from polysentry.signoff import klayout, magic
 from polysentry.signoff.rings import ring_problem
 
 R = Rules.load(RULES_FILE)
 TAP = R.layer("tap").gds
-INNERS = ((0.63, 0.63), (6.0, 3.0), (1.005, 4.37))
-VARIANTS = [(inner, kind, met1) for inner in INNERS for kind in ("ptap", "ntap") for met1 in (False, True)]
-GAP = 5_000        # dbu between the variants placed in the one test layout
-DEVICE_MARGIN = 500  # dbu from a device's bounding box to the ring around it
 
 
 def inner_um(ring: GuardRing) -> tuple[float, ...]:
     return tuple(v * R.dbu for v in ring.inner)
-
-
-def device_in_ring(device, kind: str, met1: bool) -> tuple[Drawing, GuardRing]:
-    """A device placed inside a ring as a user would: the ring sized to the device's bounding box."""
-    (x0, y0), (x1, y1) = device.cell.bounding_box()
-    w, h = R.snap(x1 - x0) + 2 * DEVICE_MARGIN, R.snap(y1 - y0) + 2 * DEVICE_MARGIN
-    ring = guard_ring(R, inner=(w * R.dbu, h * R.dbu), kind=kind, met1=met1)
-    d = Drawing(R, f"{device.name}_in_{ring.name}")
-    d.place(ring.cell)
-    d.place(device.cell, DEVICE_MARGIN - R.snap(x0), DEVICE_MARGIN - R.snap(y0))
-    return d, ring
-
-
-@pytest.fixture(scope="module")
-def layout(tmp_path_factory):
-    """Every variant and both devices in rings, side by side in one GDS (and a flat copy), with each
-tool's verdict."""
-    rings = [guard_ring(R, inner=inner, kind=kind, met1=met1) for inner, kind, met1 in VARIANTS]
-    nfet_ring = device_in_ring(nfet(R, w=1.0, l=0.15, nf=2), "ptap", False)
-    pfet_ring = device_in_ring(pfet(R, w=1.0, l=0.15, nf=2), "ntap", True)
-    top = Drawing(R, "guard_ring_variants")
-    x = 0
-    for cell, outer in [(g.cell, g.outer) for g in rings] + [(d.cell, g.outer) for d, g in (nfet_ring, pfet_ring)]:
-        top.place(cell, x - outer[0], 0)
-        x += outer[2] - outer[0] + GAP
-    run = tmp_path_factory.mktemp("rings")
-    gds = write_gds(top.cell, run / "rings.gds")
-    # The tools check a flat copy: on a top cell placing a faulty nfet and a faulty pfet, Magic's
-    # hierarchical listing gave the pfet's faults twice (once at its own origin) and left out the
-    # nfet's and the top cell's; flat, it gave them all.
-    flat = top.cell.copy(top.cell.name + "_flat").flatten()
-    flat_gds = write_gds(flat, run / "rings_flat.gds")
-    return {"gds": gds, "rings": rings + [nfet_ring[1], pfet_ring[1]],
-            "magic": magic.drc(flat_gds, flat.name, run / "magic"),
-            "klayout": klayout.drc(flat_gds, flat.name, run / "klayout")}
 
 
 def test_names_in_dbu():
@@ -82,25 +41,6 @@ def test_geometry_and_terminal(kind, met1):
     assert len(pins) == 1 and labels == [("B", (3.0, -0.115))]
     unlabelled = guard_ring(R, met1=met1, labels=False).cell
     assert not unlabelled.labels and not [p for p in unlabelled.polygons if (p.layer, p.datatype) == conductor.pin]
-
-
-@pytest.mark.parametrize("inner,kind,met1", VARIANTS)
-def test_every_variant_is_a_closed_ring(layout, inner, kind, met1):
-    ring = guard_ring(R, inner=inner, kind=kind, met1=met1)
-    assert ring_problem(layout["gds"], ring.cell.name, TAP, inner_um(ring)) is None
-
-
-def test_rings_around_devices_are_closed(layout):
-    for ring in layout["rings"][-2:]:
-        assert ring_problem(layout["gds"], ring.cell.name, TAP, inner_um(ring)) is None
-
-
-def test_magic_drc_full_is_clean(layout):
-    assert layout["magic"] == []
-
-
-def test_klayout_deck_is_clean(layout):
-    assert layout["klayout"] == []
 
 
 @pytest.mark.parametrize("side", range(4))

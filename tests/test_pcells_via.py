@@ -1,5 +1,6 @@
-"""Via stacks: names and cut counts, every layer pair clean in Magic and KLayout, the two ends one
-net in Magic's extraction (and not with a cut layer missing), and each refusal with its message."""
+"""Via stacks: names and cut counts, the two ends one net in Magic's extraction (and not with a cut
+layer missing), and each refusal with its message (the PCell grid, test_pcell_grid.py, signs off
+every layer pair in both DRC decks)."""
 import itertools
 import re
 from collections import Counter
@@ -9,18 +10,12 @@ import pytest
 from polysentry import PCellError, Rules, via_stack
 from polysentry.cells import RULES_FILE
 from polysentry.pcells import write_gds
-from polysentry.pcells.draw import Drawing
 from polysentry.pcells.via import CUTS, METALS
-from polysentry.signoff import klayout, magic
 from polysentry.signoff.connect import one_net
 from polysentry.signoff.kit import ToolError
 
 R = Rules.load(RULES_FILE)
 PAIRS = list(itertools.combinations(METALS, 2))
-VARIANTS = [(lower, upper, 1, 1) for lower, upper in PAIRS] + [
-    ("li1", "met5", 3, 2), ("li1", "met2", 2, 3), ("met1", "met3", 4, 1), ("met3", "met5", 2, 2)]
-GAP = 2000      # dbu between variants: over the widest spacing rule (m5.2, 1.6 um)
-TOP = "viastack_drc_top"
 
 
 @pytest.mark.parametrize("lower,upper", PAIRS)
@@ -42,27 +37,6 @@ def test_centred_on_the_origin_and_unlabelled_on_request():
     for x0, y0, x1, y1 in (rect for rects in v.terminals.values() for rect in rects):
         assert (x0 + x1, y0 + y1) == (0, 0)
     assert not v.cell.labels
-
-
-@pytest.fixture(scope="module")
-def all_variants(tmp_path_factory):
-    """Every variant in one GDS, side by side, so that each tool runs once."""
-    top = Drawing(R, TOP)
-    x = 0
-    for lower, upper, cols, rows in VARIANTS:
-        cell = via_stack(R, lower, upper, cols, rows).cell
-        (x0, _), (x1, _) = cell.bounding_box()
-        top.place(cell, x - round(x0 * 1000), 0)
-        x += round((x1 - x0) * 1000) + GAP
-    return write_gds(top.cell, tmp_path_factory.mktemp("via_drc") / "via_stacks.gds")
-
-
-def test_magic_drc_full_is_clean(all_variants, tmp_path):
-    assert magic.drc(all_variants, TOP, tmp_path) == []
-
-
-def test_klayout_deck_is_clean(all_variants, tmp_path):
-    assert klayout.drc(all_variants, TOP, tmp_path) == []
 
 
 def _gds(tmp_path, v):
