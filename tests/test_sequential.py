@@ -5,7 +5,6 @@ with the kit's model of sky130_fd_sc_hd__dfrtp_1 on the sequence; a copy of the 
 clock phases exchanged inside the cell (it captures on the falling edge) fails."""
 from __future__ import annotations
 
-import re
 from pathlib import Path
 
 import pytest
