@@ -168,6 +168,17 @@ def test_every_structure_of_a_built_cell_carries_the_prefix(build, short):
     assert unprefixed(gdstk.read_rawcells(str(gds)), SPEC.prefix) == []
 
 
+@pytest.mark.parametrize("short", SPEC.cells)
+def test_no_pcell_label_reaches_a_cell(build, short):
+    """Every text in a cell, over its hierarchy, names one of its pins: a PCell's own S, D, G or B
+    would name a net of the flattened cell (Magic's "S,VGND")."""
+    gds = steps.cells(build) / f"{SPEC.cell_name(short)}.gds"
+    top = next(c for c in gdstk.read_gds(str(gds)).cells if c.name == SPEC.cell_name(short))
+    logic = CELLS[short].logic
+    pins = {*logic.inputs, *logic.outputs, *logic.power_pins}
+    assert {label.text for label in top.get_labels()} <= pins
+
+
 @pytest.mark.parametrize("name", ["ptap_h510", SPEC.prefix[:-1] + "ptap_h510"], ids=["no prefix", "one character short"])
 def test_a_gds_with_one_unprefixed_structure_is_caught(build, tmp_path, name):
     """A copy of the tap's GDS with one of its PCell variants renamed."""
