@@ -1,7 +1,5 @@
-"""PCell parameters: names in dbu, snapping, terminals, and refusal one grid step below each minimum."""
-import subprocess
-import sys
-
+"""PCell parameters: names in dbu, snapping, terminals, and refusal one grid step below each minimum
+(the command line: test_cli.py)."""
 import pytest
 
 from polysentry import PCellError, Rules, nfet, ntap, pfet, ptap
@@ -9,11 +7,6 @@ from polysentry.cells import RULES_FILE
 from polysentry.rules import DEVICES
 
 R = Rules.load(RULES_FILE)
-
-
-def cli(tmp_path, *args):
-    return subprocess.run([sys.executable, "-m", "polysentry.cli", "--rules", str(RULES_FILE), *args],
-                          cwd=tmp_path, capture_output=True, text=True)
 
 
 def test_variant_name_in_dbu_and_terminals():
@@ -70,26 +63,3 @@ def test_tap_heights():
 def test_bad_parameters(call, message):
     with pytest.raises(PCellError, match=message):
         call()
-
-
-def test_cli_prints_the_gds_path_last(tmp_path):
-    out = cli(tmp_path, "pcell", "nfet", "--w", "0.84", "--l", "0.15", "--nf", "4", "--device", "nfet_01v8_lvt")
-    assert out.returncode == 0, out.stderr
-    path = out.stdout.strip().splitlines()[-1]
-    assert path == "build/pcells/nfet_w840_l150_nf4_sky130_fd_pr__nfet_01v8_lvt.gds"
-    assert (tmp_path / path).stat().st_size > 0
-
-
-@pytest.mark.parametrize("args,message", [
-    (["pcell", "pfet", "--w", "0.30", "--l", "0.15"], "error: width 300 is below the minimum 420 (diff width)"),
-    (["pcell", "pfet", "--w", "0.42", "--l", "0.345", "--device", "pfet_01v8_lvt"],
-     "error: length 345 is below the minimum 350 (lvt pmos length)"),
-    (["pcell", "nfet", "--nf", "x"], "error: fingers 'x' is not a number"),
-    (["pcell", "nfet", "--device", "nfet_03v3"], "error: unknown device 'nfet_03v3'"),
-    (["pcell", "ptap", "--h", "0.2"], "error: height 200 is below the minimum 415 (tap area, nsd.10b)"),
-])
-def test_cli_refuses_without_leaving_a_file(tmp_path, args, message):
-    out = cli(tmp_path, *args)
-    assert out.returncode != 0
-    assert out.stderr.strip().startswith(message)
-    assert not (tmp_path / "build").exists()

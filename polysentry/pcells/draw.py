@@ -123,10 +123,10 @@ class Drawing:
         self.cell.add(gdstk.Reference(other, (self._um(x), self._um(y)), x_reflection=mirror_y))
 
 
-def write_gds(cell: gdstk.Cell, path: Path) -> Path:
-    """The cell and everything below it, written whole or not at all: the file is read back
-    before it takes its name (gdstk reports no failed write, e.g. on a full disk), and the same
-    cell gives the same bytes (GDS_TIMESTAMP)."""
+def write_gds(cell: gdstk.Cell | gdstk.RawCell, path: Path) -> Path:
+    """The cell and everything below it (a RawCell as read), written whole or not at all: the
+    file is read back before it takes its name (gdstk reports no failed write, e.g. on a full
+    disk), and the same cell gives the same bytes (GDS_TIMESTAMP)."""
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
     lib.add(cell, *cell.dependencies(True))
     tmp = path.with_suffix(".gds.tmp")
@@ -137,6 +137,7 @@ def write_gds(cell: gdstk.Cell, path: Path) -> Path:
             raise OSError("the file read back does not hold the cells written")
         tmp.replace(path)
     except (OSError, RuntimeError) as e:     # gdstk raises RuntimeError on a truncated file
-        tmp.unlink(missing_ok=True)
+        if tmp.exists():                       # not there if its folder could not be made
+            tmp.unlink()
         raise GdsWriteError(f"cannot write {path}: {e}") from None
     return path

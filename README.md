@@ -96,8 +96,27 @@ What you type follows `$ `; the other lines are what it prints.
     error: width 300 is below the minimum 420 (diff width)
     $ poly-sentry pcell ntap --h 0.51
     build/pcells/ntap_h510.gds
+    $ poly-sentry pcell ntap --h 0.51 --out taps
+    taps/ntap_h510.gds
+    $ poly-sentry pcell ntap --w 0.51
+    error: poly-sentry pcell ntap: unrecognized arguments: --w 0.51
     $ poly-sentry cell inv_1
     build/cells/poly_sentry__inv_1.gds
+
+Each PCell kind takes its own options (`poly-sentry pcell KIND --help` lists them), and
+`--out DIR` (default `build/pcells`); lengths are in um, defaults in brackets:
+
+| kind | options |
+|---|---|
+| nfet, pfet | `--w` width per finger [1.0], `--l` [0.15], `--nf` fingers [1], `--device` [nfet_01v8, pfet_01v8], `--dummies N` [0], `--gate-contact none\|top\|bottom\|both` [none] |
+| ntap, ptap | `--h` height [1.0] |
+| guardring | `--inner WxH` opening (e.g. `6.0x3.0`), `--kind ptap\|ntap` [ptap], `--met1` |
+| viastack | `--from LAYER`, `--to LAYER`, `--cols N` [1], `--rows N` [1] |
+
+The exit code is 0 when the file is written (its path is the last line printed), 2 for bad input,
+3 without the PDK, 4 when the GDS cannot be written (a folder that cannot be made, a full disk);
+after an error no file is left behind. The same sources give the same bytes: every GDS the project
+writes, the merged GDS of a block included, records the same fixed time.
 
 A file is named after its variant; every structure in the GDS of a cell or of a PCell the command
 writes starts with the library's prefix `poly_sentry__` (the nfet above is the structure
