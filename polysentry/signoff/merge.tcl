@@ -13,5 +13,6 @@ ps_run {
   def read $def
   load $design
   select top cell
+  # Magic writes the time of writing into the file: pnr.fix_dates replaces it with a fixed one.
   gds write $out_gds
 }

@@ -9,6 +9,7 @@ from __future__ import annotations
 
 import math
 import re
+import struct
 import time
 import tomllib
 from collections import Counter
@@ -18,6 +19,7 @@ from pathlib import Path
 import gdstk
 
 from polysentry import spec as spec_mod
+from polysentry.pcells.draw import GDS_TIMESTAMP
 from polysentry.signoff import kit, klayout, magic, netgen
 from polysentry.signoff.kit import ToolError, Violation
 from polysentry.views.lef import read_lef
@@ -36,6 +38,9 @@ INSTANCE = re.compile(r"\b(\w+)\s+(\w+)\s*\(((?:\s*\.\w+\s*\(\s*\w+\s*\)\s*,?)+)
 CONNECTION = re.compile(r"\.(\w+)\s*\(\s*(\w+)\s*\)")
 # The limit line of check_antennas' verbose report, e.g. "400.00 (Side area) (VIOLATED)".
 REQUIRED_RATIO = re.compile(r"(\S+) \(([^)]*)\)\s*(\(VIOLATED\))?")
+# GDS record types: BGNLIB and BGNSTR hold two dates (six int16 each, the year from 1900); ENDLIB.
+DATED_RECORDS = (0x0102, 0x0502)
+ENDLIB = 0x0400
 
 @dataclass(frozen=True)
 class CellSet:
@@ -321,6 +326,7 @@ def merge_gds(top: str, cells: CellSet, def_: Path, run_dir: Path) -> Path:
     if "PS_DONE" not in log or "Unknown layer/datatype" in log or not out.is_file():
         raise ToolError(f"Magic did not merge the GDS: see {run_dir / 'merge.log'}\n"
                         f"{kit.tail(log)}")
+    fix_dates(out)
     # Nothing but the top cell and what the GDS of the cells it places hold (their own subcells
     # included): Magic writes only the cells in use, and a block need not use every cell.
     found = set(gdstk.read_rawcells(str(out)))
@@ -329,6 +335,25 @@ def merge_gds(top: str, cells: CellSet, def_: Path, run_dir: Path) -> Path:
     if found != wanted:
         raise ToolError(f"{out} holds cells {sorted(found)}, not {sorted(wanted)}")
     return out
+
+
+def fix_dates(gds: Path) -> None:
+    """Every date in the file set to GDS_TIMESTAMP, so that a rebuild gives the same bytes: Magic
+    writes the time of writing as each structure's second date, whatever `gds datestamp` says."""
+    t = GDS_TIMESTAMP
+    dates = struct.pack(">6h", t.year - 1900, t.month, t.day, t.hour, t.minute, t.second) * 2
+    data = bytearray(gds.read_bytes())
+    at = 0
+    while True:
+        size, kind = struct.unpack_from(">HH", data, at) if at + 4 <= len(data) else (0, None)
+        if kind == ENDLIB:
+            break
+        if size < 4:
+            raise ToolError(f"{gds}: no GDS record at byte {at} (a truncated file?)")
+        if kind in DATED_RECORDS:
+            data[at + 4:at + 28] = dates
+        at += size
+    gds.write_bytes(data)
 
 
 def check_block(layout: Layout) -> BlockCheck:

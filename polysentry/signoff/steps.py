@@ -154,11 +154,9 @@ def schematic(short: str) -> Path:
 
 
 def kit_cell_gds(name: str, out: Path) -> Path:
-    """A copy of the kit's cell `name` in out/<name>.gds (Magic writes beside what it reads)."""
-    lib = gdstk.Library()
-    lib.add(gdstk.read_rawcells(str(hd_gds()))[name])
-    lib.write_gds(out / f"{name}.gds")
-    return out / f"{name}.gds"
+    """A copy of the kit's cell `name` in out/<name>.gds (Magic writes beside what it reads),
+    the same bytes on every run."""
+    return write_gds(gdstk.read_rawcells(str(hd_gds()))[name], out / f"{name}.gds")
 
 
 def extract_kit_cell(name: str, logic, out: Path) -> CellSource:
