@@ -6,7 +6,7 @@
   poly-sentry pcell guardring --inner 6.0x3.0 [--kind ntap] [--met1]
   poly-sentry pcell viastack --from li1 --to met2 [--cols 2] [--rows 2]
   poly-sentry cell inv_1
-  poly-sentry signoff STEP         (drc, lvs, pex, views, xor, block; see `make help`)
+  poly-sentry signoff STEP         (drc, pcells, lvs, pex, match, xor, block; see `make help`)
 
 Each PCell kind takes only its own options, and --out DIR (default build/pcells). Each generator
 prints the path of the GDS it wrote as its last line; the same sources give the same bytes.
@@ -23,11 +23,11 @@ from pathlib import Path
 
 from .errors import InputError
 from .pcells.draw import GdsWriteError
+from .pcells.mos import GATE_CONTACTS
+from .pcells.ring import KINDS as RING_TAPS
 from .signoff.kit import NoKit
 
 BUILD = Path("build")
-GATE_CONTACTS = ("none", "top", "bottom", "both")
-RING_TAPS = ("ptap", "ntap")
 
 
 class Parser(argparse.ArgumentParser):
@@ -58,11 +58,8 @@ def _draw_pcell(args: argparse.Namespace, rules, prefix: str):
     if args.pcell in ("ntap", "ptap"):
         return getattr(pcells, args.pcell)(rules, h=args.h, prefix=prefix)
     if args.pcell == "guardring":
-        inner = inner_size(args.inner)
-        from .pcells import guard_ring
-        return guard_ring(rules, inner=inner, kind=args.tap, met1=args.met1, prefix=prefix)
-    from .pcells import via_stack
-    return via_stack(rules, args.lower, args.upper, cols=args.cols, rows=args.rows, prefix=prefix)
+        return pcells.guard_ring(rules, inner=inner_size(args.inner), kind=args.tap, met1=args.met1, prefix=prefix)
+    return pcells.via_stack(rules, args.lower, args.upper, cols=args.cols, rows=args.rows, prefix=prefix)
 
 
 def _pcell(args: argparse.Namespace) -> int:

@@ -10,6 +10,7 @@ import pytest
 
 from polysentry import cli
 from polysentry.cells import CELLS, RULES_FILE
+from polysentry.signoff import steps
 
 INPUT_ERROR, WRITE_ERROR = 2, 4
 NFET = ["pcell", "nfet", "--w", "0.84", "--l", "0.15", "--nf", "4", "--device", "nfet_01v8_lvt"]
@@ -154,15 +155,13 @@ def test_a_pcell_rebuilt_is_the_same_bytes(tmp_path, kind):
     assert gds[0].read_bytes() == gds[1].read_bytes()
 
 
-def test_the_cells_rebuilt_are_the_same_bytes(tmp_path):
-    # Two processes side by side (the flop takes a minute), each with its own hash seed.
+def test_the_cells_rebuilt_are_the_same_bytes(build, tmp_path):
+    """Every cell built again, in a process with another hash seed, equals the build's bytes."""
+    built = steps.cells(build)
     script = "import sys; from pathlib import Path; from polysentry.cells import CELLS, build_cell\n" \
              "for short in CELLS: build_cell(short, Path(sys.argv[1]))"
-    builds = [subprocess.Popen([sys.executable, "-c", script, str(tmp_path / seed)],
-                               env={**os.environ, "PYTHONHASHSEED": seed}) for seed in ("1", "2")]
-    assert [b.wait() for b in builds] == [0, 0]
-    first, second = tmp_path / "1", tmp_path / "2"
-    assert len([f for f in files(first) if f.endswith(".gds")]) == len(CELLS)
-    assert files(first) == files(second)
-    for name in files(first):       # the GDS, and the nets beside them
-        assert (first / name).read_bytes() == (second / name).read_bytes(), name
+    subprocess.run([sys.executable, "-c", script, str(tmp_path)], env={**os.environ, "PYTHONHASHSEED": "1"},
+                   check=True)
+    assert len([f for f in files(tmp_path) if f.endswith(".gds")]) == len(CELLS)
+    for name in files(tmp_path):       # the GDS, and the nets beside them
+        assert (tmp_path / name).read_bytes() == (built / name).read_bytes(), name
