@@ -62,6 +62,14 @@ One target per step of the chain; each gate prints its problems and exits non-ze
 | xor | KLayout XOR of diffusion (diff and tap), poly and met1 against every sky130_fd_sc_hd cell: no equal |
 | block | each block of `spec/library.toml` [signoff] blocks placed and routed by OpenROAD, then its `check_antennas` on the cells' antenna areas; its merged GDS through both DRC decks and LVS as a user runs it: Magic's extraction against the routed netlist with its taps, read after the library's SPICE netlist (`library/spice/`); OpenSTA at every corner with its RC deck, the SDC generated from the spec and the block's config, the spec's derates; reports the cell count, antenna violations, gate pins checked and the worst ratio, setup slack at ss_100C_1v60 (max RC), hold slack at ff_n40C_1v95 (min RC), the setup, hold and pulse width checks timed, and run times; fails on an antenna violation or an input pin left unchecked, a negative slack at any corner (pulse widths too), an unconstrained endpoint, a register input without a check on both sides, registers without setup, hold or pulse width checks, an unclocked register, an unannotated net, or a limit broken |
 
+Every entry of the rule table has a case drawn at its limit and one grid step past it
+(`tests/rule_cases.py`; the test walks the table, so an entry without a case fails): Magic's
+drc(full) and the KLayout deck must flag the rule past the limit and not at it, under the name each
+tool gives it (`tests/test_rule_cases.py`). Magic flags 81 of the 100 entries; the other 19
+(implant, threshold-marker and npc widths and spacings, the grid, ct.4, via4.4, licon.4, licon.15,
+lvtn.4b, difftap.11) are a row of UNMET.md: the KLayout deck flags 14 of them, neither tool
+nsd.10a, psd.10a, lvtn.4b, licon.15, difftap.11.
+
 Three corners, each with the RC deck the spec pairs with it: tt_025C_1v80 (nom), ss_100C_1v60
 (max), ff_n40C_1v95 (min). Every cell has a Liberty file at each (`library/lib/`); `[sta]` in the
 spec names the corner whose setup slack and the one whose hold slack the block gate reports.
@@ -96,6 +104,12 @@ What you type follows `$ `; the other lines are what it prints.
     build/pcells/nfet_w840_l150_nf4_sky130_fd_pr__nfet_01v8_lvt.gds
     $ poly-sentry pcell pfet --w 0.30 --l 0.15
     error: width 300 is below the minimum 420 (diff width)
+    $ poly-sentry pcell nfet --w 0.84 --nf 3 --dummies 2 --gate-contact both
+    build/pcells/nfet_w840_l150_nf3_sky130_fd_pr__nfet_01v8_d2_gcboth.gds
+    $ poly-sentry pcell guardring --inner 6.0x3.0 --kind ptap
+    build/pcells/guardring_ptap_w6000_h3000.gds
+    $ poly-sentry pcell viastack --from li1 --to met3 --cols 2
+    build/pcells/viastack_li1_met3_c2_r1.gds
     $ poly-sentry pcell ntap --h 0.51
     build/pcells/ntap_h510.gds
     $ poly-sentry pcell ntap --h 0.51 --out taps
@@ -132,16 +146,39 @@ From Python:
     >>> r = Rules.load("rules/sky130a.toml")
     >>> m = nfet(r, w=0.84, l=0.15, nf=4, device="nfet_01v8_lvt")
     >>> m.terminals   # S, D (li1), G (poly), in dbu; fingers alternate S/D/S
+    >>> from polysentry import guard_ring, via_stack
+    >>> ring = guard_ring(r, inner=(6.0, 3.0), kind="ptap")     # ring.terminals["B"]
+    >>> stack = via_stack(r, "li1", "met3", cols=2)
+
+What the PCells draw (each module's docstring has the whole of it):
+
+- **nfet, pfet**: gates always vertical (no parameter turns them); W per finger; the origin at the
+  diffusion's lower-left; S columns joined on li1 above the diffusion, D below. `dummies=N` adds N
+  fingers at each end on the same pitch, W and L, off: gate and outer diffusion tied to S by a poly
+  head onto the S bus (right of an odd nf the dummy's inner side is the active D column). Magic
+  extracts each dummy as a device; the schematic lists them and netgen merges the parallel ones.
+  `gate_contact` puts a poly head with licon, npc and li1 across the fingers above the S bus,
+  below the D bus, or both.
+- **guard_ring**: a closed tap ring around an opening whose lower-left corner is the origin,
+  licon all round at the rules' pitch, li1 over it (met1 and mcon with `met1=True`); an ntap
+  ring's nwell covers its inside.
+- **via_stack**: every cut from one metal up to another (li1, met1 ... met5), each a cols x rows
+  array at its own size and spacing, each metal enclosing the cuts below and above it; centred on
+  the origin, its two ends labelled with their layer names.
+- Upper limits, each with its reason: W and L up to 100 um (the largest the kit's models are
+  binned for); 100 fingers, 4 dummies, 100 cuts a side, 1 mm ring openings (the size of one
+  variant).
+- Inside a cell, a PCell carries no label (`labels=False`): only the cell's pins name its nets.
 
 ## The chain, one folder each
 
 | step | where | what |
 |---|---|---|
 | rules | `rules/sky130a.toml`, `polysentry/rules` | layer roles, per-layer and in-device rules, the five MOS devices; every entry cites its SKY130 rule |
-| pcells | `polysentry/pcells` | nfet, pfet (W per finger, S/D/S, vertical gates, origin at the active's lower-left), ntap, ptap, guard_ring (a closed ptap or ntap ring around an inner rectangle at the origin, li1 or met1 on top; an ntap ring's nwell covers its inside) |
+| pcells | `polysentry/pcells` | nfet, pfet (W per finger, S/D/S, vertical gates, origin at the diffusion's lower-left, dummies, gate contacts), ntap, ptap, guard_ring (a closed ptap or ntap ring around an opening at the origin, li1 or met1 on top; an ntap ring's nwell covers its inside), via_stack (li1 to met5) |
 | cells | `spec/library.toml`, `polysentry/cells`, `schematics/` | the hd row template; inv_1, tap_1, dffr_1 (names `poly_sentry__*`), generated by a shared placer and router from a schematic and a description (`cells/`); hand-written schematics |
 | views | `polysentry/views`, `library/` | LEF from the layout, Liberty from ngspice (combinational cells in `characterize.py`, flops in `sequential.py`), Verilog with specify, the library's SPICE netlist (the schematics, and the tap as an empty subcircuit, as the kit ships its taps), datasheets |
-| signoff | `polysentry/signoff`, `blocks/` | Magic and KLayout DRC, Magic extraction + netgen LVS, extracted simulation, OpenROAD block, OpenSTA, kit XOR, closed guard rings (`rings.py`); `models.py` trims the kit's SPICE models for every deck |
+| signoff | `polysentry/signoff`, `blocks/` | Magic and KLayout DRC, Magic extraction + netgen LVS, extracted simulation, OpenROAD block, OpenSTA, kit XOR, the PCell grid (`grid.py`), closed guard rings (`rings.py`), connectivity (`connect.py`); `models.py` trims the kit's SPICE models for every deck |
 
 ## Characterisation
 
