@@ -29,7 +29,7 @@ from . import grid, klayout, magic, netgen, pnr
 from .antenna import antenna_problems
 from .kit import hd_gds, hd_lef
 from .pnr import BlockCheck, check_block, place_and_route, placed_cells
-from .spice import check_function, check_sequence, cores
+from .spice import check_function, check_sequence, cores, run_parallel
 from .sta import Timing, run_sta
 from .layouts import abutment_array, beside_kit, corner_pair
 from .xor import kit_equals
@@ -253,22 +253,25 @@ def gate_drc(build: Path) -> list[str]:
 def gate_pcells(build: Path) -> list[str]:
     """The PCell grid: every layout clean in both decks; every MOS variant's fingers extracted one
     device each and merged by netgen to the W and L asked for; every ring closed; every via
-    stack's ends one net."""
+    stack's ends one net. One tool run at a time per core."""
     r, run = Rules.load(RULES_FILE), build / "run" / "pcells"
-    groups = grid.placed_groups(r)
-    problems = []
-    for name, gds in pcell_grid(build).items():
-        for tool in (magic, klayout):
-            tool_name = tool.__name__.split(".")[-1]
-            found = tool.drc(gds, name, run / f"drc_{tool_name}_{name}")
-            problems += [f"{name}: {tool_name}: {v.rule} x{v.count}" for v in found]
+    groups, layouts = grid.placed_groups(r), pcell_grid(build)
+
+    def drc(job: tuple[str, object]) -> list[str]:
+        name, tool = job
+        tool_name = tool.__name__.split(".")[-1]
+        return [f"{name}: {tool_name}: {v.rule} x{v.count}"
+                for v in tool.drc(layouts[name], name, run / f"drc_{tool_name}_{name}")]
+
+    def connectivity(name: str) -> list[str]:
         if name == grid.RING_GROUP:
-            problems += grid.ring_problems(r, gds, groups[name])
-        elif name == grid.VIA_GROUP:
-            problems += grid.connection_problems(gds, name, groups[name], run / f"connect_{name}")
-        else:
-            problems += grid.merged_wl_problems(r, gds, name, groups[name], run / f"lvs_{name}")
-    return problems
+            return grid.ring_problems(r, layouts[name], groups[name])
+        if name == grid.VIA_GROUP:
+            return grid.connection_problems(layouts[name], name, groups[name], run / f"connect_{name}")
+        return grid.merged_wl_problems(r, layouts[name], name, groups[name], run / f"lvs_{name}")
+    found = run_parallel(drc, [(name, tool) for name in layouts for tool in (magic, klayout)], cores())
+    found += run_parallel(connectivity, list(layouts), cores())
+    return [problem for problems in found for problem in problems]
 
 
 def gate_lvs(build: Path) -> list[str]:
