@@ -15,7 +15,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..errors import InputError
-from .logic import FlipFlop, Logic
+from .logic import MONITORS, FlipFlop, Logic
 from .netlist import Schematic, read_schematic
 
 BREAK = "|"             # a column list entry: the diffusion of both rows ends here
@@ -67,11 +67,18 @@ def _logic(path: Path, raw: dict) -> Logic:
     inputs = _require(path, raw, "inputs", list, "logic.")
     outputs = _require(path, raw, "outputs", dict, "logic.")
     ff = raw.get("ff")
+    monitors = raw.get("monitors", {})
     if ff is None:
+        if monitors:
+            raise DescriptionError(f"{path}: logic.monitors needs logic.ff: only a flop has monitor outputs")
         return Logic(tuple(inputs), dict(outputs))
     if not isinstance(ff, dict) or not {"clocked_on", "next_state"} <= set(ff) or set(ff) - {"clocked_on", "next_state", "clear"}:
         raise DescriptionError(f"{path}: logic.ff takes clocked_on, next_state and clear")
-    return Logic(tuple(inputs), dict(outputs), "seq", FlipFlop(ff["clocked_on"], ff["next_state"], ff.get("clear", "")))
+    if not isinstance(monitors, dict) or not all(v in MONITORS for v in monitors.values()) or set(monitors) & set(outputs):
+        raise DescriptionError(f"{path}: logic.monitors maps output pins apart from logic.outputs to one of "
+                               f"{', '.join(MONITORS)}")
+    return Logic(tuple(inputs), dict(outputs), "seq", FlipFlop(ff["clocked_on"], ff["next_state"], ff.get("clear", "")),
+                 dict(monitors))
 
 
 def _columns(path: Path, entries: list, schematic: Schematic) -> tuple[Column, ...]:
@@ -128,7 +135,7 @@ def load(path: Path, short: str, cell_name: str, schematic_path: Path) -> CellDe
         raise DescriptionError(f"{path}: {e}") from None
     schematic = read_schematic(schematic_path, cell_name)
     logic = _logic(path, _require(path, raw, "logic", dict))
-    signal = set(logic.inputs) | set(logic.outputs)
+    signal = set(logic.inputs) | set(logic.signal_outputs)
     if set(schematic.ports) != signal | set(POWER) or len(schematic.ports) != len(signal) + len(POWER):
         raise DescriptionError(f"{path}: logic pins {sorted(signal)} and the supplies are not the ports "
                                f"{list(schematic.ports)} of {schematic_path}")
