@@ -2,7 +2,11 @@
 Verilog model in Icarus, at every corner. Magic's extraction of poly_sentry__dffr_1 with R and C
 passes against the model the library ships (written from its Liberty), which itself must agree
 with the kit's model of sky130_fd_sc_hd__dfrtp_1 on the sequence; a copy of the schematic with its
-clock phases exchanged inside the cell (it captures on the falling edge) fails."""
+clock phases exchanged inside the cell (it captures on the falling edge) fails. A flop with a
+monitor output has its monitor's steps after the sequence, the output read at every step: the
+schematics of edff_r and canary_r pass at tt against a model written from a Liberty made for the
+tests (tests/cases/), and a copy whose shadow is not cleared, or whose canary captures on the
+falling edge, fails."""
 from __future__ import annotations
 
 from pathlib import Path
@@ -12,7 +16,11 @@ import pytest
 from polysentry import spec as spec_module
 from polysentry.cells.logic import FlipFlop, Logic
 from polysentry.signoff import kit, steps
-from polysentry.signoff.spice import FLOP_SEQUENCE, check_sequence, flop_pins, flop_vectors, verilog_outputs
+from polysentry.cells import DESCRIPTIONS, SCHEMATICS, description
+from polysentry.signoff.spice import (FLOP_SEQUENCE, MONITOR_STEPS, check_sequence, flop_pins, flop_vectors,
+                                      verilog_outputs)
+from polysentry.views.liberty import read_liberty
+from polysentry.views.verilog import write_verilog
 
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -127,3 +135,84 @@ def test_active_high_clear_is_driven_high() -> None:
     logic = Logic(inputs=("CLK", "D", "RESET"), outputs={"Q": "IQ"}, kind="seq", ff=FlipFlop("CLK", "D", "RESET"))
     vectors, _ = flop_vectors(logic)
     assert vectors[0]["RESET"] == 1 and vectors[6]["RESET"] == 0
+
+
+# --- flops with a monitor output --------------------------------------------------------------
+
+MONITOR_MODEL_LIBERTY = ROOT / "tests" / "cases" / "monitor_flops.lib"
+MONITOR_CELLS = ("edff_r", "canary_r")
+# The model's monitor output at the end of each step: edff_r's ERR, canary_r's WARN.
+EXPECTED_MONITOR = {"edff_r": "000000000100111000100000010" + "01100000100000",
+                    "canary_r": "000000000000000000000000000" + "0000000000"}
+
+
+def monitor_cell(short: str) -> tuple[str, Logic, Path]:
+    """(name, logic, schematic) of a monitor flop, from its description in cells/."""
+    name = SPEC.cell_name(short)
+    schematic = SCHEMATICS / f"{name}.spice"
+    return name, description.load(DESCRIPTIONS / f"{short}.toml", short, name, schematic).logic, schematic
+
+
+@pytest.fixture(scope="module")
+def monitor_model(tmp_path_factory) -> Path:
+    monitors = {name: logic.monitors for name, logic, _ in map(monitor_cell, MONITOR_CELLS)}
+    return write_verilog(tmp_path_factory.mktemp("model") / "monitors.v", read_liberty(MONITOR_MODEL_LIBERTY),
+                         SPEC.sdc["input_transition"], SPEC.sdc["output_load"], monitors)
+
+
+def test_a_flop_without_a_monitor_keeps_the_sequence() -> None:
+    assert flop_vectors(LOGIC)[1] == [what for *_, what in FLOP_SEQUENCE]
+
+
+@pytest.mark.parametrize("flop", MONITOR_CELLS)
+def test_monitor_steps_follow_the_sequence_one_input_at_a_time(flop: str, monitor_model: Path,
+                                                              tmp_path: Path) -> None:
+    """The monitor's steps after FLOP_SEQUENCE, each changing one input; the model's Q is that of
+    any such flop, its monitor output the one listed."""
+    name, logic, _ = monitor_cell(flop)
+    [(pin, kind)] = logic.monitors.items()
+    vectors, notes = flop_vectors(logic)
+    assert notes == [what for *_, what in FLOP_SEQUENCE + MONITOR_STEPS[kind]]
+    for before, after in zip(vectors, vectors[1:]):
+        assert sum(before[p] != after[p] for p in logic.inputs) == 1, (before, after)
+    rows = verilog_outputs(name, logic, monitor_model, vectors, tmp_path)
+    assert "".join(row["Q"] for row in rows[:len(FLOP_SEQUENCE)]) == EXPECTED_Q
+    assert "".join(row[pin] for row in rows) == EXPECTED_MONITOR[flop]
+
+
+@pytest.mark.parametrize("flop", MONITOR_CELLS)
+def test_monitor_schematic_matches_the_model_at_tt(flop: str, monitor_model: Path, tmp_path: Path) -> None:
+    name, logic, schematic = monitor_cell(flop)
+    result = check_sequence(name, logic, schematic, monitor_model, SPEC, tmp_path, corners=["tt_025C_1v80"])
+    assert result.vectors == len(FLOP_SEQUENCE) + len(MONITOR_STEPS[next(iter(logic.monitors.values()))])
+    assert result.ok, [str(m) for m in result.mismatches]
+
+
+# (The parameter is not called `short`: conftest would stage the test by a cell the spec does not
+# list yet.) Damaged copies: edff_r's shadow keeper with its RESET_B devices always off (p) and on (n), so
+# that the clear leaves the shadow as it was; canary_r's canary latches on the other clock phases
+# (it captures on the falling edge), as falling_edge_copy does to dffr_1's flop.
+MONITOR_DAMAGE = {"edff_r": {"XSKPR": "VPWR", "XSKNR": "VPWR"},
+                  "canary_r": {"XCT1N": "ckbb", "XCT1P": "ckb", "XCK1PC": "ckbb", "XCK1NC": "ckb",
+                               "XCT2N": "ckb", "XCT2P": "CLK", "XCK2PC": "ckb", "XCK2NC": "CLK"}}
+# Steps at which the damage shows.
+MONITOR_DAMAGE_SEEN = {"edff_r": "step 31 (clear released while the clock is low: the shadow was cleared, "
+                                 "monitor stays 0)",
+                       "canary_r": "step 36 (falling edge after D rose in the high phase: not the canary's, "
+                                   "monitor 0)"}
+
+
+@pytest.mark.parametrize("flop", MONITOR_CELLS)
+def test_a_damaged_monitor_fails(flop: str, monitor_model: Path, tmp_path: Path) -> None:
+    name, logic, schematic = monitor_cell(flop)
+    gates, lines = MONITOR_DAMAGE[flop], []
+    for line in schematic.read_text().splitlines():
+        words = line.split()
+        if words and words[0] in gates:
+            line = " ".join([words[0], words[1], gates[words[0]], *words[3:]])
+        lines.append(line)
+    copy = tmp_path / f"{name}.spice"
+    copy.write_text("\n".join(lines) + "\n")
+    assert sum(a != b for a, b in zip(lines, schematic.read_text().splitlines())) == len(gates)
+    result = check_sequence(name, logic, copy, monitor_model, SPEC, tmp_path, corners=["tt_025C_1v80"])
+    assert MONITOR_DAMAGE_SEEN[flop] in {m.step for m in result.mismatches}, [str(m) for m in result.mismatches]

@@ -22,7 +22,7 @@ from polysentry.views.liberty import (ARC_DELAY_TABLES, CLEAR, CONSTRAINT_TABLES
                                       Constraint, InputPin, Leakage, Library, OutputPin, POWER_TABLES, Table,
                                       compare_libraries,
                                       parse_groups, read_liberty, write_liberty)
-from polysentry.views.verilog import read_specify_delays, write_verilog
+from polysentry.views.verilog import path_source, read_specify_delays, write_verilog
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = spec_module.load()
@@ -238,10 +238,11 @@ def test_verilog_delays_equal_the_liberty_and_compile(written: Path, tmp_path: P
     slew, load = SPEC.sdc["input_transition"], SPEC.sdc["output_load"]
     models = write_verilog(tmp_path / "poly_sentry.v", lib, slew, load)
     delays = read_specify_delays(models)
-    expected = {(c.name, a.related_pin, o.name): tuple(t.at(slew, load) for t in (a.cell_rise, a.cell_fall) if t)
+    expected = {(c.name, path_source(c, a.related_pin, a.timing_type), o.name):
+                tuple(t.at(slew, load) for t in (a.cell_rise, a.cell_fall) if t)
                 for c in lib.cells for o in c.outputs for a in o.arcs}
     assert delays.keys() == expected.keys()
-    assert expected[(FLOP, "RESET_B", "Q")] == (lib.cell(FLOP).outputs[0].arcs[1].cell_fall.at(slew, load),)
+    assert expected[(FLOP, "negedge RESET_B", "Q")] == (lib.cell(FLOP).outputs[0].arcs[1].cell_fall.at(slew, load),)
     for key, values in expected.items():
         assert delays[key] == pytest.approx(values, abs=5e-7), key
     for define in ([], ["-DUSE_POWER_PINS"]):
@@ -285,8 +286,8 @@ def test_flop_model_captures_on_rising_edges_clears_at_once_and_keeps_the_libert
     at once and holds it against the clock, and Q moves the specify delays after the edge."""
     models = write_verilog(tmp_path / "poly_sentry.v", read_liberty(written), SPEC.sdc["input_transition"],
                            SPEC.sdc["output_load"])
-    rise, fall = read_specify_delays(models)[(FLOP, "CLK", "Q")]
-    [clear] = read_specify_delays(models)[(FLOP, "RESET_B", "Q")]
+    rise, fall = read_specify_delays(models)[(FLOP, "posedge CLK", "Q")]
+    [clear] = read_specify_delays(models)[(FLOP, "negedge RESET_B", "Q")]
     # time: 5 release reset, 10 D=1, 15 CLK rises, 20 D=0, 25 CLK falls (no capture), 30 CLK rises
     # (captures 0), 35 D=1 and CLK falls, 40 CLK rises (captures 1), 45 reset, 50/55 clock while in reset
     steps = ["rb = 1;", "d = 1;", "clk = 1;", "d = 0;", "clk = 0;", "clk = 1;", "d = 1; clk = 0;", "clk = 1;",

@@ -15,8 +15,8 @@ import pytest
 
 from polysentry.signoff import steps
 from polysentry.views.liberty import Constraint, Library, Table, read_liberty
-from polysentry.views.verilog import (BEHAVIORAL, blackbox_path, blackbox_text, verilog_path, verilog_text,
-                                      write_verilog)
+from polysentry.views.verilog import (BEHAVIORAL, blackbox_path, blackbox_text, path_delays, verilog_path,
+                                      verilog_text, write_verilog)
 
 SPEC = steps.spec()
 SLEW, LOAD = SPEC.sdc["input_transition"], SPEC.sdc["output_load"]
@@ -130,7 +130,8 @@ def test_behavioral_checks_carry_the_same_limits(library: Library, models: Path)
 
 def test_committed_verilog_is_what_the_writer_makes_of_the_committed_liberty() -> None:
     typical = read_liberty(TT)
-    assert verilog_path(steps.LIBRARY / "verilog", SPEC.library).read_text() == verilog_text(typical, SLEW, LOAD)
+    assert verilog_path(steps.LIBRARY / "verilog", SPEC.library).read_text() == verilog_text(typical, SLEW, LOAD,
+                                                                                             steps.monitors())
     assert blackbox_path(steps.LIBRARY / "verilog", SPEC.library).read_text() == blackbox_text(typical)
 
 
@@ -283,10 +284,12 @@ def expected_ports(power: bool) -> dict[str, dict[str, str]]:
             for short, cell in steps.CELLS.items()}
 
 
-def yosys_problems(command: str, path: Path, power: bool, blackbox: bool, folder: Path) -> list[str]:
-    """What is wrong with the modules Yosys makes of `path` with `command`: ports (with the power
-    pins if `power`), and every module a black box if `blackbox`. Yosys exits 0 on some errors:
-    its output and the modules it wrote are what count."""
+def yosys_problems(command: str, path: Path, power: bool, blackbox: bool, folder: Path,
+                   ports: dict[str, dict[str, str]] | None = None) -> list[str]:
+    """What is wrong with the modules Yosys makes of `path` with `command`: ports (`ports`, by
+    default the library's, with the power pins if `power`), and every module a black box if
+    `blackbox`. Yosys exits 0 on some errors: its output and the modules it wrote are what count."""
+    expected = expected_ports(power) if ports is None else ports
     written = folder / "read.json"
     written.unlink(missing_ok=True)
     ran = subprocess.run(["yosys", "-q", "-p", f"{command} {path}; proc; write_json {written}"], capture_output=True,
@@ -295,9 +298,8 @@ def yosys_problems(command: str, path: Path, power: bool, blackbox: bool, folder
         return [f"yosys {command}: {(ran.stdout + ran.stderr).strip()[-500:]}"]
     modules = json.loads(written.read_text())["modules"]
     found = {name: {p: v["direction"] for p, v in m["ports"].items()} for name, m in modules.items()}
-    problems = [f"{name}: ports {found.get(name)}, not {ports}"
-                for name, ports in expected_ports(power).items() if found.get(name) != ports]
-    problems += [f"{name}: not a cell of the library" for name in found.keys() - expected_ports(power).keys()]
+    problems = [f"{name}: ports {found.get(name)}, not {pins}" for name, pins in expected.items() if found.get(name) != pins]
+    problems += [f"{name}: not a cell of the library" for name in found.keys() - expected.keys()]
     return problems + [f"{name}: not a black box" for name, m in modules.items()
                        if blackbox and int(m["attributes"].get("blackbox", "0"), 2) != 1]
 
@@ -332,3 +334,208 @@ def test_yosys_read_of_a_damaged_copy_is_caught(tmp_path: Path, kind: str, old: 
     at = text.rindex(old) if old == "}\n" else text.index(old)
     damaged.write_text(text[:at] + new + text[at + len(old):])
     assert caught in " ".join(yosys_problems(command, damaged, False, blackbox, tmp_path))
+
+
+# --- flops with a monitor output ----------------------------------------------------------------
+
+MONITOR_LIBERTY = Path(__file__).parent / "cases" / "monitor_flops.lib"
+EDFF, CANARY = SPEC.cell_name("edff_r"), SPEC.cell_name("canary_r")
+MONITORS = {EDFF: {"ERR": "shadow"}, CANARY: {"WARN": "canary"}}
+
+
+@pytest.fixture(scope="module")
+def monitor_library() -> Library:
+    return read_liberty(MONITOR_LIBERTY)
+
+
+@pytest.fixture
+def monitor_models(monitor_library: Library, tmp_path: Path) -> Path:
+    return write_verilog(tmp_path / "monitors.v", monitor_library, SLEW, LOAD, MONITORS)
+
+
+def cell_attribute(library: Library, cell: str, name: str) -> float:
+    return library.cell(cell).attributes[name]
+
+
+def monitor_cases(library: Library) -> dict[str, tuple[str, list[tuple[float, str, int]], list]]:
+    """name -> (cell, edges (time ns, signal, value), the monitor output's changes after 1 ns as
+    (time ns, value)), each the Liberty's delay of its edge after it. CLK and D start low, RESET_B is
+    asserted from 0.5 ns (its edge clears the flop) until 1 ns. A change at a time of None is only read at the end, 40 ns (an unknown's time is
+    the simulator's choice)."""
+    err, warn = ({source: rise if rise is not None else fall
+                  for source, out, _, rise, fall in path_delays(library.cell(cell), SLEW, LOAD) if out == pin}
+                 for cell, pin in ((EDFF, "ERR"), (CANARY, "WARN")))
+    hold = {value: constraint_of(library, EDFF, "D", "hold_falling", side).at(SLEW, SLEW)
+            for value, side in ((1, "rise_constraint"), (0, "fall_constraint"))}
+    guard = {1: cell_attribute(library, CANARY, "ps_guard_open_rise"),
+             0: cell_attribute(library, CANARY, "ps_guard_open_fall")}
+    released, s = [(1.0, "rb", 1)], STEP
+    one_first = released + [(2.0, "d", 1), (10.0, "clk", 1), (12.0, "clk", 0)]    # Q (and the canary) 1 before 20
+    cases = {
+        # D rises, then falls, in a high phase: ERR in the next low phases; the clock's rise and the
+        # clear end them. A clear in the high phase, released there with D = 0, leaves no error.
+        "shadow: late D": (EDFF, released + [(10.0, "clk", 1), (12.0, "d", 1), (15.0, "clk", 0), (20.0, "clk", 1),
+                                              (22.0, "d", 0), (25.0, "clk", 0), (27.0, "rb", 0), (30.0, "clk", 1),
+                                              (32.0, "rb", 1), (35.0, "clk", 0)],
+                           [(15 + err["negedge CLK"], "1"), (20 + err["posedge CLK"], "0"),
+                            (25 + err["negedge CLK"], "1"), (27 + err["negedge RESET_B"], "0")]),
+        "shadow: D steady": (EDFF, released + [(2.0, "d", 1), (10.0, "clk", 1), (15.0, "clk", 0), (20.0, "clk", 1),
+                                                (25.0, "clk", 0)], []),
+        # D arrives inside the guard band before the rising edge at 20: WARN in the low phase from 25;
+        # the clear, and the next rising edge, end it.
+        "canary: D rises inside the guard band": (CANARY, released + [(20 - guard[1] + s, "d", 1), (20.0, "clk", 1),
+                                                                      (25.0, "clk", 0), (27.0, "rb", 0)],
+                                                  [(25 + warn["negedge CLK"], "1"), (27 + warn["negedge RESET_B"], "0")]),
+        "canary: D falls inside the guard band": (CANARY, one_first + [(20 - guard[0] + s, "d", 0), (20.0, "clk", 1),
+                                                                       (25.0, "clk", 0), (30.0, "clk", 1)],
+                                                  [(25 + warn["negedge CLK"], "1"), (30 + warn["posedge CLK"], "0")]),
+        "canary: D rises before the guard band": (CANARY, released + [(20 - guard[1] - s, "d", 1), (20.0, "clk", 1),
+                                                                      (25.0, "clk", 0)], []),
+        "canary: D falls before the guard band": (CANARY, one_first + [(20 - guard[0] - s, "d", 0), (20.0, "clk", 1),
+                                                                       (25.0, "clk", 0)], []),
+    }
+    # The shadow's hold after the clock falls at 15: an edge inside it makes the shadow, and ERR, unknown.
+    for value, start in ((1, released), (0, released + [(2.0, "d", 1)])):
+        edge = "rises" if value else "falls"
+        for side, offset, found in (("inside", -s, [(None, "x")]), ("outside", s, [])):
+            cases[f"shadow: D {edge} {side} the hold after the clock falls"] = (
+                EDFF, start + [(10.0, "clk", 1), (15.0, "clk", 0), (15 + hold[value] + offset, "d", value)], found)
+    return cases
+
+
+def constraint_of(library: Library, cell: str, pin: str, timing_type: str, side: str) -> Table:
+    [found] = [c for p in library.cell(cell).inputs if p.name == pin for c in p.constraints
+               if c.timing_type == timing_type]
+    return getattr(found, side)
+
+
+def monitor_changes(models: Path, cases: dict, folder: Path) -> dict[str, list[tuple[float, str]]]:
+    """Each case on its own instance in one Icarus run: its monitor output's changes after 1 ns."""
+    lines = ["`timescale 1ns / 1fs", "module bench;"]
+    for n, (cell, edges, _) in enumerate(cases.values()):
+        pin = next(iter(MONITORS[cell]))
+        lines += [f"  reg clk{n} = 0, d{n} = 0, rb{n} = 1;", f"  wire q{n}, m{n};", f"  initial #0.5 rb{n} = 1'b0;",
+                  f"  {cell} u{n} (.Q(q{n}), .{pin}(m{n}), .CLK(clk{n}), .D(d{n}), .RESET_B(rb{n}));",
+                  *(f"  initial #{time:.6f} {signal}{n} = 1'b{value};" for time, signal, value in edges),
+                  f'  always @(m{n}) if ($realtime >= 1) $display("M {n} %.6f %b", $realtime, m{n});']
+    lines += ["  initial #40 $finish;"]
+    (folder / "bench.v").write_text("\n".join(lines + ["endmodule", ""]))
+    subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(folder / "bench.vvp"), str(models),
+                    str(folder / "bench.v")], check=True)
+    out = subprocess.run(["vvp", "-n", str(folder / "bench.vvp")], capture_output=True, text=True).stdout
+    found = {name: [] for name in cases}
+    names = list(cases)
+    for n, time, value in re.findall(r"^M (\d+) (\S+) (\S)$", out, re.M):
+        found[names[int(n)]].append((float(time), value))
+    return found
+
+
+def agrees(changes: list[tuple[float, str]], expected: list) -> bool:
+    """The changes are the expected ones, at their times to 1 fs; one of time None only as the last value."""
+    if expected and expected[-1][0] is None:
+        return bool(changes) and changes[-1][1] == expected[-1][1]
+    return len(changes) == len(expected) and all(v == w and abs(t - u) < 1e-6 for (t, v), (u, w) in
+                                                 zip(changes, expected))
+
+
+def disagreeing(models: Path, library: Library, folder: Path) -> list[str]:
+    cases = monitor_cases(library)
+    found = monitor_changes(models, cases, folder)
+    return [f"{name}: {found[name]}, not {expected}" for name, (_, _, expected) in cases.items()
+            if not agrees(found[name], expected)]
+
+
+def test_monitor_outputs_in_icarus(monitor_library: Library, monitor_models: Path, tmp_path: Path) -> None:
+    """ERR after a late D, for either value of Q, ended by the clock's rise and by the clear, and an
+    edge 1 ps either side of the shadow's hold after the clock falls; WARN 1 ps either side of the
+    guard band for either D edge, ended by the clear and by the clock's rise; each change the
+    specify delay of its edge after it."""
+    assert disagreeing(monitor_models, monitor_library, tmp_path) == []
+
+
+@pytest.mark.parametrize("old,new", [
+    ("else if (CLK) shadow <= D;", "else if (~CLK) shadow <= D;"),            # the shadow open in the low phase
+    ("(~CLK & RESET_B & (IQ ^ shadow))", "(RESET_B & (IQ ^ shadow))"),          # ERR not held 0 while CLK is high
+    ("        if (~RESET_B) shadow <= 1'b0;\n        else if", "        if"),  # the shadow not cleared
+    ("#(0.620000, 0.710000) canary_data", "#(0.710000, 0.620000) canary_data"),  # the guard band's edges exchanged
+    ("(negedge CLK => (WARN +: D))", "(posedge CLK => (WARN +: D))"),           # WARN's rise on the wrong edge
+])
+def test_a_damaged_monitor_model_is_caught(monitor_library: Library, monitor_models: Path, tmp_path: Path,
+                                           old: str, new: str) -> None:
+    text = monitor_models.read_text()
+    assert text.count(old) == 1
+    damaged = tmp_path / "damaged.v"
+    damaged.write_text(text.replace(old, new))
+    assert disagreeing(damaged, monitor_library, tmp_path) != []
+
+
+def test_monitor_paths_and_hold_are_the_liberty_figures(monitor_library: Library, monitor_models: Path) -> None:
+    """falling_edge (cell_rise) on negedge CLK, rising_edge (cell_fall) on posedge CLK, clear
+    (cell_fall) on negedge RESET_B; the shadow's hold_falling a $hold on negedge CLK with its own
+    notifier, which makes the shadow unknown."""
+    text = monitor_models.read_text()
+    for cell, pin in ((EDFF, "ERR"), (CANARY, "WARN")):
+        module = text.split(f"module {cell} (")[1].split("endmodule")[0]
+        arcs = {a.timing_type: a for o in monitor_library.cell(cell).outputs if o.name == pin for a in o.arcs}
+        for line, table in ((f"(negedge CLK => ({pin} +: D))", arcs["falling_edge"].cell_rise),
+                            (f"(posedge CLK => ({pin} +: D))", arcs["rising_edge"].cell_fall),
+                            (f"(negedge RESET_B => ({pin} +: RESET_B))", arcs["clear"].cell_fall)):
+            assert f"        {line} = ({table.at(SLEW, LOAD):.6f});" in module
+        assert arcs["falling_edge"].cell_fall is None and arcs["rising_edge"].cell_rise is None
+    edff = text.split(f"module {EDFF} (")[1].split("endmodule")[0]
+    for edge, side in (("posedge", "rise_constraint"), ("negedge", "fall_constraint")):
+        limit = constraint_of(monitor_library, EDFF, "D", "hold_falling", side).at(SLEW, SLEW)
+        assert (f"$hold(negedge CLK &&& released, {edge} D &&& released, {limit:.6f}, shadow_notifier);"
+                in edff)
+    assert "always @(shadow_notifier) #0 shadow <= 1'bx;" in edff
+    assert "$hold" not in text.split(f"module {CANARY} (")[1]
+
+
+def monitor_ports(power: bool) -> dict[str, dict[str, str]]:
+    inputs = ("CLK", "D", "RESET_B", *(("VGND", "VNB", "VPB", "VPWR") if power else ()))
+    return {cell: {"Q": "output", **{p: "output" for p in pins}, **{p: "input" for p in inputs}}
+            for cell, pins in MONITORS.items()}
+
+
+@pytest.mark.parametrize("power", [False, True])
+def test_yosys_reads_the_monitor_models_and_blackboxes(monitor_library: Library, monitor_models: Path,
+                                                       tmp_path: Path, power: bool) -> None:
+    command = "read_verilog -DUSE_POWER_PINS" if power else "read_verilog"
+    blackbox = tmp_path / "blackbox.v"
+    blackbox.write_text(blackbox_text(monitor_library))
+    assert yosys_problems(command, monitor_models, power, False, tmp_path, monitor_ports(power)) == []
+    assert yosys_problems(command, blackbox, power, True, tmp_path, monitor_ports(power)) == []
+
+
+def without(library: Library, cell: str, **changes) -> Library:
+    """The library with `cell` changed by dataclasses.replace."""
+    return dataclasses.replace(library, cells=tuple(dataclasses.replace(c, **changes) if c.name == cell else c
+                                                     for c in library.cells))
+
+
+@pytest.mark.parametrize("case,refusal", [
+    ("no monitors given", r"outputs without a function \['ERR'\], monitor outputs \[\]"),
+    ("a monitor on Q", r"outputs without a function \['ERR'\], monitor outputs \['ERR', 'Q'\]"),
+    ("an unknown kind", r"monitor kinds \{'ERR': 'razor'\}"),
+    ("a canary without its guard band", "needs the Liberty's cell attribute ps_guard_open_rise"),
+    ("a hold after the clock falls without a shadow", "hold_falling checks negedge CLK, which no state"),
+    ("monitors of a cell the library lacks", r"monitor outputs given for \['poly_sentry__nocell'\]"),
+])
+def test_what_the_monitor_writer_refuses(monitor_library: Library, tmp_path: Path, case: str, refusal: str) -> None:
+    library, monitors = monitor_library, dict(MONITORS)
+    if case == "no monitors given":
+        monitors.pop(EDFF)
+    elif case == "a monitor on Q":
+        monitors[EDFF] = {"ERR": "shadow", "Q": "shadow"}
+    elif case == "an unknown kind":
+        monitors[EDFF] = {"ERR": "razor"}
+    elif case == "a canary without its guard band":
+        library = without(library, CANARY, attributes={})
+    elif case == "a hold after the clock falls without a shadow":
+        monitors[EDFF] = {"ERR": "canary"}
+        library = without(library, EDFF, attributes=library.cell(CANARY).attributes)
+    else:
+        monitors["poly_sentry__nocell"] = {"ERR": "shadow"}
+    with pytest.raises(ValueError, match=refusal):
+        write_verilog(tmp_path / "poly_sentry.v", library, SLEW, LOAD, monitors)
+    assert not list(tmp_path.iterdir())

@@ -62,7 +62,7 @@ def subckt_ports(netlist: Path, cell: str) -> list[str]:
 def check_ports(netlist: Path, cell: str, logic: Logic) -> list[str]:
     """The subckt's ports, after checking they are exactly the cell's pins."""
     ports = subckt_ports(netlist, cell)
-    expected = set(logic.inputs) | set(logic.outputs) | set(logic.power_pins)
+    expected = set(logic.inputs) | set(logic.signal_outputs) | set(logic.power_pins)
     if set(ports) != expected or len(ports) != len(expected):
         raise ValueError(f"{netlist}: .subckt {cell} ports {ports}, expected {sorted(expected)}")
     return ports
@@ -157,19 +157,19 @@ def verilog_outputs(cell: str, logic: Logic, verilog: Path, vectors: list[dict[s
     """Outputs of the Verilog model for each vector, simulated with iverilog (power pins tied)."""
     folder.mkdir(parents=True, exist_ok=True)
     supplies = {"VPWR": "1'b1", "VPB": "1'b1", "VGND": "1'b0", "VNB": "1'b0"}
-    conns = [f".{p}({p.lower()}_i)" for p in logic.inputs] + [f".{p}({p.lower()}_o)" for p in logic.outputs]
+    conns = [f".{p}({p.lower()}_i)" for p in logic.inputs] + [f".{p}({p.lower()}_o)" for p in logic.signal_outputs]
     conns += [f".{p}({supplies[p]})" for p in logic.power_pins]
     steps = []
     for n, vec in enumerate(vectors):
         steps += [f"    {' '.join(f'{p.lower()}_i = {v};' for p, v in vec.items())}",
                   f"    #{VECTOR_HOLD_NS:g};",
-                  f'    $display("VEC {n} {" ".join("%b" for _ in logic.outputs)}", '
-                  f'{", ".join(p.lower() + "_o" for p in logic.outputs)});']
+                  f'    $display("VEC {n} {" ".join("%b" for _ in logic.signal_outputs)}", '
+                  f'{", ".join(p.lower() + "_o" for p in logic.signal_outputs)});']
     bench = "\n".join([
         "`timescale 1ns / 1ps",
         "module functional_bench;",
         *(f"  reg {p.lower()}_i;" for p in logic.inputs),
-        *(f"  wire {p.lower()}_o;" for p in logic.outputs),
+        *(f"  wire {p.lower()}_o;" for p in logic.signal_outputs),
         f"  {cell} dut ({', '.join(conns)});",
         "  initial begin",
         *steps,
@@ -187,8 +187,8 @@ def verilog_outputs(cell: str, logic: Logic, verilog: Path, vectors: list[dict[s
     rows = {}
     for line in ran.stdout.splitlines():
         words = line.split()
-        if len(words) == 2 + len(logic.outputs) and words[0] == "VEC":
-            rows[int(words[1])] = dict(zip(logic.outputs, (w.lower() for w in words[2:])))
+        if len(words) == 2 + len(logic.signal_outputs) and words[0] == "VEC":
+            rows[int(words[1])] = dict(zip(logic.signal_outputs, (w.lower() for w in words[2:])))
     if sorted(rows) != list(range(len(vectors))):
         raise RuntimeError(f"vvp printed {len(rows)} of {len(vectors)} vectors: {ran.stdout[-500:]} {ran.stderr[-500:]}")
     return [rows[n] for n in range(len(vectors))]
@@ -209,10 +209,10 @@ def _functional_deck(cell: str, logic: Logic, netlist: Path, ports: list[str], c
             points += [f"{start + (EDGE_NS if n else 0):g}n {level:g}", f"{start + VECTOR_HOLD_NS:g}n {level:g}"]
         lines.append(f"v_{pin.lower()} n_{pin.lower()} 0 pwl({' '.join(points)})")
     lines.append(f"x_dut {' '.join('n_' + p.lower() for p in ports)} {cell}")
-    lines += [f"c_{p.lower()} n_{p.lower()} 0 {load_pf:g}p" for p in logic.outputs]
+    lines += [f"c_{p.lower()} n_{p.lower()} 0 {load_pf:g}p" for p in logic.signal_outputs]
     names, meas = [], []
     for n in range(len(vectors)):
-        for out in logic.outputs:
+        for out in logic.signal_outputs:
             name = f"v{n}_{out.lower()}"
             names.append(name)
             meas.append(f"meas tran {name} find v(n_{out.lower()}) at={(n + 1) * VECTOR_HOLD_NS - 0.01:g}n")
@@ -246,7 +246,7 @@ def compare_with_model(cell: str, logic: Logic, netlist: Path, verilog: Path, sp
         volts = run_ngspice(deck, run_dir / f"{cell}_{corner.name}_function", names)
         found = []
         for n, vec in enumerate(vectors):
-            for out in logic.outputs:
+            for out in logic.signal_outputs:
                 v = volts[f"v{n}_{out.lower()}"]
                 simulated = logic_value(v, corner.voltage)
                 if simulated != expected[n][out] or simulated == "x":
@@ -296,6 +296,45 @@ FLOP_SEQUENCE = (
 )
 
 
+# Steps after FLOP_SEQUENCE for a flop with a monitor output of a kind, from where the sequence
+# ends (clock high, D = 0, Q = 0); the monitor output is read with Q at the end of every step.
+# The shadow's output rises in the low phase after D changed in the high phase, for either value of
+# Q, holds while D moves in the low phase, falls at once when the clear is asserted, and stays 0
+# after a clear (asserted in the low phase, and in the high phase with D = 1) has cleared the
+# shadow too. The canary's stays 0 when D changed well before the edge (5 ns, far past its guard
+# band, which the margin test measures), of either value, and when D changed after it.
+MONITOR_STEPS = {
+    "shadow": (
+        (1, 1, 0, "D rises while the clock is high: monitor 0 while the clock is high"),
+        (0, 1, 0, "falling edge after D rose in the high phase: monitor rises"),
+        (0, 0, 0, "D falls while the clock is low: the shadow holds, monitor stays 1"),
+        (0, 0, 1, "clear asserted while the clock is low: monitor falls"),
+        (0, 0, 0, "clear released while the clock is low: the shadow was cleared, monitor stays 0"),
+        (0, 1, 0, "D rises while the clock is low: no change"),
+        (1, 1, 0, "rising edge captures 1"),
+        (1, 0, 0, "D falls while the clock is high: monitor 0 while the clock is high"),
+        (0, 0, 0, "falling edge after D fell in the high phase: monitor rises"),
+        (1, 0, 0, "rising edge captures 0: monitor falls"),
+        (1, 1, 0, "D rises while the clock is high"),
+        (1, 1, 1, "clear asserted while the clock is high"),
+        (0, 1, 1, "falling edge during clear: monitor 0"),
+        (0, 1, 0, "clear released while the clock is low: the shadow was cleared, monitor stays 0"),
+    ),
+    "canary": (
+        (0, 0, 0, "falling edge, D steady since long before the rising edge: monitor 0"),
+        (0, 1, 0, "D rises well before the edge"),
+        (1, 1, 0, "rising edge captures 1"),
+        (0, 1, 0, "falling edge: the canary took the 1 too, monitor 0"),
+        (0, 0, 0, "D falls well before the edge"),
+        (1, 0, 0, "rising edge captures 0"),
+        (0, 0, 0, "falling edge: the canary took the 0 too, monitor 0"),
+        (1, 0, 0, "rising edge captures 0"),
+        (1, 1, 0, "D rises while the clock is high"),
+        (0, 1, 0, "falling edge after D rose in the high phase: not the canary's, monitor 0"),
+    ),
+}
+
+
 def flop_pins(logic: Logic) -> tuple[str, str, str, int]:
     """(clock, data, clear, the level that asserts clear) of a flop whose inputs are exactly its
     ff group's clocked_on and next_state pins and the one pin of its clear function."""
@@ -313,16 +352,23 @@ def flop_pins(logic: Logic) -> tuple[str, str, str, int]:
     return clock[1], data[1], clear_pins[0], asserted
 
 
+def flop_steps(logic: Logic) -> tuple[tuple[int, int, int, str], ...]:
+    """FLOP_SEQUENCE, then MONITOR_STEPS of each kind of the flop's monitor outputs."""
+    kinds = dict.fromkeys(logic.monitors.values())
+    return FLOP_SEQUENCE + tuple(step for kind in kinds for step in MONITOR_STEPS[kind])
+
+
 def flop_vectors(logic: Logic) -> tuple[list[dict[str, int]], list[str]]:
-    """FLOP_SEQUENCE on the cell's own pins, and what each step checks."""
+    """The flop's steps (flop_steps) on the cell's own pins, and what each step checks."""
     clock, data, clear, asserted = flop_pins(logic)
-    vectors = [{clock: c, data: d, clear: asserted if r else 1 - asserted} for c, d, r, _ in FLOP_SEQUENCE]
-    return vectors, [what for *_, what in FLOP_SEQUENCE]
+    steps = flop_steps(logic)
+    vectors = [{clock: c, data: d, clear: asserted if r else 1 - asserted} for c, d, r, _ in steps]
+    return vectors, [what for *_, what in steps]
 
 
 def check_sequence(cell: str, logic: Logic, netlist: Path, verilog: Path, spec: Spec, run_dir: Path,
                    corners: Sequence[str] | None = None, jobs: int = 2) -> FunctionalResult:
-    """Run FLOP_SEQUENCE on `netlist` at each corner (default: all of the spec's) and on the
-    Verilog model: the outputs must agree at the end of every step."""
+    """Run the flop's steps (flop_steps) on `netlist` at each corner (default: all of the spec's)
+    and on the Verilog model: the outputs, monitor outputs too, must agree at the end of every step."""
     vectors, notes = flop_vectors(logic)
     return compare_with_model(cell, logic, netlist, verilog, spec, run_dir, corners, jobs, vectors, notes)

@@ -83,6 +83,12 @@ def cell_names() -> dict[str, str]:
     return {short: s.cell_name(short) for short in CELLS}
 
 
+def monitors() -> dict[str, dict[str, str]]:
+    """Each cell's monitor outputs (Logic.monitors) by its full name, for the cells that have them:
+    what the Verilog model needs beside the Liberty."""
+    return {spec().cell_name(short): cell.logic.monitors for short, cell in CELLS.items() if cell.logic.monitors}
+
+
 def logic_cells() -> list[str]:
     """Cells with devices and logic (the ones that get LVS, extraction and timing)."""
     return [short for short, cell in CELLS.items() if cell.logic.has_devices]
@@ -219,7 +225,8 @@ def views(build: Path) -> Path:
         libs = write_libraries(out / "lib", s, by_corner)
         tt = next(p for p in libs if s.corners[0].name in p.name)
         typical = read_liberty(tt)
-        write_verilog(verilog_path(out / "verilog", s.library), typical, s.sdc["input_transition"], s.sdc["output_load"])
+        write_verilog(verilog_path(out / "verilog", s.library), typical, s.sdc["input_transition"],
+                      s.sdc["output_load"], monitors())
         write_blackbox(blackbox_path(out / "verilog", s.library), typical)
         write_library_spice(out)
         for short, cell in CELLS.items():

@@ -11,7 +11,7 @@ from __future__ import annotations
 import math
 import re
 from bisect import bisect_right
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Iterator, Sequence
 
@@ -39,6 +39,7 @@ POSITIVE_UNATE = "positive_unate"
 NON_UNATE = "non_unate"
 COMBINATIONAL = "combinational"
 RISING_EDGE = "rising_edge"     # an output's arc from the clock of a positive-edge flop
+FALLING_EDGE = "falling_edge"   # an output's arc from the clock's other edge (a monitor output's)
 CLEAR = "clear"                 # an output's arc from an asynchronous clear
 # Violation criterion of every constraint arc: the related output's delay grown by this much.
 VIOLATION_DELAY_DEGRADE_PCT = 10
@@ -121,7 +122,7 @@ class InputPin:
 @dataclass(frozen=True)
 class OutputPin:
     name: str
-    function: str               # Liberty syntax, e.g. "!A"
+    function: str               # Liberty syntax, e.g. "!A"; "" for none (a flop's monitor output)
     arcs: tuple[Arc, ...]
     max_capacitance: float | None = None    # pF: where its transition reaches max_transition
 
@@ -151,6 +152,8 @@ class Cell:
     leakage: tuple[Leakage, ...] = ()
     cell_leakage_power: float | None = None   # nW; default: the mean over the states, as the kit's has it
     ff: FlipFlop | None = None                # a flop's state (IQ, IQ_N), which its outputs are functions of
+    # The cell's float attributes the library declares with `define (name, cell, float)`.
+    attributes: dict[str, float] = field(default_factory=dict)
 
     def __post_init__(self) -> None:
         if self.cell_leakage_power is None and self.leakage:
@@ -613,20 +616,21 @@ def read_liberty(path: Path, only: set[str] | None = None) -> Library:
     `only`, just those cells (the kit's library holds cells this reader has no use for)."""
     top = parse_groups(Path(path).read_text())
     op = top.one("operating_conditions")
+    floats = {args[0] for name, args in top.complex if name == "define" and args[1:] == ["cell", "float"]}
     cells = []
     for c in top.sub("cell"):
         if only is not None and c.args[0] not in only:
             continue
         pins = list(c.sub("pin"))
         inputs = tuple(_input_pin(p) for p in pins if p.attrs.get("direction") == "input")
-        outputs = tuple(OutputPin(p.args[0], _unquote_function(p.attrs["function"]), _arcs(p),
+        outputs = tuple(OutputPin(p.args[0], _unquote_function(p.attrs.get("function", "")), _arcs(p),
                                   float(p.attrs["max_capacitance"]) if "max_capacitance" in p.attrs else None)
                         for p in pins if p.attrs.get("direction") == "output")
         cells.append(Cell(c.args[0], float(c.attrs["area"]), tuple(g.args[0] for g in c.sub("pg_pin")), inputs,
                           outputs,
                           tuple(Leakage(g.attrs["when"], float(g.attrs["value"])) for g in c.sub("leakage_power")),
                           float(c.attrs["cell_leakage_power"]) if "cell_leakage_power" in c.attrs else None,
-                          _flip_flop(c)))
+                          _flip_flop(c), {k: float(v) for k, v in c.attrs.items() if k in floats}))
     return Library(top.args[0], op.args[0], float(op.attrs["voltage"]), float(op.attrs["temperature"]), tuple(cells))
 
 

@@ -57,7 +57,7 @@ One target per step of the chain; each gate prints its problems and exits non-ze
 | drc | Magic drc(full) on a flat copy (on a hierarchy Magic's listing missed errors between shapes of the top cell itself) and the kit's KLayout deck (feol, beol, offgrid): each logic cell between our taps, a 3 x 2 abutment array with flipped rows, a cell meeting its copy corner to corner, a cell between kit cells |
 | pcells | the PCell grid (`polysentry/signoff/grid.py`, 297 variants): every device x W (minimum, 1, 5 um) x L (minimum, 0.5, 1 um) x nf (1, 2, 7, 16) x dummies (0, 1, 2) x gate contact (none, top, bottom, both), each (nf, dummies, gate contact) at one (W, L) in turn, each inside a guard ring of its body's kind; guard rings of both kinds, with and without met1, from the smallest inner size; via stacks over every pair of li1 ... met5 at 1 x 1, 2 x 1 and 3 x 2 cuts. Both DRC decks on every layout; Magic's extraction of every MOS variant (one device per finger, W summed and L exactly as asked) against a schematic written from its parameters, netgen merging the fingers; every ring's tap one closed ring; every via stack's two ends one net |
 | lvs | Magic extraction against the hand-written schematic in `schematics/`, netgen judged strictly |
-| pex | ngspice on the extraction with R and C against the Verilog model (Icarus) at tt, ss and ff: every input vector of a combinational cell; for a flop, a 27-step sequence (clear while the clock runs and while it is high or low, capture of 0 and 1 on rising edges, no change on falling edges or while the clock is steady), Q read at the end of every step |
+| pex | ngspice on the extraction with R and C against the Verilog model (Icarus) at tt, ss and ff: every input vector of a combinational cell; for a flop, a 27-step sequence (clear while the clock runs and while it is high or low, capture of 0 and 1 on rising edges, no change on falling edges or while the clock is steady), Q read at the end of every step; a flop with a monitor output has its monitor's steps after it (a shadow's output raised by D changing in the high phase and cleared; a canary's kept 0 by D changing well before the edge), read with Q |
 | match | committed LEF and SPICE netlist equal to the regenerated ones, the LEF on the layout, its antenna areas (ANTENNAGATEAREA on inputs, ANTENNADIFFAREA on outputs, written from the layout's nets) equal to those of Magic's extraction; every Liberty figure within 1 % or 0.5 ps, each output's max_capacitance where its transition reaches max_transition |
 | xor | KLayout XOR of diffusion (diff and tap), poly and met1 against every sky130_fd_sc_hd cell: no equal |
 | block | each block of `spec/library.toml` [signoff] blocks placed and routed by OpenROAD, then its `check_antennas` on the cells' antenna areas; its merged GDS through both DRC decks and LVS as a user runs it: Magic's extraction against the routed netlist with its taps, read after the library's SPICE netlist (`library/spice/`); OpenSTA at every corner with its RC deck, the SDC generated from the spec and the block's config, the spec's derates; reports the cell count, antenna violations, gate pins checked and the worst ratio, setup slack at ss_100C_1v60 (max RC), hold slack at ff_n40C_1v95 (min RC), the setup, hold and pulse width checks timed, and run times; fails on an antenna violation or an input pin left unchecked, a negative slack at any corner (pulse widths too), an unconstrained endpoint, a register input without a check on both sides, registers without setup, hold or pulse width checks, an unclocked register, an unannotated net, or a limit broken |
@@ -225,6 +225,14 @@ specify checks but does not run them, so the same limits are also written as pla
 selected under Icarus (`__ICARUS__`) or by defining `POLY_SENTRY_BEHAVIORAL_CHECKS`.
 `library/verilog/poly_sentry__blackbox.v` has the ports only, for tools that need no function;
 plain `yosys read_verilog` reads both.
+
+A flop's monitor output (edff_r's ERR, canary_r's WARN: in the Liberty without a function; its kind
+comes from the cell's `Logic.monitors`) is modelled as the cell makes it: `~CLK & RESET_B & (IQ ^
+shadow)`, the shadow a latch open while CLK is high and cleared with the flop, or the same with a
+canary flop that takes D late by the Liberty's guard band (`ps_guard_open_rise` / `_fall`). Its
+arcs are edge-sensitive paths (`(negedge CLK => (ERR +: D))` for `falling_edge`, posedge for
+`rising_edge`, `negedge RESET_B` for `clear`), and the shadow's `hold_falling` a `$hold` on CLK's
+falling edge that makes the shadow unknown.
 
 `python -m polysentry.views.characterize` characterises one netlist, e.g. inv_1's extraction at
 one corner (a flop adds `--clocked-on CLK --next-state D --clear '!RESET_B'` with `--output Q=IQ`):
