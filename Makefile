@@ -6,6 +6,7 @@ VENV := .venv
 BIN := $(VENV)/bin
 JOBS ?= 4
 STEP = $(BIN)/poly-sentry signoff
+MC_SAMPLES ?= 200
 
 # CI stages, in this order (tests/conftest.py assigns each test its stage): the central cells and
 # the routed blocks, then the sequential cells with their Liberty arcs, then the rest.
@@ -14,7 +15,7 @@ MARK_central := central
 MARK_sequential := sequential
 MARK_rest := not central and not sequential
 
-.PHONY: all setup cells views drc pcells lvs pex match xor block library check $(STAGES:%=check-%) \
+.PHONY: all setup cells views drc pcells lvs pex match xor block margin mc library check $(STAGES:%=check-%) \
 	benchmark clean help
 
 all: setup cells views
@@ -25,7 +26,8 @@ help:
 	@echo "                $(STAGES); the first stage that fails stops the run"
 	@echo "make check-STAGE                    run one stage of the tests"
 	@echo "make cells | views                  build one step into build/"
-	@echo "make drc | pcells | lvs | pex | match | xor | block   run one sign-off gate"
+	@echo "make drc | pcells | lvs | pex | match | xor | block | margin   run one sign-off gate"
+	@echo "make mc         mismatch Monte Carlo of the monitor flops (MC_SAMPLES=$(MC_SAMPLES)) into build/mc/"
 	@echo "make library    copy the regenerated views into library/ (to commit)"
 	@echo "make benchmark  time the steps and report (not a test)"
 
@@ -53,6 +55,10 @@ xor: setup
 	$(STEP) xor
 block: setup
 	$(STEP) block
+margin: setup
+	$(STEP) margin
+mc: setup
+	$(BIN)/python -m polysentry.signoff.margin --samples $(MC_SAMPLES) --out build/mc
 
 library: views
 	$(STEP) library

@@ -6,7 +6,7 @@
   poly-sentry pcell guardring --inner 6.0x3.0 [--kind ntap] [--met1]
   poly-sentry pcell viastack --from li1 --to met2 [--cols 2] [--rows 2]
   poly-sentry cell inv_1
-  poly-sentry signoff STEP         (drc, pcells, lvs, pex, match, xor, block; see `make help`)
+  poly-sentry signoff STEP         (drc, pcells, lvs, pex, match, xor, block, margin; see `make help`)
 
 Each PCell kind takes only its own options, and --out DIR (default build/pcells). Each generator
 prints the path of the GDS it wrote as its last line; the same sources give the same bytes.

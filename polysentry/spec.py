@@ -84,6 +84,11 @@ class Spec:
         return self.data["signoff"]["central_cells"]
 
     @property
+    def margin(self) -> dict:
+        """The margin test of the timing-monitor flops: its D-edge step and MC resolution (ns)."""
+        return self.data["signoff"]["margin"]
+
+    @property
     def characterization(self) -> dict:
         return self.data["characterization"]
 

@@ -25,7 +25,7 @@ from ..views.lef import PinTable, check_lef_pins, layout_abstract, pin_access_er
 from ..views.liberty import capacitance_limit_problems, compare_libraries, read_liberty
 from ..views.spice import empty_subcircuit, schematic_subcircuit, spice_path, write_spice
 from ..views.verilog import blackbox_path, verilog_path, write_blackbox, write_verilog
-from . import grid, klayout, magic, netgen, pnr
+from . import grid, klayout, magic, margin, netgen, pnr
 from .antenna import antenna_problems
 from .kit import hd_gds, hd_lef
 from .pnr import BlockCheck, check_block, place_and_route, placed_cells
@@ -371,8 +371,40 @@ def block_report(check: BlockCheck, timing: Timing) -> list[str]:
             " ".join(f"{step} {s:.1f} s" for step, s in seconds.items())]
 
 
+def monitor_cells() -> list[str]:
+    """The library's timing-monitor flops (a Logic with monitor outputs)."""
+    return [short for short, cell in CELLS.items() if cell.logic.monitors]
+
+
+def gate_margin(build: Path) -> list[str]:
+    """Each monitor flop's extraction with R and C swept at every corner against its committed
+    Liberty's stated windows, guard bands and quiet zones (margin.py)."""
+    s, problems = spec(), []
+    if not monitor_cells():
+        print("margin: no monitor flop among the spec's [library] cells: nothing to check")
+    for short in monitor_cells():
+        netlist = extracted(build) / f"{s.cell_name(short)}.pex.spice"
+        for corner in s.corners:
+            liberty = LIBRARY / "lib" / f"{s.library}__{corner.name}.lib"
+            result = margin.margin_test(short, netlist, liberty, corner, s,
+                                        build / "run" / f"margin_{short}_{corner.name}", cores())
+            problems += result.problems
+    return problems
+
+
+def monte_carlo_cells(build: Path, seeds) -> dict[str, dict[str, dict]]:
+    """The margin Monte Carlo (margin.monte_carlo) of each monitor flop's extraction with R and C
+    on every corner's mismatch section: {cell: {tt_mm: summary, ...}}."""
+    s = spec()
+    return {short: {f"{corner.process}_mm": margin.mc_summary(margin.monte_carlo(
+                short, extracted(build) / f"{s.cell_name(short)}.pex.spice", LIBRARY / "lib" / f"{s.library}__{corner.name}.lib",
+                corner, s, list(seeds), build / "run" / f"mc_{short}_{corner.process}_mm", cores()))
+                    for corner in s.corners}
+            for short in monitor_cells()}
+
+
 GATES = {"drc": gate_drc, "pcells": gate_pcells, "lvs": gate_lvs, "pex": gate_pex, "match": gate_match, "xor": gate_xor,
-         "block": gate_block}
+         "block": gate_block, "margin": gate_margin}
 
 
 def copy_views_to_library(build: Path) -> None:

@@ -11,7 +11,7 @@ from __future__ import annotations
 import math
 import re
 from bisect import bisect_right
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Iterator, Sequence
 
@@ -151,6 +151,7 @@ class Cell:
     leakage: tuple[Leakage, ...] = ()
     cell_leakage_power: float | None = None   # nW; default: the mean over the states, as the kit's has it
     ff: FlipFlop | None = None                # a flop's state (IQ, IQ_N), which its outputs are functions of
+    attributes: dict[str, float] = field(default_factory=dict)  # user-defined float attributes (define(name, cell, float))
 
     def __post_init__(self) -> None:
         if self.cell_leakage_power is None and self.leakage:
@@ -613,6 +614,7 @@ def read_liberty(path: Path, only: set[str] | None = None) -> Library:
     `only`, just those cells (the kit's library holds cells this reader has no use for)."""
     top = parse_groups(Path(path).read_text())
     op = top.one("operating_conditions")
+    cell_floats = [args[0] for name, args in top.complex if name == "define" and args[1:] == ["cell", "float"]]
     cells = []
     for c in top.sub("cell"):
         if only is not None and c.args[0] not in only:
@@ -626,7 +628,7 @@ def read_liberty(path: Path, only: set[str] | None = None) -> Library:
                           outputs,
                           tuple(Leakage(g.attrs["when"], float(g.attrs["value"])) for g in c.sub("leakage_power")),
                           float(c.attrs["cell_leakage_power"]) if "cell_leakage_power" in c.attrs else None,
-                          _flip_flop(c)))
+                          _flip_flop(c), {a: float(c.attrs[a]) for a in cell_floats if a in c.attrs}))
     return Library(top.args[0], op.args[0], float(op.attrs["voltage"]), float(op.attrs["temperature"]), tuple(cells))
 
 

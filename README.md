@@ -48,6 +48,8 @@ One target per step of the chain; each gate prints its problems and exits non-ze
     make match
     make xor
     make block
+    make margin
+    make mc             # mismatch Monte Carlo of the monitor flops (MC_SAMPLES ?= 200), report in build/mc/
     make check-central  # one CI stage of the tests; likewise check-sequential, check-rest
     make library        # copy the regenerated views into library/
     make benchmark      # time every step from nothing (reported, not tested)
@@ -60,6 +62,7 @@ One target per step of the chain; each gate prints its problems and exits non-ze
 | pex | ngspice on the extraction with R and C against the Verilog model (Icarus) at tt, ss and ff: every input vector of a combinational cell; for a flop, a 27-step sequence (clear while the clock runs and while it is high or low, capture of 0 and 1 on rising edges, no change on falling edges or while the clock is steady), Q read at the end of every step |
 | match | committed LEF and SPICE netlist equal to the regenerated ones, the LEF on the layout, its antenna areas (ANTENNAGATEAREA on inputs, ANTENNADIFFAREA on outputs, written from the layout's nets) equal to those of Magic's extraction; every Liberty figure within 1 % or 0.5 ps, each output's max_capacitance where its transition reaches max_transition |
 | xor | KLayout XOR of diffusion (diff and tap), poly and met1 against every sky130_fd_sc_hd cell: no equal |
+| margin | each timing-monitor flop (a Logic with monitors: edff_r's shadow ERR, canary_r's WARN) on its extraction with R and C at every corner, against its committed Liberty: D edges every `[signoff.margin] step` (25 ps) from the previous CLK fall to this one, both edges, many to a transient after a reset; the monitor must fire across the stated window (ps_window_open/close_*) or guard band (ps_guard_open/close_*), never fire in the quiet zones (from the previous fall plus the shadow's hold_falling to R less D's setup; the canary's before ps_guard_quiet_* and from D's hold_rising to the fall), Q right where stated; between the shadow's quiet zone and window Q right or ERR (no silent miss). `make mc` runs the zones' end points and bisects each sample's real edges to 2 ps on tt_mm, ss_mm, ff_mm, seeds 1..N (`polysentry/signoff/margin.py`) |
 | block | each block of `spec/library.toml` [signoff] blocks placed and routed by OpenROAD, then its `check_antennas` on the cells' antenna areas; its merged GDS through both DRC decks and LVS as a user runs it: Magic's extraction against the routed netlist with its taps, read after the library's SPICE netlist (`library/spice/`); OpenSTA at every corner with its RC deck, the SDC generated from the spec and the block's config, the spec's derates; reports the cell count, antenna violations, gate pins checked and the worst ratio, setup slack at ss_100C_1v60 (max RC), hold slack at ff_n40C_1v95 (min RC), the setup, hold and pulse width checks timed, and run times; fails on an antenna violation or an input pin left unchecked, a negative slack at any corner (pulse widths too), an unconstrained endpoint, a register input without a check on both sides, registers without setup, hold or pulse width checks, an unclocked register, an unannotated net, or a limit broken |
 
 Every entry of the rule table has a case drawn at its limit and one grid step past it
