@@ -187,3 +187,40 @@ def test_settings_are_the_specs() -> None:
 def test_settings_off_their_limits_are_refused(change: dict) -> None:
     with pytest.raises(ValueError, match=r"\[characterization.checks\]"):
         Settings.of(_spec_with(**change))
+
+
+def monitor_logic(kind: str) -> Logic:
+    return Logic(DFFR.inputs, DFFR.outputs, "seq", DFFR.ff, {"ERR": kind})
+
+
+def _monitor_flop(kind: str) -> FlopModel:
+    return FlopModel("poly_sentry__edff_r", monitor_logic(kind))
+
+
+def test_a_shadow_adds_its_hold_on_the_clock_fall_judged_on_the_monitor() -> None:
+    """D's hold_falling, rise and fall: from D equal to Q with the clock high (no error to report),
+    the clock's fall then the data edge `offset` after it; Q stays. A canary adds no check."""
+    model = _monitor_flop("shadow")
+    plain = [(c.timing_type, c.pin, c.table) for c in flop_checks(FlopModel("poly_sentry__dffr_1", DFFR))]
+    found = flop_checks(model)
+    holds = [c for c in found if c.timing_type == "hold_falling"]
+    assert [(c.timing_type, c.pin, c.table) for c in found if c not in holds] == plain
+    assert [(c.pin, c.table, c.monitor) for c in holds] == [("D", "rise_constraint", "ERR"),
+                                                           ("D", "fall_constraint", "ERR")]
+    for check in holds:
+        before = check.before
+        assert before.level("CLK") and before.level("D") == before.iq == (not check.level)
+        assert [(e.pin, e.level, e.sign, e.checked) for e in check.edges] == [("CLK", False, 0, False),
+                                                                            ("D", check.level, 1, True)]
+    assert [(c.timing_type, c.pin, c.table) for c in flop_checks(_monitor_flop("canary"))] == plain
+
+
+def test_a_hold_falling_transient_loads_and_reads_the_monitor() -> None:
+    model = _monitor_flop("shadow")
+    source = CellSource("poly_sentry__edff_r", monitor_logic("shadow"), 30.0, Path("unused.spice"))
+    [hold] = [f for f in searches(source, SPEC.corners[0], SPEC, model)
+              if f.check.timing_type == "hold_falling" and f.check.level and (f.i, f.j) == (0, 0)]
+    deck, moves = hold._deck(source, SPEC.corners[0], 0.1e-9, 0.0)
+    assert not moves
+    assert any(line.startswith("alter c_err ") for line in deck.lines)
+    assert "monitor_peak" in deck.names and "q_peak" in deck.names

@@ -18,7 +18,7 @@ from polysentry.signoff.spice import check_function, logic_value
 from polysentry.views import datasheet, liberty
 from polysentry.views.characterize import sensitize
 from polysentry.cells.logic import FlipFlop
-from polysentry.views.liberty import (ARC_DELAY_TABLES, CLEAR, CONSTRAINT_TABLES, NEGATIVE_UNATE, NON_UNATE, POSITIVE_UNATE, RISING_EDGE, Arc, Cell,
+from polysentry.views.liberty import (ARC_DELAY_TABLES, CLEAR, CONSTRAINT_TABLES, FALLING_EDGE, NEGATIVE_UNATE, NON_UNATE, POSITIVE_UNATE, RISING_EDGE, Arc, Cell,
                                       Constraint, InputPin, Leakage, Library, OutputPin, POWER_TABLES, Table,
                                       compare_libraries,
                                       parse_groups, read_liberty, write_liberty)
@@ -104,6 +104,30 @@ def flop() -> Cell:
     return Cell(FLOP, 25.024, POWER, (clk, d, reset), (OutputPin("Q", "IQ", (clocked, cleared), 0.1178),),
                 tuple(Leakage(w, 0.01 + 0.0004 * k) for k, w in enumerate(FLOP_STATES)),
                 ff=FlipFlop(clocked_on="CLK", next_state="D", clear="!RESET_B"))
+
+
+MONITOR_FLOP = "poly_sentry__edff_r"
+WINDOW = (("ps_window_close_fall", 0.1595), ("ps_window_close_rise", 0.1282), ("ps_window_open_fall", -0.06584),
+          ("ps_window_open_rise", 0.006543))
+
+
+def monitor_flop() -> Cell:
+    """The flop with a monitor output ERR beside Q: no function, a falling_edge arc from CLK (it
+    rises), a rising_edge one (it falls) and a clear; D's hold_falling (the shadow's hold); the
+    window as cell attributes."""
+    base = flop()
+    clk, d, reset = base.inputs
+    hold_falling = Constraint("CLK", "hold_falling", check_table(-0.05, -0.1, -0.06), check_table(-0.1, 0.1, -0.2))
+    d = dataclasses.replace(d, constraints=(*d.constraints, hold_falling))
+    fired = Arc("CLK", NON_UNATE, grid_table(0.11, 0.2, 18.0), None, grid_table(0.11, 0.01, 24.0), None, None, None,
+                FALLING_EDGE)
+    reset_arc = Arc("CLK", NON_UNATE, None, grid_table(0.04, 0.3, 5.3), None, grid_table(0.034, 0.04, 6.7), None,
+                    None, RISING_EDGE)
+    cleared = Arc("RESET_B", POSITIVE_UNATE, None, grid_table(0.11, 0.4, 5.7), None, grid_table(0.036, 0.01, 6.4),
+                  None, None, CLEAR)
+    err = OutputPin("ERR", "", (fired, reset_arc, cleared), 0.0637)
+    return dataclasses.replace(base, name=MONITOR_FLOP, inputs=(clk, d, reset), outputs=(*base.outputs, err),
+                               attributes=WINDOW)
 
 
 @pytest.fixture
@@ -390,6 +414,55 @@ def test_comparison_reports_structure_changes(written: Path) -> None:
     for what, changed in changes.items():
         other = dataclasses.replace(lib, cells=tuple(changed if c.name == FLOP else c for c in lib.cells))
         assert any("differ" in d for d in compare_libraries(lib, other)), what
+
+
+def test_a_monitor_flop_round_trips(tmp_path: Path) -> None:
+    """The monitor output without a function, its falling_edge, rising_edge and clear arcs, D's
+    hold_falling and the window's attributes, each declared once at the library's level."""
+    path = write_liberty(tmp_path / "m.lib", SPEC, TT, (monitor_flop(), flop()))
+    text = path.read_text()
+    top = parse_groups(text)
+    assert [args for name, args in top.complex if name == "define"] == [[n, "cell", "float"] for n, _ in WINDOW]
+    err = next(p for p in next(top.sub("cell")).sub("pin") if p.args == ["ERR"])
+    assert "function" not in err.attrs and err.attrs["direction"] == "output"
+    lib = read_liberty(path)
+    assert lib.cells == seven_digits((monitor_flop(), flop()))
+    assert lib.cell(FLOP).attributes == ()
+    assert compare_libraries(lib, Library(lib.name, TT.name, TT.voltage, TT.temperature,
+                                          (monitor_flop(), flop()))) == []
+
+
+def test_comparison_checks_the_monitor_window(tmp_path: Path) -> None:
+    lib = read_liberty(write_liberty(tmp_path / "m.lib", SPEC, TT, (monitor_flop(),)))
+    [cell] = lib.cells
+    moved = dataclasses.replace(cell, attributes=((cell.attributes[0][0], cell.attributes[0][1] + 0.002),
+                                                  *cell.attributes[1:]))
+    dropped = dataclasses.replace(cell, attributes=cell.attributes[1:])
+    assert compare_libraries(lib, dataclasses.replace(lib, cells=(moved,))) == [
+        f"{MONITOR_FLOP} ps_window_close_fall: committed 0.1595, regenerated 0.1615"]
+    assert any("differ" in d for d in compare_libraries(lib, dataclasses.replace(lib, cells=(dropped,))))
+
+
+def test_opensta_reads_the_monitor_flop_and_times_both_clock_edges_to_it(tmp_path: Path) -> None:
+    """OpenSTA takes the monitor flop without a warning; CLK->ERR on the clock's fall (ERR rises)
+    and on its rise (ERR falls) are Table.at's; D has a hold check on CLK's fall."""
+    path = write_liberty(tmp_path / "m.lib", SPEC, TT, (monitor_flop(),))
+    top = tmp_path / "top.v"
+    top.write_text("module top (clk, d, rb, q, err);\n  input clk, d, rb;\n  output q, err;\n"
+                   f"  {MONITOR_FLOP} u (.CLK(clk), .D(d), .RESET_B(rb), .Q(q), .ERR(err));\nendmodule\n")
+    slew, load = SPEC.sdc["input_transition"], SPEC.sdc["output_load"]
+    out = _sta(f"read_liberty {path}\nread_verilog {top}\nlink_design top\n"
+               f"set_input_transition {slew} [all_inputs]\nset_load {load} [all_outputs]\n"
+               "report_dcalc -from [get_pins u/CLK] -to [get_pins u/ERR] -digits 7\n"
+               "report_edges -from [get_pins u/CLK] -to [get_pins u/D]\n", tmp_path)
+    assert not re.search(r"warning|error", out, re.I), out
+    fired, reset_arc, _ = read_liberty(path).cell(MONITOR_FLOP).outputs[1].arcs
+    found = dict(re.findall(r"^(CLK [\^v] -> ERR [\^v])\n.*?Delay = ([-\d.]+)", out, re.M | re.S))
+    assert set(found) == {"CLK v -> ERR ^", "CLK ^ -> ERR v"}, out
+    assert float(found["CLK v -> ERR ^"]) == pytest.approx(fired.cell_rise.at(slew, load), abs=1e-6), out
+    assert float(found["CLK ^ -> ERR v"]) == pytest.approx(reset_arc.cell_fall.at(slew, load), abs=1e-6), out
+    holds = re.findall(r"^CLK -> D hold\n  ([v^]) -> \^ .*\n  \1 -> v ", out, re.M)
+    assert sorted(holds) == ["^", "v"], out
 
 
 # --- bad input --------------------------------------------------------------------------------

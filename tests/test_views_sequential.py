@@ -9,7 +9,11 @@ from polysentry.cells.logic import FlipFlop, Logic
 from polysentry.signoff import kit
 from polysentry.views.datasheet import liberty_cell
 from polysentry.views.liberty import when
-from polysentry.views.sequential import FlopModel, Measured, schedule, tour
+from polysentry import spec as spec_module
+from polysentry.views.sequential import FlopModel, Measured, _grid_edges, _pin_edges, schedule, tour, transient
+from polysentry.views.transient import Deck
+
+SPEC = spec_module.load()
 
 DFFR = Logic(inputs=("CLK", "D", "RESET_B"), outputs={"Q": "IQ"}, kind="seq",
              ff=FlipFlop(clocked_on="CLK", next_state="D", clear="!RESET_B"))
@@ -72,3 +76,39 @@ def test_a_tour_measures_each_edge_from_its_state_and_windows_follow_each_other(
 def test_flops_it_cannot_drive_are_refused(ff: FlipFlop, message: str) -> None:
     with pytest.raises(ValueError, match=message):
         FlopModel("poly_sentry__nokit", Logic(inputs=("CLK", "D"), outputs={"Q": "IQ"}, kind="seq", ff=ff))
+
+
+EDFF = Logic(inputs=("CLK", "D", "RESET_B"), outputs={"Q": "IQ"}, kind="seq",
+             ff=FlipFlop(clocked_on="CLK", next_state="D", clear="!RESET_B"), monitors={"ERR": "shadow"})
+
+
+def test_a_shadow_is_raised_only_by_the_clock_falling_on_data_unlike_q() -> None:
+    model = FlopModel("poly_sentry__edff_r", EDFF)
+    changed = model.state(False, CLK=True, D=True)          # D rose after the clock took 0
+    assert model.raises_monitor(changed, "CLK", False)
+    assert not model.raises_monitor(model.state(True, CLK=True, D=True), "CLK", False)
+    assert not model.raises_monitor(model.state(False, CLK=True, D=True, RESET_B=False), "CLK", False)
+    assert not model.raises_monitor(changed, "D", False)
+    canary = FlopModel("poly_sentry__canary_r", Logic(EDFF.inputs, EDFF.outputs, "seq", EDFF.ff, {"WARN": "canary"}))
+    assert not canary.raises_monitor(changed, "CLK", False)
+
+
+def test_tours_and_leakage_states_never_raise_a_shadow() -> None:
+    """The same 12 states as a plain flop, each reached without the monitor rising; the grid's and
+    the pins' tours take no edge that raises it, and check its window ends low."""
+    model = FlopModel("poly_sentry__edff_r", EDFF)
+    plain = FlopModel("poly_sentry__dffr_1", DFFR)
+    assert model.reachable() == plain.reachable()
+    items = [*_grid_edges(model), *[m for ms in _pin_edges(model).values() for m in ms]]
+    for target in [*model.reachable(), *(m.before for m in items)]:
+        state = model.start()
+        for pin, level in model.path(state, target):
+            assert not model.raises_monitor(state, pin, level)
+            state = model.step(state, pin, level)
+    timed = schedule(model, tour(model, items, 1e-10, 5e-11), 1e-14)
+    assert not any(model.raises_monitor(ev.before, ev.pin, ev.level) for ev in timed)
+    deck = Deck("t", SPEC.corners[0], SPEC, EDFF.power_pins)
+    transient(deck, model, "g", timed, 1e-14, 1e-12)
+    assert [name for name, rail in deck.rails.items() if name.endswith("_err_v")] == [
+        f"g_{k}_err_v" for k in range(len(timed))]
+    assert not any(rail for name, rail in deck.rails.items() if name.endswith("_err_v"))

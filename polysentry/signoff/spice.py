@@ -62,7 +62,7 @@ def subckt_ports(netlist: Path, cell: str) -> list[str]:
 def check_ports(netlist: Path, cell: str, logic: Logic) -> list[str]:
     """The subckt's ports, after checking they are exactly the cell's pins."""
     ports = subckt_ports(netlist, cell)
-    expected = set(logic.inputs) | set(logic.outputs) | set(logic.power_pins)
+    expected = set(logic.inputs) | set(logic.signal_outputs) | set(logic.power_pins)
     if set(ports) != expected or len(ports) != len(expected):
         raise ValueError(f"{netlist}: .subckt {cell} ports {ports}, expected {sorted(expected)}")
     return ports

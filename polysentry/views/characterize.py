@@ -11,7 +11,8 @@ measures:
 Pin capacitance: charge into the pin during its input ramp (at the SDC input transition and
 output load) over V. Leakage: supply power at DC in every input state, with gmin lowered
 (ngspice's default 1e-12 S across each junction adds picoamps, as much as the leakage itself).
-Sequential cells: polysentry.views.sequential, and their timing checks polysentry.views.checks.
+Sequential cells: polysentry.views.sequential, their timing checks polysentry.views.checks, and a
+flop's monitor output polysentry.views.monitor.
 Each cell at each corner is a Plan of ngspice jobs (one process each, or a search's series of
 them); a library's jobs all run side by side, `jobs` at a time.
 """
@@ -30,7 +31,7 @@ from polysentry.cells.logic import FlipFlop, Logic
 from polysentry.signoff.kit import NoKit
 from polysentry.signoff.spice import check_ports, pick_corners, run_parallel
 from polysentry.spec import Corner, Spec
-from polysentry.views import checks, sequential
+from polysentry.views import checks, monitor, sequential
 from polysentry.views.liberty import (NEGATIVE_UNATE, POSITIVE_UNATE, Arc, Cell, InputPin, Leakage, OutputPin,
                                       Table, capacitance_limit, evaluate, function_pins, liberty_path, parse_function, when,
                                       write_liberty)
@@ -161,7 +162,8 @@ def plan_cell(cell: CellSource, corner: Corner, spec: Spec) -> Plan:
     check_ports(cell.netlist, cell.name, cell.logic)
     if cell.logic.kind == "comb":
         return _plan_comb(cell, corner, spec)
-    return checks.with_checks(sequential.plan(cell, corner, spec), cell, corner, spec)
+    return monitor.with_monitor(checks.with_checks(sequential.plan(cell, corner, spec), cell, corner, spec),
+                                cell, corner, spec)
 
 
 def characterize_library(cells: Sequence[CellSource], spec: Spec, run_dir: Path, jobs: int = 2,
@@ -205,11 +207,12 @@ def write_libraries(out_dir: Path, spec: Spec, by_corner: dict[str, list[Cell]])
             for name, cells in by_corner.items()]
 
 
-def _logic(outputs: dict[str, str], ff: FlipFlop | None) -> Logic:
-    """Inputs are the pins the functions (or the ff group) name, sorted; a flop's outputs name its state."""
+def _logic(outputs: dict[str, str], ff: FlipFlop | None, monitors: dict[str, str]) -> Logic:
+    """Inputs are the pins the functions (or the ff group) name, sorted; a flop's outputs name its
+    state, its monitors are outputs beside them."""
     functions = [*outputs.values()] if ff is None else [ff.clocked_on, ff.next_state, *([ff.clear] if ff.clear else [])]
     pins = sorted(set().union(*(function_pins(parse_function(f)) for f in functions)))
-    return Logic(inputs=tuple(pins), outputs=outputs) if ff is None else Logic(tuple(pins), outputs, "seq", ff)
+    return Logic(inputs=tuple(pins), outputs=outputs) if ff is None else Logic(tuple(pins), outputs, "seq", ff, monitors)
 
 
 def main(argv: Sequence[str] | None = None) -> int:
@@ -222,6 +225,8 @@ def main(argv: Sequence[str] | None = None) -> int:
     parser.add_argument("--clocked-on", help="a flop's clock, e.g. CLK")
     parser.add_argument("--next-state", help="a flop's data, e.g. D")
     parser.add_argument("--clear", default="", help="a flop's asynchronous clear, e.g. !RESET_B")
+    parser.add_argument("--monitor", action="append", default=[],
+                        help="a flop's monitor output PIN=KIND, e.g. ERR=shadow or WARN=canary")
     parser.add_argument("--area", required=True, type=float, help="um2")
     parser.add_argument("--corner", action="append", help="default: every corner of the spec")
     parser.add_argument("--out-dir", required=True, type=Path)
@@ -231,10 +236,12 @@ def main(argv: Sequence[str] | None = None) -> int:
     try:
         if any("=" not in o for o in args.output):
             raise ValueError(f"--output takes PIN=FUNCTION, got {args.output}")
+        if any("=" not in m for m in args.monitor):
+            raise ValueError(f"--monitor takes PIN=KIND, got {args.monitor}")
         if bool(args.clocked_on) != bool(args.next_state) or (args.clear and not args.clocked_on):
             raise ValueError("a flop needs both --clocked-on and --next-state (and --clear only with them)")
         ff = FlipFlop(args.clocked_on, args.next_state, args.clear) if args.clocked_on else None
-        logic = _logic(dict(o.split("=", 1) for o in args.output), ff)
+        logic = _logic(dict(o.split("=", 1) for o in args.output), ff, dict(m.split("=", 1) for m in args.monitor))
         spec = spec_module.load()
         by_corner = characterize_library([CellSource(args.cell, logic, args.area, args.netlist)], spec,
                                          args.run_dir, args.jobs, args.corner)

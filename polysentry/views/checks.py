@@ -15,6 +15,16 @@ edge must leave Q as it is: Q may move by at most `glitch` of the supply. A puls
 its ramps is a runt (below), and is measured as such: the kit's tables hold the full ramp instead
 wherever that is wider, which flags a slow clock's pulses that the flop takes.
 
+A flop with a shadow monitor (Logic.monitors) also has hold_falling on its data pin, related to
+the clock's fall (rise and fall constraint, the same 3 x 3 tables): the shadow latch's hold, the
+short path that must not reach it after it closes. From the data equal to Q with the clock high
+(so that the monitor has no error to report), the clock falls and the data edge follows at x; the
+entry is the smallest x (50 % to 50 %, after the clock's fall; negative: before it) at which the
+monitor stays within `glitch` of the supply from the clock's fall to the window's end, and Q
+where it was: the earliest data edge that raises no false error. It is judged pass or fail, as
+removal is. There is no setup_falling: it would make STA check the half cycle, and the window the
+monitor watches is stated in the cell's attributes instead (polysentry.views.monitor).
+
 Setup and hold are searched together, as one moves the other: the hold of the data edge that
 leaves a value is searched first, with that value set up long before; the setup of the edge that
 brings the value is then searched with the data leaving again at that hold. A setup entry is thus
@@ -86,6 +96,7 @@ class Check:
     edges: tuple[Edge, ...]
     measured: int           # index in edges
     partner: int | None = None      # index in flop_checks of the check whose entry pins an edge
+    monitor: str = ""       # a monitor output judged as well: it must stay low (hold_falling)
 
     @property
     def table(self) -> str:
@@ -115,6 +126,11 @@ def flop_checks(model: FlopModel) -> list[Check]:
                      (clock_edge, Edge(clock, False, 1, False)), 0),
                Check(PULSE, clock, False, model.state(False, **{clock: True, data: True}),
                      (Edge(clock, False, 0, False), Edge(clock, True, 1, False)), 1)]
+    # A shadow's hold: the data edge after the clock's fall that the shadow must not take, from
+    # the data equal to Q (no error to report), so that any rise of the monitor is a false error.
+    checks += [Check("hold_falling", data, level, model.state(not level, **{clock: True, data: not level}),
+                     (Edge(clock, False, 0, False), Edge(data, level, 1, True)), 0, monitor=monitor)
+               for monitor, kind in model.monitors.items() if kind == "shadow" for level in levels]
     if model.clear:
         pin, active = model.clear
         held = model.state(False, **{pin: active, data: True})
@@ -228,7 +244,8 @@ class Search:
             if mine:
                 points += edge_points(mine, deck.v)
             deck.add(f"alter @v_{pin.lower()}[pwl] = {pwl_vector(points)}")
-        deck.add(f"alter c_{out.lower()} {s(self.load_f)}")
+        for loaded in (out, *model.monitors):
+            deck.add(f"alter c_{loaded.lower()} {s(self.load_f)}")
         deck.add(f"tran {s(CHECK_STEP_S)} {s(end + CHECK_STEP_S)} 0 {s(CHECK_STEP_S)}")
         edge, at, ramp = placed[check.measured]
         start = at - ramp / 2
@@ -238,6 +255,8 @@ class Search:
             deck.delay("q_delay", edge.pin, out, "rise" if edge.level else "fall", "rise" if high else "fall", start)
         else:
             deck.meas("q_peak", f"{'min' if high else 'max'} v(n_{out.lower()}) from={s(start)} to={s(end)}")
+        if check.monitor:
+            deck.meas("monitor_peak", f"max v(n_{check.monitor.lower()}) from={s(start)} to={s(end)}")
         return deck, moves
 
     def run(self, cell: CellSource, corner: Corner, folder: Path) -> dict[str, float]:
@@ -256,6 +275,8 @@ class Search:
                                    optional)
             if not moves:       # how far Q moves does not tell how near the edge is: pass or fail
                 excess = abs(measured["q_peak"] - deck.rails["q_end"]) / v - self.settings.glitch
+                if self.check.monitor:
+                    excess = max(excess, measured["monitor_peak"] / v - self.settings.glitch)
                 return excess if excess <= 0 else None
             if abs(measured["q_end"] - deck.rails["q_end"]) > v * self.settings.glitch or "q_delay" not in measured:
                 return None

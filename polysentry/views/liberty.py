@@ -39,6 +39,7 @@ POSITIVE_UNATE = "positive_unate"
 NON_UNATE = "non_unate"
 COMBINATIONAL = "combinational"
 RISING_EDGE = "rising_edge"     # an output's arc from the clock of a positive-edge flop
+FALLING_EDGE = "falling_edge"   # a monitor output's arc from the clock's fall (it rises then)
 CLEAR = "clear"                 # an output's arc from an asynchronous clear
 # Violation criterion of every constraint arc: the related output's delay grown by this much.
 VIOLATION_DELAY_DEGRADE_PCT = 10
@@ -83,7 +84,7 @@ class Arc:
     fall_transition: Table | None
     rise_power: Table | None    # internal energy of an output rise, pJ
     fall_power: Table | None
-    timing_type: str = COMBINATIONAL    # or rising_edge, clear
+    timing_type: str = COMBINATIONAL    # or rising_edge, falling_edge, clear
 
 
 ARC_DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -93,8 +94,8 @@ CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 
 @dataclass(frozen=True)
 class Constraint:
-    """A timing check on an input pin (setup_rising, hold_rising, recovery_rising, removal_rising,
-    min_pulse_width), in ns; a side the check does not have is None."""
+    """A timing check on an input pin (setup_rising, hold_rising, hold_falling, recovery_rising,
+    removal_rising, min_pulse_width), in ns; a side the check does not have is None."""
     related_pin: str
     timing_type: str
     rise_constraint: Table | None
@@ -121,7 +122,7 @@ class InputPin:
 @dataclass(frozen=True)
 class OutputPin:
     name: str
-    function: str               # Liberty syntax, e.g. "!A"
+    function: str               # Liberty syntax, e.g. "!A"; "" for none (a flop's monitor output)
     arcs: tuple[Arc, ...]
     max_capacitance: float | None = None    # pF: where its transition reaches max_transition
 
@@ -151,6 +152,7 @@ class Cell:
     leakage: tuple[Leakage, ...] = ()
     cell_leakage_power: float | None = None   # nW; default: the mean over the states, as the kit's has it
     ff: FlipFlop | None = None                # a flop's state (IQ, IQ_N), which its outputs are functions of
+    attributes: tuple[tuple[str, float], ...] = ()  # user-defined cell attributes (a monitor's window, ns)
 
     def __post_init__(self) -> None:
         if self.cell_leakage_power is None and self.leakage:
@@ -366,7 +368,9 @@ def liberty_text(spec: Spec, corner: Corner, cells: Sequence[Cell]) -> str:
     for edge in ("rise", "fall"):
         out += [f"    slew_lower_threshold_pct_{edge} : {lo_pct};",
                 f"    slew_upper_threshold_pct_{edge} : {hi_pct};"]
-    out += ['    slew_derate_from_library : 1;', *_template_lines(used), *body, "}"]
+    defined = sorted({name for cell in cells for name, _ in cell.attributes})
+    out += ['    slew_derate_from_library : 1;', *(f"    define ({name}, cell, float);" for name in defined),
+            *_template_lines(used), *body, "}"]
     return "\n".join(out) + "\n"
 
 
@@ -388,6 +392,7 @@ def _cell_lines(cell: Cell, limits: dict, used: dict[str, Table]) -> list[str]:
     if not cell.inputs and not cell.outputs:
         # A tap: a placement-only master; keep synthesis and resizing away from it.
         out.append("        dont_use : true;")
+    out += [f"        {name} : {_num(value)};" for name, value in cell.attributes]
     if cell.cell_leakage_power is not None:
         out.append(f"        cell_leakage_power : {_num(cell.cell_leakage_power)};")
     for state in cell.leakage:
@@ -439,7 +444,7 @@ def _cell_lines(cell: Cell, limits: dict, used: dict[str, Table]) -> list[str]:
         out.append("        }")
     for pin in cell.outputs:
         out += [f'        pin ("{pin.name}") {{', '            direction : "output";',
-                f'            function : "{_function(pin.function)}";',
+                *([f'            function : "{_function(pin.function)}";'] if pin.function else []),
                 f"            max_capacitance : {_num(_required(pin.max_capacitance, cell.name, pin.name))};",
                 f"            max_transition : {_num(limits['max_transition'])};",
                 '            power_down_function : "(!VPWR + VGND)";', *rails]
@@ -613,20 +618,21 @@ def read_liberty(path: Path, only: set[str] | None = None) -> Library:
     `only`, just those cells (the kit's library holds cells this reader has no use for)."""
     top = parse_groups(Path(path).read_text())
     op = top.one("operating_conditions")
+    defined = {args[0] for name, args in top.complex if name == "define" and args[1:] == ["cell", "float"]}
     cells = []
     for c in top.sub("cell"):
         if only is not None and c.args[0] not in only:
             continue
         pins = list(c.sub("pin"))
         inputs = tuple(_input_pin(p) for p in pins if p.attrs.get("direction") == "input")
-        outputs = tuple(OutputPin(p.args[0], _unquote_function(p.attrs["function"]), _arcs(p),
+        outputs = tuple(OutputPin(p.args[0], _unquote_function(p.attrs.get("function", "")), _arcs(p),
                                   float(p.attrs["max_capacitance"]) if "max_capacitance" in p.attrs else None)
                         for p in pins if p.attrs.get("direction") == "output")
         cells.append(Cell(c.args[0], float(c.attrs["area"]), tuple(g.args[0] for g in c.sub("pg_pin")), inputs,
                           outputs,
                           tuple(Leakage(g.attrs["when"], float(g.attrs["value"])) for g in c.sub("leakage_power")),
                           float(c.attrs["cell_leakage_power"]) if "cell_leakage_power" in c.attrs else None,
-                          _flip_flop(c)))
+                          _flip_flop(c), tuple((k, float(v)) for k, v in c.attrs.items() if k in defined)))
     return Library(top.args[0], op.args[0], float(op.attrs["voltage"]), float(op.attrs["temperature"]), tuple(cells))
 
 
@@ -687,6 +693,7 @@ def _present(thing, kinds: Sequence[str]) -> tuple[str, ...]:
 def _shape(cell: Cell) -> tuple:
     """Everything about a cell that is not a measured figure."""
     return (cell.power_pins, cell.ff, [s.when for s in cell.leakage], cell.cell_leakage_power is None,
+            [name for name, _ in cell.attributes],
             [(p.name, p.clock, _present(p, POWER_TABLES),
               [(c.related_pin, c.timing_type, c.related_output_pin, _present(c, CONSTRAINT_TABLES))
                for c in p.constraints]) for p in cell.inputs],
@@ -734,6 +741,8 @@ def compare_libraries(committed: Library, regenerated: Library) -> list[str]:
             figure(f"{a.name} leakage {sa.when}", "leakage", sa.power, sb.power)
         if a.cell_leakage_power is not None:
             figure(f"{a.name} cell_leakage_power", "leakage", a.cell_leakage_power, b.cell_leakage_power)
+        for (name, x), (_, y) in zip(a.attributes, b.attributes):
+            figure(f"{a.name} {name}", "time", x, y)
         for pa, pb in zip(a.inputs, b.inputs):
             figure(f"{a.name}/{pa.name} capacitance", "capacitance", pa.capacitance, pb.capacitance)
             figure(f"{a.name}/{pa.name} rise_capacitance", "capacitance", pa.rise_capacitance, pb.rise_capacitance)

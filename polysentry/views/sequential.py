@@ -22,6 +22,10 @@ the load's 1/2 C V^2 where an output moves, as the kit's Liberty has it):
                (gear integration, gmin lowered), then read: a flop's state cannot be set at DC.
 Timing checks (setup/hold, recovery/removal) are searched by polysentry.views.checks on the same
 state machine and set-up edges.
+A monitor output (Logic.monitors) is loaded as Q is; the state machine does not hold its state
+(it compares the flop with a second sample), so the tours and leakage states are reached without
+an edge that raises it (FlopModel.raises_monitor) and every window's end checks it is low. Its own
+arcs and window are polysentry.views.monitor's.
 """
 from __future__ import annotations
 
@@ -79,6 +83,7 @@ class FlopModel:
             raise ValueError(f"{name}: inputs {sorted(others)} are neither clock, data nor clear: not supported")
         self.state_names = ff.state
         self.outputs = {out: parse_function(f) for out, f in logic.outputs.items()}
+        self.monitors = dict(logic.monitors)
         for out, tree in self.outputs.items():
             if not function_pins(tree) <= set(ff.state):
                 raise ValueError(f"{name}: output {out} = {logic.outputs[out]!r} is not a function of {ff.state}")
@@ -106,6 +111,19 @@ class FlopModel:
             iq = levels[self.data]
         return State(tuple(levels.items()), iq)
 
+    def raises_monitor(self, state: State, pin: str, level: bool) -> bool:
+        """Whether the edge raises a monitor output. The tours never take such an edge: the state
+        machine does not hold the monitor's state, and a monitor that moved would be in Q's
+        figures. A shadow fires when the clock falls with the data unlike IQ (the shadow took it
+        while the clock was high) and the clear inactive; a canary only for a data edge within its
+        delay of the clock's rise, and set-up edges are whole windows apart."""
+        if "shadow" not in self.monitors.values() or pin != self.clock or level or not state.level(pin):
+            return False
+        return not self.cleared(state) and state.level(self.data) != state.iq
+
+    def cleared(self, state: State) -> bool:
+        return bool(self.clear) and state.level(self.clear[0]) == self.clear[1]
+
     def output(self, state: State, out: str) -> bool | None:
         if state.iq is None:
             return None
@@ -124,6 +142,8 @@ class FlopModel:
                     edges.append(edge)
                 return edges[::-1]
             for pin in self.inputs:
+                if self.raises_monitor(here, pin, not here.level(pin)):
+                    continue
                 there = self.step(here, pin, not here.level(pin))
                 if there not in came:
                     came[there] = (here, (pin, not here.level(pin)))
@@ -137,6 +157,8 @@ class FlopModel:
         while todo:
             here = todo.popleft()
             for pin in self.inputs:
+                if self.raises_monitor(here, pin, not here.level(pin)):
+                    continue
                 there = self.step(here, pin, not here.level(pin))
                 if there not in found:
                     found.add(there)
@@ -209,11 +231,13 @@ def _edge(rises: bool) -> str:
 
 
 def transient(deck: Deck, model: FlopModel, name: str, timed: list[Timed], load_f: float, step: float,
-              hold: float = 0.0) -> float:
+              hold: float = 0.0, raised: list[bool] | None = None) -> float:
     """One transient of timed edges from the start state: sources, load, and for each window its
     settled outputs and, for a measured edge, supply and pin charge and each moving output's delay
-    and transition. The last state is held `hold` longer and checked again at the end, which is
-    returned. The caller ends it with "destroy all" once it has measured what else it needs."""
+    and transition. A monitor output must be low at every window's end, unless `raised` says it is
+    high there (the tours never raise it; polysentry.views.monitor does). The last state is held
+    `hold` longer and checked again at the end, which is returned. The caller ends it with
+    "destroy all" once it has measured what else it needs."""
     start = model.start()
     end = (timed[-1].stop if timed else START_S) + hold
     for pin in model.inputs:
@@ -221,7 +245,7 @@ def transient(deck: Deck, model: FlopModel, name: str, timed: list[Timed], load_
         for ev in (e for e in timed if e.pin == pin):
             points += [(ev.start, (not ev.level) * deck.v), (ev.start + ev.ramp, ev.level * deck.v)]
         deck.add(f"alter @v_{pin.lower()}[pwl] = {pwl_vector(points)}")
-    for out in model.outputs:
+    for out in (*model.outputs, *model.monitors):      # a monitor is loaded as Q is
         deck.add(f"alter c_{out.lower()} {s(load_f)}")
     deck.add(f"tran {s(step)} {s(end + step)} 0 {s(step)}")
     final = timed[-1].after if timed else start
@@ -230,6 +254,9 @@ def transient(deck: Deck, model: FlopModel, name: str, timed: list[Timed], load_
             deck.settled(f"{name}_{k}_{out.lower()}_v", out, ev.stop, model.output(ev.after, out))
         if hold:
             deck.settled(f"{name}_end_{out.lower()}_v", out, end, model.output(final, out))
+    for monitor in model.monitors:
+        for k, ev in enumerate(timed):
+            deck.settled(f"{name}_{k}_{monitor.lower()}_v", monitor, ev.stop, bool(raised and raised[k]))
     for ev in (e for e in timed if e.tag):
         deck.supply_charge(ev.tag, ev.start, ev.stop)
         deck.pin_charge(f"{ev.tag}_c", ev.pin, ev.start, ev.start + ev.ramp)

@@ -165,7 +165,8 @@ class Plan:
 
 
 def netlist_lines(cell: CellSource, corner: Corner, ports: list[str], source: str) -> list[str]:
-    """Models, the cell, its supplies, an input source of the given form per input, 1 fF per output."""
+    """Models, the cell, its supplies, an input source of the given form per input, 1 fF per output
+    (a flop's monitor outputs too)."""
     supplies = supply_voltages(corner)
     lines = [f"* characterisation of {cell.name} at {corner.name}", model_lines(corner, cell.netlist).rstrip(),
              f'.include "{Path(cell.netlist).resolve()}"',
@@ -173,7 +174,7 @@ def netlist_lines(cell: CellSource, corner: Corner, ports: list[str], source: st
     lines += [f"v_{p.lower()} n_{p.lower()} 0 {supplies[p]:g}" for p in cell.logic.power_pins]
     lines += [f"v_{p.lower()} n_{p.lower()} 0 {source}" for p in cell.logic.inputs]
     lines.append(f"x_dut {' '.join('n_' + p.lower() for p in ports)} {cell.name}")
-    lines += [f"c_{p.lower()} n_{p.lower()} 0 1f" for p in cell.logic.outputs]
+    lines += [f"c_{p.lower()} n_{p.lower()} 0 1f" for p in cell.logic.signal_outputs]
     return lines
 
 

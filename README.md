@@ -213,6 +213,22 @@ reports the count per table in `build/views/check_transients.md`. `tests/test_fl
 re-measures every check at the tables' first point with its own deck and bisection, at every
 corner and on the kit's dfrtp_1 through our flow.
 
+A flop with a monitor output (`Logic.monitors`: edff_r's ERR, a shadow latch; canary_r's WARN, a
+canary flop on a delayed D) is characterised as above for Q, the monitor loaded as Q is and never
+raised by the tours (every window checks it low; leakage `when` names the ff group's pins only),
+and beside it (`polysentry/views/monitor.py`): the monitor pin, without a `function` (Yosys reads
+it with `read_liberty -lib` only), with `falling_edge` (cell_rise: it rises at CLK's fall after an
+error or warning set up in the cycle before), `rising_edge` (cell_fall: it returns to 0 at CLK's
+rise) and `clear` (positive_unate, cell_fall) arcs over the 7 x 7 grid; a shadow's D gets
+`hold_falling` (the earliest D edge after CLK's fall that raises no false ERR, judged on ERR's
+glitch); and the window, found by bisection at the SDC transition and period (50 % duty) to the
+checks' resolution, stated inward by spec [characterization.monitor] `margin` as cell attributes
+in ns, declared with `define (name, cell, float)`: edff_r's `ps_window_open_rise|fall` (ERR
+fires for a D edge from this long after CLK's rise) and `ps_window_close_rise|fall` (until this
+long before CLK's fall); canary_r's `ps_guard_open_*` and `ps_guard_close_*` (the guard band,
+before CLK's rise) and `ps_guard_quiet_*` (WARN never fires for earlier D edges; stated outward).
+The characterizer takes them with `--monitor ERR=shadow` or `--monitor WARN=canary`.
+
 Each output's `max_capacitance`, at each corner, is the load at which its transition at the
 slowest input slew reaches `max_transition` (1.5 ns), in 0.1 fF steps: inv_1's Y 0.1105 pF at tt,
 0.0850 at ss, 0.1232 at ff. Every cell carries the kit's `cell_footprint` (its name without the
