@@ -43,6 +43,9 @@ from polysentry.views.transient import SETTLE_OHMS, START_S, CellSource, Deck, P
 # past the flop's hold; a canary's before the rise, inside its guard band at every corner.
 MONITOR_ARM_S = {"shadow": 0.5e-9, "canary": -0.15e-9}
 ARM = "arm"
+# A monitor is driven by two pfets in series (a nor2 on the clock): at ss its rise on the largest
+# load took more than SETTLE_OHMS x C to come within SETTLED of the rail.
+MONITOR_SETTLE_OHMS = 2 * SETTLE_OHMS
 # Where a window search reads the monitor: this long before the next clock rise starts.
 READ_BEFORE_S = 10e-12
 
@@ -78,16 +81,18 @@ def arc_tour(model: FlopModel, ramp: float, setup_ramp: float, load_f: float) ->
             edges = [(*step, t)]
         for k, (pin, level, r, tag, start) in enumerate(edges):
             after = model.step(state, pin, level)
-            if k + 1 < len(edges):      # the arm's first edge: its window ends at the second's start
-                stop = edges[k + 1][4]
-            else:
-                moves = any(model.output(state, o) != model.output(after, o) for o in model.outputs)
-                stop = start + r + SEQ_SETTLE_FIXED_S + (SETTLE_OHMS * load_f if moves else 0.0)
-            timed.append(Timed(pin, level, start, r, stop, state, after, tag))
+            was_high = monitor_high
             if pin == clock and not level and armed:
                 monitor_high, armed = True, False
             elif pin == clock and level or model.cleared(after):
                 monitor_high = False
+            if k + 1 < len(edges):      # the arm's first edge: its window ends at the second's start
+                stop = edges[k + 1][4]
+            else:       # an arm flips the comparator's gates on Q: a kick Q's driver restores through the load
+                moves = step == ARM or was_high != monitor_high or any(
+                    model.output(state, o) != model.output(after, o) for o in model.outputs)
+                stop = start + r + SEQ_SETTLE_FIXED_S + (MONITOR_SETTLE_OHMS * load_f if moves else 0.0)
+            timed.append(Timed(pin, level, start, r, stop, state, after, tag))
             high.append(monitor_high)
             state, t = after, stop
         armed = armed or step == ARM
