@@ -227,7 +227,10 @@ in ns, declared with `define (name, cell, float)`: edff_r's `ps_window_open_rise
 fires for a D edge from this long after CLK's rise) and `ps_window_close_rise|fall` (until this
 long before CLK's fall); canary_r's `ps_guard_open_*` and `ps_guard_close_*` (the guard band,
 before CLK's rise) and `ps_guard_quiet_*` (WARN never fires for earlier D edges; stated outward).
-The characterizer takes them with `--monitor ERR=shadow` or `--monitor WARN=canary`.
+The characterizer takes them with `--monitor ERR=shadow` or `--monitor WARN=canary`. Measured at
+tt on the schematic netlists (December 2026, 2 cores): edff_r 1329 transients (the monitor's 393:
+hold_falling 288, window 56, arcs 49), canary_r 1061 (the monitor's 105), 2081 CPU-s for the two
+(1084 s wall).
 
 Each output's `max_capacitance`, at each corner, is the load at which its transition at the
 slowest input slew reaches `max_transition` (1.5 ns), in 0.1 fF steps: inv_1's Y 0.1105 pF at tt,
