@@ -84,7 +84,7 @@ class Arc:
     fall_transition: Table | None
     rise_power: Table | None    # internal energy of an output rise, pJ
     fall_power: Table | None
-    timing_type: str = COMBINATIONAL    # or rising_edge, clear
+    timing_type: str = COMBINATIONAL    # or rising_edge, falling_edge, clear
 
 
 ARC_DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -94,8 +94,8 @@ CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 
 @dataclass(frozen=True)
 class Constraint:
-    """A timing check on an input pin (setup_rising, hold_rising, recovery_rising, removal_rising,
-    min_pulse_width), in ns; a side the check does not have is None."""
+    """A timing check on an input pin (setup_rising, hold_rising, hold_falling, recovery_rising,
+    removal_rising, min_pulse_width), in ns; a side the check does not have is None."""
     related_pin: str
     timing_type: str
     rise_constraint: Table | None
@@ -369,7 +369,9 @@ def liberty_text(spec: Spec, corner: Corner, cells: Sequence[Cell]) -> str:
     for edge in ("rise", "fall"):
         out += [f"    slew_lower_threshold_pct_{edge} : {lo_pct};",
                 f"    slew_upper_threshold_pct_{edge} : {hi_pct};"]
-    out += ['    slew_derate_from_library : 1;', *_template_lines(used), *body, "}"]
+    defined = sorted({name for cell in cells for name in cell.attributes})
+    out += ['    slew_derate_from_library : 1;', *(f"    define ({name}, cell, float);" for name in defined),
+            *_template_lines(used), *body, "}"]
     return "\n".join(out) + "\n"
 
 
@@ -391,6 +393,7 @@ def _cell_lines(cell: Cell, limits: dict, used: dict[str, Table]) -> list[str]:
     if not cell.inputs and not cell.outputs:
         # A tap: a placement-only master; keep synthesis and resizing away from it.
         out.append("        dont_use : true;")
+    out += [f"        {name} : {_num(value)};" for name, value in sorted(cell.attributes.items())]
     if cell.cell_leakage_power is not None:
         out.append(f"        cell_leakage_power : {_num(cell.cell_leakage_power)};")
     for state in cell.leakage:
@@ -442,7 +445,7 @@ def _cell_lines(cell: Cell, limits: dict, used: dict[str, Table]) -> list[str]:
         out.append("        }")
     for pin in cell.outputs:
         out += [f'        pin ("{pin.name}") {{', '            direction : "output";',
-                f'            function : "{_function(pin.function)}";',
+                *([f'            function : "{_function(pin.function)}";'] if pin.function else []),
                 f"            max_capacitance : {_num(_required(pin.max_capacitance, cell.name, pin.name))};",
                 f"            max_transition : {_num(limits['max_transition'])};",
                 '            power_down_function : "(!VPWR + VGND)";', *rails]
@@ -691,6 +694,7 @@ def _present(thing, kinds: Sequence[str]) -> tuple[str, ...]:
 def _shape(cell: Cell) -> tuple:
     """Everything about a cell that is not a measured figure."""
     return (cell.power_pins, cell.ff, [s.when for s in cell.leakage], cell.cell_leakage_power is None,
+            sorted(cell.attributes),
             [(p.name, p.clock, _present(p, POWER_TABLES),
               [(c.related_pin, c.timing_type, c.related_output_pin, _present(c, CONSTRAINT_TABLES))
                for c in p.constraints]) for p in cell.inputs],
@@ -738,6 +742,8 @@ def compare_libraries(committed: Library, regenerated: Library) -> list[str]:
             figure(f"{a.name} leakage {sa.when}", "leakage", sa.power, sb.power)
         if a.cell_leakage_power is not None:
             figure(f"{a.name} cell_leakage_power", "leakage", a.cell_leakage_power, b.cell_leakage_power)
+        for name in sorted(a.attributes):
+            figure(f"{a.name} {name}", "time", a.attributes[name], b.attributes[name])
         for pa, pb in zip(a.inputs, b.inputs):
             figure(f"{a.name}/{pa.name} capacitance", "capacitance", pa.capacitance, pb.capacitance)
             figure(f"{a.name}/{pa.name} rise_capacitance", "capacitance", pa.rise_capacitance, pb.rise_capacitance)
