@@ -13,6 +13,9 @@ from string import Template
 
 import pytest
 
+from polysentry.signoff import models
+from polysentry.spec import Corner
+
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 
 
@@ -36,6 +39,17 @@ def ports(netlist: Path, cell: str) -> list[str]:
     found = re.search(rf"^\s*\.subckt\s+{cell}\s+([^\n]*)", text, re.I | re.M)
     assert found, f"{netlist} has no .subckt {cell}"
     return [p for p in found.group(1).split() if "=" not in p]
+
+
+def deck_fields(netlist: Path, cell: str, corner: Corner, nets: dict[str, str]) -> dict:
+    """What every bench deck fills in about its cell: the corner's kit models trimmed to the
+    netlist's devices, its temperature, the netlist, and the cell's ports (in the netlist's own
+    order) mapped to the bench's nets, which must name every port."""
+    cell_ports = ports(netlist, cell)
+    assert sorted(cell_ports) == sorted(nets), f"{cell}: unexpected ports {cell_ports}"
+    return {"models": models.trimmed_library(corner.process, models.instantiated_devices(netlist)),
+            "temperature": corner.temperature, "netlist": netlist.resolve(), "cell": cell,
+            "dut_ports": " ".join(nets[p] for p in cell_ports)}
 
 
 def run_deck(folder: Path, template: Path, fields: dict, timeout_s: float = 900) -> None:

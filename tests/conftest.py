@@ -19,7 +19,8 @@ BUILD = steps.ROOT / "build"
 STAGE_MODULES = {
     "central": ("test_drc", "test_lvs", "test_views", "test_views_liberty", "test_views_verilog", "test_liberty_bench",
                 "test_xor", "test_block_spec"),
-    "sequential": ("test_sequential", "test_flop_bench", "test_flop_checks", "test_margin", "test_views_monitor"),
+    "sequential": ("test_sequential", "test_flop_bench", "test_flop_checks", "test_monitor_bench", "test_margin",
+                   "test_views_monitor"),
 }
 
 

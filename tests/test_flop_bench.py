@@ -20,11 +20,11 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import pytest
-from benchlib import crossing, integral, near, once, ports, run_deck, waveforms
+from benchlib import crossing, deck_fields, integral, near, once, run_deck, waveforms
 
 from polysentry import spec as spec_module
 from polysentry.cells.logic import FlipFlop, Logic
-from polysentry.signoff import models, steps
+from polysentry.signoff import steps
 from polysentry.views.liberty import Cell, InputPin, Leakage, Library, Table, read_liberty, when
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -120,18 +120,9 @@ def _conditions(corner: str) -> tuple[float, float, float, float, float]:
             sdc["input_transition"], sdc["output_load"])
 
 
-def _dut_ports(netlist: Path, cell: str) -> str:
-    nets = {"CLK": "clk", "D": "d", "RESET_B": "rb", "Q": "q", "VPWR": "dd", "VPB": "dd", "VGND": "0", "VNB": "0"}
-    cell_ports = ports(netlist, cell)
-    assert sorted(cell_ports) == sorted(nets), f"unexpected ports {cell_ports}"
-    return " ".join(nets[p] for p in cell_ports)
-
-
 def _common(netlist: Path, cell: str, corner: str) -> dict:
-    c = SPEC.corner(corner)
-    return {"models": models.trimmed_library(c.process, models.instantiated_devices(netlist)),
-            "temperature": c.temperature, "netlist": netlist.resolve(), "cell": cell,
-            "dut_ports": _dut_ports(netlist, cell)}
+    nets = {"CLK": "clk", "D": "d", "RESET_B": "rb", "Q": "q", "VPWR": "dd", "VPB": "dd", "VGND": "0", "VNB": "0"}
+    return deck_fields(netlist, cell, SPEC.corner(corner), nets)
 
 
 def simulate_timing(folder: Path, netlist: Path, cell: str, corner: str) -> None:

@@ -233,7 +233,10 @@ before CLK's rise) and `ps_guard_quiet_*` (WARN never fires for earlier D edges;
 The characterizer takes them with `--monitor ERR=shadow` or `--monitor WARN=canary`. Measured at
 tt on the schematic netlists (December 2026, 2 cores): edff_r 1329 transients (the monitor's 393:
 hold_falling 288, window 56, arcs 49), canary_r 1061 (the monitor's 105), 2081 CPU-s for the two
-(1084 s wall).
+(1084 s wall). `tests/test_monitor_bench.py` re-simulates the monitor's three arcs at one grid
+point (one transient a cell and corner) and the shadow's `hold_falling` at its table's first point
+(its own bisection) with a hand-written deck on each flop's extraction with R and C, at every
+corner, against the Liberty the library ships.
 
 Each output's `max_capacitance`, at each corner, is the load at which its transition at the
 slowest input slew reaches `max_transition` (1.5 ns), in 0.1 fF steps: inv_1's Y 0.1105 pF at tt,
