@@ -252,7 +252,8 @@ def bench_mismatches(lib: Library, flop: str, m: Measured) -> list[str]:
         if arc.timing_sense != sense:
             found.append(f"{what} {arc.timing_sense}, the bench's {sense}")
         delay, slope = f"cell_{edge}", f"{edge}_transition"
-        tables = {k for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition") if getattr(arc, k)}
+        tables = {k for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+                  if getattr(arc, k) is not None}
         if tables != {delay, slope}:
             found.append(f"{what} has {sorted(tables)}, the bench's monitor has a {edge} only")
             continue
@@ -318,8 +319,9 @@ def _with_arcs(lib: Library, flop: str, change) -> Library:
     return _with_cell(lib, flop, outputs=outputs)
 
 
-def _with_arc(lib: Library, flop: str, timing_type: str, **changes) -> Library:
-    return _with_arcs(lib, flop, lambda a: dataclasses.replace(a, **changes) if a.timing_type == timing_type else a)
+def _with_arc(lib: Library, flop: str, which: str, **changes) -> Library:
+    """The arc of timing_type `which` changed."""
+    return _with_arcs(lib, flop, lambda a: dataclasses.replace(a, **changes) if a.timing_type == which else a)
 
 
 def _arc(lib: Library, flop: str, timing_type: str) -> Arc:
@@ -403,7 +405,7 @@ def test_mutated_arcs_fail(liberty: Library, flop: str, measured: Measured, muta
     assert bench_mismatches(ARC_MUTATIONS[mutation](liberty, flop), flop, measured), f"bench accepted: {mutation}"
 
 
-@pytest.mark.parametrize("flop", HOLD_CELLS)
+@pytest.mark.parametrize("flop", HOLD_CELLS, indirect=True, scope="session")
 @pytest.mark.parametrize("mutation", sorted(HOLD_MUTATIONS))
 def test_mutated_hold_fails(liberty: Library, flop: str, measured: Measured, mutation: str) -> None:
     assert bench_mismatches(HOLD_MUTATIONS[mutation](liberty, flop), flop, measured), f"bench accepted: {mutation}"
@@ -449,7 +451,7 @@ def test_arcs_just_past_and_inside_the_limit(liberty: Library, flop: str, measur
     _caught_alone(mutated, flop, measured, f"{arc.related_pin}->{MONITOR[flop]} {timing_type} {kind}", caught)
 
 
-@pytest.mark.parametrize("flop", HOLD_CELLS)
+@pytest.mark.parametrize("flop", HOLD_CELLS, indirect=True, scope="session")
 @pytest.mark.parametrize("kind", sorted(HOLDS))
 @pytest.mark.parametrize("past,caught", PAST_AND_INSIDE)
 def test_hold_just_past_and_inside_the_limit(liberty: Library, flop: str, measured: Measured, kind: str,
