@@ -27,7 +27,7 @@ help:
 	@echo "make check-STAGE                    run one stage of the tests"
 	@echo "make cells | views                  build one step into build/"
 	@echo "make drc | pcells | lvs | pex | match | xor | block | margin   run one sign-off gate"
-	@echo "make mc         mismatch Monte Carlo of the monitor flops (MC_SAMPLES=$(MC_SAMPLES)) into build/mc/"
+	@echo "make mc         mismatch Monte Carlo of the monitor flops (MC_SAMPLES=$(MC_SAMPLES)) into reports/ (committed)"
 	@echo "make library    copy the regenerated views into library/ (to commit)"
 	@echo "make benchmark  time the steps and report (not a test)"
 
@@ -58,7 +58,7 @@ block: setup
 margin: setup
 	$(STEP) margin
 mc: setup
-	$(BIN)/python -m polysentry.signoff.margin --samples $(MC_SAMPLES) --out build/mc
+	$(BIN)/python -m polysentry.signoff.margin --samples $(MC_SAMPLES) --out reports
 
 library: views
 	$(STEP) library

@@ -84,6 +84,11 @@ class Spec:
         return self.data["signoff"]["central_cells"]
 
     @property
+    def tap_distance(self) -> float:
+        """um: the checks' rows have a tap at least every twice this, as a block's tapcell."""
+        return float(self.data["signoff"]["tap_distance"])
+
+    @property
     def margin(self) -> dict:
         """The margin test of the timing-monitor flops: its D-edge step and MC resolution (ns)."""
         return self.data["signoff"]["margin"]

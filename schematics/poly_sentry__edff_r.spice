@@ -3,13 +3,17 @@
 *
 * The main flop is poly_sentry__dffr_1's devices under the same names, sizes and nets (a test
 * holds them equal). Beside it:
-*   shadow latch: db -> [TG, open while CLK is high] x -> [inv] xb; keeper, on while CLK is low:
-*     x = !(xb & RESET_B). It takes D's value over the high phase and holds it over the low one;
-*     RESET_B low forces x = 1, xb = 0, as the main flop's Q.
-*   comparator: ne = Q xor xb, two transmission gates selected by the shadow's x and xb that pass
-*     the main flop's Q or sb (= !Q): ne = xb ? sb : Q. It is asymmetric on purpose: the main flop
-*     drives the gates' diffusion and the shadow their gates, so an exchange of the two is a
-*     different circuit, which LVS reports.
+*   shadow latch: D -> [inv] sdb -> [TG, open while CLK is high] x -> [inv] xb; keeper, on while
+*     CLK is low: x = !(xb & RESET_B). It takes D's value over the high phase and holds it over
+*     the low one; RESET_B low forces x = 1, xb = 0, as the main flop's Q. It has its own input
+*     and clock inverters (sckb = !CLK): it shares only the pins with the main flop, whose nodes
+*     so carry no extra load, and the layout can keep the two apart.
+*   comparator: ne = Q xor xb, two transmission gates selected by the main flop's Q and qb (= !Q,
+*     an inverter on the pin) that pass the shadow's xbb (= !xb, one more inverter) or xb:
+*     ne = Q ? xbb : xb. The main flop sees only gates, so its Q moves as dffr_1's whatever the
+*     shadow does, and it shares only its pins with the rest (the layout draws it as dffr_1 is).
+*     It is asymmetric on purpose: the main flop on the gates and the shadow on the diffusion, so
+*     an exchange of the two is a different circuit, which LVS reports.
 *   gate: ERR = !CLK & ne & RESET_B, a nand2 then a nor2 on CLK itself: ERR is 0 while CLK is high
 *     (when Q and the shadow move) and during reset, and valid from CLK's fall to its next rise.
 .subckt poly_sentry__edff_r CLK D RESET_B VGND VNB VPB VPWR Q ERR
@@ -49,23 +53,33 @@ XK2ND k2n sb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * output inverter
 XQN Q sb VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XQP Q sb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
-* shadow latch, transparent while CLK is high
-XS1N db CLK x VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XS1P db ckb x VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+* shadow latch, transparent while CLK is high, with its own input and clock inverters
+XSIN sdb D VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XSIP sdb D VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XSCN sckb CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XSCP sckb CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XS1N sdb CLK x VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XS1P sdb sckb x VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XSGN xb x VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XSGP xb x VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 * shadow keeper, on while CLK is low: x = !(xb & RESET_B)
-XSKPC x ckbb skp VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XSKPC x CLK skp VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XSKPD skp xb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XSKPR skp RESET_B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XSKNC x ckb skn VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XSKNC x sckb skn VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XSKND skn xb skr VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XSKNR skr RESET_B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-* comparator: ne = xb ? sb : Q
-XCAN sb xb ne VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XCAP sb x ne VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XCBN Q x ne VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XCBP Q xb ne VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+* the shadow's second output: xbb = !xb
+XSQN xbb xb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XSQP xbb xb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+* the main flop's Q inverted for the comparator: from its pin, as the main flop is a part drawn as is
+XQBN qb Q VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XQBP qb Q VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+* comparator: ne = Q ? xbb : xb
+XCAN xbb Q ne VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XCAP xbb qb ne VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XCBN xb qb ne VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XCBP xb Q ne VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 * gate: eb = !(ne & RESET_B), ERR = !(eb | CLK)
 XENN eb ne en VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XENR en RESET_B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15

@@ -19,7 +19,7 @@ BUILD = steps.ROOT / "build"
 STAGE_MODULES = {
     "central": ("test_drc", "test_lvs", "test_views", "test_views_liberty", "test_views_verilog", "test_liberty_bench",
                 "test_xor", "test_block_spec"),
-    "sequential": ("test_sequential", "test_flop_bench", "test_flop_checks", "test_monitor_bench", "test_margin",
+    "sequential": ("test_sequential", "test_flop_bench", "test_flop_checks", "test_margin",
                    "test_views_monitor"),
 }
 

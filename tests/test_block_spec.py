@@ -271,6 +271,11 @@ def block_cells(block: str) -> set[str]:
     return {cell for cell, _ in pnr.instances((pnr.BLOCKS / block / cfg["design"]["verilog"]).read_text()).values()}
 
 
+@pytest.mark.parametrize("block", BLOCKS)
+def test_a_blocks_tap_distance_is_the_one_the_checks_rows_use(block: str) -> None:
+    assert pnr.load_block(block)["floorplan"]["tap_distance"] == SPEC.tap_distance
+
+
 def test_inv_chain_uses_only_our_inverter() -> None:
     cfg = pnr.load_block("inv_chain")
     found = pnr.instances((pnr.BLOCKS / "inv_chain" / cfg["design"]["verilog"]).read_text())
@@ -326,8 +331,8 @@ def test_a_block_with_a_cell_the_library_lacks_is_refused_before_any_run(tmp_pat
 
 # --- the STA gate ----------------------------------------------------------------------------
 
-GOOD = sta.CornerTiming("tt", "nom", 0.5, 0.1, 1.0, 0.1, 9.0, 0, 0, 0, 0, 0, 0, 32, 32, 32, 0.06, 16, 0, Path("x"),
-                        Path("y"))
+GOOD = sta.CornerTiming("tt", "nom", 0.5, 0.1, 1.0, 0.1, 9.0, 0, 0, 0, 0, 0, 0, 32, 32, 32, 0.06, 1, 0.08, 16, 0,
+                        Path("x"), Path("y"))
 
 
 def test_gate_passes_good_figures() -> None:
@@ -348,6 +353,12 @@ def test_gate_fails_a_single_violation(name: str) -> None:
 @pytest.mark.parametrize("slack,fails", [(-1e-6, True), (0.0, False)])
 def test_gate_fails_a_pulse_just_too_narrow(slack: float, fails: bool) -> None:
     assert bool(dataclasses.replace(GOOD, pulse_width_slack=slack).failures()) == fails
+
+
+@pytest.mark.parametrize("slack,fails", [(-1e-6, True), (0.0, False)])
+def test_gate_fails_a_short_path_just_too_fast(slack: float, fails: bool) -> None:
+    """A path that reaches a shadow latch's data pin just before its hold after the clock's fall."""
+    assert bool(dataclasses.replace(GOOD, short_path_slack=slack).failures()) == fails
 
 
 def test_pulse_widths_are_read_from_openstas_report() -> None:

@@ -158,8 +158,8 @@ def test_a_pcell_rebuilt_is_the_same_bytes(tmp_path, kind):
 def test_the_cells_rebuilt_are_the_same_bytes(build, tmp_path):
     """Every cell built again, in a process with another hash seed, equals the build's bytes."""
     built = steps.cells(build)
-    script = "import sys; from pathlib import Path; from polysentry.cells import CELLS, build_cell\n" \
-             "for short in CELLS: build_cell(short, Path(sys.argv[1]))"
+    script = "import os, sys; from pathlib import Path; from polysentry.cells import build_cells\n" \
+             "build_cells(Path(sys.argv[1]), len(os.sched_getaffinity(0)))"
     subprocess.run([sys.executable, "-c", script, str(tmp_path)], env={**os.environ, "PYTHONHASHSEED": "1"},
                    check=True)
     assert len([f for f in files(tmp_path) if f.endswith(".gds")]) == len(CELLS)

@@ -120,7 +120,7 @@ def test_a_missing_figure_is_refused(tmp_path: Path) -> None:
 
 def test_a_shadow_latch_clocked_on_the_wrong_phase_fails(tmp_path: Path) -> None:
     """The shadow's pass gate and keeper on the other clock phase (transparent while CLK is low)."""
-    other_phase = {"CLK": "ckb", "ckb": "ckbb", "ckbb": "ckb"}
+    other_phase = {"CLK": "sckb", "sckb": "CLK"}
     lines = []
     for line in schematic("edff_r").read_text().splitlines():
         words = line.split()

@@ -19,7 +19,8 @@ def test_unmet_lists_exactly_the_targets_missed():
     for short, cell in steps.CELLS.items():
         if cell.targets != Targets():
             datasheet = (steps.LIBRARY / "datasheets" / f"{short}.md").read_text()
-            expected |= {m.row() for m in misses(short, cell.targets, datasheet, cell.kit_equivalent)}
+            others = {o: (steps.LIBRARY / "datasheets" / f"{o}.md").read_text() for o in cell.targets.cell_ratio}
+            expected |= {m.row() for m in misses(short, cell.targets, datasheet, cell.kit_equivalent, others)}
     assert unmet_rows(UNMET.read_text()) == expected
 
 
@@ -54,3 +55,16 @@ def test_a_figure_below_zero_misses_by_its_excess(ours, missed):
                 f"{ours} | -35.1 | -44.3 |\n"
     found = misses("c", Targets(kit_ratio={"D hold, D rising (ps)": 1.0}), datasheet, KIT)
     assert [m.measured for m in found] == (["-44.2 (+0.1 over it)"] if missed else [])
+
+
+@pytest.mark.parametrize("ours,missed", [(330.0, False), (330.1, True)], ids=["at the limit", "one step past"])
+def test_ratio_to_another_of_our_cells(ours, missed):
+    targets = Targets(cell_ratio={"base": {"CLK to Q rise delay (ps)": 1.1}})
+    found = misses("c", targets, _datasheet(18, ours, 1.0), KIT, {"base": _datasheet(18, 300.0, 1.0)})
+    assert [(m.target, m.measured) for m in found] == ([("at most 1.1x base (300)", f"{ours:g} (1.10x)")]
+                                                      if missed else [])
+
+
+def test_a_cell_ratio_without_that_cells_datasheet_is_refused():
+    with pytest.raises(DescriptionError, match="'base', whose datasheet"):
+        misses("c", Targets(cell_ratio={"base": {"CLK to Q rise delay (ps)": 1.1}}), _datasheet(18, 1.0, 1.0), KIT)

@@ -154,3 +154,23 @@ def test_the_kit_flow_grid_brackets_the_sdc_point() -> None:
                           (full["checks"]["slews"], cut["checks"]["slews"], slew)):
         k = grid.index(part[0])
         assert part == grid[k:k + 2] and part[0] <= x <= part[1]
+
+
+MONITOR_CASE = Path(__file__).parent / "cases" / "margin_tt.lib"
+
+
+@pytest.mark.parametrize("flop,pin,kind,figure", [("edff_r", "ERR", "shadow", "ps_window_open_rise"),
+                                                  ("canary_r", "WARN", "canary", "ps_guard_quiet_fall")])
+def test_a_monitor_flops_section_states_its_figures_plot_and_monte_carlo(flop, pin, kind, figure) -> None:
+    """From the Liberty of each corner (here the margin test's case file for one), and the Monte
+    Carlo report: the stated figures, the plot, the count and seeds, the worst edges."""
+    cell = spec.load().cell_name(flop)
+    value = liberty.read_liberty(MONITOR_CASE, {cell}).cell(cell).attributes[figure]
+    mc = {"count": 200, "seeds": [1, 200], "cells": {flop: {"tt_mm": {
+        "samples": 200, "failed": 0, "figures": {f"{name}_{e}": {"min": 0.0, "max": 0.0, "worst": 0.0123}
+                                                 for name in datasheet.margin.WORST for e in ("rise", "fall")}}}}}
+    lines = "\n".join(datasheet.monitor_lines(flop, pin, kind, {"tt_025C_1v80": MONITOR_CASE}, "w.svg", mc))
+    assert f"| tt_025C_1v80 | " in lines and f"{value:.3f}" in lines and "![" in lines and "(w.svg)" in lines
+    assert "200 samples" in lines and "seeds 1 to 200" in lines and "| tt_mm | 0 | 0.012" in lines
+    svg = datasheet.window_svg({"tt": datasheet.margin.stated_zones(flop, MONITOR_CASE, spec.load())}, 1.0)
+    assert svg.count("D rises") == 1 and svg.count("D falls") == 1 and svg.startswith("<svg")

@@ -4,6 +4,7 @@ drawn by tap_1.py. The spec lists the library's cells and says which one is the 
 from __future__ import annotations
 
 import json
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 from typing import Callable, Iterable
@@ -38,7 +39,7 @@ class CellDef:
 def _described(short: str, name: str) -> CellDef:
     desc = description.load(DESCRIPTIONS / f"{short}.toml", short, name, SCHEMATICS / f"{name}.spice")
     return CellDef(short, desc.logic, desc.kit_equivalent, desc.summary,
-                   lambda r, row: generate.build(r, row, desc), desc.targets)
+                   lambda r, row: generate.build(r, row, desc, lambda part: CELLS[part].draw(r, row)), desc.targets)
 
 
 def _cells() -> dict[str, CellDef]:
@@ -96,3 +97,10 @@ def build_cell(short: str, out_dir: Path, rules: Rules | None = None) -> Path:
     if d.nets:
         (out_dir / f"{d.cell.name}.nets.json").write_text(json.dumps(d.nets, sort_keys=True))
     return gds
+
+
+def build_cells(out_dir: Path, jobs: int) -> list[Path]:
+    """Every cell of the spec built as build_cell builds it, `jobs` at a time (each a process: the
+    generator is Python, and a large cell takes minutes)."""
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        return list(pool.map(build_cell, CELLS, [out_dir] * len(CELLS)))

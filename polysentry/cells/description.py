@@ -11,10 +11,12 @@ load() checks the two against each other and refuses any disagreement by name.
 from __future__ import annotations
 
 import tomllib
+import dataclasses
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..errors import InputError
+from ..spec import ROOT
 from .logic import MONITORS, FlipFlop, Logic
 from .netlist import Schematic, read_schematic
 
@@ -40,6 +42,8 @@ class Targets:
     sites: int | None = None        # at most this many sites of the spec's row
     kit_ratio: dict[str, float] = field(default_factory=dict)  # datasheet figure -> at most this
     # times the kit equivalent's through our own flow, at the first corner
+    cell_ratio: dict[str, dict[str, float]] = field(default_factory=dict)  # another of our cells ->
+    # {datasheet figure -> at most this times that cell's}
 
 
 @dataclass(frozen=True)
@@ -54,6 +58,14 @@ class CellDescription:
     met1_nets: frozenset[str]       # nets the router may also put on met1 (all run on li1)
     pins: dict[str, tuple[int, int]]  # signal pin -> (column, track) on the spec's pin grid
     targets: Targets
+    parts: tuple[str, ...] = ()     # our cells (short names) drawn as they are, left of the columns
+    part_devices: frozenset[str] = frozenset()  # the schematic's devices that are the parts'
+
+    def own(self) -> "CellDescription":
+        """The columns' share of a cell with parts: its devices less the parts'."""
+        devices = {n: d for n, d in self.schematic.devices.items() if n not in self.part_devices}
+        return dataclasses.replace(self, schematic=Schematic(self.schematic.cell, self.schematic.ports, devices),
+                                   parts=(), part_devices=frozenset())
 
 
 def _require(path: Path, table: dict, key: str, kind: type, where: str = ""):
@@ -115,16 +127,46 @@ def _columns(path: Path, entries: list, schematic: Schematic) -> tuple[Column, .
     return tuple(columns)
 
 
+def _part_devices(path: Path, short, cell_short: str, cell_name: str, schematic: Schematic,
+                  pins: set[str]) -> set[str]:
+    """A part's devices: another cell of ours whose devices the cell's schematic holds as the
+    part's own does (names, models, nets, sizes), so that its layout serves as it is; every net it
+    shares with the rest of the cell is a pin of both (a part is joined to the rest through its
+    pins). A cell of ours without a description (the spec's tap) has no devices."""
+    if not isinstance(short, str) or short == cell_short:
+        raise DescriptionError(f"{path}: layout.parts lists our other cells by short name, not {short!r}")
+    if not (ROOT / "cells" / f"{short}.toml").is_file():
+        return set()
+    name = cell_name.replace(cell_short, short)
+    part = load(ROOT / "cells" / f"{short}.toml", short, name, ROOT / "schematics" / f"{name}.spice")
+    differ = sorted(n for n, d in part.schematic.devices.items() if schematic.devices.get(n) != d)
+    if differ:
+        raise DescriptionError(f"{path}: part {short}'s devices {differ} are not in {cell_name}'s schematic as "
+                               f"in {short}'s")
+    inside = {n for d in part.schematic.devices.values() for n in (d.drain, d.gate, d.source)}
+    outside = {n for name_, d in schematic.devices.items() if name_ not in part.schematic.devices
+               for n in (d.drain, d.gate, d.source)}
+    shared = (inside & outside) - set(POWER)
+    if not shared <= pins & set(part.logic.inputs) | pins & set(part.logic.signal_outputs):
+        raise DescriptionError(f"{path}: part {short} shares nets {sorted(shared - pins)} with the rest of "
+                               f"{cell_name} that are not pins of both")
+    return set(part.schematic.devices)
+
+
+def _ratios(table) -> bool:
+    return isinstance(table, dict) and all(isinstance(v, (int, float)) and v > 0 for v in table.values())
+
+
 def _targets(path: Path, raw: dict) -> Targets:
     targets = raw.get("targets", {})
-    sites, ratios = targets.get("sites"), targets.get("kit_ratio", {})
-    if (not isinstance(targets, dict) or set(targets) - {"sites", "kit_ratio"}
+    sites, ratios, cells = targets.get("sites"), targets.get("kit_ratio", {}), targets.get("cell_ratio", {})
+    if (not isinstance(targets, dict) or set(targets) - {"sites", "kit_ratio", "cell_ratio"}
             or not (sites is None or isinstance(sites, int) and sites > 0)
-            or not isinstance(ratios, dict)
-            or not all(isinstance(v, (int, float)) and v > 0 for v in ratios.values())):
-        raise DescriptionError(f"{path}: targets takes sites (a positive count) and kit_ratio "
-                               "(datasheet figure = a positive ratio)")
-    return Targets(sites, {name: float(v) for name, v in ratios.items()})
+            or not _ratios(ratios) or not isinstance(cells, dict) or not all(_ratios(t) for t in cells.values())):
+        raise DescriptionError(f"{path}: targets takes sites (a positive count), kit_ratio (datasheet figure = "
+                               "a positive ratio) and cell_ratio (a table of those for each cell of ours compared)")
+    return Targets(sites, {name: float(v) for name, v in ratios.items()},
+                   {cell: {name: float(v) for name, v in t.items()} for cell, t in cells.items()})
 
 
 def load(path: Path, short: str, cell_name: str, schematic_path: Path) -> CellDescription:
@@ -140,7 +182,11 @@ def load(path: Path, short: str, cell_name: str, schematic_path: Path) -> CellDe
         raise DescriptionError(f"{path}: logic pins {sorted(signal)} and the supplies are not the ports "
                                f"{list(schematic.ports)} of {schematic_path}")
     layout = _require(path, raw, "layout", dict)
-    columns = _columns(path, _require(path, layout, "columns", list, "layout."), schematic)
+    parts = layout.get("parts", [])
+    theirs = {d for p in parts for d in _part_devices(path, p, short, cell_name, schematic,
+                                                      set(logic.inputs) | set(logic.signal_outputs))}
+    own = Schematic(schematic.cell, schematic.ports, {n: d for n, d in schematic.devices.items() if n not in theirs})
+    columns = _columns(path, _require(path, layout, "columns", list, "layout."), own)
     met1 = layout.get("met1", [])
     if not isinstance(met1, list) or set(met1) - schematic.nets:
         raise DescriptionError(f"{path}: layout.met1 names nets the schematic does not have: "
@@ -154,4 +200,4 @@ def load(path: Path, short: str, cell_name: str, schematic_path: Path) -> CellDe
     return CellDescription(short, cell_name, _require(path, raw, "summary", str),
                            _require(path, raw, "kit_equivalent", str), logic, schematic, columns,
                            frozenset(met1), {p: (at[0], at[1]) for p, at in pins.items()},
-                           _targets(path, raw))
+                           _targets(path, raw), tuple(parts), frozenset(theirs))

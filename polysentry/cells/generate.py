@@ -3,10 +3,12 @@ spec's row, and check the drawn geometry before anyone else sees it."""
 from __future__ import annotations
 
 import math
+from typing import Callable
 
 import gdstk
 
 from ..pcells.draw import Drawing
+from ..pcells.via import via_stack
 from ..rules import Rules
 from .description import CellDescription
 from .place import Placement, Placer, _npc_hull
@@ -21,7 +23,12 @@ WIDEN_STEP = 40         # dbu a congested gap grows by before the router tries a
 WIDEN_ROUNDS = 40
 
 
-def build(r: Rules, row: Row, desc: CellDescription) -> Drawing:
+def build(r: Rules, row: Row, desc: CellDescription, draw_part: Callable[[str], Drawing] | None = None) -> Drawing:
+    """The cell; one with parts needs draw_part, which draws another cell of ours by short name."""
+    if desc.parts:
+        if draw_part is None:
+            raise LayoutError(f"{desc.name}: a cell with parts ({', '.join(desc.parts)}) needs them drawn")
+        return _composed(r, row, desc, draw_part)
     placer = Placer(r, row, desc)
     placement = placer.place()
     requested = {pin: row.pin_point(*at) for pin, at in desc.pins.items()}
@@ -324,3 +331,68 @@ def _check(r: Rules, row: Row, metal, width: int) -> None:
                                     f"{p.area() * 1e-6:.4f} um2 < {area} ({r.layer(layer).min_area_rule})")
     if problems:
         raise LayoutError("the routed cell breaks rules:\n  " + "\n  ".join(problems))
+
+
+# A cell with parts: each part drawn as its own cell is, the columns drawn as a cell of their own
+# (its pins on the nets the parts share), side by side in that order, one outline over all, and
+# each shared pin's met1 pads joined on met2 above the pads: a vertical stub from each pad to the
+# net's horizontal run. A run lies above every pad; a net whose pad falls within another's run
+# has its run lower, so that no stub crosses a run.
+FRAME_ROLES = ("boundary", "areaid_sc")      # drawn once over the whole cell
+
+
+def _composed(r: Rules, row: Row, desc: CellDescription, draw_part: Callable[[str], Drawing]) -> Drawing:
+    d = Drawing(r, desc.name)
+    pads: dict[str, list[tuple[int, int]]] = {}
+    frame = {r.layer(role).gds for role in FRAME_ROLES}
+    pin_label = r.layer("met1").label
+    x = 0
+    for piece in [draw_part(part) for part in desc.parts] + [build(r, row, desc.own())]:
+        piece.cell.flatten()        # a tap's PCells, say: the cell is drawn flat
+        [((bx0, _), (bx1, _))] = [p.bounding_box() for p in piece.cell.polygons
+                                  if (p.layer, p.datatype) == r.layer("boundary").gds]
+        shift = x * r.dbu
+        d.cell.add(*(p.copy().translate(shift, 0) for p in piece.cell.polygons if (p.layer, p.datatype) not in frame))
+        d.cell.add(*(gdstk.Label(lab.text, (lab.origin[0] + shift, lab.origin[1]), layer=lab.layer,
+                                 texttype=lab.texttype) for lab in piece.cell.labels))
+        for net, layers in piece.nets.items():
+            for layer, polys in layers.items():
+                d.nets.setdefault(net, {}).setdefault(layer, []).extend([[(px + x, py) for px, py in poly] for poly in polys])
+        for lab in piece.cell.labels:
+            if (lab.layer, lab.texttype) == pin_label and lab.text in desc.pins:
+                pads.setdefault(lab.text, []).append((round(lab.origin[0] / r.dbu) + x, round(lab.origin[1] / r.dbu)))
+        x += round((bx1 - bx0) / r.dbu)
+    for role in FRAME_ROLES:
+        d.rect(role, (0, 0, x, row.height))
+    _straps(d, r, row, {net: points for net, points in pads.items() if len(points) > 1})
+    return d
+
+
+def _straps(d: Drawing, r: Rules, row: Row, pads: dict[str, list[tuple[int, int]]]) -> None:
+    span = {net: (min(x for x, _ in pts), max(x for x, _ in pts)) for net, pts in pads.items()}
+    # lower[n]: the nets whose runs must lie below n's, as they have a pad within n's run
+    lower = {n: {m for m in pads if m != n and any(span[n][0] < x < span[n][1] for x, _ in pads[m])} for n in pads}
+    order: list[str] = []
+    while len(order) < len(pads):
+        ready = [n for n in sorted(pads) if n not in order and lower[n] <= set(order)]
+        if not ready:
+            left = sorted(set(pads) - set(order))
+            raise LayoutError(f"{d.cell.name}: the pads of {', '.join(left)} interleave: their met2 straps would "
+                              "cross (order the columns' pins as the parts' are, mirrored)")
+        order.append(ready[0])
+    width, space = r.layer("met2").min_width.value, r.layer("met2").min_spacing.value
+    via = via_stack(r, "met1", "met2", labels=False)
+    [(_, (_, via_top))] = [p.bounding_box() for p in via.cell.polygons if (p.layer, p.datatype) == r.layer("met2").gds]
+    pitch = width + space + 2 * r.grid * 6          # margin over the spacing: a run is a whole rule clear
+    first = max(y for pts in pads.values() for _, y in pts) + round(via_top / r.dbu) + space + width // 2
+    for k, net in enumerate(order):
+        y = first + k * pitch
+        if y + width // 2 > row.height:
+            raise LayoutError(f"{d.cell.name}: {len(order)} met2 straps do not fit above the pads "
+                              f"({', '.join(f'{n} at {pads[n]}' for n in order)})")
+        x0, x1 = span[net]
+        strap = [d.rect("met2", (x0 - width // 2, y - width // 2, x1 + width // 2, y + width // 2))]
+        for x, py in pads[net]:
+            strap.append(d.rect("met2", (x - width // 2, py, x + width // 2, y + width // 2)))
+            d.cell.add(*(p.copy().translate(x * r.dbu, py * r.dbu) for p in via.cell.polygons))
+        d.nets.setdefault(net, {})["met2"] = [[(a, b), (c, b), (c, e), (a, e)] for a, b, c, e in strap]

@@ -37,12 +37,30 @@ def _ours(*shorts: str) -> dict[str, tuple[gdstk.Cell, float]]:
     return {s: (_drawn(s), cell_width(_drawn(s))) for s in shorts}
 
 
+def tapped(row: list[tuple[gdstk.Cell, float]], tap: tuple[gdstk.Cell, float]) -> list[tuple[gdstk.Cell, float]]:
+    """The row (which starts and ends with a tap) with a tap put in wherever the cells since the
+    last one would otherwise run longer than twice the spec's tap distance, as a block's tapcell
+    spaces its taps: a cell that wide needs taps beside it in any block."""
+    run, out, since = 2 * spec_mod.load().tap_distance, [], 0.0
+    for cell, width in row:
+        if cell is tap[0]:
+            since = 0.0
+        elif since + width > run:
+            out.append(tap)
+            since = width
+        else:
+            since += width
+        out.append((cell, width))
+    return out
+
+
 def abutment_array(short: str, columns: int = 2, rows: int = 2) -> gdstk.Cell:
-    """rows x (tap, cell * columns, tap). rows=1, columns=1 is the cell between taps."""
+    """rows x (tap, cell * columns, tap), taps put in as tapped() says. rows=1, columns=1 is the
+    cell between taps."""
     spec = spec_mod.load()
     c = _ours(spec.tap, short)
     return rows_of(f"{spec.cell_name(short)}_array_{columns}x{rows}",
-                   [[c[spec.tap]] + [c[short]] * columns + [c[spec.tap]] for _ in range(rows)])
+                   [tapped([c[spec.tap]] + [c[short]] * columns + [c[spec.tap]], c[spec.tap]) for _ in range(rows)])
 
 
 def corner_pair(short: str) -> gdstk.Cell:
@@ -57,7 +75,8 @@ def corner_pair(short: str) -> gdstk.Cell:
 
 
 def beside_kit(short: str, left: str, right: str) -> gdstk.Cell:
-    """tap, a kit cell, the cell, another kit cell, tap: the kit's cells read from the kit."""
+    """tap, a kit cell, the cell, another kit cell, tap (taps put in as tapped() says): the kit's
+    cells read from the kit."""
     spec = spec_mod.load()
     c = _ours(spec.tap, short)
     library = gdstk.read_gds(str(hd_gds()))
@@ -65,4 +84,4 @@ def beside_kit(short: str, left: str, right: str) -> gdstk.Cell:
     kit = {name: (next(k for k in library.cells if k.name == name), sizes[name].width / 1000)
            for name in (left, right)}
     return rows_of(f"{spec.cell_name(short)}_beside_kit",
-                   [[c[spec.tap], kit[left], c[short], kit[right], c[spec.tap]]])
+                   [tapped([c[spec.tap], kit[left], c[short], kit[right], c[spec.tap]], c[spec.tap])])

@@ -441,7 +441,7 @@ def main(argv: Sequence[str] | None = None) -> int:
     p = argparse.ArgumentParser(prog="python -m polysentry.signoff.margin",
                                 description="mismatch Monte Carlo of the spec's monitor cells on their extraction")
     p.add_argument("--samples", type=int, default=200, help="samples per cell and corner (seeds 1..N)")
-    p.add_argument("--out", type=Path, default=steps.ROOT / "build" / "mc", help="folder of mc.json and mc.md")
+    p.add_argument("--out", type=Path, default=steps.MC_REPORT.parent, help="folder of mc.json and mc.md")
     args = p.parse_args(argv)
     if args.samples < 1:
         print(f"error: --samples must be at least 1, got {args.samples}", file=sys.stderr)

@@ -17,9 +17,10 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from polysentry import spec as spec_mod
+from polysentry.cells import CELLS
 from polysentry.signoff import kit
 from polysentry.signoff.kit import ToolError
-from polysentry.signoff.pnr import Layout, load_block, run_openroad
+from polysentry.signoff.pnr import BLOCKS, Layout, instances, load_block, run_openroad
 
 TEMPLATE = Path(__file__).with_name("sta.tcl")
 RC_DECK = "libs.tech/openlane/rules.openrcx.sky130A.{rc}.calibre"  # in $PDK_ROOT/sky130A
@@ -31,13 +32,27 @@ SDC_HEADER = ("# Generated from spec/library.toml [sdc] and [limits] and the blo
 
 
 def sdc_values(spec: spec_mod.Spec, block: dict | None = None) -> dict:
-    """The values of a block's SDC: the spec's [sdc] and [limits], and the block config's [sdc]."""
+    """The values of a block's SDC: the spec's [sdc] and [limits], the block config's [sdc], and
+    the shadow-latch cell its netlist uses, if any (shadow_cell, its data pin shadow_data)."""
     own = (block or {}).get("sdc", {})
     foreign = sorted(set(own) - set(BLOCK_SDC_KEYS))
     if foreign:
         raise ValueError(f"a block's [sdc] may set only {', '.join(BLOCK_SDC_KEYS)}, not "
                          f"{', '.join(foreign)}: shared values live in spec/library.toml")
-    return {**spec.sdc, **own, **spec.limits}
+    return {**spec.sdc, **own, **spec.limits, **(_shadow_values(spec, block) if block else {})}
+
+
+def _shadow_values(spec: spec_mod.Spec, block: dict) -> dict:
+    name = block["design"]["name"]
+    used = {cell for cell, _ in instances((BLOCKS / name / block["design"]["verilog"]).read_text()).values()}
+    shadows = {spec.cell_name(short): c.logic.ff.next_state for short, c in CELLS.items()
+               if "shadow" in c.logic.monitors.values() and spec.cell_name(short) in used}
+    if len(shadows) > 1:
+        raise ValueError(f"block {name} uses the shadow-latch cells {sorted(shadows)}: its SDC holds the "
+                         "short-path exception of one")
+    for cell, pin in shadows.items():
+        return {"shadow_cell": cell, "shadow_data": pin}
+    return {}
 
 
 def sdc_commands(values: dict) -> tuple[str, ...]:
@@ -56,11 +71,19 @@ def sdc_commands(values: dict) -> tuple[str, ...]:
     # rising-edge delay the line before sets on the port.
     reset = ("set_input_delay {input_delay} -clock {clock} -clock_fall [get_ports {reset_port}]",
              ) if "reset_port" in values else ()
+    # A shadow latch holds D from the clock's rise to its fall: data launched by a rising edge must
+    # not reach D before the fall plus the Liberty's hold_falling. OpenSTA checks hold_falling
+    # against the fall before the launch unless the hold edge moves one cycle on; only for data
+    # launched by a rise, and only through those D pins (other falling-edge captures keep theirs).
+    shadow = ('set_multicycle_path -hold -1 -rise_from [get_clocks {clock}] -through [get_pins -of_objects '
+              '[get_cells -filter "ref_name == {shadow_cell}"] -filter "lib_pin_name == {shadow_data}"] '
+              '-fall_to [get_clocks {clock}]',) if "shadow_cell" in values else ()
     return (
         "set_units -time ns -capacitance pF",
         *clock,
         "set_input_delay {input_delay} -clock {clock} [all_inputs -no_clocks]",
         *reset,
+        *shadow,
         "set_output_delay {output_delay} -clock {clock} [all_outputs]",
         "set_input_transition {input_transition} [all_inputs]",
         "set_load {output_load} [all_outputs]",
@@ -104,6 +127,8 @@ class CornerTiming:
     hold_checks: int
     pulse_width_checks: int     # clock pins' high and low pulses
     pulse_width_slack: float    # the least (ns); NO_PATH without a check
+    short_path_checks: int      # paths to a shadow latch's data pin timed against the clock's fall
+    short_path_slack: float     # the least (ns); NO_PATH without a check
     registers: int
     unannotated_drivers: int    # drivers the SPEF left without parasitics, fully or partly
     spef: Path
@@ -113,8 +138,9 @@ class CornerTiming:
         why = [f"{n} {getattr(self, n):g}" for n in SLACKS if not 0 <= getattr(self, n) < NO_PATH]
         why += [f"{n} {getattr(self, n)}" for n in (*COUNTS, "unannotated_drivers")
                 if getattr(self, n)]
-        if self.pulse_width_slack < 0:
-            why.append(f"pulse_width_slack {self.pulse_width_slack:g}")
+        for kind in ("pulse_width", "short_path"):
+            if getattr(self, f"{kind}_slack") < 0:
+                why.append(f"{kind}_slack {getattr(self, f'{kind}_slack'):g}")
         if self.registers:
             why += [f"{n} 0 with {self.registers} registers" for n in CHECK_COUNTS if not getattr(self, n)]
         return [f"{self.corner}: {w}" for w in why]
@@ -148,6 +174,8 @@ class Timing:
                         f"{c.hold_slack:.4f} ns, {c.registers} registers, {c.setup_checks} setup and "
                         f"{c.hold_checks} hold checks, {c.pulse_width_checks} pulse widths"
                         + (f" (least slack {c.pulse_width_slack:.4f} ns)" if c.pulse_width_checks else "")
+                        + (f", {c.short_path_checks} short-path checks of shadow latches (least slack "
+                           f"{c.short_path_slack:.4f} ns)" if c.short_path_checks else "")
                         for c in self.corners]
 
     def failures(self) -> list[str]:
@@ -166,8 +194,7 @@ def sdc_errors(text: str, values: dict) -> list[str]:
     """Why an SDC is not the one of these values: each command of sdc_commands exactly once,
     nothing else, and every value equal (numbers to 1e-9 relative)."""
     commands = sdc_commands(values)
-    patterns = [re.compile(re.sub(r"\\\{(\w+)\\\}", r"(?P<\1>\\S+)", re.escape(line)))
-                for line in commands]
+    patterns = [re.compile(_placeholders(re.escape(line))) for line in commands]
     expected = values
     errors, seen = [], [0] * len(commands)
     for n, line in enumerate(text.splitlines(), 1):
@@ -184,6 +211,18 @@ def sdc_errors(text: str, values: dict) -> list[str]:
                 errors.append(f"line {n}: {key} is {got}, the spec says {expected[key]}")
     errors += [f"{commands[i]!r} appears {k} times, not once" for i, k in enumerate(seen) if k != 1]
     return errors
+
+
+def _placeholders(escaped: str) -> str:
+    """An escaped command with each {name} a group, a name used twice matching the same text."""
+    seen: set[str] = set()
+
+    def group(m: re.Match) -> str:
+        name = m.group(1)
+        first = name not in seen
+        seen.add(name)
+        return rf"(?P<{name}>\S+)" if first else f"(?P={name})"
+    return re.sub(r"\\\{(\w+)\\\}", group, escaped)
 
 
 def same(text: str, value) -> bool:
@@ -203,10 +242,12 @@ def rc_deck(rc: str) -> Path:
 def sta_variables(layout: Layout, corner: spec_mod.Corner, spec: spec_mod.Spec, sdc: Path,
                   run_dir: Path) -> dict:
     """Everything sta.tcl reads for one corner."""
+    shadow = sdc_values(spec, load_block(layout.block))
     return {
         "corner": corner.name, "odb": layout.odb, "liberty": layout.cells.liberty[corner.name],
         "rc_deck": rc_deck(corner.rc), "spef": run_dir / f"{layout.top}.{corner.name}.spef",
         "sdc": sdc, "derate_early": spec.derates["early"], "derate_late": spec.derates["late"],
+        "shadow_cell": shadow.get("shadow_cell", ""), "shadow_data": shadow.get("shadow_data", ""),
     }
 
 
@@ -245,13 +286,16 @@ def corner_timing(corner: spec_mod.Corner, log: str, spef: Path, log_path: Path)
         raise ToolError(f"STA at {corner.name} failed: see {log_path}\n" + "\n".join(problems))
     results = dict(re.findall(r"^PS_RESULT (\w+) (\S+)$", log, flags=re.M))
     unannotated = re.findall(r"^Found (\d+) (?:partially )?unannotated drivers\.$", log, flags=re.M)
-    missing = [n for n in (*SLACKS, *COUNTS, "setup_checks", "hold_checks", "registers") if n not in results]
+    missing = [n for n in (*SLACKS, *COUNTS, "setup_checks", "hold_checks", "registers", "short_path_checks",
+                           "short_path_slack") if n not in results]
     widths = [float(slack) for _, _, _, slack in PULSE_WIDTH.findall(log)]
     if missing or len(unannotated) != 2:
         raise ToolError(f"STA at {corner.name}: no {missing or 'annotation report'} in {log_path}")
     return CornerTiming(corner.name, corner.rc, **{n: float(results[n]) for n in SLACKS},
                         **{n: int(results[n]) for n in (*COUNTS, "setup_checks", "hold_checks")},
                         pulse_width_checks=len(widths), pulse_width_slack=min(widths, default=NO_PATH),
+                        short_path_checks=int(results["short_path_checks"]),
+                        short_path_slack=min(float(results["short_path_slack"]), NO_PATH),
                         registers=int(results["registers"]),
                         unannotated_drivers=sum(int(n) for n in unannotated), spef=spef,
                         log=log_path)

@@ -69,5 +69,20 @@ ps_result hold_checks $checks(slack_min)
 # The Liberty's min_pulse_width checks, a line each: OpenSTA checks them on clock pins (high and
 # low). report_check_types -min_pulse_width shows only the worst; its reporter lists them all.
 sta::report_min_pulse_width_checks NULL 1000000 0 0 [sta::scenes]
+# The short-path checks of a shadow latch (its data pin's hold_falling, timed with the SDC's
+# exception) are hold checks among the others; counted and reported apart, as the block's promise
+# that no fast path raises a false error.
+set short_paths 0
+set short_slack 1e30
+if {$shadow_cell ne ""} {
+  foreach pin [get_pins -of_objects [get_cells -filter "ref_name == $shadow_cell"] -filter "lib_pin_name == $shadow_data"] {
+    foreach path [find_timing_paths -path_delay min -through $pin -fall_to [all_clocks]] {
+      incr short_paths
+      set short_slack [expr {min($short_slack, [get_property $path slack])}]
+    }
+  }
+}
+ps_result short_path_checks $short_paths
+ps_result short_path_slack $short_slack
 ps_result registers [llength [all_registers]]
 puts PS_DONE

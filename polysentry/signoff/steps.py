@@ -4,6 +4,7 @@ tests and the Makefile targets share one build; a lock keeps parallel test worke
 """
 from __future__ import annotations
 
+import dataclasses
 import fcntl
 import hashlib
 import json
@@ -15,7 +16,7 @@ from pathlib import Path
 import gdstk
 
 from .. import spec as spec_mod
-from ..cells import CELLS, RULES_FILE, build_cell
+from ..cells import CELLS, RULES_FILE, build_cells
 from ..cells.row import Row
 from ..pcells import write_gds
 from ..rules import Rules
@@ -96,8 +97,7 @@ def logic_cells() -> list[str]:
 
 def cells(build: Path) -> Path:
     def make(out: Path) -> None:
-        for short in CELLS:
-            build_cell(short, out)
+        build_cells(out, cores())
     return once(build, "cells", make)
 
 
@@ -178,17 +178,21 @@ def kit_our_flow(build: Path) -> Path:
     kit's)."""
     def make(out: Path) -> None:
         s, tt = spec().around_sdc_point(), spec().corners[0]
-        sources = [extract_kit_cell(CELLS[short].kit_equivalent, CELLS[short].logic, out) for short in logic_cells()]
+        # each kit cell once, as its function: a monitor flop's equivalent is the kit's plain flop
+        equivalents = {CELLS[short].kit_equivalent: dataclasses.replace(CELLS[short].logic, monitors={})
+                       for short in logic_cells()}
+        sources = [extract_kit_cell(name, logic, out) for name, logic in equivalents.items()]
         write_libraries(out, s, characterize_library(sources, s, out / "run", cores(), [tt.name]))
     return once(build, "kit_our_flow", make) / f"{spec().library}__{spec().corners[0].name}.lib"
 
 
 LIBRARY = ROOT / "library"          # the committed views
+MC_REPORT = ROOT / "reports" / "mc.json"    # the committed Monte Carlo of the monitor flops (make mc)
 VIEW_KINDS = ("lef", "lib", "verilog", "spice", "datasheets")
 
 
 def _pin_table(logic) -> PinTable:
-    return PinTable(inputs=logic.inputs, outputs=tuple(logic.outputs),
+    return PinTable(inputs=logic.inputs, outputs=logic.signal_outputs,
                     power=tuple(p for p in ("VPWR", "VPB") if p in logic.power_pins),
                     ground=tuple(p for p in ("VGND", "VNB") if p in logic.power_pins))
 
@@ -229,10 +233,12 @@ def views(build: Path) -> Path:
                       s.sdc["output_load"], monitors())
         write_blackbox(blackbox_path(out / "verilog", s.library), typical)
         write_library_spice(out)
+        mc = json.loads(MC_REPORT.read_text()) if MC_REPORT.is_file() else None
         for short, cell in CELLS.items():
             name = s.cell_name(short)
             write_datasheet(name, built / f"{name}.gds", tt, out / "datasheets", cell.kit_equivalent,
-                            summary(short), kit_our_flow(build))
+                            summary(short), kit_our_flow(build), cell.logic.monitors,
+                            {c.name: next(p for p in libs if c.name in p.name) for c in s.corners}, mc)
     return once(build, "views", make)
 
 

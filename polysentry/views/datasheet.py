@@ -10,6 +10,7 @@ from pathlib import Path
 import gdstk
 
 from polysentry import spec
+from polysentry.signoff import margin      # the zones the margin test holds a monitor flop to
 from polysentry.signoff.kit import hd_lef, kit_root
 from polysentry.views import lef, liberty, write_atomic
 
@@ -83,7 +84,8 @@ def _figures(cell: liberty.Cell | None, slew: float, load: float) -> dict[str, s
 
 # A timing check's words in its datasheet rows.
 CHECK_WORDS = {"setup_rising": "setup", "hold_rising": "hold", "recovery_rising": "recovery",
-               "removal_rising": "removal", "min_pulse_width": "min pulse width"}
+               "removal_rising": "removal", "min_pulse_width": "min pulse width",
+               "hold_falling": "hold after the clock's fall (short path)"}
 
 
 def _checks(cell: liberty.Cell, slew: float) -> dict[str, str]:
@@ -119,7 +121,7 @@ def _flop_function(cell: liberty.Cell) -> tuple[str, list[str]]:
     clock, rising = liberty.single_pin(ff.clocked_on, f"{cell.name} clocked_on")
     data = sorted(liberty.function_pins(liberty.parse_function(ff.next_state)))
     clear = liberty.single_pin(ff.clear, f"{cell.name} clear") if ff.clear else None
-    outputs = [(p.name, liberty.parse_function(p.function)) for p in cell.outputs]
+    outputs = [(p.name, liberty.parse_function(p.function)) for p in cell.outputs if p.function]
 
     def values(iq: bool) -> list[str]:
         return [str(int(liberty.evaluate(tree, dict(zip(ff.state, (iq, not iq)))))) for _, tree in outputs]
@@ -135,10 +137,107 @@ def _flop_function(cell: liberty.Cell) -> tuple[str, list[str]]:
                  *["no change"] * len(outputs)])
     header = [*columns, *(name for name, _ in outputs)]
     table = [f"| {' | '.join(header)} |", f"|{'---|' * len(header)}", *(f"| {' | '.join(r)} |" for r in rows)]
-    description = (f"{', '.join(f'{p.name} = {p.function}' for p in cell.outputs)}: flip-flop state {ff.state[0]} "
+    description = (f"{', '.join(f'{p.name} = {p.function}' for p in cell.outputs if p.function)}: flip-flop state {ff.state[0]} "
                    f"takes {ff.next_state} on the {edge} edge of {clock}"
                    + (f" and is 0 while {ff.clear}" if ff.clear else ""))
     return description, table
+
+
+# The monitor outputs' words: what the output says, and the stated zones' names in the plot.
+MONITOR_WORDS = {
+    "shadow": ("Detection window", "is 1 when D changed after the flop sampled it on CLK's rise and before "
+               "the shadow latch closed on CLK's fall (a late arrival the flop missed)"),
+    "canary": ("Guard band", "is 1 when the flop caught D but the canary, sampling D late by its delay, "
+               "missed it (D arrived within that delay of the flop's setup edge: a warning before a failure)"),
+}
+ZONE_STYLE = {"window": ("#d62728", "fires"), "guard": ("#d62728", "fires"),
+              "quiet": ("#2ca02c", "never fires, Q right"), "late": ("#98df8a", "never fires"),
+              "edge": ("#ffbb78", "Q right or fires"), None: ("#e0e0e0", "nothing stated")}
+
+
+def window_svg(zones_by_corner: dict[str, dict[str, list]], half_period: float) -> str:
+    """ERR or WARN against the D edge's time over one cycle (CLK's fall to its next fall), as the
+    Liberty states it at each corner: a strip per corner and D edge, coloured by what each zone
+    demands (polysentry.signoff.margin.stated_zones), the first zone listed winning where they meet."""
+    left, width, strip, top = 110, 640, 22, 40
+
+    def x(t: float) -> float:
+        return left + (t + half_period) / (2 * half_period) * width
+    rows = [(corner, edge, zones) for corner, by_edge in zones_by_corner.items() for edge, zones in by_edge.items()]
+    height = top + len(rows) * (strip + 6) + 70
+    out = [f'<svg xmlns="http://www.w3.org/2000/svg" width="{left + width + 20}" height="{height}" '
+           'font-family="sans-serif" font-size="12">', '<rect width="100%" height="100%" fill="#ffffff"/>']
+    for k, (corner, edge, zones) in enumerate(rows):
+        y = top + k * (strip + 6)
+        out.append(f'<rect x="{left}" y="{y}" width="{width}" height="{strip}" fill="{ZONE_STYLE[None][0]}"/>')
+        for zone in reversed(zones):
+            a, b = max(zone.start, -half_period), min(zone.end, half_period)
+            if b > a:
+                out.append(f'<rect x="{x(a):.1f}" y="{y}" width="{x(b) - x(a):.1f}" height="{strip}" '
+                           f'fill="{ZONE_STYLE[zone.name][0]}"/>')
+        out.append(f'<text x="{left - 8}" y="{y + 15}" text-anchor="end">{corner}, D {edge}s</text>')
+    bottom = top + len(rows) * (strip + 6)
+    for t in (-half_period, 0.0, half_period):
+        label = "CLK rises" if t == 0 else "CLK falls"
+        out += [f'<line x1="{x(t):.1f}" y1="{top - 6}" x2="{x(t):.1f}" y2="{bottom}" stroke="#000000"/>',
+                f'<text x="{x(t):.1f}" y="{top - 10}" text-anchor="middle">{label}</text>']
+    ticks = [round(-half_period + 0.25 * i, 3) for i in range(int(round(8 * half_period)) + 1)]
+    out += [f'<text x="{x(t):.1f}" y="{bottom + 16}" text-anchor="middle">{t:+.2f}</text>' for t in ticks]
+    out.append(f'<text x="{left + width / 2}" y="{bottom + 34}" text-anchor="middle">'
+               'D edge, ns from CLK\'s rise (50 % points)</text>')
+    legend = [style for key, style in ZONE_STYLE.items() if key not in ("guard",)]
+    for i, (colour, words) in enumerate(legend):
+        lx = left + i * (width // len(legend))
+        out += [f'<rect x="{lx}" y="{bottom + 46}" width="12" height="12" fill="{colour}"/>',
+                f'<text x="{lx + 16}" y="{bottom + 56}">{words}</text>']
+    return "\n".join([*out, "</svg>", ""])
+
+
+def monitor_lines(short: str, pin: str, kind: str, libraries: dict[str, Path], picture: str,
+                  mc: dict | None) -> list[str]:
+    """The monitor output's section: what it says, when it is valid, the stated window or guard
+    band at every corner, its plot, and the mismatch Monte Carlo's count, seeds and worst edges."""
+    data = spec.load()
+    title, says = MONITOR_WORDS[kind]
+    zones = {corner: margin.stated_zones(short, path, data) for corner, path in libraries.items()}
+    cells = {corner: liberty.read_liberty(path, {data.cell_name(short)}).cell(data.cell_name(short))
+             for corner, path in libraries.items()}
+    names = margin.ATTRIBUTES[kind]
+    lines = [f"## {title}", "",
+             f"{pin} {says}. It is valid from CLK's fall to its next rise, and 0 while CLK is high (when Q and "
+             f"the {'shadow' if kind == 'shadow' else 'canary'} move, so that a sticky OR sampling it on CLK's "
+             "rise sees no glitch) and while RESET_B is low; RESET_B clears the flop and the second sample alike.",
+             "", "Stated in the Liberty as cell attributes (ns), inward of the measured ends by the spec's "
+             "[characterization.monitor] margin (outward for the quiet edge); `make margin` holds the "
+             "extraction with R and C to them at every corner:", "",
+             "| corner | " + " | ".join(f"{n}_{e}" for n in names for e in margin.EDGES) + " |",
+             "|---|" + "---:|" * (len(names) * 2)]
+    lines += [f"| {corner} | " + " | ".join(f"{cell.attributes[f'{n}_{e}']:.3f}" for n in names for e in margin.EDGES)
+              + " |" for corner, cell in cells.items()]
+    lines += ["", f"![{pin} against the D edge's time]({picture})", "",
+              f"Each strip is one corner and one D edge over a whole cycle (period {data.sdc['period']:g} ns, "
+              "50 % duty, SDC transitions): "
+              + ("the window (red) from its opening after CLK's rise to its close before CLK's fall; quiet (green) "
+                 "from the previous fall plus D's hold_falling (the short-path constraint: a fast path that "
+                 "changes D before it raises a false error) to D's setup before the rise; between setup and "
+                 "the window, Q is right or ERR fires, never a silent miss."
+                 if kind == "shadow" else
+                 "the guard band (red) before the flop's setup edge, with Q right; quiet (green) before the "
+                 "band's quiet edge, and from D's hold after the rise to the fall.")]
+    if mc:
+        worst = {corner: {name: f["worst"] for name, f in summary["figures"].items()}
+                 for corner, summary in mc["cells"].get(short, {}).items()}
+        lines += ["", f"Mismatch Monte Carlo (`make mc`): {mc['count']} samples a corner on the kit's mismatch "
+                  f"sections, seeds {mc['seeds'][0]} to {mc['seeds'][1]}, one a sample; failed samples and the "
+                  "worst real edges seen (ns, as the attributes):", "",
+                  "| corner | failed | " + " | ".join(f"{n}_{e}" for n in names if n in margin.WORST
+                                                     for e in margin.EDGES) + " |",
+                  "|---|---:|" + "---:|" * sum(2 for n in names if n in margin.WORST)]
+        for corner, summary in mc["cells"].get(short, {}).items():
+            lines.append(f"| {corner} | {summary['failed']} | " + " | ".join(
+                f"{worst[corner].get(f'{n}_{e}', float('nan')):.3f}" for n in names if n in margin.WORST
+                for e in margin.EDGES) + " |")
+    return lines + [""]
 
 
 def _area(size: tuple[int, int]) -> str:
@@ -151,7 +250,8 @@ def _um(nm: int) -> str:
 
 def datasheet_text(cell: str, abstract: lef.Abstract, ours: liberty.Library, kit_cell: str,
                    kit: liberty.Cell | None, kit_size: tuple[int, int] | None, picture: str,
-                   summary: str = "", kit_our_flow: liberty.Cell | None = None) -> str:
+                   summary: str = "", kit_our_flow: liberty.Cell | None = None,
+                   monitor: list[str] = ()) -> str:
     data = spec.load()
     row, sdc = data.row, data.sdc
     mine = ours.cell(cell)
@@ -178,6 +278,7 @@ def datasheet_text(cell: str, abstract: lef.Abstract, ours: liberty.Library, kit
              f"| Supplies | {pins([n for n in abstract.pins if n not in signal])} |",
              "",
              *(["## Function", "", *function_table, ""] if function_table else []),
+             *monitor,
              f"## Figures at {ours.corner}",
              "",
              f"Input transition {slew * 1000:g} ps and output load {load * 1000:g} fF (spec [sdc]), "
@@ -208,10 +309,14 @@ def datasheet_text(cell: str, abstract: lef.Abstract, ours: liberty.Library, kit
 
 
 def write_datasheet(cell: str, gds: Path, liberty_tt: Path, out_dir: Path, kit_cell: str | None = None,
-                    summary: str = "", kit_our_flow: Path | None = None) -> Path:
+                    summary: str = "", kit_our_flow: Path | None = None,
+                    monitors: dict[str, str] | None = None, libraries: dict[str, Path] | None = None,
+                    mc: dict | None = None) -> Path:
     """Write out_dir/<short>.md and its picture <short>.svg; returns the Markdown path.
     kit_cell defaults to the kit cell of the same short name (inv_1 -> sky130_fd_sc_hd__inv_1);
-    summary is an optional one-line description under the title."""
+    summary is an optional one-line description under the title. A flop with a monitor output
+    (monitors: pin -> kind) gets its section, from the Liberty of every corner (libraries: corner
+    -> path) and the Monte Carlo report (mc), and its plot <short>_window.svg."""
     short = cell.split("__", 1)[-1]
     kit_cell = kit_cell or f"{KIT_LIBRARY}__{short}"
     abstract = lef.layout_abstract(gds, cell)
@@ -224,7 +329,14 @@ def write_datasheet(cell: str, gds: Path, liberty_tt: Path, out_dir: Path, kit_c
     kit_macro = lef.read_lef(hd_lef()).get(kit_cell)
     kit_size = None if kit_macro is None else (kit_macro.width, kit_macro.height)
     markdown = out_dir / f"{short}.md"
-    text = datasheet_text(cell, abstract, ours, kit_cell, kit, kit_size, f"{short}.svg", summary, same_flow)
+    monitor = []
+    for pin, kind in (monitors or {}).items():
+        data = spec.load()
+        plot = f"{short}_window.svg"
+        write_atomic(out_dir / plot, window_svg({c: margin.stated_zones(short, p, data) for c, p in libraries.items()},
+                                                data.sdc["period"] / 2))
+        monitor = monitor_lines(short, pin, kind, libraries, plot, mc)
+    text = datasheet_text(cell, abstract, ours, kit_cell, kit, kit_size, f"{short}.svg", summary, same_flow, monitor)
     write_atomic(out_dir / f"{short}.svg", layout_svg(gds, cell))
     write_atomic(markdown, text)
     return markdown

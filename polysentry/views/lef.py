@@ -42,16 +42,17 @@ class PinLayer:
 PIN_LAYERS = (
     PinLayer("li1", (67, 5), (67, 16), (67, 20)),
     PinLayer("met1", (68, 5), (68, 16), (68, 20)),
+    PinLayer("met2", (69, 5), (69, 16), (69, 20)),     # a cell with parts joins their pins on met2
     PinLayer("nwell", (64, 5), (64, 16), (64, 20)),
     PinLayer("pwell", (64, 59), (122, 16), None),
 )
-OBS_LAYERS = ("li1", "met1")
+OBS_LAYERS = ("li1", "met1", "met2")
 
 # What joins a pin to transistors: source/drain diffusion ("sd", diff outside poly) and poly
 # through licon to li1, li1 through mcon to met1.
 DIFF, POLY = (65, 20), (66, 20)
 CONDUCTORS = {layer.lef_name: layer.drawing for layer in PIN_LAYERS if layer.lef_name in OBS_LAYERS}
-CONTACTS = {(66, 44): ("poly", "sd", "li1"), (67, 44): ("li1", "met1")}
+CONTACTS = {(66, 44): ("poly", "sd", "li1"), (67, 44): ("li1", "met1"), (68, 44): ("met1", "met2")}
 
 
 @dataclass(frozen=True)

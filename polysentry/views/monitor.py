@@ -39,9 +39,11 @@ from polysentry.views.sequential import (SEQ_SETTLE_FIXED_S, SEQ_STEP_FLOOR_S, F
                                          transient)
 from polysentry.views.transient import SETTLE_OHMS, START_S, CellSource, Deck, Plan, max_step, pwl_vector, ramp_of, s
 
-# The arming data edge's offset from the clock rise (s): a shadow's well inside the high phase,
-# past the flop's hold; a canary's before the rise, inside its guard band at every corner.
-MONITOR_ARM_S = {"shadow": 0.5e-9, "canary": -0.15e-9}
+# The arming data edge's offset from the clock rise (s): a shadow's inside the window at the SDC
+# period at every corner, past the flop's hold (edff_r's extraction at ss: a falling D's window
+# ends 0.43 ns after the rise, the shadow's own path being slow there); a canary's before the
+# rise, inside its guard band at every corner.
+MONITOR_ARM_S = {"shadow": 0.25e-9, "canary": -0.15e-9}
 ARM = "arm"
 # A monitor is driven by two pfets in series (a nor2 on the clock): at ss its rise on the largest
 # load took more than SETTLE_OHMS x C to come within SETTLED of the rail.

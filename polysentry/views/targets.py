@@ -23,9 +23,12 @@ class Miss:
         return f"| {self.cell}: {self.figure} | {self.target} | {self.measured} | {CHECKED_BY} |"
 
 
-def misses(short: str, targets: Targets, datasheet: str, kit_cell: str) -> list[Miss]:
+def misses(short: str, targets: Targets, datasheet: str, kit_cell: str,
+           others: dict[str, str] | None = None) -> list[Miss]:
     """The targets the datasheet (Markdown) shows missed: sites above the limit, a figure above
-    its ratio times the kit cell's through our own flow (the datasheet's last column)."""
+    its ratio times the kit cell's through our own flow (the datasheet's last column), or above
+    its ratio times another of our cells' (the first column of that cell's datasheet, `others`:
+    short name -> its Markdown)."""
     found = []
     if targets.sites is not None:
         size = SIZE.search(datasheet)
@@ -44,6 +47,18 @@ def misses(short: str, targets: Targets, datasheet: str, kit_cell: str) -> list[
             off = f"{ours / kit:.2f}x" if kit > 0 else f"{ours - ratio * kit:+g} over it"
             found.append(Miss(short, figure, f"at most {ratio:g}x {kit_cell} through our flow ({kit:g})",
                               f"{ours:g} ({off})"))
+    for other, ratios in targets.cell_ratio.items():
+        if other not in (others or {}):
+            raise DescriptionError(f"{short}: targets.cell_ratio names {other!r}, whose datasheet is not given")
+        theirs = {m.group(1): float(m.group(2)) for m in FIGURE.finditer(others[other])}
+        for figure, ratio in ratios.items():
+            if figure not in figures or figure not in theirs:
+                raise DescriptionError(f"{short}: targets.cell_ratio.{other} names {figure!r}, which the two "
+                                       "datasheets do not both give")
+            ours, base = figures[figure][0], theirs[figure]
+            if ours > ratio * base:
+                found.append(Miss(short, figure, f"at most {ratio:g}x {other} ({base:g})",
+                                  f"{ours:g} ({ours / base:.2f}x)"))
     return found
 
 

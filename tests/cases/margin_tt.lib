@@ -16,7 +16,7 @@ library (margin_tt) {
   cell (poly_sentry__edff_r) {
     area : 1;
     ps_window_open_rise : -0.025;
-    ps_window_open_fall : -0.1;
+    ps_window_open_fall : -0.075;
     ps_window_close_rise : 0.1;
     ps_window_close_fall : 0.125;
     pin (D) {
@@ -24,7 +24,7 @@ library (margin_tt) {
       timing () {
         related_pin : "CLK"; timing_type : setup_rising;
         rise_constraint (scalar) { values ("0.05"); }
-        fall_constraint (scalar) { values ("0.125"); }
+        fall_constraint (scalar) { values ("0.1"); }
       }
       timing () {
         related_pin : "CLK"; timing_type : hold_falling;
@@ -35,18 +35,18 @@ library (margin_tt) {
   }
   cell (poly_sentry__canary_r) {
     area : 1;
-    ps_guard_open_rise : 0.25;
-    ps_guard_open_fall : 0.325;
+    ps_guard_open_rise : 0.275;
+    ps_guard_open_fall : 0.4;
     ps_guard_close_rise : 0.05;
-    ps_guard_close_fall : 0.075;
-    ps_guard_quiet_rise : 0.275;
-    ps_guard_quiet_fall : 0.35;
+    ps_guard_close_fall : 0.1;
+    ps_guard_quiet_rise : 0.3;
+    ps_guard_quiet_fall : 0.425;
     pin (D) {
       direction : input; rise_capacitance : 0.001; fall_capacitance : 0.001; capacitance : 0.001;
       timing () {
         related_pin : "CLK"; timing_type : hold_rising;
         rise_constraint (scalar) { values ("-0.025"); }
-        fall_constraint (scalar) { values ("-0.05"); }
+        fall_constraint (scalar) { values ("-0.075"); }
       }
     }
   }
