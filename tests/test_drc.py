@@ -8,6 +8,7 @@ import pytest
 
 from conftest import edit_copy, shape
 from polysentry.signoff import klayout, magic, steps
+from polysentry.signoff.layouts import tapped
 
 LI1, POLY, LICON = (67, 20), (66, 20), (66, 44)
 STEP = 0.005
@@ -81,3 +82,12 @@ def test_one_grid_step_past_a_rule_is_caught(build, tmp_path, damage):
     if klayout_rules:
         klayout_found = {v.rule for v in klayout.drc(bad, clean.name, tmp_path / "klayout")}
         assert set(klayout_rules) <= klayout_found, klayout_found
+
+
+@pytest.mark.parametrize("over,taps", [(0.0, 2), (0.01, 3)], ids=["at the limit", "just past it"])
+def test_a_row_gets_a_tap_where_its_cells_would_run_past_twice_the_tap_distance(over, taps) -> None:
+    """Two cells between taps that together run twice the spec's tap distance abut; 0.01 um
+    wider, a tap comes between them, as a block's tapcell would put one."""
+    tap, cell = (object(), 0.46), (object(), steps.spec().tap_distance + over / 2)
+    row = tapped([tap, cell, cell, tap], tap)
+    assert sum(1 for c, _ in row if c is tap[0]) == taps

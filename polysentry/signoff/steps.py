@@ -8,6 +8,7 @@ import dataclasses
 import fcntl
 import hashlib
 import json
+import shutil
 import sys
 from contextlib import contextmanager
 from dataclasses import dataclass
@@ -65,8 +66,8 @@ def once(build: Path, step: str, make) -> Path:
         digest = source_hash()
         if stamp.is_file() and stamp.read_text() == digest:
             return out
-        out.mkdir(parents=True, exist_ok=True)
-        stamp.unlink(missing_ok=True)
+        shutil.rmtree(out, ignore_errors=True)     # nothing of an older build stays (a cell removed)
+        out.mkdir(parents=True)
         make(out)
         stamp.write_text(digest)
     return out
