@@ -33,8 +33,8 @@ parameter) that cell's stage; the central cells are listed in `spec/library.toml
 CI must end within 60 minutes on 2 cores: `.ci/run` on a fresh clone under `taskset -c 0,1`
 (empty HOME, CI=true) took 1690 s on 17 December 2026, with the PCell grid and rule cases of
 issue 7 (central 20.2 min, most of it characterising the library at three corners and the kit's
-cells through our flow; sequential 5.1 min, its benches; rest 2.6 min); it prints its own wall
-time on its last line. The characterizer runs as many ngspice processes as the process may use cores.
+cells through our flow; sequential 5.1 min, its benches; rest 2.6 min); with the monitor code,
+on 8 cores (6 jobs), 774 s. It prints its own wall time on its last line. The characterizer runs as many ngspice processes as the process may use cores.
 
 ## Make targets
 
