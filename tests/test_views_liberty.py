@@ -218,19 +218,32 @@ def _sta(script_text: str, tmp_path: Path) -> str:
     return ran.stdout + ran.stderr
 
 
+FLOP_PORTS = {"CLK": "clk", "D": "d", "RESET_B": "rb", "Q": "q"}
+
+
+def _sta_on_one_flop(liberty: Path, cell: str, ports: dict[str, str], outputs: tuple[str, ...], commands: str,
+                     tmp_path: Path) -> str:
+    """OpenSTA on a top holding one instance of `cell` (pin -> port), the SDC input transition on
+    its inputs and the SDC load on its output ports, then `commands`."""
+    inputs = [port for port in ports.values() if port not in outputs]
+    top = tmp_path / "top.v"
+    top.write_text(f"module top ({', '.join(ports.values())});\n  input {', '.join(inputs)};\n"
+                   f"  output {', '.join(outputs)};\n"
+                   f"  {cell} u ({', '.join(f'.{pin}({port})' for pin, port in ports.items())});\nendmodule\n")
+    return _sta(f"read_liberty {liberty}\nread_verilog {top}\nlink_design top\n"
+                f"set_input_transition {SPEC.sdc['input_transition']} [all_inputs]\n"
+                f"set_load {SPEC.sdc['output_load']} [get_ports {{{' '.join(outputs)}}}]\n" + commands, tmp_path)
+
+
 def test_opensta_sees_the_flop_arcs_the_reader_does(written: Path, tmp_path: Path) -> None:
     """OpenSTA takes the flop without a warning, finds CLK a clock and the ff's register, and its
     CLK->Q (rising_edge) and RESET_B->Q (clear) delays at the SDC point are Table.at's."""
-    top = tmp_path / "top.v"
-    top.write_text("module top (clk, d, rb, q);\n  input clk, d, rb;\n  output q;\n"
-                   f"  {FLOP} u (.CLK(clk), .D(d), .RESET_B(rb), .Q(q));\nendmodule\n")
     slew, load = SPEC.sdc["input_transition"], SPEC.sdc["output_load"]
-    out = _sta(f"read_liberty {written}\nread_verilog {top}\nlink_design top\n"
-               f"set_input_transition {slew} [all_inputs]\nset_load {load} [get_ports q]\n"
-               "puts \"REGISTERS [get_full_name [all_registers -cells]]\"\n"
-               "puts \"CLOCK_PINS [get_full_name [all_registers -clock_pins]]\"\n"
-               "report_dcalc -from [get_pins u/CLK] -to [get_pins u/Q] -digits 7\n"
-               "report_dcalc -from [get_pins u/RESET_B] -to [get_pins u/Q] -digits 7\n", tmp_path)
+    out = _sta_on_one_flop(written, FLOP, FLOP_PORTS, ("q",),
+                           "puts \"REGISTERS [get_full_name [all_registers -cells]]\"\n"
+                           "puts \"CLOCK_PINS [get_full_name [all_registers -clock_pins]]\"\n"
+                           "report_dcalc -from [get_pins u/CLK] -to [get_pins u/Q] -digits 7\n"
+                           "report_dcalc -from [get_pins u/RESET_B] -to [get_pins u/Q] -digits 7\n", tmp_path)
     assert not re.search(r"warning|error", out, re.I), out
     assert "REGISTERS u" in out and "CLOCK_PINS u/CLK" in out, out
     [clocked, cleared] = read_liberty(written).cell(FLOP).outputs[0].arcs
@@ -449,14 +462,10 @@ def test_opensta_reads_the_monitor_flop_and_times_both_clock_edges_to_it(tmp_pat
     """OpenSTA takes the monitor flop without a warning; CLK->ERR on the clock's fall (ERR rises)
     and on its rise (ERR falls) are Table.at's; D has a hold check on CLK's fall."""
     path = write_liberty(tmp_path / "m.lib", SPEC, TT, (monitor_flop(),))
-    top = tmp_path / "top.v"
-    top.write_text("module top (clk, d, rb, q, err);\n  input clk, d, rb;\n  output q, err;\n"
-                   f"  {MONITOR_FLOP} u (.CLK(clk), .D(d), .RESET_B(rb), .Q(q), .ERR(err));\nendmodule\n")
     slew, load = SPEC.sdc["input_transition"], SPEC.sdc["output_load"]
-    out = _sta(f"read_liberty {path}\nread_verilog {top}\nlink_design top\n"
-               f"set_input_transition {slew} [all_inputs]\nset_load {load} [all_outputs]\n"
-               "report_dcalc -from [get_pins u/CLK] -to [get_pins u/ERR] -digits 7\n"
-               "report_edges -from [get_pins u/CLK] -to [get_pins u/D]\n", tmp_path)
+    out = _sta_on_one_flop(path, MONITOR_FLOP, {**FLOP_PORTS, "ERR": "err"}, ("q", "err"),
+                           "report_dcalc -from [get_pins u/CLK] -to [get_pins u/ERR] -digits 7\n"
+                           "report_edges -from [get_pins u/CLK] -to [get_pins u/D]\n", tmp_path)
     assert not re.search(r"warning|error", out, re.I), out
     fired, reset_arc, _ = read_liberty(path).cell(MONITOR_FLOP).outputs[1].arcs
     found = dict(re.findall(r"^(CLK [\^v] -> ERR [\^v])\n.*?Delay = ([-\d.]+)", out, re.M | re.S))
